@@ -1,0 +1,11 @@
+// tiehl model
+`timescale 1ns / 1ps
+`celldefine
+module tiehl (HI, LO);
+  output HI;
+  output LO;
+
+  assign HI = 1'b1;
+  assign LO = 1'b0;
+endmodule
+`endcelldefine

@@ -1,0 +1,75 @@
+# Cell build tests
+
+import copy
+
+import klayout.db as db
+import pytest
+import yaml
+
+from urlac import rules as rule_table
+from urlac.layout import build, lef
+from urlac.layout.draw import Pin
+
+
+def bad_table(tmp_path):
+    table = yaml.safe_load(rule_table.TABLE.read_text())
+    table["rules"]["Gat.b"] = 0.175
+    path = tmp_path / "template.yaml"
+    path.write_text(yaml.safe_dump(table, sort_keys=False))
+    return path
+
+
+def test_build_writes_every_view(tmp_path):
+    gds, lefs = tmp_path / "gds", tmp_path / "lef"
+    assert build.main(["--gds", str(gds), "--lef", str(lefs)]) == 0
+    assert sorted(path.name for path in gds.iterdir()) == [f"{name}.gds" for name in sorted(build.CELLS)]
+    assert sorted(path.name for path in lefs.iterdir()) == sorted([f"{name}.lef" for name in build.CELLS] + ["urlac_hv.lef"])
+
+
+def test_bad_table_writes_nothing(tmp_path, capsys):
+    gds, lefs = tmp_path / "gds", tmp_path / "lef"
+    assert build.main(["--table", str(bad_table(tmp_path)), "--gds", str(gds), "--lef", str(lefs)]) == 1
+    assert "rules.Gat.b = 0.175 is below the kit's 0.18" in capsys.readouterr().err
+    assert not gds.exists() and not lefs.exists()
+
+
+def test_bad_table_keeps_earlier_views_whole(tmp_path):
+    gds, lefs = tmp_path / "gds", tmp_path / "lef"
+    build.main(["--gds", str(gds), "--lef", str(lefs)])
+    before = {path.name: path.read_bytes() for path in gds.iterdir()}
+    assert build.main(["--table", str(bad_table(tmp_path)), "--gds", str(gds), "--lef", str(lefs)]) == 1
+    assert {path.name: path.read_bytes() for path in gds.iterdir()} == before
+
+
+def test_unknown_cell(tmp_path, capsys):
+    assert build.main(["nocell", "--gds", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef")]) == 1
+    assert "no cell script for nocell" in capsys.readouterr().err
+
+
+def test_lef_pins_follow_the_schematic(drawn):
+    for name, (cell, layout) in drawn.items():
+        text = lef.write(cell, layout, "urlac_hv")
+        pins = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
+        ports = next(line for line in open(f"cells/{name}.spice") if line.startswith(".subckt")).split()[2:]
+        assert pins == ports, f"{name}: LEF pins {pins}, schematic ports {ports}"
+
+
+def test_lef_refuses_a_pin_without_metal(drawn):
+    cell, layout = drawn["inv_1"]
+    cell = copy.copy(cell)
+    cell.pins = [*cell.pins, Pin("B", "INPUT", "SIGNAL", "Metal1", (0.48, 2.52))]
+    with pytest.raises(ValueError, match="the pin B has no labelled metal"):
+        lef.write(cell, layout, "urlac_hv")
+
+
+def test_lef_refuses_a_slanted_shape():
+    region = db.Region(db.Polygon([db.Point(0, 0), db.Point(100, 0), db.Point(0, 100)]))
+    with pytest.raises(ValueError, match="not Manhattan"):
+        lef.rects(region)
+
+
+def test_lef_gate_area(drawn, rules):
+    # inv_1's A drives a 0.75/0.45 NMOS and a 1.5/0.4 PMOS
+    cell, layout = drawn["inv_1"]
+    text = lef.write(cell, layout, "urlac_hv")
+    assert "ANTENNAGATEAREA 0.9375 ;" in text

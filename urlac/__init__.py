@@ -1,0 +1,1 @@
+# urlac cell generator

@@ -1,0 +1,32 @@
+# inv_1 layout
+
+from .draw import Cell
+
+NMOS = {"width": 0.75, "length": 0.45}
+PMOS = {"width": 1.50, "length": 0.40}
+
+
+def draw(rules):
+    cell = Cell("inv_1", rules, sites=3)
+    cell.frame()
+    t = cell.t
+
+    # Place the two fingers on shared columns
+    source, drain = cell.columns(2)
+    gate_row = t["gate_row_vddh"]
+    nmos = cell.transistors("nmos", [source, drain], **NMOS, reach=gate_row)
+    pmos = cell.transistors("vddh_pmos", [source, drain], **PMOS, reach=gate_row)
+
+    # Tie the sources to the rails
+    cell.strap(nmos.columns[0], 0)
+    cell.strap(pmos.columns[0], cell.height)
+
+    # Join the drains
+    cell.strap(nmos.columns[1], pmos.columns[1].high + rules["M1.c1"])
+
+    # Contact the gate on the pin grid, left of the gate
+    input_x = t["pin_pitch_x"]
+    cell.contact_on_poly(input_x, gate_row)
+    cell.pin("A", "INPUT", input_x, gate_row)
+    cell.pin("Y", "OUTPUT", 2 * t["pin_pitch_x"], cell.grid_y(nmos.columns[1]))
+    return cell
