@@ -1,9 +1,13 @@
 # Shared test set-up
 
 import os
+import sys
+from pathlib import Path
 
 import pytest
 
+# Test this checkout's package, whichever checkout pip last installed
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 os.environ["PDK"] = "ihp-sg13g2"
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 

@@ -14,18 +14,18 @@ Vck ck 0 pwl(0 0 2n 0 2.1n {vddl} 7n {vddl} 7.1n 0)
 Xin ckb ck 0 0 sg13_hv_nmos w=1.0u l=0.45u
 Xip ckb ck vddl vddl sg13_hv_pmos w=2.0u l=0.4u
 
-* convert in the CVSL stage
+* convert the clock in the CVSL stage
 Xn1 x ck 0 0 sg13_hv_nmos w=4.0u l=0.45u
 Xn2 xb ckb 0 0 sg13_hv_nmos w=4.0u l=0.45u
 Xp1 x xb vddh vddh sg13_hv_pmos w=0.3u l=0.6u
 Xp2 xb x vddh vddh sg13_hv_pmos w=0.3u l=0.6u
 
-* split output, NMOS on the input clock and PMOS on XB
+* drive the output NMOS from CK and its PMOS from XB
 Xon out ck 0 0 sg13_hv_nmos w=4.0u l=0.45u
 Xop out xb vddh vddh sg13_hv_pmos w=4.0u l=0.4u
 Cout out 0 50f
 
-* same output stage with its PMOS on X instead
+* repeat the output stage with its PMOS on X
 Xan alt ck 0 0 sg13_hv_nmos w=4.0u l=0.45u
 Xap alt x vddh vddh sg13_hv_pmos w=4.0u l=0.4u
 Calt alt 0 50f

@@ -1,0 +1,86 @@
+Design review
+=============
+
+This table follows the findings of the plan's design review, in its order, and says where each stands in the library as built. A finding whose part is not built yet names the work that will bring its test, and that work's open items stand in ``signoff/pending``.
+
+Runs named below are ``make check`` on the checkout of this commit (2026-12-19), which ends with ``signoff run signoff/urlac.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The PMOS of a VDDL inverter sat in the VDDH well, with its body 2.1 V above its source, so it passed nanoamperes and the complement clock never arrived.
+     - high
+     - The row has a second NWell band tied to VDDL, under the VDDL track and straddling the VSS edge, with 2.84 um of PWell to the VDDH band (NW.b1 asks 1.8 um). The tap cell ties both bands and the substrate. The height is derived for both bands in ``rules/template.yaml``.
+     - The loader refuses a template that breaks NW.b1, NW.c1 or NW.d1 between the bands (``tests/test_rules.py``); every drawn cell has NWell in exactly the two bands (``tests/test_template.py``); ``signoff`` drc and abutment pass on inv_1, tap and tiehl. Still to come with lcbso_4 and dffwp: drc and lvs with the VDDL PMOS body on VDDL, and a bench in which every VDDL-swing inner node reaches 90 % of VDDL at ss, 25 °C, VDDL 1.02 V, VDDH 3.795 V.
+   * - 2
+     - With Q-bar fed back to D, no clock pulse toggled wplatch at the slow corner, and a bisection of the pulse width could settle on a false edge.
+     - high
+     - The toggle bench scans the pulse width and reports the window from the shortest pulse that writes both values to the longest that toggles exactly once; the sizing holds a window of stated width.
+     - wplatch's circuit, sizing and toggle bench (``urlac:spec:wplatch_toggle_rate`` is pending).
+   * - 3
+     - The DC write ratio of a VDDL-gated NMOS against a VDDH-gated PMOS is worst at cold sf, which no sign-off corner visits.
+     - high
+     - Write-margin points at sf and ss, -40 °C, VDDH 3.795 V and VDDL 1.02 V, as sizing constraints and in the spread study.
+     - wplatch's write-margin bench on the extracted cell, with a planted 0.3/0.6 um storage PMOS that must fail it. Note that a schematic run of the example sizing (``tests/cases/second_review/cvsl_flip_sf_m40.sp``) writes both values at sf, -40 °C in about 1.0 ns, although SB, with S held at 0 V, stays at 1.56 V above a 1.14 V trip point as the case says. The bench on the extracted cell must settle which of the two the sizing holds.
+   * - 4
+     - wplatch's D is a ratioed pass-transistor input, so ramp-driven characterisation is optimistic and D's capacitance depends on the clock state.
+     - high
+     - Liberty gives D its worst transparent-state capacitance, constraints on D are taken with inv_1 driving it, and inv_1 is the weakest driver allowed on D. inv_1 is now drawn (0.75/0.45 um NMOS, 1.5/0.4 um PMOS), so it can serve as that driver.
+     - The characterisation's D-capacitance test and the setup re-simulation with inv_1 on D (first Liberty work).
+   * - 5
+     - lcbso_4's output NMOS on the 1.2 V clock is about ten times weaker than on 3.3 V, so it must be wide, loads the clock and fights the output PMOS.
+     - medium
+     - The row's NMOS fingers are 1.60 um, chosen so that this device folds into the fewest fingers the 16-track row allows. The LCB bench reports crowbar charge and rise-to-fall skew, and the sizing model is calibrated separately for VDDL-gated and VDDH-gated devices.
+     - lcbso_4's sizing and LCB bench.
+   * - 6
+     - Characterisation and benches took far longer than the CI budget on two cores.
+     - high
+     - 3 by 3 constraint tables, 5-step bisections, one ngspice process a table, a bound of 2,500 transients, and stage times logged rather than gated.
+     - ``make check`` prints the wall time of each stage it has today (views, tests and signoff). The transient bound and its unit test come with the first Liberty work.
+   * - 7
+     - With VDDL off and VDDH on, the LCB outputs float and a VDDH clock inverter behind them conducts.
+     - medium
+     - The datasheet states the supply order, and a power-down bench records the output level and the VDDH current; an isolation input comes with the clock gate.
+     - lcbso_4's power-down bench (``plan:spec:lcbso_4_vddl_off_output`` is pending).
+   * - 8
+     - A spacing fault that lowered M1.b made the loader refuse the table, so no GDS was written and the crash counted as no catch.
+     - medium
+     - The fault's patch lowers Cnt.f from 0.11 to 0.09 um, a spacing that every source and drain column is drawn at exactly, and removes the loader's guard for Cnt.f in the copy.
+     - ``tests/test_template.py`` shows every contact of inv_1 and tiehl at exactly Cnt.f from its gate, and ``tests/test_rules.py`` shows the guard refuses 0.09 um. ``signoff``'s faults check plants the patch, builds the copy, and its drc run fails ``inv_1/Cnt.f`` (and ``tiehl/Cnt.f``). While the undrawn cells break off drc, ``signoff`` would not count a new item of ``fails = "drc:inv_1/Cnt.f"``, so the entry runs that drc as its command until every cell is drawn.
+
+Second review
+-------------
+
+A second review of the plan raised four cases by reading it, with nothing simulated. Each was run here as the shortest schematic-level ngspice deck that shows it, in ``tests/cases/second_review/``, whose README gives every figure. The cells concerned are not drawn yet, so each case that held has put its rule into the cell's description in ``doc/cells.rst`` and stands in ``signoff/pending`` under ``plan:review``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Result
+     - Rule and state
+   * - 1
+     - The CVSL stage of both buffers has the latch's ratio problem, so a 4.0/0.45 um NMOS against a 0.3/0.6 um PMOS would not flip at sf, -40 °C, 3.795/1.02 V.
+     - Does not hold. The stage flips both ways in 0.38 ns, because its far node has no pull-down and it regenerates once the pulled node is a PMOS threshold below VDDH. Of the widths scanned it fails only at 1 um.
+     - None new. The cold write-margin points already apply to both CVSL stages (finding 3), and the buffers' description says so.
+   * - 2
+     - One inv_1 may drive any number of wplatch D pins, though each sinks its storage PMOS current into it.
+     - Holds. One inv_1 writes one latch, writes two slowly (2.03 ns at tt, 10.4 ns at ss, 125 °C), and never writes four, with D stalled at 318 mV and 239 mV.
+     - A bound on D pins for each driver strength, with setup measured at that bound, in Liberty, the datasheet and the block check. Not built yet (``plan:review:d_pins_per_driver``).
+   * - 3
+     - lcbso_4 is called a buffer, but the circuit described inverts the clock.
+     - Holds. The output is 0 V while the input is at 1.2 V.
+     - Both buffers state one output sense, in their description and Liberty. Not built yet (``plan:review:lcb_output_sense``).
+   * - 4
+     - buf_2 cells in the toggle loop add delay that the specified loop lacks, and can open a window that the inv_1 loop does not have.
+     - Holds, by the reasoning in the README: added feedback delay moves the long end of the window out and leaves the short end alone.
+     - Every figure that a specification row reads uses exactly one inv_1 in the feedback; a buf_2 loop is a separate figure that gates nothing. Not built yet (``plan:review:toggle_loop``).
