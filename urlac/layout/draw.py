@@ -128,6 +128,13 @@ class Cell:
         self.box("GatPoly", x - half - r["Cnt.d"], y - half - r["Cnt.d"], x + half + r["Cnt.d"], y + half + r["Cnt.d"])
         self.box("Metal1", x - half - r["M1.c1"], y - half, x + half + r["M1.c1"], y + half)
 
+    def contact_on_gate(self, gate, x, y):
+        """A gate contact at (x, y), with poly back to the gate's centre line."""
+        self.contact_on_poly(x, y)
+        half = self.r["Cnt.a"] / 2 + self.r["Cnt.d"]
+        if abs(x - gate) > 1e-9:
+            self.box("GatPoly", min(x, gate), y - half, max(x, gate), y + half)
+
     def via1(self, x, y):
         half, r = self.r["V1.a"] / 2, self.r
         self.box("Via1", x - half, y - half, x + half, y + half)
@@ -157,11 +164,10 @@ class Cell:
         """Contact column to contact column across one gate, at exactly Cnt.f on both sides."""
         return round(self.r["Cnt.a"] + 2 * self.r["Cnt.f"] + length, 6)
 
-    def columns(self, count, length=None, start=None):
-        """Centres of contact columns from the left edge, one contacted gate pitch apart."""
-        length = length or self.r["Gat.a3"]
-        first = start if start is not None else self.t["side_clearance"] + self.r["Cnt.c"] + self.r["Cnt.a"] / 2
-        return [round(first + n * self.pitch(length), 6) for n in range(count)]
+    def columns(self, count):
+        """Centres of contact columns from the left edge, one contacted NMOS gate pitch apart."""
+        first = self.t["side_clearance"] + self.r["Cnt.c"] + self.r["Cnt.a"] / 2
+        return [round(first + n * self.pitch(self.r["Gat.a3"]), 6) for n in range(count)]
 
     def contact_window(self, band, low, high):
         """Where contacts may sit on an Activ from low to high in this band, clear of the rails."""
@@ -233,8 +239,10 @@ class Cell:
         self.labels.append((f"{layer}.text", name, x, y))
         self.pins.append(Pin(name, direction, use, layer, (x, y)))
 
-    def pin(self, name, direction, x, y):
-        """A signal pin: a Metal1 pad centred on a grid point, large enough for a Via1 and for M1.d."""
+    def pin(self, name, direction, x, y, column=None):
+        """A signal pin: a Metal1 pad centred on a grid point, large enough for a Via1 and for M1.d.
+
+        With a column, Metal1 joins the pad to that contact column."""
         t = self.t
         for value, pitch, axis in ((x, t["pin_pitch_x"], "x"), (y, t["pin_pitch_y"], "y")):
             if not math.isclose(value / pitch, round(value / pitch), abs_tol=1e-6):
@@ -243,6 +251,8 @@ class Cell:
         half_y = max(self.r["V1.a"] / 2 + self.r["V1.c1"], snap_down(self.rules.areas["M1.d"] / (4 * half_x)) + GRID)
         self.box("Metal1", x - half_x, y - half_y, x + half_x, y + half_y)
         self.box("Metal1.pin", x - half_x, y - half_y, x + half_x, y + half_y)
+        if column is not None and abs(column.x - x) > 1e-9:
+            self.box("Metal1", min(x, column.x), y - self.r["M1.a"] / 2, max(x, column.x), y + self.r["M1.a"] / 2)
         self.label(name, direction, "SIGNAL", "Metal1", x, y)
 
     def grid_y(self, column):

@@ -26,7 +26,7 @@ def draw(rules):
 
     # Contact the gate on the pin grid, left of the gate
     input_x = t["pin_pitch_x"]
-    cell.contact_on_poly(input_x, gate_row)
+    cell.contact_on_gate(nmos.gates[0][0], input_x, gate_row)
     cell.pin("A", "INPUT", input_x, gate_row)
-    cell.pin("Y", "OUTPUT", 2 * t["pin_pitch_x"], cell.grid_y(nmos.columns[1]))
+    cell.pin("Y", "OUTPUT", 2 * t["pin_pitch_x"], cell.grid_y(nmos.columns[1]), nmos.columns[1])
     return cell

@@ -58,6 +58,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. While items are
 | `cells/CELL.spice` | schematics, written apart from the layouts |
 | `cells/CELL.v` | Verilog models |
 | `signoff/urlac.toml` | sign-off configuration; it includes the locked `signoff/urlac.limits.toml` |
+| `doc/cells.rst` | each cell's ports, sizes and the rules for using it |
 | `doc/design_review.rst` | the review findings with their fixes and the tests that cover them |
 
 A rule table that holds a value below the kit's, misses a key, is garbled or puts a value off the 0.005 um grid stops `make cells` with a message that names the key, and nothing is written.
