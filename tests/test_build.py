@@ -68,8 +68,15 @@ def test_lef_refuses_a_slanted_shape():
         lef.rects(region)
 
 
-def test_lef_gate_area(drawn, rules):
-    # inv_1's A drives a 0.75/0.45 NMOS and a 1.5/0.4 PMOS
+def test_lef_antenna_areas(drawn, rules):
     cell, layout = drawn["inv_1"]
     text = lef.write(cell, layout, "urlac_hv")
-    assert "ANTENNAGATEAREA 0.9375 ;" in text
+
+    # A drives a 0.75/0.45 NMOS and a 1.5/0.4 PMOS
+    assert f"ANTENNAGATEAREA {0.75 * 0.45 + 1.5 * 0.4:.4f} ;" in text
+
+    # Y is each drain's Activ, from the gate's edge to the end of the strip
+    drain_x = cell.columns(2)[1] + rules["Cnt.a"] / 2 + rules["Cnt.c"]
+    gate_x = (cell.columns(2)[0] + cell.columns(2)[1]) / 2
+    area = (drain_x - gate_x - 0.45 / 2) * 0.75 + (drain_x - gate_x - 0.40 / 2) * 1.5
+    assert f"ANTENNADIFFAREA {area:.4f} ;" in text

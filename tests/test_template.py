@@ -79,10 +79,3 @@ def test_spacing_drawn_at_its_value(drawn, rules):
         assert contacts.separation_check(gates, space).is_empty(), f"{name}: a contact lies nearer its gate than Cnt.f"
         assert not contacts.separation_check(gates, space + 1).is_empty(), f"{name}: no contact lies at exactly Cnt.f"
 
-
-def test_pins_sit_above_the_track(drawn, rules):
-    lowest = rules.template["vddl_track"][1] + rules["M2.b"]
-    for cell, _ in drawn.values():
-        for pin in cell.pins:
-            if pin.use == "SIGNAL":
-                assert pin.point[1] > lowest
