@@ -30,6 +30,8 @@ Every cell not drawn yet stands in `signoff/pending`.
 
 The site `urlac_hv` is 0.48 um wide and 6.72 um (16 tracks of 0.42 um) tall. The VDDL NWell band straddles the VSS edge and the VDDH band straddles the VDDH edge, so flipped rows share both. The derivation of the height, and every offset, is written in `rules/template.yaml`. ThickGateOx covers each cell and runs past both edges, so abutted cells merge it.
 
+Because the bands and ThickGateOx run past the row's edges, the first and last rows of a block reach 0.40 um beyond the core (NWell), so keep that much room inside the die.
+
 You must place a `tap` cell at both ends of every row and at most 36 um apart (LU.a and LU.b). The cells carry no ties of their own, and the NWell enclosures at a row's end are met only by the tap.
 
 Pins are on Metal1, centred on the 0.48 by 0.42 um grid and above the VDDL track, so each can be reached by a Metal2 stub that does not cross the track. Route across rows on Metal4.
