@@ -80,3 +80,14 @@ def test_lef_antenna_areas(drawn, rules):
     gate_x = (cell.columns(2)[0] + cell.columns(2)[1]) / 2
     area = (drain_x - gate_x - 0.45 / 2) * 0.75 + (drain_x - gate_x - 0.40 / 2) * 1.5
     assert f"ANTENNADIFFAREA {area:.4f} ;" in text
+
+
+def test_short_gate_is_refused(rules):
+    from urlac.layout.draw import Cell, LayoutError
+
+    cell = Cell("probe", rules, sites=3)
+    columns = cell.columns(2)
+    with pytest.raises(LayoutError, match="under the 3.3 V device's 0.45 um"):
+        cell.transistors("nmos", columns, width=0.75, length=0.445)
+    with pytest.raises(LayoutError, match="under the 3.3 V device's 0.4 um"):
+        cell.transistors("vddh_pmos", columns, width=0.75, length=0.395)

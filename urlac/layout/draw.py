@@ -186,6 +186,9 @@ class Cell:
         poly to that y, where a gate contact will be placed."""
         if band not in BANDS:
             raise LayoutError(f"{self.name}: no band {band}")
+        shortest = self.r["Gat.a3"] if band == "nmos" else self.r["Gat.a4"]
+        if length < shortest - 1e-9:
+            raise LayoutError(f"{self.name}: a {length:g} um gate in the {band} band is under the 3.3 V device's {shortest:g} um")
         low, high = self.t[band]
         if width > high - low + 1e-9:
             raise LayoutError(f"{self.name}: a {width:g} um finger is wider than the {band} band ({high - low:g} um)")
