@@ -7,8 +7,8 @@ import pytest
 import yaml
 
 from urlac import rules as rule_table
-from urlac.layout import build, lef
-from urlac.layout.draw import Pin
+from urlac.layout import build, inv_1, lef
+from urlac.layout.draw import Cell, LayoutError, Pin
 
 
 def bad_table(tmp_path):
@@ -71,20 +71,20 @@ def test_lef_refuses_a_slanted_shape():
 def test_lef_antenna_areas(drawn, rules):
     cell, layout = drawn["inv_1"]
     text = lef.write(cell, layout, "urlac_hv")
+    nmos, pmos = inv_1.NMOS, inv_1.PMOS
 
-    # A drives a 0.75/0.45 NMOS and a 1.5/0.4 PMOS
-    assert f"ANTENNAGATEAREA {0.75 * 0.45 + 1.5 * 0.4:.4f} ;" in text
+    # A drives both gates
+    gate_area = nmos["width"] * nmos["length"] + pmos["width"] * pmos["length"]
+    assert f"ANTENNAGATEAREA {gate_area:.4f} ;" in text
 
     # Y is each drain's Activ, from the gate's edge to the end of the strip
-    drain_x = cell.columns(2)[1] + rules["Cnt.a"] / 2 + rules["Cnt.c"]
-    gate_x = (cell.columns(2)[0] + cell.columns(2)[1]) / 2
-    area = (drain_x - gate_x - 0.45 / 2) * 0.75 + (drain_x - gate_x - 0.40 / 2) * 1.5
+    source, drain = cell.columns(2)
+    end, centre = drain + rules["Cnt.a"] / 2 + rules["Cnt.c"], (source + drain) / 2
+    area = sum((end - centre - device["length"] / 2) * device["width"] for device in (nmos, pmos))
     assert f"ANTENNADIFFAREA {area:.4f} ;" in text
 
 
 def test_short_gate_is_refused(rules):
-    from urlac.layout.draw import Cell, LayoutError
-
     cell = Cell("probe", rules, sites=3)
     columns = cell.columns(2)
     with pytest.raises(LayoutError, match="under the 3.3 V device's 0.45 um"):

@@ -23,14 +23,14 @@ def draw(rules):
 
     # Close the diode: MP1's drain to the gate of MP1 and MN1
     gate_n1 = nmos.gates[0][0]
-    cell.contact_on_gate(gate_n1, gate_n1, gate_row)
+    cell.contact_on_poly(gate_n1, gate_row)
     cell.strap(pmos.columns[0], gate_row)
     cell.box("Metal1", n1 - rules["Cnt.a"] / 2, gate_row - rules["Cnt.a"] / 2,
              gate_n1 + rules["Cnt.a"] / 2 + rules["M1.c1"], gate_row + rules["Cnt.a"] / 2)
 
     # Drive MP2's gate from LO
     gate_high = pmos.gates[1][0]
-    cell.contact_on_gate(gate_high, gate_high, gate_row)
+    cell.contact_on_poly(gate_high, gate_row)
     cell.strap(nmos.columns[1], gate_row)
     cell.box("Metal1", source - rules["Cnt.a"] / 2, gate_row - rules["Cnt.a"] / 2,
              gate_high + rules["Cnt.a"] / 2 + rules["M1.c1"], gate_row + rules["Cnt.a"] / 2)
