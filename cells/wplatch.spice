@@ -1,0 +1,15 @@
+* wplatch: write-port latch on hv devices, transparent while CLK is high
+* CLK swings to VDDL and gates only the two clock NMOS. MN3 passes D onto S, and
+* MN4 with MN5 pulls SB low when D is high; each write fights a long storage PMOS.
+* VDDL is the row's track and is not used inside.
+.subckt wplatch D CLK Q VDDH VDDL VSS
+XMP1 SB S VDDH VDDH sg13_hv_pmos w=0.3u l=2.0u ng=1 m=1
+XMN1 SB S VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 m=1
+XMP2 S SB VDDH VDDH sg13_hv_pmos w=0.3u l=2.0u ng=1 m=1
+XMN2 S SB VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 m=1
+XMN3 D CLK S VSS sg13_hv_nmos w=3.2u l=0.45u ng=2 m=1
+XMN4 SB CLK n1 VSS sg13_hv_nmos w=1.6u l=0.45u ng=1 m=1
+XMN5 n1 D VSS VSS sg13_hv_nmos w=1.6u l=0.45u ng=1 m=1
+XMP6 Q SB VDDH VDDH sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1
+XMN6 Q SB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+.ends wplatch
