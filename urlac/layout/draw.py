@@ -220,6 +220,11 @@ class Cell:
 
     # Template
 
+    def fit(self):
+        """Take the fewest sites that leave every Activ its side clearance from the right edge."""
+        right = self.region("Activ").bbox().right / 1000 + self.t["side_clearance"]
+        self.sites = math.ceil(round(right / self.t["site_width"], 6))
+
     def frame(self):
         """Boundary, rails, wells, implant, ThickGateOx and the VDDL track."""
         t, width, height = self.t, self.width, self.height

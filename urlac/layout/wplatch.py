@@ -1,0 +1,131 @@
+# wplatch layout
+
+import math
+
+from .draw import Cell, LayoutError
+
+DEVICES = {
+    "MP1": {"w": 0.3, "l": 2.0},
+    "MN1": {"w": 0.8, "l": 0.45},
+    "MP2": {"w": 0.3, "l": 2.0},
+    "MN2": {"w": 0.8, "l": 0.45},
+    "MN3": {"w": 3.2, "l": 0.45, "ng": 2},
+    "MN4": {"w": 1.6, "l": 0.45},
+    "MN5": {"w": 1.6, "l": 0.45},
+    "MP6": {"w": 0.6, "l": 0.4},
+    "MN6": {"w": 0.3, "l": 0.45},
+}
+
+
+def finger(*names):
+    """Finger width and length of devices drawn on one strip."""
+    sizes = {(round(DEVICES[name]["w"] / DEVICES[name].get("ng", 1), 6), DEVICES[name]["l"]) for name in names}
+    if len(sizes) > 1:
+        raise LayoutError(f"wplatch: {' and '.join(names)} share a strip, so their fingers must be equal")
+    width, length = sizes.pop()
+    return {"width": width, "length": length}
+
+
+def draw(rules):
+    r, t = rules.rules, rules.template
+    cell = Cell("wplatch", rules, sites=1)
+    edge = r["Cnt.a"] / 2 + r["Cnt.c"]
+    half, pad = r["Cnt.a"] / 2, r["Cnt.a"] / 2 + r["Cnt.d"]
+    upper_row, lower_row = t["gate_row_vddh"], t["gate_row_vddl"]
+    pitch_x = t["pin_pitch_x"]
+
+    def columns(start, count, length):
+        return [round(start + n * cell.pitch(length), 6) for n in range(count)]
+
+    def after(row):
+        return round(row.columns[-1].x + 2 * edge + r["Act.b"], 6)
+
+    def run(x0, x1, y):
+        cell.box("Metal1", min(x0, x1) - half, y - r["M1.a"] / 2, max(x0, x1) + half, y + r["M1.a"] / 2)
+
+    def on_grid(x):
+        return round(math.ceil(round(x / pitch_x, 6)) * pitch_x, 6)
+
+    # Place the NMOS strips side by side
+    stack_size, storage_size, output_size = finger("MN5", "MN4"), finger("MN1", "MN2"), finger("MN6")
+    pmos_gate_low = round(t["vddh_pmos"][0] - r["Gat.c"], 6)
+    stack = cell.transistors("nmos", columns(t["side_clearance"] + edge, 3, stack_size["length"]), **stack_size, reach=lower_row)
+    storage = cell.transistors("nmos", columns(after(stack), 3, storage_size["length"]), **storage_size, reach=pmos_gate_low)
+    passing = cell.transistors("nmos", columns(after(storage), 3, DEVICES["MN3"]["l"]), **finger("MN3"), reach=lower_row)
+    output = columns(after(passing), 2, max(DEVICES["MN6"]["l"], DEVICES["MP6"]["l"]))
+    nmos_out = cell.transistors("nmos", output, **output_size, reach=upper_row)
+
+    # Put MP1 and MP2 over MN1 and MN2, right edges of MP1 and MN1 aligned
+    pmos_size = finger("MP1", "MP2")
+    pitch = cell.pitch(pmos_size["length"])
+    first_gate = storage.gates[0][0] + (storage_size["length"] - pmos_size["length"]) / 2
+    pmos = cell.transistors("vddh_pmos", columns(first_gate - pitch / 2, 3, pmos_size["length"]), **pmos_size)
+    if abs(storage.gates[1][0] - pmos.gates[1][0]) > (pmos_size["length"] - storage_size["length"]) / 2 + 1e-9:
+        raise LayoutError("wplatch: MN2's gate does not lie under MP2's")
+    if pmos.active[0] < t["side_clearance"] - 1e-9:
+        raise LayoutError("wplatch: the storage PMOS strip reaches past the left edge")
+    pmos_out = cell.transistors("vddh_pmos", output, **finger("MP6"), reach=upper_row)
+
+    cell.fit()
+    cell.frame()
+
+    # Tie the sources to the rails
+    for column in (stack.columns[0], storage.columns[1], nmos_out.columns[0]):
+        cell.strap(column, 0)
+    for column in (pmos.columns[1], pmos_out.columns[0]):
+        cell.strap(column, cell.height)
+
+    # Join the SB drains and the S drains on a track just above the NMOS contacts
+    track = max(stack.columns[1].high, passing.columns[1].high) + r["M1.c1"] + r["M1.b"] + r["M1.a"] / 2
+    sb_drains = [pmos.columns[0], stack.columns[2], storage.columns[0]]
+    s_drains = [pmos.columns[2], storage.columns[2], passing.columns[0], passing.columns[2]]
+    for group in (sb_drains, s_drains):
+        run(min(column.x for column in group), max(column.x for column in group), track)
+        cell.strap(group[0], track - r["M1.a"] / 2)
+        for column in group[1:]:
+            cell.strap(column, track + r["M1.a"] / 2)
+
+    # Feed S back to MN1 and MP1 at the upper gate row
+    s_gate = storage.gates[0][0]
+    cell.contact_on_poly(s_gate, upper_row)
+    run(s_gate, storage.columns[2].x, upper_row)
+    cell.strap(storage.columns[2], upper_row + half)
+
+    # Feed SB back to MP2 on poly over the top of the PMOS strip
+    # The VDDH strap between the two PMOS leaves Metal1 no way across, so the poly passes under it.
+    pmos_gate_high = round(pmos.active[3] + r["Gat.c"], 6)
+    jumper = round(pmos_gate_high + r["Gat.b"] + pad, 6)
+    mp2_left = pmos.gates[1][0] - pmos.gates[1][1] / 2
+    cell.contact_on_poly(pmos.columns[0].x, jumper)
+    cell.strap(pmos.columns[0], jumper + half)
+    cell.box("GatPoly", pmos.columns[0].x - pad, jumper - pad, mp2_left + 2 * pad, jumper + pad)
+    cell.box("GatPoly", mp2_left, pmos_gate_high, mp2_left + 2 * pad, jumper)
+
+    # Carry SB on poly from MP2 to the output gate
+    cell.box("GatPoly", pmos.gates[1][0], pmos_gate_low - 2 * pad, nmos_out.gates[0][0], pmos_gate_low)
+
+    # Join the CLK gates on poly below the NMOS strips
+    clk_x = on_grid(passing.gates[-1][0])
+    cell.box("GatPoly", stack.gates[1][0] - stack.gates[1][1] / 2, lower_row - pad, clk_x + pad, lower_row + pad)
+    cell.contact_on_poly(clk_x, lower_row)
+
+    # Take D from MN5's gate to the pass strip's drain on Metal2
+    # Metal1 can't get past the VSS strap of MN1 and MN2, which runs down to the rail between them.
+    d_gate, d_drain = stack.gates[0][0], passing.columns[1]
+    d_x = on_grid(d_gate)
+    cell.contact_on_poly(d_gate, lower_row)
+    run(d_gate, d_x, lower_row)
+    cell.strap(d_drain, lower_row)
+    for x in (d_x, d_drain.x):
+        cell.via1(x, lower_row)
+    landing = r["V1.a"] / 2 + r["V1.c1"]
+    cell.box("Metal2", d_x, lower_row - landing, d_drain.x, lower_row + landing)
+
+    # Join the output drains
+    cell.strap(nmos_out.columns[1], pmos_out.columns[1].high + r["M1.c1"])
+
+    cell.pin("D", "INPUT", d_x, lower_row)
+    cell.pin("CLK", "INPUT", clk_x, lower_row)
+    q_x = round(round(nmos_out.columns[1].x / pitch_x) * pitch_x, 6)
+    cell.pin("Q", "OUTPUT", q_x, upper_row, nmos_out.columns[1])
+    return cell
