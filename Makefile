@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 STAMP := build/.installed
 BLOCK := build/block
 
-.PHONY: all cells views block test signoff check clean
+.PHONY: all cells views sizing extracted block test signoff check clean
 
 all: cells
 
@@ -27,6 +27,16 @@ views: $(STAMP)
 	@start=$$(date +%s); $(PYTHON) -m urlac.layout.build --gds build/gds --lef build/lef || exit $$?; \
 	echo "stage views: $$(( $$(date +%s) - start )) s"
 
+# Size wplatch again into build/rules, which signoff compares with rules/sizing.yaml
+sizing: $(STAMP)
+	@start=$$(date +%s); $(PYTHON) -m urlac.sizing --out build/rules/sizing.yaml --runs build/sizing --jobs $$(nproc) || exit $$?; \
+	echo "stage sizing: $$(( $$(date +%s) - start )) s"
+
+# Extract the drawn cells for the benches that the tests run
+extracted: views
+	@start=$$(date +%s); signoff extract signoff/urlac.toml wplatch > build/extract.log 2>&1 || { tail -n 20 build/extract.log; exit 1; }; \
+	echo "stage extracted: $$(( $$(date +%s) - start )) s"
+
 # Place and route the register bank on the drawn cells, and stream its GDS
 block: views
 	@start=$$(date +%s); mkdir -p $(BLOCK) && \
@@ -41,10 +51,10 @@ test: $(STAMP)
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests || exit $$?; \
 	echo "stage tests: $$(( $$(date +%s) - start )) s"
 
-signoff: block
+signoff: block sizing
 	signoff run signoff/urlac.toml
 
-check: block test
+check: block sizing extracted test
 	@start=$$(date +%s); status=0; signoff run signoff/urlac.toml || status=$$?; \
 	echo "stage signoff: $$(( $$(date +%s) - start )) s"; \
 	echo; echo "Open items in signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending; exit $$status

@@ -10,6 +10,6 @@ XMN2 S SB VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 m=1
 XMN3 D CLK S VSS sg13_hv_nmos w=3.2u l=0.45u ng=2 m=1
 XMN4 SB CLK n1 VSS sg13_hv_nmos w=1.6u l=0.45u ng=1 m=1
 XMN5 n1 D VSS VSS sg13_hv_nmos w=1.6u l=0.45u ng=1 m=1
-XMP6 Q SB VDDH VDDH sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1
-XMN6 Q SB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+XMP6 Q SB VDDH VDDH sg13_hv_pmos w=0.6u l=0.8u ng=1 m=1
+XMN6 Q SB VSS VSS sg13_hv_nmos w=0.3u l=0.9u ng=1 m=1
 .ends wplatch

@@ -1,7 +1,7 @@
 Register bank
 =============
 
-The register bank is a small block that you place and route from the library's own LEF on the kit's technology LEF. It shows that the cells of the ``urlac_hv`` row abut, take their three supplies and route in a real block, and ``signoff`` judges its GDS with the kit's DRC and LVS at every landing (check ``routed``). The bank uses every row cell drawn so far. Today that is 64 data bits, each driven by inv_1, and a two-bit identity word held by tiehl through inv_1. The flow adds the taps and the fillers. Each cell drawn later gets its place in the bank in ``block/bank.py`` (wplatch registers behind the inv_1 drivers, lcbso_4 clocking them from the 1.2 V clock input, and so on), and the generator refuses a drawn cell that has no place yet.
+The register bank is a small block that you place and route from the library's own LEF on the kit's technology LEF. It shows that the cells of the ``urlac_hv`` row abut, take their three supplies and route in a real block, and ``signoff`` judges its GDS with the kit's DRC and LVS at every landing (check ``routed``). The bank uses every row cell drawn so far. Today that is 16 data bits, each driven by inv_1 into a wplatch that the 1.2 V clock input ``clk`` opens, and a two-bit identity word held by tiehl through inv_1. The flow adds the taps and the fillers. Each cell drawn later gets its place in the bank in ``block/bank.py`` (lcbso_4 will clock the latches from ``clk``, and so on), and the generator refuses a drawn cell that has no place yet.
 
 Ports
 -----
@@ -12,12 +12,15 @@ Ports
    * - Port
      - Direction
      - Function
-   * - ``d[63:0]``
+   * - ``clk``
+     - input
+     - clock, VDDL swing; the latches are transparent while it is high
+   * - ``d[15:0]``
      - input
      - data, VDDH swing
-   * - ``q[63:0]``
+   * - ``q[15:0]``
      - output
-     - ``~d`` until the registers are drawn
+     - ``~d`` while ``clk`` is high, held while it is low
    * - ``id[1:0]``
      - output
      - the constant ``01``
@@ -101,7 +104,7 @@ The wire length and via count are summed by ``block/figures.tcl`` from the store
 Denser probes
 -------------
 
-The same netlist was placed and routed in copies of ``block/flow.tcl`` whose rows are shorter than two tap pitches, with ``BLOCK_UTILISATION`` raised, to see how much room the template leaves. Each probe ran on one thread on 2026-12-20. Only the router's figures were read, and ``signoff`` was not run on these blocks.
+The bank's earlier netlist, 64 inv_1 drivers before wplatch was drawn, was placed and routed in copies of ``block/flow.tcl`` whose rows are shorter than two tap pitches, with ``BLOCK_UTILISATION`` raised, to see how much room the template leaves. Each probe ran on one thread on 2026-12-20. Only the router's figures were read, and ``signoff`` was not run on these blocks.
 
 .. list-table::
    :header-rows: 1
@@ -140,6 +143,6 @@ A 24 um core of 5 rows did not reach routing, because global placement refused i
 What is not checked
 -------------------
 
-``signoff``'s routed check judges DRC and LVS only. The block's timing, antennas and density are not checked there. The flow prints OpenROAD's antenna count but does not stop on it, and there is no timing yet, because the library has no Liberty file. The check that every D pin of wplatch is driven by inv_1 or a stronger cell comes with wplatch.
+``signoff``'s routed check judges DRC and LVS only. The block's timing, antennas and density are not checked there. The flow prints OpenROAD's antenna count but does not stop on it, and there is no timing yet, because the library has no Liberty file. The generator drives every D pin of wplatch from its own inv_1, but no check on the routed netlist confirms that a D pin's driver is inv_1 or stronger, nor bounds the D pins of one driver (``plan:block:d_driver_check``).
 
 The fault ``vddl_strap_block`` (``tests/faults/vddl_strap_block.patch``) drops a via stack from the first VDDL stripe onto a VDDH rail in ``block/power.tcl``, and ``signoff``'s faults check shows that the routed LVS then fails with VDDH and VDDL shorted.

@@ -3,7 +3,7 @@ Design review
 
 This table follows the findings of the plan's design review, in its order, and says where each stands in the library as built. A finding whose part is not built yet names the work that will bring its test, and that work's open items stand in ``signoff/pending``.
 
-Runs named below are ``make check`` on the checkout of this commit (2026-12-19), which ends with ``signoff run signoff/urlac.toml``.
+Runs named below are ``make check`` on the checkout of this commit (2026-12-19, and 2026-12-20 for wplatch), which ends with ``signoff run signoff/urlac.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -23,12 +23,12 @@ Runs named below are ``make check`` on the checkout of this commit (2026-12-19),
      - With Q-bar fed back to D, no clock pulse toggled wplatch at the slow corner, and a bisection of the pulse width could settle on a false edge.
      - high
      - The toggle bench scans the pulse width and reports the window from the shortest pulse that writes both values to the longest that toggles exactly once; the sizing holds a window of stated width.
-     - wplatch's circuit, sizing and toggle bench (``urlac:spec:wplatch_toggle_rate`` is pending).
+     - ``python3 -m urlac.sizing`` scans 37 clock pulses from 0.20 to 2.00 ns at the typical and the slow corner on the schematic, with Q fed back through one inv_1, and needs a window of 0.2 ns at both. The sized cell (storage PMOS 0.3/2.0 um) toggles exactly once for pulses of 0.55 to 0.80 ns and 1.10 to 1.45 ns. ``make check`` runs the script again and ``signoff``'s rebuilt check holds its output to ``rules/sizing.yaml``. The narrow and empty windows that the script rejected stay as cases (``tests/cases/sizing/fast_output_stage.yaml`` and ``empty_window.yaml``), and ``tests/test_sizing.py`` shows the window read past a false start and stopped at a hole. Still to come: the toggle bench on the extracted cell, with 20 full-swing toggles in a row (``urlac:spec:wplatch_toggle_rate`` is pending).
    * - 3
      - The DC write ratio of a VDDL-gated NMOS against a VDDH-gated PMOS is worst at cold sf, which no sign-off corner visits.
      - high
      - Write-margin points at sf and ss, -40 °C, VDDH 3.795 V and VDDL 1.02 V, as sizing constraints and in the spread study.
-     - wplatch's write-margin bench on the extracted cell, with a planted 0.3/0.6 um storage PMOS that must fail it. Note that a schematic run of the example sizing (``tests/cases/second_review/cvsl_flip_sf_m40.sp``) writes both values at sf, -40 °C in about 1.0 ns, although SB, with S held at 0 V, stays at 1.56 V above a 1.14 V trip point as the case says. The bench on the extracted cell must settle which of the two the sizing holds.
+     - The sizing holds the DC write of both values at both cold points with 0.1 V of margin, with D driven by inv_1 and the storage loop broken at the old state (S or SB held at 0 V). The sized cell clears the trip points by 0.77 V or more, and the script rejected the 1.0 and 1.5 um storage PMOS (``tests/cases/sizing/storage_pmos_1p0.yaml`` and ``storage_pmos_1p5.yaml``). On the netlist that ``signoff extract`` writes, ``benches/wplatch_write.py`` writes both values at sf and ss, -40 °C, VDDH 3.795 V, VDDL 1.02 V, and a copy with the 0.3/0.6 um storage PMOS writes neither (``tests/test_wplatch_write.py``, run by ``make check``). The broken loop is stricter than the latch, because S rises through MN3 while SB is pulled down: a schematic run of the plan's example sizing (``tests/cases/second_review/cvsl_flip_sf_m40.sp``) writes in about 1.0 ns although the broken loop leaves SB above the trip point. The sizing's limit therefore errs on the safe side.
    * - 4
      - wplatch's D is a ratioed pass-transistor input, so ramp-driven characterisation is optimistic and D's capacitance depends on the clock state.
      - high
@@ -53,7 +53,7 @@ Runs named below are ``make check`` on the checkout of this commit (2026-12-19),
      - A spacing fault that lowered M1.b made the loader refuse the table, so no GDS was written and the crash counted as no catch.
      - medium
      - The fault's patch lowers Cnt.f from 0.11 to 0.09 um, a spacing that every source and drain column is drawn at exactly, and removes the loader's guard for Cnt.f in the copy.
-     - ``tests/test_template.py`` shows every contact of inv_1 and tiehl at exactly Cnt.f from its gate, and ``tests/test_rules.py`` shows the guard refuses 0.09 um. ``signoff``'s faults check plants the patch, builds the copy, and its drc run fails ``inv_1/Cnt.f`` (and ``tiehl/Cnt.f``). While the undrawn cells break off drc, ``signoff`` would not count a new item of ``fails = "drc:inv_1/Cnt.f"``, so the entry runs that drc as its command until every cell is drawn.
+     - ``tests/test_template.py`` shows every contact of inv_1, tiehl and wplatch at exactly Cnt.f from its gate, and ``tests/test_rules.py`` shows the guard refuses 0.09 um. ``signoff``'s faults check plants the patch, builds the copy, and its drc run fails ``inv_1/Cnt.f`` (and ``tiehl/Cnt.f`` and ``wplatch/Cnt.f``). The ThickGateOx fault of wplatch has the same hazard, because the template check refuses any gap in ThickGateOx before a GDS is written. Its patch therefore skips that check in the copy as well, and ``tests/test_template.py`` shows that the check refuses the same cut over MN4. While the undrawn cells break off drc, ``signoff`` would not count a new item of ``fails = "drc:inv_1/Cnt.f"``, so the entry runs that drc as its command until every cell is drawn.
 
 Second review
 -------------

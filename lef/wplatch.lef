@@ -7,7 +7,7 @@ MACRO wplatch
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN wplatch 0 0 ;
-  SIZE 8.16 BY 6.72 ;
+  SIZE 8.64 BY 6.72 ;
   SYMMETRY X Y ;
   SITE urlac_hv ;
   PIN D
@@ -36,11 +36,11 @@ MACRO wplatch
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.3210 ;
+    ANTENNADIFFAREA 0.3360 ;
     PORT
       LAYER Metal1 ;
-        RECT 7.515 3.43 7.675 5.38 ;
-        RECT 7.675 4.025 7.81 4.375 ;
+        RECT 7.965 3.43 8.125 5.38 ;
+        RECT 8.125 4.025 8.29 4.375 ;
     END
   END Q
   PIN VDDH
@@ -51,7 +51,7 @@ MACRO wplatch
       LAYER Metal1 ;
         RECT 3.175 4.97 3.335 6.5 ;
         RECT 6.685 5.12 6.845 6.5 ;
-        RECT 0 6.5 8.16 6.94 ;
+        RECT 0 6.5 8.64 6.94 ;
     END
   END VDDH
   PIN VDDL
@@ -60,7 +60,7 @@ MACRO wplatch
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0 0.69 8.16 0.99 ;
+        RECT 0 0.69 8.64 0.99 ;
     END
   END VDDL
   PIN VSS
@@ -69,7 +69,7 @@ MACRO wplatch
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 8.16 0.22 ;
+        RECT 0 -0.22 8.64 0.22 ;
         RECT 0.175 0.22 0.335 3.55 ;
         RECT 3.175 0.22 3.335 3.61 ;
         RECT 6.685 0.22 6.845 3.69 ;

@@ -92,9 +92,9 @@ def test_width_below_one_fails(tmp_path, width, fails):
     assert out.exists() != fails
 
 
-def test_bank_inverts_each_bit_and_holds_its_identity(tmp_path):
+def test_bank_latches_each_inverted_bit_and_holds_its_identity(tmp_path):
     binary = tmp_path / "bank_tb"
-    sources = [CASES / "bank_tb.v", ROOT / "block" / "bank.v", ROOT / "cells" / "inv_1.v", ROOT / "cells" / "tiehl.v"]
+    sources = [CASES / "bank_tb.v", ROOT / "block" / "bank.v", *(ROOT / "cells" / f"{cell}.v" for cell in ("inv_1", "tiehl", "wplatch"))]
     subprocess.run(["iverilog", "-o", str(binary), *map(str, sources)], check=True)
     output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
     print(output)

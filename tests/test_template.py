@@ -70,7 +70,7 @@ def test_planted_faults(drawn, what, plant, says):
 
 def test_spacing_drawn_at_its_value(drawn, rules):
     # The spacing fault lowers Cnt.f, so the generator must draw exactly Cnt.f between a contact and its gate.
-    for name in ("inv_1", "tiehl"):
+    for name in ("inv_1", "tiehl", "wplatch"):
         cell = drawn[name][0]
         active = cell.region("Activ")
         gates = cell.region("GatPoly") & active
@@ -79,3 +79,14 @@ def test_spacing_drawn_at_its_value(drawn, rules):
         assert contacts.separation_check(gates, space).is_empty(), f"{name}: a contact lies nearer its gate than Cnt.f"
         assert not contacts.separation_check(gates, space + 1).is_empty(), f"{name}: no contact lies at exactly Cnt.f"
 
+
+
+def test_thickgateox_cut_over_a_clock_nmos_is_refused(drawn):
+    # The ThickGateOx fault cuts the marker over MN4 and skips this guard in its copy; here the guard must refuse it.
+    cell = planted(drawn, "wplatch")
+    gates = [gate for gate in (cell.region("GatPoly") & cell.region("Activ")).each() if gate.bbox().top < nm(cell.t["nmos"][1]) + 1]
+    clock = sorted(gates, key=lambda gate: gate.bbox().left)[1].bbox()
+    cell.cut("ThickGateOx", clock.left / 1000 - 0.2, 1.81, clock.right / 1000 + 0.2, 4.01)
+    found = template_check.faults(cell)
+    print(f"MN4 at x = {clock.center().x / 1000:g} um: {found}")
+    assert any("ThickGateOx leaves part" in fault for fault in found)

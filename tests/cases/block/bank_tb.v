@@ -1,25 +1,39 @@
 // Register bank testbench
 `timescale 1ns / 1ps
 module bank_tb;
-  reg [63:0] d;
-  wire [63:0] q;
+  reg clk;
+  reg [15:0] d;
+  reg [15:0] held;
+  wire [15:0] q;
   wire [1:0] id;
   integer errors = 0;
   integer step;
 
-  bank dut (.d(d), .q(q), .id(id));
+  bank dut (.clk(clk), .d(d), .q(q), .id(id));
 
   initial begin
-    // Drive alternating, inverted and walking patterns
-    for (step = 0; step < 66; step = step + 1) begin
-      if (step == 0) d = 64'haaaa_5555_f0f0_0f0f;
-      else if (step == 1) d = ~64'haaaa_5555_f0f0_0f0f;
-      else d = 64'd1 << (step - 2);
+    // Pass alternating, inverted and walking patterns while clk is high
+    clk = 1;
+    for (step = 0; step < 18; step = step + 1) begin
+      if (step == 0) d = 16'haa55;
+      else if (step == 1) d = ~16'haa55;
+      else d = 16'd1 << (step - 2);
       #1;
       if (q !== ~d) begin
-        $display("bank_tb: d %h gives q %h", d, q);
+        $display("bank_tb: transparent, d %h gives q %h", d, q);
         errors = errors + 1;
       end
+    end
+
+    // Close the latches and change d: q must hold
+    held = q;
+    clk = 0;
+    #1;
+    d = ~d;
+    #1;
+    if (q !== held) begin
+      $display("bank_tb: closed, q moved from %h to %h", held, q);
+      errors = errors + 1;
     end
     $display("bank_tb: id %b", id);
     $display("bank_tb: %0d errors", errors);
