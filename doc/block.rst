@@ -71,7 +71,7 @@ Signals route on Metal2 to Metal5, with the pins on Metal3 and Metal4 at the die
 Figures
 -------
 
-The run is ``taskset -c 0,1 bash .ci/run`` on a fresh clone of the commit that added this page (2026-12-20), which calls ``make check``. The whole of ``make check`` took 142 s there.
+The run is ``taskset -c 0,1 bash .ci/run`` on a fresh clone of the commit that put wplatch into the bank (2026-12-20), which calls ``make check``. The whole of ``make check`` took 314 s there, of which ``make block`` took 5 s.
 
 .. list-table::
    :header-rows: 1
@@ -79,25 +79,25 @@ The run is ``taskset -c 0,1 bash .ci/run`` on a fresh clone of the commit that a
    * - Figure
      - Value
    * - Die
-     - 81.60 by 33.60 um (2,742 um2)
+     - 81.60 by 40.32 um (3,290 um2)
    * - Core
-     - 72.00 by 20.16 um in 3 rows (1,452 um2)
+     - 72.00 by 26.88 um in 4 rows (1,935 um2)
    * - Netlist cells
-     - 67 cells, 654.8 um2, 45.1 % of the core
+     - 35 cells, 1,119.3 um2, 57.8 % of the core
    * - Instances with taps and fillers
-     - 143
+     - 114
    * - Signal wire length
-     - 3,742.6 um
+     - 1,229.6 um
    * - Signal vias
-     - 462
+     - 200
    * - Router violations
      - 0
    * - Antenna violations (OpenROAD's ``check_antennas``)
      - 0
    * - Flow wall time on two cores
-     - 6.8 s (OpenROAD), 8 s for ``make block`` with the netlist and the GDS
+     - 3.6 s (OpenROAD), 5 s for ``make block`` with the netlist and the GDS
    * - ``signoff`` routed
-     - DRC: no violation. LVS: 135 devices match.
+     - DRC: no violation. LVS: 183 devices match.
 
 The wire length and via count are summed by ``block/figures.tcl`` from the stored wires of the signal nets. ``tests/test_block.py`` holds that sum to a hand count on a two-net DEF (21.44 um and three vias).
 

@@ -114,6 +114,8 @@ The sizes come from ``python3 -m urlac.sizing``, which tries the storage PMOS le
    * - 2.5, 3.0
      - rejected: the typical window is 0.15 ns
 
+On two cores the script takes 96 s for 10 write-margin runs and 6 toggle scans of 37 pulses, 222 transients in all (stage sizing of ``taskset -c 0,1 bash .ci/run`` on a fresh clone, 2026-12-20).
+
 The output inverter is deliberately slow (0.8 and 0.9 um gates). The loop from CLK through Q and inv_1 back to D sets the long end of the toggle window, and with the 0.4 and 0.45 um gates of inv_1 the window at the typical corner shrank to 0.05 ns (``tests/cases/sizing/fast_output_stage.yaml``). Q is therefore a weak output, and you should buffer it before a long wire.
 
 You must drive D from inv_1 or a stronger cell, and one inv_1 may drive only a bounded number of D pins. A schematic run of the plan's example sizing (``tests/cases/second_review/d_fanout_tt.sp`` and ``d_fanout_ss_125.sp``) shows why: one inv_1 writes one latch in 1.05 ns at tt and 1.99 ns at ss, 125 °C, two latches in 2.03 ns and 10.4 ns, and four latches not at all, because D stalls at 318 mV (tt) and 239 mV (ss). The bound for this sizing is not set yet (``plan:review:d_pins_per_driver``). Once it is, setup will be measured with that many latches writing together, and the bound goes into Liberty, into this page and into the block's netlist check.

@@ -364,6 +364,7 @@ def evaluate(search, topology, rules, folder, jobs):
     # Write at the cold points
     limit = search["limits"]["write_margin_v"]
     tasks = [(outcome, name, corner) for outcome in outcomes if outcome.holds for name, corner in search["cold_points"].items()]
+    print(f"sizing: {len(tasks)} write-margin runs on {jobs} jobs", flush=True)
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(lambda task: margins(topology, task[0].devices, task[2], folder / f"{task[0].value:g}" / task[1]), tasks))
     for (outcome, name, _), result in zip(tasks, results):
@@ -377,6 +378,7 @@ def evaluate(search, topology, rules, folder, jobs):
     # Toggle at the window corners
     limit = search["limits"]["toggle_window_ns"]
     tasks = [(outcome, name, corner) for outcome in outcomes if outcome.holds for name, corner in search["window_corners"].items()]
+    print(f"sizing: {len(tasks)} toggle scans of {len(pulses(search['pulse']))} pulses on {jobs} jobs", flush=True)
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(lambda task: toggles(topology, task[0].devices, task[2], search["pulse"],
                                                      folder / f"{task[0].value:g}" / task[1]), tasks))
