@@ -249,3 +249,15 @@ def test_committed_sizing_matches_the_schematic():
         assert float(given["w"].rstrip("u")) == pytest.approx(size["w"]), words[0]
         assert float(given["l"].rstrip("u")) == pytest.approx(size["l"]), words[0]
         assert int(given["ng"]) == size.get("fingers", 1), words[0]
+
+
+def test_layout_refuses_a_missing_or_garbled_sizing(rules, tmp_path):
+    from urlac.layout import wplatch
+    from urlac.layout.draw import LayoutError
+
+    with pytest.raises(LayoutError, match="wplatch: the sizing .* can't be read"):
+        wplatch.draw(rules, tmp_path / "absent.yaml")
+    garbled = tmp_path / "sizing.yaml"
+    garbled.write_text("wplatch:\n  devices:\n    MN1: {w: wide, l: 0.45}\n")
+    with pytest.raises(LayoutError, match="wplatch.devices.MN1.w is 'wide', not a number"):
+        wplatch.draw(rules, garbled)

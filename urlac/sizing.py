@@ -65,27 +65,35 @@ def table(where, value, keys):
     return value
 
 
-def load_search(path=SEARCH):
-    """The search file's wplatch table, checked for every key the sizing reads."""
+def wplatch_table(path, kind, keys):
+    """The wplatch table of a YAML file, with the keys that the caller reads."""
     path = Path(path)
     try:
         found = yaml.safe_load(path.read_text())
     except OSError as error:
-        raise SizingError(f"the search file {path} can't be read: {error}") from None
+        raise SizingError(f"the {kind} {path} can't be read: {error}") from None
     except yaml.YAMLError as error:
-        raise SizingError(f"the search file {path} is garbled YAML: {error}") from None
-    cell = table("wplatch", (found or {}).get("wplatch") if isinstance(found, dict) else None,
-                 ("devices", "search", "limits", "cold_points", "window_corners", "pulse"))
+        raise SizingError(f"the {kind} {path} is garbled YAML: {error}") from None
+    return table("wplatch", found.get("wplatch") if isinstance(found, dict) else None, keys)
 
-    # Devices
-    devices = {}
-    for name, size in table("wplatch.devices", cell["devices"], ()).items():
+
+def device_sizes(given):
+    """{device: {w, l, fingers}} from a devices table."""
+    sizes = {}
+    for name, size in table("wplatch.devices", given, ()).items():
         size = table(f"wplatch.devices.{name}", size, ("w", "l"))
         fingers = size.get("fingers", 1)
         if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
             raise SizingError(f"wplatch.devices.{name}.fingers is {fingers!r}, not a whole number above 0")
-        devices[name] = {"w": number(f"wplatch.devices.{name}.w", size["w"]),
-                         "l": number(f"wplatch.devices.{name}.l", size["l"]), "fingers": fingers}
+        sizes[name] = {"w": number(f"wplatch.devices.{name}.w", size["w"]),
+                       "l": number(f"wplatch.devices.{name}.l", size["l"]), "fingers": fingers}
+    return sizes
+
+
+def load_search(path=SEARCH):
+    """The search file's wplatch table, checked for every key the sizing reads."""
+    cell = wplatch_table(path, "search file", ("devices", "search", "limits", "cold_points", "window_corners", "pulse"))
+    devices = device_sizes(cell["devices"])
 
     # Searched values
     search = table("wplatch.search", cell["search"], ("devices", "key", "values"))
@@ -143,20 +151,7 @@ def read_schematic(path):
 
 def devices(path=SIZING):
     """{device: {w, l, fingers}} of wplatch from the committed sizing."""
-    path = Path(path)
-    try:
-        found = yaml.safe_load(path.read_text())
-    except OSError as error:
-        raise SizingError(f"the sizing {path} can't be read: {error}") from None
-    except yaml.YAMLError as error:
-        raise SizingError(f"the sizing {path} is garbled YAML: {error}") from None
-    given = table("wplatch.devices", (found or {}).get("wplatch", {}).get("devices") if isinstance(found, dict) else None, ())
-    sizes = {}
-    for name, size in given.items():
-        size = table(f"wplatch.devices.{name}", size, ("w", "l"))
-        sizes[name] = {"w": number(f"wplatch.devices.{name}.w", size["w"]), "l": number(f"wplatch.devices.{name}.l", size["l"]),
-                       "fingers": size.get("fingers", 1)}
-    return sizes
+    return device_sizes(wplatch_table(path, "sizing", ("devices",))["devices"])
 
 
 def pulses(scan):
