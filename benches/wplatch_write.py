@@ -8,9 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-import yaml  # noqa: E402
-
-from urlac.sizing import SizingError, run  # noqa: E402
+from urlac.sizing import SizingError, load_search, run  # noqa: E402
 
 HOLD_NS = 20.0
 
@@ -77,14 +75,14 @@ def main(argv=None):
     try:
         if not netlist.is_file():
             raise SizingError(f"the netlist {netlist} is missing; run signoff extract first")
-        points = yaml.safe_load(Path(args.points).read_text())["wplatch"]["cold_points"]
+        points = load_search(args.points)["cold_points"]
         for name, point in points.items():
             found = figures(run(deck(netlist, point), Path(args.runs) / name))
             faults = judge(found, point["vddh"])
             print(f"write: {name}: Q = {found['new0']:.3f} V after writing 0, {found['new1']:.3f} V after writing 1"
                   f" ({'both written' if not faults else '; '.join(faults)})")
             failed += [f"{name}: {fault}" for fault in faults]
-    except (SizingError, OSError, KeyError, TypeError, yaml.YAMLError) as error:
+    except (SizingError, OSError) as error:
         print(f"write: {error}", file=sys.stderr)
         return 1
     if failed:

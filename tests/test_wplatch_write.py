@@ -67,3 +67,10 @@ def test_planted_short_storage_pmos_fails(tmp_path, capsys):
     out = capsys.readouterr().out
     print(out)
     assert status == 1 and "write: FAIL" in out
+
+
+def test_garbled_points_fail(tmp_path, capsys):
+    points = tmp_path / "points.yaml"
+    points.write_text("wplatch: {cold_points: {sf_m40C: {process: sf}}}\n")
+    status = wplatch_write.main(["--netlist", str(EXTRACTED), "--points", str(points), "--runs", str(tmp_path / "runs")])
+    assert status == 1 and "is missing" in capsys.readouterr().err

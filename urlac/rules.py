@@ -93,15 +93,20 @@ def section(table, name, keys):
     return found
 
 
+def read_yaml(path, kind, error=RuleError):
+    """A YAML file's contents, or the error class raised with what went wrong."""
+    try:
+        return yaml.safe_load(Path(path).read_text())
+    except OSError as failure:
+        raise error(f"the {kind} {path} can't be read: {failure}") from None
+    except yaml.YAMLError as failure:
+        raise error(f"the {kind} {path} is garbled YAML: {failure}") from None
+
+
 def load(path=TABLE, kit=None):
     """Read the rule table and refuse anything that the generator must not draw from."""
     path = Path(path)
-    try:
-        table = yaml.safe_load(path.read_text())
-    except OSError as error:
-        raise RuleError(f"the rule table {path} can't be read: {error}") from None
-    except yaml.YAMLError as error:
-        raise RuleError(f"the rule table {path} is garbled YAML: {error}") from None
+    table = read_yaml(path, "rule table")
     if not isinstance(table, dict):
         raise RuleError(f"the rule table {path} holds no sections")
     kit = kit_rules() if kit is None else kit

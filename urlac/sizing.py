@@ -12,7 +12,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-import yaml
 
 from . import rules as rule_table
 
@@ -67,13 +66,7 @@ def table(where, value, keys):
 
 def wplatch_table(path, kind, keys):
     """The wplatch table of a YAML file, with the keys that the caller reads."""
-    path = Path(path)
-    try:
-        found = yaml.safe_load(path.read_text())
-    except OSError as error:
-        raise SizingError(f"the {kind} {path} can't be read: {error}") from None
-    except yaml.YAMLError as error:
-        raise SizingError(f"the {kind} {path} is garbled YAML: {error}") from None
+    found = rule_table.read_yaml(path, kind, SizingError)
     return table("wplatch", found.get("wplatch") if isinstance(found, dict) else None, keys)
 
 
