@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 STAMP := build/.installed
 BLOCK := build/block
 
-.PHONY: all cells views sizing extracted block test signoff check clean
+.PHONY: all cells views sizing extracted characterise lib block test signoff check clean
 
 all: cells
 
@@ -32,10 +32,22 @@ sizing: $(STAMP)
 	@start=$$(date +%s); $(PYTHON) -m urlac.sizing --out build/rules/sizing.yaml --runs build/sizing --jobs $$(nproc) || exit $$?; \
 	echo "stage sizing: $$(( $$(date +%s) - start )) s"
 
-# Extract the drawn cells for the benches that the tests run
+# Extract the characterised cells, for the characteriser and the benches that the tests run
 extracted: views
-	@start=$$(date +%s); signoff extract signoff/urlac.toml wplatch > build/extract.log 2>&1 || { tail -n 20 build/extract.log; exit 1; }; \
+	@start=$$(date +%s); signoff extract signoff/urlac.toml inv_1 tiehl wplatch > build/extract.log 2>&1 || { tail -n 20 build/extract.log; exit 1; }; \
 	echo "stage extracted: $$(( $$(date +%s) - start )) s"
+
+# Characterise the extracted cells into build/lib, and write the models' delays from lib/ into build/cells;
+# signoff compares both with the committed views
+characterise: extracted
+	@start=$$(date +%s); $(PYTHON) -m urlac.characterise --out build/lib --runs build/char --jobs $$(nproc) || exit $$?; \
+	$(PYTHON) -m urlac.characterise.specify --lib lib --out build/cells > /dev/null || exit $$?; \
+	echo "stage characterise: $$(( $$(date +%s) - start )) s"
+
+# Commit the characterised Liberty, then write the models' delays from it
+lib: characterise
+	mkdir -p lib && cp build/lib/*.lib lib/
+	$(PYTHON) -m urlac.characterise.specify --lib lib --out cells
 
 # Place and route the register bank on the drawn cells, and stream its GDS
 block: views
@@ -51,10 +63,10 @@ test: $(STAMP)
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests || exit $$?; \
 	echo "stage tests: $$(( $$(date +%s) - start )) s"
 
-signoff: block sizing
+signoff: block sizing characterise
 	signoff run signoff/urlac.toml
 
-check: block sizing extracted test
+check: block sizing characterise test
 	@start=$$(date +%s); status=0; signoff run signoff/urlac.toml || status=$$?; \
 	echo "stage signoff: $$(( $$(date +%s) - start )) s"; \
 	echo; echo "Open items in signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending; exit $$status

@@ -36,7 +36,8 @@ def test_undrawn_cells_are_pending():
     for cell in undrawn:
         for check in DRAWN_CHECKS:
             assert f"urlac:{check}:{cell}" in pending, f"{cell} has no pending row for {check}"
-        assert f"urlac:logic:{cell}/*" in pending
+        for check in ("logic", "liberty", "arcs"):
+            assert f"urlac:{check}:{cell}/*" in pending, f"{cell} has no pending row for {check}"
 
 
 def test_drawn_cells_are_not_pending():

@@ -1,0 +1,5 @@
+# urlac characterisation
+
+
+class CharacteriseError(Exception):
+    pass

@@ -1,0 +1,287 @@
+# Characterisation decks
+
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+from urlac.characterise import CharacteriseError
+from urlac.characterise.grids import ROOT
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+EXTRACTED = ROOT / "build" / "extracted"
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+OPTIONS = "noinit method=gear reltol=1e-3 trtol=0.15 abstol=1e-13 chgtol=1e-17"
+LONGEST_STEP = "1e-10"
+LEAD = 0.3e-9
+MARGIN = 0.05e-9
+QUICK_EDGE = 0.05e-9
+SETTLE_D = 0.5e-9
+
+environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                 keep_trailing_newline=True)
+
+
+@dataclass
+class Job:
+    """One ngspice process: a table, or a search over a table's points."""
+    name: str
+    corner: object
+    cell: str
+    kind: str
+    deck: str
+    transients: int
+    meta: dict = field(default_factory=dict)
+
+
+def seconds(value):
+    return f"{value:.6g}"
+
+
+def ports(cell, netlist=None):
+    """The port order of the extracted cell."""
+    path = Path(netlist or EXTRACTED / f"{cell}.spice")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharacteriseError(f"the extracted netlist of {cell} can't be read ({error}); run make extracted") from None
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*)$", text)
+    if not found:
+        raise CharacteriseError(f"{path} has no .subckt {cell}")
+    return found[1].split()
+
+
+def models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharacteriseError("PDK_ROOT is not set, so the kit's models can't be found")
+    return f"{root}/{MODELS}"
+
+
+def common(corner, cell, title, netlists):
+    return {"title": title, "models": models(), "corner": corner, "options": OPTIONS, "cell": cell,
+            "netlists": [str(path) for path in netlists]}
+
+
+def levels(corner, pin):
+    """(low, high) of an input: CLK swings to VDDL, every other pin to VDDH."""
+    return (0.0, corner.vddl) if pin == "CLK" else (0.0, corner.vddh)
+
+
+def ramp(low, high, times, start_high=False):
+    """PWL text of a pin whose edges are centred at times, each lasting slew over the slew span."""
+    level = [high, low] if start_high else [low, high]
+    points, current = [f"0 {level[0]:g}"], 0
+    for at in times:
+        points.append(f"'{seconds(at)}-slew*{{half}}' {level[current]:g}")
+        current = 1 - current
+        points.append(f"'{seconds(at)}+slew*{{half}}' {level[current]:g}")
+    return " ".join(points)
+
+
+def step(slew):
+    return seconds(min(max(slew * 1e-9 / 10, 2e-12), 20e-12))
+
+
+def grid_points(grids, cell, loads=None, slews=None):
+    slews = grids["slew"] if slews is None else slews
+    loads = grids["cells"][cell]["load"] if loads is None else loads
+    return [{"key": f"{i}.{j}", "slew": seconds(slew * 1e-9), "load": seconds(load * 1e-12), "step": step(slew)}
+            for i, slew in enumerate(slews) for j, load in enumerate(loads)]
+
+
+def edges_job(grids, corner, cell, name, pin, held, out, sense, points, start=None, windows=None, charge=False, settle=None):
+    """A deck in which pin makes a rising then a falling edge at every point."""
+    span = grids["thresholds"]["slew_upper"] - grids["thresholds"]["slew_lower"]
+    half = 0.5 / span
+    slowest = max(float(point["slew"]) for point in points)
+    edge = slowest / span / 2
+    settle = (settle or grids["cells"][cell]["settle"][corner.name]) * 1e-9
+    first = LEAD + edge
+    second = first + 2 * edge + settle
+    end = second + edge + settle
+    low, high = levels(corner, pin)
+    order = ports(cell)
+    vddh = corner.vddh
+    windows = windows or []
+    for at, stop, way in ((first, second, "rise"), (second, end, "fall")):
+        window = {"name": f"{pin}_{way}", "at": seconds(at), "start": seconds(at - edge - MARGIN), "stop": seconds(stop - edge - MARGIN if stop != end else end - MARGIN),
+                  "out": None, "charge": pin if charge else None}
+        if sense:
+            moves = way if sense == "positive" else {"rise": "fall", "fall": "rise"}[way]
+            lower, upper = (grids["thresholds"][key] * vddh for key in ("slew_lower", "slew_upper"))
+            window |= {"out": moves, "slew_from": f"{lower:.6g}" if moves == "rise" else f"{upper:.6g}",
+                       "slew_to": f"{upper:.6g}" if moves == "rise" else f"{lower:.6g}"}
+        windows.append(window)
+    sources = [{"pin": pin, "pwl": ramp(low, high, [first, second]).replace("{half}", f"{half:.6g}")}]
+    sources += [{"pin": other, "pwl": f"0 {volts:g} 1 {volts:g}"} for other, volts in held.items()]
+    nets = {port: port.lower() for port in order}
+    deck = environment.get_template("edges.cir.j2").render(
+        **common(corner, cell, f"{cell} {name} at {corner.name}", [EXTRACTED / f"{cell}.spice"]),
+        sources=sources, ports=" ".join(nets[port] for port in order), out=out, out_mid=f"{grids['thresholds']['output'] * vddh:.6g}",
+        points=points, windows=windows, start=start or {}, end=seconds(end), longest=LONGEST_STEP)
+    return Job(f"{cell}.{name}", corner, cell, "edges", deck, len(points),
+               {"windows": windows, "pin": pin, "out": out, "vddh": vddh, "swing": high - low})
+
+
+def clock_job(grids, corner):
+    """CLK to Q of wplatch: CLK rises with D high, falls, D falls, and CLK rises again."""
+    cell, span = "wplatch", grids["thresholds"]["slew_upper"] - grids["thresholds"]["slew_lower"]
+    points = grid_points(grids, cell)
+    edge = max(grids["slew"]) * 1e-9 / span / 2
+    settle = grids["cells"][cell]["settle"][corner.name] * 1e-9
+    rise1 = LEAD + edge
+    fall1 = rise1 + 2 * edge + settle
+    data = fall1 + edge + SETTLE_D
+    rise2 = data + SETTLE_D + edge
+    end = rise2 + edge + settle
+    vddh, vddl = corner.vddh, corner.vddl
+    lower, upper = (grids["thresholds"][key] * vddh for key in ("slew_lower", "slew_upper"))
+    windows = [
+        {"name": "CLK_rise_Q_rise", "at": seconds(rise1), "start": seconds(rise1 - edge - MARGIN), "stop": seconds(fall1 - edge - MARGIN),
+         "out": "rise", "slew_from": f"{lower:.6g}", "slew_to": f"{upper:.6g}", "charge": None},
+        {"name": "CLK_fall", "at": seconds(fall1), "start": seconds(fall1 - edge - MARGIN), "stop": seconds(data - 2 * QUICK_EDGE),
+         "out": None, "charge": None},
+        {"name": "CLK_rise_Q_fall", "at": seconds(rise2), "start": seconds(rise2 - edge - MARGIN), "stop": seconds(end - MARGIN),
+         "out": "fall", "slew_from": f"{upper:.6g}", "slew_to": f"{lower:.6g}", "charge": None}]
+    half = 0.5 / span
+    sources = [{"pin": "CLK", "pwl": ramp(0, vddl, [rise1, fall1, rise2]).replace("{half}", f"{half:.6g}")},
+               {"pin": "D", "pwl": f"0 {vddh:g} {seconds(data - QUICK_EDGE / 2)} {vddh:g} {seconds(data + QUICK_EDGE / 2)} 0"}]
+    order = ports(cell)
+    deck = environment.get_template("edges.cir.j2").render(
+        **common(corner, cell, f"{cell} CLK to Q at {corner.name}", [EXTRACTED / f"{cell}.spice"]),
+        sources=sources, ports=" ".join(port.lower() for port in order), out="Q", out_mid=f"{grids['thresholds']['output'] * vddh:.6g}",
+        points=points, windows=windows, start={"s": 0, "sb": f"{vddh:g}"}, end=seconds(end), longest=LONGEST_STEP)
+    return Job(f"{cell}.CLK", corner, cell, "edges", deck, len(points), {"windows": windows, "pin": "CLK", "out": "Q", "vddh": vddh, "swing": vddl})
+
+
+def constraint_job(grids, corner, kind, edge):
+    """A search at each point of a 3 by 3 setup, hold or pulse-width table of wplatch.
+
+    Setup and pulse width are taken with inv_1 driving D, hold with a ramp on D.
+    """
+    cell = "wplatch"
+    search = grids["search"]
+    span = grids["thresholds"]["slew_upper"] - grids["thresholds"]["slew_lower"]
+    half = f"{0.5 / span:.6g}"
+    slews = grids["constraint_slew"]
+    longest = max(slews) * 1e-9 / span
+    settle = grids["cells"][cell]["settle"][corner.name] * 1e-9
+    vddh, vddl = corner.vddh, corner.vddl
+    first = search["first"][kind]
+    reach = (max(first[1], -first[0]) + 2 ** (search["widen"] + 2) * search["window"]) * 1e-9
+    new = 1 if edge == "rise" else 0
+    old = 1 - new
+    mid = grids["thresholds"]["input"] * vddh
+    # Start each row from the first bracket, and each later point from its neighbour in the row
+    points = [{"key": f"{i}.{j}", "related": seconds(related * 1e-9), "constrained": seconds(constrained * 1e-9),
+               "first": j == 0, "steps": search["first_steps"] if j == 0 else search["steps"],
+               "least": f"{(related + constrained) / span / 2 + 0.01:.6g}" if kind == "pulse" else None}
+              for i, related in enumerate(slews) for j, constrained in enumerate(slews)]
+    netlists = [EXTRACTED / f"{cell}.spice", EXTRACTED / "inv_1.spice"]
+    instances = ["X1 d clk q vddh vddl vss wplatch"]
+    start, seen = {}, False
+    measures = []
+    if kind == "setup":
+        # Close the latch at clock, with D arriving x earlier through inv_1
+        clock = LEAD + reach + longest
+        end = clock + longest / 2 + settle
+        a_old, a_new = (vddh if old == 0 else 0), (0 if old == 0 else vddh)
+        sources = [{"pin": "CLK", "value": f"pwl(0 {vddl:g} '{seconds(clock)}-rslew*{half}' {vddl:g} '{seconds(clock)}+rslew*{half}' 0)"},
+                   {"pin": "A", "value": f"pwl(0 {a_old:g} '{seconds(clock)}-x*1e-9-cslew*{half}' {a_old:g} '{seconds(clock)}-x*1e-9+cslew*{half}' {a_new:g})"}]
+        instances.append("XD a d vddh vddl vss inv_1")
+        measures = [f"meas tran arrival when v(d)={mid:.6g} {edge}=1", f"meas tran qend find v(q) at={seconds(end - MARGIN)}",
+                    f"let seenv = ({seconds(clock)} - arrival) * 1e9"]
+        seen = True
+    elif kind == "hold":
+        # Close the latch at clock, and move D x later from a ramp
+        clock = LEAD + longest + max(0.0, -first[0] * 1e-9) + reach
+        end = clock + reach + longest + settle
+        sources = [{"pin": "CLK", "value": f"pwl(0 {vddl:g} '{seconds(clock)}-rslew*{half}' {vddl:g} '{seconds(clock)}+rslew*{half}' 0)"},
+                   {"pin": "D", "value": f"pwl(0 {old * vddh:g} '{seconds(clock)}+x*1e-9-cslew*{half}' {old * vddh:g} '{seconds(clock)}+x*1e-9+cslew*{half}' {new * vddh:g})"}]
+        extreme = "max" if old == 0 else "min"
+        measures = [f"meas tran qend find v(q) at={seconds(end - MARGIN)}", f"meas tran qworst {extreme} v(q) from={seconds(clock)} to={seconds(end - MARGIN)}"]
+    else:
+        # Open the latch for x with D already at the new value through inv_1
+        clock = LEAD + longest
+        end = clock + reach + longest + settle
+        sources = [{"pin": "CLK", "value": f"pwl(0 0 '{seconds(clock)}-cslew*{half}' 0 '{seconds(clock)}+cslew*{half}' {vddl:g} "
+                                           f"'{seconds(clock)}+x*1e-9-rslew*{half}' {vddl:g} '{seconds(clock)}+x*1e-9+rslew*{half}' 0)"},
+                   {"pin": "A", "value": f"{(1 - new) * vddh:g}"}]
+        instances.append("XD a d vddh vddl vss inv_1")
+        start = {"x1.s": f"{old * vddh:g}", "x1.sb": f"{new * vddh:g}"}
+        measures = [f"meas tran qend find v(q) at={seconds(end - MARGIN)}"]
+    if kind == "hold":
+        okay = f"(qworst lt {0.1 * vddh:.6g}) and (qend lt {0.1 * vddh:.6g})" if old == 0 else f"(qworst gt {0.9 * vddh:.6g}) and (qend gt {0.9 * vddh:.6g})"
+    else:
+        okay = f"qend gt {0.9 * vddh:.6g}" if new == 1 else f"qend lt {0.1 * vddh:.6g}"
+    load = grids["cells"][cell]["load"][0] * 1e-12
+    deck = environment.get_template("constraint.cir.j2").render(
+        **common(corner, cell, f"{cell} {kind} of D {edge} at {corner.name}", netlists),
+        sources=sources, instances=instances, load=seconds(load), start=start, points=points, first=first,
+        window=search["window"], widen=search["widen"], kind=kind, measures=measures, okay=okay, seen=seen,
+        step=seconds(min(max(min(grids["constraint_slew"]) * 1e-9 / 10, 2e-12), 20e-12)), end=seconds(end), longest=LONGEST_STEP)
+    most = sum(2 * (search["widen"] + 1) + point["steps"] for point in points)
+    return Job(f"{cell}.{kind}.{edge}", corner, cell, "constraint", deck, most, {"kind": kind, "edge": edge})
+
+
+def leakage_job(grids, corner, cell):
+    """The supply power of each settled state."""
+    order = ports(cell)
+    vddh, vddl = corner.vddh, corner.vddl
+    if cell == "inv_1":
+        states = [({"A": 0}, {}), ({"A": 1}, {})]
+    elif cell == "tiehl":
+        states = [({}, {})]
+    else:
+        states = [({"CLK": clock, "D": data}, {"s": stored * vddh, "sb": (1 - stored) * vddh})
+                  for clock in (0, 1) for data in (0, 1) for stored in (0, 1) if not clock or stored == data]
+    outputs = {"inv_1": ["Y"], "tiehl": ["HI", "LO"], "wplatch": ["Q"]}[cell]
+    found = []
+    for index, (inputs, start) in enumerate(states, 1):
+        key = "&".join(f"{'' if level else '!'}{pin}" for pin, level in inputs.items())
+        if cell == "wplatch":
+            key += f"&{'' if start['s'] else '!'}Q"
+        volts = {pin: (vddl if pin == "CLK" else vddh) * level for pin, level in inputs.items()}
+        nets = {port: "0" if port == "VSS" else f"{port.lower()}{index}" for port in order}
+        found.append({"index": index, "key": key or "1", "inputs": volts, "start": start, "outputs": outputs,
+                      "ports": " ".join(nets[port] for port in order)})
+    deck = environment.get_template("leakage.cir.j2").render(
+        **common(corner, cell, f"{cell} leakage at {corner.name}", [EXTRACTED / f"{cell}.spice"]), states=found)
+    return Job(f"{cell}.leakage", corner, cell, "leakage", deck, 0, {"states": found})
+
+
+def plan(grids):
+    """Every job of every corner, longest first, in a fixed order."""
+    jobs = []
+    for corner in grids["corners"]:
+        vddh, vddl = corner.vddh, corner.vddl
+        first_slew = [grids["slew"][0]]
+        light = [grids["cells"]["wplatch"]["load"][0]]
+        for kind in ("setup", "hold", "pulse"):
+            for edge in ("rise", "fall"):
+                jobs.append(constraint_job(grids, corner, kind, edge))
+        jobs.append(clock_job(grids, corner))
+        jobs.append(edges_job(grids, corner, "wplatch", "D", "D", {"CLK": vddl}, "Q", "positive", grid_points(grids, "wplatch")))
+        jobs.append(edges_job(grids, corner, "inv_1", "A", "A", {}, "Y", "negative", grid_points(grids, "inv_1")))
+
+        # Input pins: energy where the output holds, and charge at the first slew
+        jobs.append(edges_job(grids, corner, "wplatch", "D.closed", "D", {"CLK": 0}, "Q", None,
+                              grid_points(grids, "wplatch", light), {"s": 0, "sb": f"{vddh:g}"}, charge=True))
+        jobs.append(edges_job(grids, corner, "wplatch", "D.open", "D", {"CLK": vddl}, "Q", None,
+                              grid_points(grids, "wplatch", light, first_slew), charge=True))
+        for level in (0, 1):
+            jobs.append(edges_job(grids, corner, "wplatch", f"CLK.D{level}", "CLK", {"D": level * vddh}, "Q", None,
+                                  grid_points(grids, "wplatch", light), {"s": f"{level * vddh:g}", "sb": f"{(1 - level) * vddh:g}"}, charge=True))
+        jobs.append(edges_job(grids, corner, "inv_1", "A.charge", "A", {}, "Y", None,
+                              grid_points(grids, "inv_1", [grids["cells"]["inv_1"]["load"][0]], first_slew), charge=True))
+        for cell in ("inv_1", "tiehl", "wplatch"):
+            jobs.append(leakage_job(grids, corner, cell))
+    return jobs
+
+
+def transients(jobs):
+    """The most transients that the jobs can run."""
+    return sum(job.transients for job in jobs)

@@ -1,0 +1,138 @@
+# Characterisation grids and corners
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from urlac.characterise import CharacteriseError
+from urlac.rules import read_yaml
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+GRIDS = ROOT / "rules" / "characterise.yaml"
+LIMITS = ROOT / "signoff" / "urlac.limits.toml"
+CELLS = ("inv_1", "tiehl", "wplatch")
+KINDS = ("setup", "hold", "pulse")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vddh: float
+    vddl: float
+
+
+def rising(where, values, count):
+    """A list of count positive numbers that rise."""
+    if not isinstance(values, list) or len(values) != count:
+        raise CharacteriseError(f"{where} must list {count} numbers, and holds {values!r}")
+    for value in values:
+        positive(where, value)
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise CharacteriseError(f"{where} does not rise: {values}")
+    return [float(value) for value in values]
+
+
+def positive(where, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise CharacteriseError(f"{where} is {value!r}, not a positive number")
+    return float(value)
+
+
+def section(table, key, kind=dict):
+    if key not in table:
+        raise CharacteriseError(f"the grids have no {key}")
+    if not isinstance(table[key], kind):
+        raise CharacteriseError(f"{key} in the grids is garbled: {table[key]!r}")
+    return table[key]
+
+
+def corners(names, path=LIMITS):
+    """The named corners, as the specification's limits file states them."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise CharacteriseError(f"the limits file {path} can't be read: {error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"the limits file {path} is garbled: {error}") from None
+    stated = {entry.get("name"): entry for entry in table.get("corner", [])}
+    found = []
+    for name in names:
+        if name not in stated:
+            raise CharacteriseError(f"corner {name} is not in {Path(path).name}")
+        entry = stated[name]
+        try:
+            found.append(Corner(name, entry["process"], float(entry["temp"]), float(entry["vdd"]), float(entry["params"]["vddl"])))
+        except (KeyError, TypeError, ValueError):
+            raise CharacteriseError(f"corner {name} in {Path(path).name} lacks its process, temp, vdd or params.vddl") from None
+    return found
+
+
+def load(path=GRIDS, limits=LIMITS):
+    """Read the grids and refuse any that the characteriser can't use."""
+    table = read_yaml(path, "grids", CharacteriseError)
+    if not isinstance(table, dict):
+        raise CharacteriseError(f"the grids {path} hold no sections")
+    names = section(table, "corners", list)
+    if not names or len(set(names)) != len(names):
+        raise CharacteriseError(f"corners in the grids is empty or repeats a name: {names}")
+    grids = {"corners": corners(names, limits)}
+
+    # Read the thresholds
+    thresholds = section(table, "thresholds")
+    for key in ("input", "output", "slew_lower", "slew_upper"):
+        value = positive(f"thresholds.{key}", thresholds.get(key))
+        if value >= 100:
+            raise CharacteriseError(f"thresholds.{key} is {value}, not under 100 %")
+    if thresholds["slew_upper"] <= thresholds["slew_lower"]:
+        raise CharacteriseError("thresholds.slew_upper is not above slew_lower")
+    grids["thresholds"] = {key: thresholds[key] / 100 for key in ("input", "output", "slew_lower", "slew_upper")}
+
+    # Read the indices
+    grids["slew"] = rising("slew", table.get("slew"), 5)
+    grids["constraint_slew"] = rising("constraint_slew", table.get("constraint_slew"), 3)
+    grids["max_transition"] = positive("max_transition", table.get("max_transition"))
+    grids["max_transition_corner"] = table.get("max_transition_corner")
+    if grids["max_transition_corner"] not in names:
+        raise CharacteriseError(f"max_transition_corner is {grids['max_transition_corner']!r}, not one of the corners")
+
+    # Read each cell's loads and settling times
+    cells = section(table, "cells")
+    if missing := [cell for cell in CELLS if cell not in cells]:
+        raise CharacteriseError(f"cells in the grids lacks {missing[0]}")
+    grids["cells"] = {}
+    for name in CELLS:
+        given = cells[name] or {}
+        if name == "tiehl":
+            grids["cells"][name] = {}
+            continue
+        settle = given.get("settle")
+        if not isinstance(settle, dict):
+            raise CharacteriseError(f"cells.{name}.settle is missing")
+        for corner in grids["corners"]:
+            if corner.name not in settle:
+                raise CharacteriseError(f"cells.{name}.settle has no time for corner {corner.name}")
+        grids["cells"][name] = {"load": rising(f"cells.{name}.load", given.get("load"), 5),
+                                "settle": {corner.name: positive(f"cells.{name}.settle.{corner.name}", settle[corner.name])
+                                           for corner in grids["corners"]}}
+
+    # Read the search
+    search = section(table, "search")
+    first = search.get("first")
+    if not isinstance(first, dict):
+        raise CharacteriseError("search.first is missing")
+    grids["search"] = {"first": {}}
+    for kind in KINDS:
+        pair = first.get(kind)
+        if not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(end, (int, float)) for end in pair) or pair[0] >= pair[1]:
+            raise CharacteriseError(f"search.first.{kind} must be [low, high] with high above low, and is {pair!r}")
+        grids["search"]["first"][kind] = [float(end) for end in pair]
+    grids["search"]["window"] = positive("search.window", search.get("window"))
+    for key in ("first_steps", "steps", "widen"):
+        value = search.get(key)
+        if isinstance(value, bool) or not isinstance(value, int) or value < (0 if key == "widen" else 1):
+            raise CharacteriseError(f"search.{key} is {value!r}, not a whole number of steps")
+        grids["search"][key] = value
+    return grids

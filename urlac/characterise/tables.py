@@ -1,0 +1,155 @@
+# Liberty tables from the runs
+
+import re
+
+import numpy as np
+
+from urlac.characterise import CharacteriseError
+from urlac.characterise.grids import ROOT
+
+LEF = ROOT / "lef"
+
+
+class Results:
+    """The values of one corner's runs, by job name, refusing any that is missing."""
+
+    def __init__(self, corner, values):
+        self.corner, self.values = corner, values
+
+    def get(self, job, *key):
+        try:
+            return self.values[job][tuple(key)]
+        except KeyError:
+            raise CharacteriseError(f"{' '.join(key)} of {job} is missing at corner {self.corner.name}") from None
+
+    def grid(self, job, quantity, window, rows, columns):
+        return np.array([[self.get(job, quantity, window, f"{i}.{j}") for j in range(columns)] for i in range(rows)])
+
+
+def monotonic(name, table):
+    """Refuse a delay or slew table that falls as the load grows."""
+    for row, values in enumerate(table):
+        if (np.diff(values) < 0).any():
+            raise CharacteriseError(f"{name} falls as the load grows, in row {row}: " + ", ".join(f"{value:.4g}" for value in values))
+    return table
+
+
+def area(cell, folder=LEF):
+    path = folder / f"{cell}.lef"
+    try:
+        found = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", path.read_text())
+    except OSError as error:
+        raise CharacteriseError(f"the LEF of {cell} can't be read: {error}") from None
+    if not found:
+        raise CharacteriseError(f"{path} states no SIZE")
+    return float(found[1]) * float(found[2])
+
+
+def crossing(loads, slews, limit):
+    """The load at which the slowest output edge reaches the limit, within the table's loads."""
+    worst = np.max(slews, axis=0)
+    if worst[0] >= limit:
+        raise CharacteriseError(f"the output slew is {worst[0]:.4g} ns at the lightest load, past max_transition {limit:g} ns")
+    if worst[-1] <= limit:
+        return loads[-1]
+    at = int(np.argmax(worst > limit))
+    return float(np.interp(limit, worst[at - 1:at + 1], loads[at - 1:at + 1]))
+
+
+def energies(results, job, window, grids, cell, rises):
+    """Internal energy of each point in pJ: the supplies' energy, less the load's CV2 on a rising output."""
+    loads = np.array(grids["cells"][cell]["load"]) * 1e-12
+    energy = results.grid(job, "energy", window, 5, 5)
+    if rises:
+        energy = energy - loads[None, :] * results.corner.vddh ** 2
+    return energy * 1e12
+
+
+def arc(results, grids, cell, job, windows, sense, kind):
+    """One timing arc: 5 by 5 delay, slew and internal energy on each output edge."""
+    found = {"sense": sense, "kind": kind}
+    for edge, window in windows.items():
+        delay = monotonic(f"{cell} {job} cell_{edge}", results.grid(job, "delay", window, 5, 5) * 1e9)
+        slew = monotonic(f"{cell} {job} {edge}_transition", results.grid(job, "slew", window, 5, 5) * 1e9)
+        if (slew <= 0).any():
+            raise CharacteriseError(f"{cell} {job} {edge}_transition holds a slew of zero or less")
+        found[edge] = {"delay": delay, "slew": slew, "energy": energies(results, job, window, grids, cell, edge == "rise")}
+    return found
+
+
+def charge(results, job, window, swing):
+    """Charge over swing at the first point, in pF."""
+    return abs(results.get(job, "charge", window, "0.0")) / swing * 1e12
+
+
+def pin_energy(results, job, pin):
+    """The 1 by 5 internal energy of an input edge that leaves the output, in pJ."""
+    return {edge: np.array([results.get(job, "energy", f"{pin}_{edge}", f"{i}.0") for i in range(5)]) * 1e12
+            for edge in ("rise", "fall")}
+
+
+def constraint(results, job, count):
+    return np.array([[results.get(job, job.split(".")[1], f"{i}.{j}") for j in range(count)] for i in range(count)])
+
+
+def leakage(results, job, keys):
+    return {key: results.get(job, "leakage", key) * 1e12 for key in keys}
+
+
+def cells(results, grids, slowest):
+    """Every cell's Liberty data at one corner. slowest holds the slow corner's results, which set max_capacitance."""
+    corner, vddh, vddl = results.corner, results.corner.vddh, results.corner.vddl
+    load = {cell: grids["cells"][cell]["load"] for cell in ("inv_1", "wplatch")}
+    found = {}
+
+    # inv_1
+    inverter = arc(results, grids, "inv_1", "inv_1.A", {"fall": "A_rise", "rise": "A_fall"}, "negative_unate", "combinational")
+    heavy = arc(slowest, grids, "inv_1", "inv_1.A", {"fall": "A_rise", "rise": "A_fall"}, "negative_unate", "combinational")
+    states = results.values.get("inv_1.leakage", {})
+    found["inv_1"] = {
+        "area": area("inv_1"), "load": load["inv_1"],
+        "leakage": leakage(results, "inv_1.leakage", [key[1] for key in states if key[0] == "leakage"]),
+        "inputs": {"A": {"power": "VDDH", "rise": charge(results, "inv_1.A.charge", "A_rise", vddh),
+                         "fall": charge(results, "inv_1.A.charge", "A_fall", vddh)}},
+        "outputs": {"Y": {"power": "VDDH", "function": "!A",
+                          "max_capacitance": crossing(load["inv_1"], np.maximum(heavy["rise"]["slew"], heavy["fall"]["slew"]), grids["max_transition"]),
+                          "arcs": {"A": inverter}}},
+    }
+
+    # tiehl
+    states = results.values.get("tiehl.leakage", {})
+    found["tiehl"] = {
+        "area": area("tiehl"), "leakage": leakage(results, "tiehl.leakage", [key[1] for key in states if key[0] == "leakage"]),
+        "inputs": {}, "outputs": {"HI": {"power": "VDDH", "function": "1", "arcs": {}}, "LO": {"power": "VDDH", "function": "0", "arcs": {}}},
+    }
+
+    # wplatch: D capacitance is the worst of both clock states, as inv_1 must drive it while the latch is open
+    data = arc(results, grids, "wplatch", "wplatch.D", {"rise": "D_rise", "fall": "D_fall"}, "positive_unate", "combinational")
+    clock = arc(results, grids, "wplatch", "wplatch.CLK", {"rise": "CLK_rise_Q_rise", "fall": "CLK_rise_Q_fall"}, "non_unate", "rising_edge")
+    heavy = [arc(slowest, grids, "wplatch", job, windows, "", "")
+             for job, windows in (("wplatch.D", {"rise": "D_rise", "fall": "D_fall"}),
+                                  ("wplatch.CLK", {"rise": "CLK_rise_Q_rise", "fall": "CLK_rise_Q_fall"}))]
+    worst = np.maximum.reduce([table[edge]["slew"] for table in heavy for edge in ("rise", "fall")])
+    states = results.values.get("wplatch.leakage", {})
+    pulse = np.maximum(constraint(results, "wplatch.pulse.rise", 3), constraint(results, "wplatch.pulse.fall", 3))
+    found["wplatch"] = {
+        "area": area("wplatch"), "load": load["wplatch"],
+        "leakage": leakage(results, "wplatch.leakage", [key[1] for key in states if key[0] == "leakage"]),
+        "latch": {"enable": "CLK", "data_in": "D"},
+        "inputs": {
+            "D": {"power": "VDDH",
+                  "rise": max(charge(results, job, "D_rise", vddh) for job in ("wplatch.D.closed", "wplatch.D.open")),
+                  "fall": max(charge(results, job, "D_fall", vddh) for job in ("wplatch.D.closed", "wplatch.D.open")),
+                  "power_when": {"!CLK": pin_energy(results, "wplatch.D.closed", "D")},
+                  "constraints": {"setup_falling": {edge: constraint(results, f"wplatch.setup.{edge}", 3) for edge in ("rise", "fall")},
+                                  "hold_falling": {edge: constraint(results, f"wplatch.hold.{edge}", 3) for edge in ("rise", "fall")}}},
+            "CLK": {"power": "VDDL", "clock": True,
+                    "rise": max(charge(results, f"wplatch.CLK.D{level}", "CLK_rise", vddl) for level in (0, 1)),
+                    "fall": max(charge(results, f"wplatch.CLK.D{level}", "CLK_fall", vddl) for level in (0, 1)),
+                    "power_when": {"!D&!Q": pin_energy(results, "wplatch.CLK.D0", "CLK"), "D&Q": pin_energy(results, "wplatch.CLK.D1", "CLK")},
+                    "pulse": pulse},
+        },
+        "outputs": {"Q": {"power": "VDDH", "function": "IQ", "max_capacitance": crossing(load["wplatch"], worst, grids["max_transition"]),
+                          "arcs": {"D": data, "CLK": clock}}},
+    }
+    return found
