@@ -143,6 +143,6 @@ A 24 um core of 5 rows did not reach routing, because global placement refused i
 What is not checked
 -------------------
 
-``signoff``'s routed check judges DRC and LVS only. The block's timing, antennas and density are not checked there. The flow prints OpenROAD's antenna count but does not stop on it, and there is no timing yet, because the library has no Liberty file. The generator drives every D pin of wplatch from its own inv_1, but no check on the routed netlist confirms that a D pin's driver is inv_1 or stronger, nor bounds the D pins of one driver (``plan:block:d_driver_check``).
+``signoff``'s routed check judges DRC and LVS only. The block's timing, antennas and density are not checked there. The flow prints OpenROAD's antenna count but does not stop on it, and the block is not timed yet. The Liberty files exist, but the OpenSTA run on the routed bank is not written (``plan:block:timing``). The generator drives every D pin of wplatch from its own inv_1, but no check on the routed netlist confirms that a D pin's driver is inv_1 or stronger, nor bounds the D pins of one driver (``plan:block:d_driver_check``).
 
 The fault ``vddl_strap_block`` (``tests/faults/vddl_strap_block.patch``) drops a via stack from the first VDDL stripe onto a VDDH rail in ``block/power.tcl``, and ``signoff``'s faults check shows that the routed LVS then fails with VDDH and VDDL shorted.

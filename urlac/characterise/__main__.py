@@ -10,6 +10,13 @@ from urlac.characterise import CharacteriseError, decks, grids, liberty, run, ta
 BUDGET = 2500
 
 
+def budget(most):
+    """Refuse grids that could run more transients than the library's bound."""
+    if most > BUDGET:
+        raise CharacteriseError(f"the grids plan up to {most} transients, more than the {BUDGET} allowed")
+    return most
+
+
 def write(grid, values, out):
     """One Liberty file a corner from {corner name: {job name: results}}."""
     for corner in grid["corners"]:
@@ -42,8 +49,7 @@ def main(argv=None):
         jobs = decks.plan(grid)
         most = decks.transients(jobs)
         print(f"characterise: {len(jobs)} ngspice runs on {args.jobs} workers, at most {most} transients")
-        if most > BUDGET:
-            raise CharacteriseError(f"the grids plan up to {most} transients, more than the {BUDGET} allowed")
+        budget(most)
 
         # Run every job, then gather its results by corner
         outcomes = run.run_all(jobs, args.runs, args.jobs)

@@ -70,14 +70,12 @@ def levels(corner, pin):
     return (0.0, corner.vddl) if pin == "CLK" else (0.0, corner.vddh)
 
 
-def ramp(low, high, times, start_high=False):
-    """PWL text of a pin whose edges are centred at times, each lasting slew over the slew span."""
-    level = [high, low] if start_high else [low, high]
-    points, current = [f"0 {level[0]:g}"], 0
-    for at in times:
-        points.append(f"'{seconds(at)}-slew*{{half}}' {level[current]:g}")
-        current = 1 - current
-        points.append(f"'{seconds(at)}+slew*{{half}}' {level[current]:g}")
+def ramp(low, high, times, half):
+    """PWL text of a pin whose edges are centred at times, each lasting the slew over the slew span."""
+    level, points = [low, high], [f"0 {low:g}"]
+    for count, at in enumerate(times):
+        points.append(f"'{seconds(at)}-slew*{half:.6g}' {level[count % 2]:g}")
+        points.append(f"'{seconds(at)}+slew*{half:.6g}' {level[(count + 1) % 2]:g}")
     return " ".join(points)
 
 
@@ -92,20 +90,20 @@ def grid_points(grids, cell, loads=None, slews=None):
             for i, slew in enumerate(slews) for j, load in enumerate(loads)]
 
 
-def edges_job(grids, corner, cell, name, pin, held, out, sense, points, start=None, windows=None, charge=False, settle=None):
+def edges_job(grids, corner, cell, name, pin, held, out, sense, points, start=None, charge=False):
     """A deck in which pin makes a rising then a falling edge at every point."""
     span = grids["thresholds"]["slew_upper"] - grids["thresholds"]["slew_lower"]
     half = 0.5 / span
     slowest = max(float(point["slew"]) for point in points)
     edge = slowest / span / 2
-    settle = (settle or grids["cells"][cell]["settle"][corner.name]) * 1e-9
+    settle = grids["cells"][cell]["settle"][corner.name] * 1e-9
     first = LEAD + edge
     second = first + 2 * edge + settle
     end = second + edge + settle
     low, high = levels(corner, pin)
     order = ports(cell)
     vddh = corner.vddh
-    windows = windows or []
+    windows = []
     for at, stop, way in ((first, second, "rise"), (second, end, "fall")):
         window = {"name": f"{pin}_{way}", "at": seconds(at), "start": seconds(at - edge - MARGIN), "stop": seconds(stop - edge - MARGIN if stop != end else end - MARGIN),
                   "out": None, "charge": pin if charge else None}
@@ -115,7 +113,7 @@ def edges_job(grids, corner, cell, name, pin, held, out, sense, points, start=No
             window |= {"out": moves, "slew_from": f"{lower:.6g}" if moves == "rise" else f"{upper:.6g}",
                        "slew_to": f"{upper:.6g}" if moves == "rise" else f"{lower:.6g}"}
         windows.append(window)
-    sources = [{"pin": pin, "pwl": ramp(low, high, [first, second]).replace("{half}", f"{half:.6g}")}]
+    sources = [{"pin": pin, "pwl": ramp(low, high, [first, second], half)}]
     sources += [{"pin": other, "pwl": f"0 {volts:g} 1 {volts:g}"} for other, volts in held.items()]
     nets = {port: port.lower() for port in order}
     deck = environment.get_template("edges.cir.j2").render(
@@ -147,7 +145,7 @@ def clock_job(grids, corner):
         {"name": "CLK_rise_Q_fall", "at": seconds(rise2), "start": seconds(rise2 - edge - MARGIN), "stop": seconds(end - MARGIN),
          "out": "fall", "slew_from": f"{upper:.6g}", "slew_to": f"{lower:.6g}", "charge": None}]
     half = 0.5 / span
-    sources = [{"pin": "CLK", "pwl": ramp(0, vddl, [rise1, fall1, rise2]).replace("{half}", f"{half:.6g}")},
+    sources = [{"pin": "CLK", "pwl": ramp(0, vddl, [rise1, fall1, rise2], half)},
                {"pin": "D", "pwl": f"0 {vddh:g} {seconds(data - QUICK_EDGE / 2)} {vddh:g} {seconds(data + QUICK_EDGE / 2)} 0"}]
     order = ports(cell)
     deck = environment.get_template("edges.cir.j2").render(

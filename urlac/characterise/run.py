@@ -13,7 +13,7 @@ from urlac.characterise import CharacteriseError
 
 SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 ERRORS = re.compile(r"\berror\b|fatal|aborted|too small|no such vector|singular matrix|can't find|unknown subckt", re.I)
-RESULT = re.compile(r"^RESULT (\S+) (\S+)(?: (\S+))?(?: (\S+))?\s*$")
+RESULT = re.compile(r"^RESULT ((?:\S+ )+)=(.*)$")
 
 
 @dataclass
@@ -30,19 +30,17 @@ def parse(text, where):
     for line in text.splitlines():
         if not line.startswith("RESULT"):
             continue
-        found = RESULT.match(line.strip())
+        found = RESULT.match(line.strip() + (" " if line.strip().endswith("=") else ""))
         if not found:
             raise CharacteriseError(f"{where}: can't read the line {line.strip()!r}")
-        words = [word for word in found.groups() if word is not None]
-        *key, value = words
+        key, value = tuple(found[1].split()), found[2].strip()
         try:
             number = float(value)
         except ValueError:
             number = math.nan
-        if len(words) < 3 or not math.isfinite(number):
-            raise CharacteriseError(f"{where}: measure {' '.join(words[:3] if len(words) >= 3 else words)} failed"
-                                    + (f" ({value})" if len(words) >= 3 else ""))
-        values[tuple(key)] = number
+        if not math.isfinite(number):
+            raise CharacteriseError(f"{where}: measure {' '.join(key)} failed ({value or 'no value'})")
+        values[key] = number
     if not values:
         raise CharacteriseError(f"{where}: ngspice printed no result")
     return values

@@ -1,0 +1,135 @@
+Liberty
+=======
+
+The library has one Liberty file for each sign-off corner, characterised with ngspice on the netlists that ``signoff extract`` writes from the drawn cells. Read the file of the corner you time at into your STA or synthesis tool, and the Verilog models in ``cells/`` for simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Process
+     - Temperature
+     - VDDH
+     - VDDL
+   * - ``lib/urlac_typ_1p20V_3p30V_25C.lib``
+     - tt
+     - 25 °C
+     - 3.3 V
+     - 1.2 V
+   * - ``lib/urlac_slow_1p08V_3p00V_125C.lib``
+     - ss
+     - 125 °C
+     - 3.0 V
+     - 1.08 V
+   * - ``lib/urlac_fast_1p32V_3p60V_m40C.lib``
+     - ff
+     - -40 °C
+     - 3.6 V
+     - 1.32 V
+
+The files hold inv_1, tiehl and wplatch. The tap and filler cells have no signal pins and no Liberty group. The other cells of the specification are not drawn yet and stand in ``signoff/pending``.
+
+Supplies
+--------
+
+Each file maps VDDH, VDDL and VSS with ``voltage_map``, and each cell has a ``pg_pin`` for all three, because the VDDL track crosses every cell. Every signal pin names its ``related_power_pin``. CLK of wplatch is related to VDDL, so your tools drive it and time it at VDDL swing. D, Q, A, Y, HI and LO are related to VDDH. ``nom_voltage`` and the operating condition give VDDH.
+
+Tables
+------
+
+Delays are taken at 50 % of each pin's own swing, and slews between 20 % and 80 %. Input edges are straight ramps. The grids are set in ``rules/characterise.yaml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Size
+     - Index
+   * - delay, slew and internal energy of each arc
+     - 5 by 5
+     - input slew 0.05, 0.15, 0.4, 1.0 and 2.5 ns, by load (inv_1 0.002 to 0.25 pF, wplatch 0.001 to 0.06 pF)
+   * - internal energy of an input that leaves the output still
+     - 5
+     - input slew
+   * - setup, hold and minimum pulse width of wplatch
+     - 3 by 3
+     - slews 0.05, 0.4 and 2.5 ns of both pins
+   * - leakage
+     - one value for each settled state
+     -
+
+The internal energy of an output edge is the energy that VDDH and VDDL deliver from the input edge until the output has settled, less the load's CV² on a rising output. Pin capacitance is the charge that an ideal 0.05 ns ramp delivers into the pin, over its swing. Leakage is the supply power of each settled state at its DC operating point. ``max_capacitance`` of an output is the load at which its slowest edge, over every input slew, reaches the 2.5 ns ``max_transition`` at the slow corner, and the same value stands in all three files.
+
+wplatch
+-------
+
+wplatch has a CLK-to-Q arc (``rising_edge``, Q follows D as the latch opens), a D-to-Q arc while the latch is open (``combinational``, positive unate), setup and hold of D on the falling clock edge, and the minimum width of the high clock pulse. For the minimum pulse width, index_1 is the slew of the closing (falling) clock edge and index_2 that of the opening edge. A pulse is never shorter than half the sum of its two edges.
+
+D is a ratioed input: while CLK is high it drives the storage node S through MN3 against the storage PMOS. Its capacitance is therefore about 3.5 times larger in the transparent state than with CLK low, and D's ``rise_capacitance`` and ``fall_capacitance`` give the worse of the two states for each edge. A ramp from an ideal source also writes the latch sooner than any real driver. Setup and the minimum pulse width are therefore taken with inv_1, the weakest driver allowed on D, driving D from its extracted netlist. The constrained slew of the setup table is the slew at inv_1's input, and setup runs from D's 50 % crossing at the wplatch pin to the clock's 50 % crossing. Hold is taken with a ramp on D, because a strong driver disturbs the held value soonest. Each constraint is the least passing value of a bisection: the new value must end past 90 % of its swing on Q for setup and pulse width, and for hold the old value on Q must not move by more than 10 % of VDDH.
+
+At the second slew and load of each table (input slew 0.15 ns, wplatch load 0.01 pF; constraints at 0.4 ns on both pins), the files give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - CLK to Q rise / fall (ns)
+     - 0.78 / 2.18
+     - 1.49 / 3.59
+     - 0.48 / 1.46
+   * - D to Q rise / fall (ns)
+     - 0.70 / 2.22
+     - 1.43 / 3.62
+     - 0.39 / 1.53
+   * - setup, D rising / falling (ns)
+     - 0.77 / 0.83
+     - 1.47 / 1.37
+     - 0.49 / 0.55
+   * - hold, D rising / falling (ns)
+     - -0.47 / -0.91
+     - -0.87 / -1.29
+     - -0.26 / -0.66
+   * - minimum CLK pulse (ns)
+     - 0.96
+     - 1.66
+     - 0.68
+   * - D rise / fall capacitance (fF)
+     - 18.8 / 20.4
+     - 18.1 / 20.3
+     - 20.1 / 21.5
+   * - CLK capacitance (fF)
+     - 7.2
+     - 6.9
+     - 7.7
+   * - mean leakage (pW)
+     - 0.86
+     - 69
+     - 1.3
+   * - Q ``max_capacitance`` (pF)
+     - 0.047
+     - 0.047
+     - 0.047
+
+Q falls much later than it rises, because the storage PMOS (0.3/2.0 um) slowly raises SB after a write of 0, and the weak output NMOS (0.3/0.9 um) then pulls Q down. At the same point, the kit's thin-oxide ``sg13g2_dlhq_1`` at 1.2 V and 25 °C gives 0.23 ns from GATE to Q on both edges, with 2.3 fF on D and 368.5 pW of leakage, in 30.84 um² against wplatch's 58.06 um². inv_1 gives 0.109 ns rise and 0.093 ns fall into 0.01 pF at typ, with 4.4 fF on A and a ``max_capacitance`` of 0.225 pF, against 0.088 and 0.085 ns for the kit's ``sg13g2_inv_1``.
+
+The table above was read from the files written by ``make characterise`` on 2026-12-20.
+
+Verilog models
+--------------
+
+``cells/inv_1.v`` and ``cells/wplatch.v`` carry a ``specify`` block written from the committed Liberty files by ``python3 -m urlac.characterise.specify``. Each delay, setup, hold and width is given as min:typ:max over the three corners at the second slew and load of its table, with the typical corner in the middle. The setup and hold of ``$setuphold`` are the larger of the D-rising and D-falling values.
+
+Rebuilding
+----------
+
+``make lib`` characterises the extracted cells at the three corners, copies the Liberty files into ``lib/`` and writes the models' ``specify`` blocks from them. Run it after you change a cell, its sizing or the grids, and commit ``lib/`` and ``cells/*.v``. ``make check`` characterises again into ``build/lib`` and ``signoff``'s rebuilt check holds the committed files to it (figures within 1 % or 0.5 ps, and the models exactly).
+
+Each table is one ngspice process with one thread, which loops over the table's points with ``alterparam`` in its own folder under ``build/char/``. The 51 processes run in a fixed order on as many workers as the machine has cores. A setup, hold or pulse-width search starts each row from a wide bracket with 8 bisection steps, and each later point from a bracket of 0.4 ns either side of its neighbour with 5 steps. A bracket that does not hold the limit is widened up to twice each way, and a search that still fails stops the run. The grids plan at most 2,220 transients over the three corners, under the library's bound of 2,500 that ``tests/test_characterise.py`` holds, and a run uses about 1,490.
+
+Checks
+------
+
+``signoff``'s logic, liberty and arcs checks pass for inv_1, tiehl and wplatch at all three corners. OpenSTA and Yosys read the files without a warning. ``signoff`` simulates delays, slews, hold, capacitance, energy and leakage again with its own ramps. It does not compare setup and the minimum pulse width, which are declared under ``[models] differs`` in ``signoff/urlac.toml`` because they are taken with inv_1 on D.

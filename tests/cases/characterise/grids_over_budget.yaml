@@ -1,0 +1,30 @@
+# Grids with longer searches, just past the bound of 2,500 transients
+
+corners: [typ_1p20V_3p30V_25C, slow_1p08V_3p00V_125C, fast_1p32V_3p60V_m40C]
+
+# Thresholds, in percent of each pin's own swing
+thresholds: {input: 50, output: 50, slew_lower: 20, slew_upper: 80}
+
+# Input slews of the delay, slew and power tables
+slew: [0.05, 0.15, 0.4, 1.0, 2.5]
+
+# Slews of the setup, hold and pulse-width tables
+constraint_slew: [0.05, 0.4, 2.5]
+
+# Largest output slew, which sets each output's max_capacitance at this corner
+max_transition: 2.5
+max_transition_corner: slow_1p08V_3p00V_125C
+
+# Output loads of each cell's tables, and the time its output is given to settle
+cells:
+  inv_1: {load: [0.002, 0.008, 0.025, 0.08, 0.25], settle: {typ_1p20V_3p30V_25C: 2, slow_1p08V_3p00V_125C: 4, fast_1p32V_3p60V_m40C: 2}}
+  wplatch: {load: [0.001, 0.003, 0.01, 0.025, 0.06], settle: {typ_1p20V_3p30V_25C: 6, slow_1p08V_3p00V_125C: 14, fast_1p32V_3p60V_m40C: 5}}
+  tiehl: {}
+
+# Setup, hold and pulse-width searches: bracket, bisection steps and widenings
+search:
+  first: {setup: [-0.5, 6.0], hold: [-1.0, 2.0], pulse: [0.1, 6.0]}
+  first_steps: 10
+  window: 0.4
+  steps: 7
+  widen: 2

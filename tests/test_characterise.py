@@ -1,0 +1,274 @@
+# Characteriser tests
+
+import copy
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from urlac.characterise import CharacteriseError, decks, grids, liberty, run, specify, tables
+from urlac.characterise.__main__ import BUDGET, budget, write
+from urlac.characterise.read import parse, read
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "characterise"
+GRIDS = grids.load()
+
+
+# Count bound
+
+def test_committed_grids_stay_within_the_bound():
+    most = decks.transients(decks.plan(GRIDS))
+    print(f"the committed grids plan at most {most} transients of {BUDGET}")
+    assert budget(most) <= BUDGET
+
+
+def test_grids_just_inside_the_bound_pass():
+    most = decks.transients(decks.plan(grids.load(CASES / "grids_inside_budget.yaml")))
+    assert 2400 < most <= BUDGET
+    budget(most)
+
+
+def test_grids_just_past_the_bound_fail():
+    most = decks.transients(decks.plan(grids.load(CASES / "grids_over_budget.yaml")))
+    assert BUDGET < most < 2600
+    with pytest.raises(CharacteriseError, match="more than the 2500 allowed"):
+        budget(most)
+
+
+def test_every_job_has_its_own_folder_name():
+    names = [(job.corner.name, job.name) for job in decks.plan(GRIDS)]
+    assert len(names) == len(set(names))
+
+
+# Grids
+
+def broken(tmp_path, old, new):
+    text = (ROOT / "rules" / "characterise.yaml").read_text()
+    assert old in text
+    path = tmp_path / "grids.yaml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("slew: [0.05, 0.15, 0.4, 1.0, 2.5]", "slew: [0.05, 0.4, 0.15, 1.0, 2.5]", "slew does not rise"),
+    ("slew: [0.05, 0.15, 0.4, 1.0, 2.5]", "slew: [0.05, 0.15, 0.4, 1.0]", "slew must list 5 numbers"),
+    ("constraint_slew: [0.05, 0.4, 2.5]", "constraint_slew: [0, 0.4, 2.5]", "not a positive number"),
+    ("corners: [typ_1p20V_3p30V_25C,", "corners: [nokit_typ,", "corner nokit_typ is not in urlac.limits.toml"),
+    ("slow_1p08V_3p00V_125C: 14,", "", "has no time for corner slow_1p08V_3p00V_125C"),
+    ("max_transition_corner: slow_1p08V_3p00V_125C", "max_transition_corner: slowest", "not one of the corners"),
+    ("  steps: 5", "  steps: five", "search.steps is 'five'"),
+    ("hold: [-1.0, 2.0]", "hold: [2.0, -1.0]", "search.first.hold must be"),
+    ("  tiehl: {}\n", "", "cells in the grids lacks tiehl"),
+])
+def test_bad_grids_are_refused(tmp_path, old, new, message):
+    with pytest.raises(CharacteriseError, match=re.escape(message)):
+        grids.load(broken(tmp_path, old, new))
+
+
+def test_garbled_grids_are_refused(tmp_path):
+    path = tmp_path / "grids.yaml"
+    path.write_text("slew: [0.05, 0.15\ncells: {")
+    with pytest.raises(CharacteriseError, match="garbled YAML"):
+        grids.load(path)
+
+
+def test_missing_grids_are_refused(tmp_path):
+    with pytest.raises(CharacteriseError, match="can't be read"):
+        grids.load(tmp_path / "none.yaml")
+
+
+# ngspice runs
+
+def job(deck, transients=1):
+    corner = GRIDS["corners"][0]
+    return decks.Job("probe", corner, "none", "edges", deck, transients)
+
+
+RC = """rc probe
+V1 a 0 pwl(0 0 1n 0 1.1n 1)
+R1 a b 1k
+C1 b 0 1p
+.control
+echo TRAN
+tran 10p 5n
+meas tran settled find v(b) at=4n
+echo "RESULT level b = $&settled"
+{extra}
+.endc
+.end
+"""
+
+
+def test_results_are_read(tmp_path):
+    found = run.run(job(RC.format(extra="")), tmp_path / "run")
+    assert found.values[("level", "b")] == pytest.approx(0.95, abs=0.02)
+    assert found.transients == 1
+
+
+def test_a_failed_measure_fails(tmp_path):
+    extra = 'meas tran never when v(b)=2 rise=1\necho "RESULT delay b = $&never"'
+    with pytest.raises(CharacteriseError, match="ngspice failed .*measure +never"):
+        run.run(job(RC.format(extra=extra)), tmp_path / "run")
+
+
+def test_an_ngspice_error_fails(tmp_path):
+    deck = RC.format(extra="").replace("R1 a b 1k", "X1 a b nosuchcell")
+    with pytest.raises(CharacteriseError, match="ngspice failed"):
+        run.run(job(deck), tmp_path / "run")
+
+
+def test_more_transients_than_planned_fail(tmp_path):
+    deck = RC.format(extra="echo TRAN\ntran 10p 1n")
+    with pytest.raises(CharacteriseError, match="ran 2 transients, more than the 1 planned"):
+        run.run(job(deck), tmp_path / "run")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("RESULT setup 0.0 = unbracketed\n", "measure setup 0.0 failed \\(unbracketed\\)"),
+    ("RESULT delay A_rise 0.0 = \n", "measure delay A_rise 0.0 failed \\(no value\\)"),
+    ("RESULT delay A_rise 0.0 =\n", "measure delay A_rise 0.0 failed \\(no value\\)"),
+    ("RESULT delay A_rise 0.0 = nan\n", "failed"),
+    ("RESULT delay A_rise 0.0 1e-10\n", "can't read"),
+    ("RESULT\n", "can't read"),
+    ("no results here\n", "printed no result"),
+])
+def test_results_that_are_no_number_fail(text, message):
+    with pytest.raises(CharacteriseError, match=message):
+        run.parse(text, "probe")
+
+
+# Tables
+
+def test_monotonic_tables_pass():
+    table = np.array([[1.0, 2.0, 2.0], [0.5, 0.6, 0.9]])
+    assert tables.monotonic("probe", table) is table
+
+
+@pytest.mark.parametrize("row", [[1.0, 2.0, 1.999], [2.0, 1.0, 3.0]])
+def test_a_table_that_falls_with_load_fails(row):
+    with pytest.raises(CharacteriseError, match="falls as the load grows, in row 1"):
+        tables.monotonic("probe", np.array([[1.0, 2.0, 3.0], row]))
+
+
+def test_max_capacitance_lies_where_the_slew_reaches_the_limit():
+    loads = [1.0, 2.0, 3.0]
+    slews = np.array([[1.0, 2.0, 4.0], [1.5, 3.0, 3.5]])
+    # The worst row is the second at the middle load and the first at the last
+    assert tables.crossing(loads, slews, 3.0) == pytest.approx(2.0)
+    assert tables.crossing(loads, slews[::-1], 3.0) == pytest.approx(2.0)
+    assert tables.crossing(loads, slews, 3.75) == pytest.approx(2.75)
+
+
+def test_max_capacitance_stops_at_the_last_load():
+    assert tables.crossing([1.0, 2.0], np.array([[1.0, 2.0]]), 2.5) == 2.0
+
+
+def test_a_slew_past_the_limit_at_the_lightest_load_fails():
+    with pytest.raises(CharacteriseError, match="at the lightest load"):
+        tables.crossing([1.0, 2.0], np.array([[3.0, 4.0]]), 2.5)
+
+
+def test_no_liberty_value_is_written_as_a_number_it_is_not():
+    with pytest.raises(CharacteriseError, match="nan"):
+        liberty.number(float("nan"))
+
+
+# Liberty from made-up results
+
+def made_up(grid):
+    """Results of every job with delays that grow with load, as a run would give."""
+    values = {}
+    for job in decks.plan(grid):
+        found = values.setdefault(job.corner.name, {}).setdefault(job.name, {})
+        if job.kind == "leakage":
+            for state in job.meta["states"]:
+                found[("leakage", state["key"])] = 1e-12 * state["index"]
+        elif job.kind == "constraint":
+            for i in range(3):
+                for j in range(3):
+                    found[(job.meta["kind"], f"{i}.{j}")] = 0.1 * (i + j + 1)
+        else:
+            for window in job.meta["windows"]:
+                for i in range(5):
+                    for j in range(5):
+                        key = f"{i}.{j}"
+                        found[("energy", window["name"], key)] = 1e-13
+                        if window["out"]:
+                            found[("delay", window["name"], key)] = 1e-10 * (1 + i + 2 * j)
+                            found[("slew", window["name"], key)] = 1e-10 * (1 + 5 * j)
+                        if window["charge"]:
+                            found[("charge", window["name"], key)] = 1e-14
+    return values
+
+
+def test_liberty_is_written_for_every_corner(tmp_path):
+    written = write(GRIDS, made_up(GRIDS), tmp_path)
+    assert [path.name for path in written] == [f"urlac_{corner.name}.lib" for corner in GRIDS["corners"]]
+    library = read(written[0])
+    maps = {entry[0]: float(entry[1]) for entry in library.attributes["voltage_map"]}
+    assert maps == {"VDDH": 3.3, "VDDL": 1.2, "VSS": 0.0}
+    for cell in ("inv_1", "tiehl", "wplatch"):
+        group = library.one("cell", cell)
+        assert {pin.names[0] for pin in group.all("pg_pin")} == {"VDDH", "VDDL", "VSS"}
+        for pin in group.all("pin"):
+            expected = "VDDL" if pin.names[0] == "CLK" else "VDDH"
+            assert pin.attributes["related_power_pin"] == expected, f"{cell} {pin.names[0]}"
+    latch = library.one("cell", "wplatch")
+    assert latch.one("pin", "D").table is not None
+    kinds = {timing.attributes["timing_type"] for timing in latch.one("pin", "D").all("timing")}
+    assert kinds == {"setup_falling", "hold_falling"}
+
+
+def test_a_missing_corner_fails(tmp_path):
+    values = made_up(GRIDS)
+    del values["fast_1p32V_3p60V_m40C"]
+    with pytest.raises(CharacteriseError, match="corner fast_1p32V_3p60V_m40C has no results"):
+        write(GRIDS, values, tmp_path)
+    assert not list(tmp_path.glob("*.lib"))
+
+
+def test_a_missing_result_fails(tmp_path):
+    values = made_up(GRIDS)
+    del values["typ_1p20V_3p30V_25C"]["wplatch.hold.fall"][("hold", "2.1")]
+    with pytest.raises(CharacteriseError, match="hold 2.1 of wplatch.hold.fall is missing at corner typ_1p20V_3p30V_25C"):
+        write(GRIDS, values, tmp_path)
+
+
+def test_a_delay_that_falls_with_load_fails(tmp_path):
+    values = made_up(GRIDS)
+    values["slow_1p08V_3p00V_125C"]["wplatch.CLK"][("delay", "CLK_rise_Q_fall", "3.4")] = 1e-12
+    with pytest.raises(CharacteriseError, match="wplatch wplatch.CLK cell_fall falls as the load grows, in row 3"):
+        write(GRIDS, values, tmp_path)
+
+
+# Reader and specify blocks
+
+def test_garbled_liberty_is_refused():
+    with pytest.raises(CharacteriseError):
+        parse("library (x) { cell (y) { area : 1; }")
+    with pytest.raises(CharacteriseError, match="no Liberty library"):
+        parse("cell (y) { }")
+
+
+def test_min_typ_max_takes_the_typical_corner_in_the_middle():
+    assert specify.triple([2.0, 1.0, 3.0]) == "1.000:2.000:3.000"
+    assert specify.triple([2.0, 3.0, 1.0]) == "1.000:2.000:3.000"
+
+
+def test_specify_blocks_replace_the_old_one():
+    libraries = [read(specify.library_path(ROOT / "lib", corner))
+                 for corner in sorted(GRIDS["corners"], key=lambda corner: corner.process != "tt")]
+    model = (ROOT / "cells" / "inv_1.v").read_text()
+    once = specify.rewrite(model, "inv_1", libraries, "lib/urlac_*.lib")
+    assert once.count("\n  specify\n") == 1 and once.count("\n  endspecify\n") == 1
+    assert specify.rewrite(once, "inv_1", libraries, "lib/urlac_*.lib") == once
+
+
+def test_specify_needs_every_arc(tmp_path):
+    text = (ROOT / "lib" / "urlac_typ_1p20V_3p30V_25C.lib").read_text()
+    cut = text.replace("timing_type : rising_edge;", "timing_type : falling_edge;")
+    with pytest.raises(CharacteriseError, match="0 rising_edge arcs from CLK"):
+        specify.block([parse(cut)], "wplatch", "probe")
