@@ -2,10 +2,7 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -13,13 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
+from . import ngspice
 from . import rules as rule_table
 
 ROOT = Path(__file__).resolve().parent.parent
 SEARCH = ROOT / "rules" / "sizing_search.yaml"
 SIZING = ROOT / "rules" / "sizing.yaml"
 CELLS = ROOT / "cells"
-SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 POINT_KEYS = ("process", "temp", "vddh", "vddl")
 PULSE_KEYS = ("first", "last", "step", "edge", "gap")
@@ -254,31 +251,7 @@ def toggle_deck(topology, devices, corner, scan):
 
 def run(deck, folder):
     """Run one deck in its own folder with one ngspice thread; return its output."""
-    folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SizingError("PDK_ROOT is not set, so the kit's models can't be found")
-    try:
-        kit = (Path(root) / SPICEINIT).read_text()
-    except OSError as error:
-        raise SizingError(f"the kit's .spiceinit can't be read: {error}") from None
-
-    # Keep ngspice to one thread: its model threads spin and stall parallel runs
-    (folder / ".spiceinit").write_text(kit + "\nset num_threads=1\n")
-    (folder / "deck.cir").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True, env=environment)
-    except OSError as error:
-        raise SizingError(f"ngspice can't be run: {error}") from None
-    output = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(output)
-    errors = [line for line in output.splitlines() if re.search(r"\berror\b|fatal|aborted|too small", line, re.I)]
-    if done.returncode or errors:
-        raise SizingError(f"ngspice failed in {folder}: " + (errors[0] if errors else f"exit {done.returncode}"))
-    return output
+    return ngspice.run(deck, folder, SizingError)
 
 
 def margins(topology, devices, corner, folder):

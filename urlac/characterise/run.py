@@ -1,18 +1,14 @@
 # ngspice runs of the characterisation
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from urlac import ngspice
 from urlac.characterise import CharacteriseError
 
-SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-ERRORS = re.compile(r"\berror\b|fatal|aborted|too small|no such vector|singular matrix|can't find|unknown subckt", re.I)
 RESULT = re.compile(r"^RESULT ((?:\S+ )+)=(.*)$")
 
 
@@ -47,39 +43,14 @@ def parse(text, where):
 
 
 def run(job, folder):
-    """Run one job's deck in its own folder with one ngspice thread."""
-    folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharacteriseError("PDK_ROOT is not set, so the kit's models can't be found")
-    try:
-        kit = (Path(root) / SPICEINIT).read_text()
-    except OSError as error:
-        raise CharacteriseError(f"the kit's .spiceinit can't be read: {error}") from None
-
-    # Keep ngspice to one thread: its model threads spin and stall parallel runs
-    (folder / ".spiceinit").write_text(kit + "\nset num_threads=1\n")
-    (folder / "deck.cir").write_text(job.deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True, env=environment)
-    except OSError as error:
-        raise CharacteriseError(f"ngspice can't be run: {error}") from None
-    output = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(output)
-
-    # Refuse any error, then read the results
-    where = f"{job.name} at {job.corner.name} ({folder / 'ngspice.log'})"
-    errors = [line.strip() for line in output.splitlines() if ERRORS.search(line) and not line.startswith("RESULT")]
-    if done.returncode or errors:
-        raise CharacteriseError(f"ngspice failed in {where}: " + (errors[0] if errors else f"exit {done.returncode}"))
+    """Run one job's deck in its own folder, and read its results."""
+    output = ngspice.run(job.deck, folder, CharacteriseError)
+    where = f"{job.name} at {job.corner.name} ({Path(folder) / 'ngspice.log'})"
     values = parse(output, where)
     count = sum(1 for line in output.splitlines() if line.strip() == "TRAN")
     if count > job.transients:
         raise CharacteriseError(f"{where} ran {count} transients, more than the {job.transients} planned")
-    return Outcome(job, values, count, folder)
+    return Outcome(job, values, count, Path(folder))
 
 
 def run_all(jobs, runs, workers):
