@@ -29,6 +29,7 @@ CORNERS = (TYP, SLOW, FAST)
 RAMP = 1 / 0.6
 OPTIONS = "method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-18"
 RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)\s*$")
+JOBS = 2
 
 
 class BenchError(Exception):
@@ -181,11 +182,23 @@ def library(name, folder=LIBERTY):
         raise BenchError(f"{path}: {error}") from None
 
 
-def pin(group, cell, name):
+def one(group, kind, name=None):
     try:
-        return group.one("cell", cell).one("pin", name)
+        return group.one(kind, name)
     except CharacteriseError as error:
         raise BenchError(str(error)) from None
+
+
+def pin(group, cell, name):
+    return one(one(group, "cell", cell), "pin", name)
+
+
+def table(group, kind):
+    """The rows of a Liberty table group as a numpy array."""
+    try:
+        return group.table(kind)
+    except (CharacteriseError, ValueError) as error:
+        raise BenchError(f"{kind} in {group.kind} {' '.join(group.names)}: {error}") from None
 
 
 def attribute(group, key):
@@ -214,10 +227,3 @@ def within(measured, stated, relative, floor=0.0):
     """Whether stated lies within relative of measured, or within floor, whichever is wider."""
     return abs(stated - measured) <= max(relative * abs(measured), floor)
 
-
-def pool_size():
-    """Parallel ngspice runs: two unless BENCH_JOBS says otherwise."""
-    try:
-        return max(1, int(os.environ.get("BENCH_JOBS", "2")))
-    except ValueError:
-        raise BenchError(f"BENCH_JOBS is {os.environ['BENCH_JOBS']!r}, not a whole number") from None

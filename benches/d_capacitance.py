@@ -118,7 +118,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     failed = []
     try:
-        with ThreadPoolExecutor(max_workers=bench.pool_size()) as pool:
+        with ThreadPoolExecutor(max_workers=bench.JOBS) as pool:
             for name, (_, faults) in zip(args.corners, pool.map(lambda name: check(name, args.runs), args.corners)):
                 failed += [f"{name}: {fault}" for fault in faults]
     except BenchError as error:

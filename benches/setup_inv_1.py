@@ -2,6 +2,7 @@
 # wplatch setup with inv_1 on D
 
 import argparse
+import itertools
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -61,50 +62,59 @@ def trial(where, edge, offsets, folder, netlists=bench.EXTRACTED):
 
 
 def search(attempt, bracket=BRACKET, copies=COPIES, resolution=RESOLUTION, log=None):
-    """The least passing setup, narrowing a grid of offsets run side by side until the step is fine enough.
+    """The least passing setup, from grids of offsets run side by side, each grid inside the last step that changed.
 
     attempt(offsets) gives (setup, passed) per offset. Returns (passing setup, failing setup), in ns.
     """
-    low, high = bracket
-    offsets = list(np.linspace(low, high, copies))
-    while True:
+    def run(offsets):
         outcomes = attempt(offsets)
         if len(outcomes) != len(offsets):
             raise BenchError(f"a trial gave {len(outcomes)} outcomes for {len(offsets)} offsets")
-        marks = "".join("+" if passed else "-" for _, passed in outcomes)
         if log:
-            log(f"offsets {offsets[0]:.4f} to {offsets[-1]:.4f} ns: {marks}")
-        if marks[0] == "+":
-            raise BenchError(f"D already passes with A {offsets[0]:.4g} ns ahead of CLK, so the search is not bracketed")
-        if marks[-1] == "-":
-            raise BenchError(f"D still fails with A {offsets[-1]:.4g} ns ahead of CLK, so the search is not bracketed")
+            log(f"offsets {offsets[0]:.4f} to {offsets[-1]:.4f} ns: " + "".join("+" if passed else "-" for _, passed in outcomes))
+        return outcomes
+
+    offsets = list(np.linspace(*bracket, copies))
+    outcomes = run(offsets)
+    if outcomes[0][1]:
+        raise BenchError(f"D already passes with A {offsets[0]:.4g} ns ahead of CLK, so the search is not bracketed")
+    if not outcomes[-1][1]:
+        raise BenchError(f"D still fails with A {offsets[-1]:.4g} ns ahead of CLK, so the search is not bracketed")
+    while True:
+        marks = "".join("+" if passed else "-" for _, passed in outcomes)
         first = marks.index("+")
         if "-" in marks[first:]:
             raise BenchError(f"the outcomes do not change once from fail to pass: {marks}")
-        failing, passing = outcomes[first - 1][0], outcomes[first][0]
-        if passing - failing <= resolution:
-            return passing, failing
-        low, high = offsets[first - 1], offsets[first]
-        offsets = list(np.linspace(low, high, copies))
+        failing, passing = outcomes[first - 1], outcomes[first]
+        if passing[0] - failing[0] <= resolution:
+            return passing[0], failing[0]
+
+        # Keep the two ends, so that a rerun of either can't move the bracket
+        inner = list(np.linspace(offsets[first - 1], offsets[first], copies + 2)[1:-1])
+        offsets = [offsets[first - 1], *inner, offsets[first]]
+        outcomes = [failing, *run(inner), passing]
 
 
 def measure(where, edge, folder, netlists=bench.EXTRACTED, log=None):
-    rounds = iter(range(1, 100))
+    rounds = itertools.count(1)
     return search(lambda offsets: trial(where, edge, offsets, Path(folder) / f"round{next(rounds)}", netlists), log=log)
 
 
 def stated(path):
     """Liberty's setup_falling rise and fall constraint of wplatch D at the table point."""
-    group = bench.pin(bench.library(path), "wplatch", "D")
+    library = bench.library(path)
+    group = bench.pin(library, "wplatch", "D")
     timings = [timing for timing in group.all("timing") if timing.attributes.get("timing_type") == "setup_falling"]
     if len(timings) != 1:
         raise BenchError(f"wplatch D holds {len(timings)} setup_falling timing groups, not one")
     found = {}
     for edge in EDGES:
-        try:
-            table = timings[0].table(f"{edge}_constraint")
-        except Exception as error:
-            raise BenchError(f"setup_falling {edge}_constraint: {error}") from None
+        table = bench.table(timings[0], f"{edge}_constraint")
+        template = bench.one(library, "lu_table_template", bench.one(timings[0], f"{edge}_constraint").names[0])
+        slews = [bench.numbers(template.attributes.get(key, ""), f"{key} of {template.names[0]}")[POINT[n]]
+                 for n, key in enumerate(("index_1", "index_2"))]
+        if slews != [RELATED, CONSTRAINED]:
+            raise BenchError(f"the setup table point {POINT} is at slews {slews}, not {RELATED:g} and {CONSTRAINED:g} ns")
         if table.shape != (3, 3):
             raise BenchError(f"setup_falling {edge}_constraint is {table.shape[0]} by {table.shape[1]}, not 3 by 3")
         found[edge] = float(table[POINT])
@@ -135,7 +145,7 @@ def check(runs, liberty=None, netlists=bench.EXTRACTED):
 
         return measure(where, edge, Path(runs) / edge, netlists, log)
 
-    with ThreadPoolExecutor(max_workers=bench.pool_size()) as pool:
+    with ThreadPoolExecutor(max_workers=bench.JOBS) as pool:
         ends = dict(zip(EDGES, pool.map(one, EDGES)))
     measured = {edge: ends[edge][0] for edge in EDGES}
     for edge in EDGES:

@@ -42,8 +42,7 @@ def measured(open_rise, open_fall, closed_rise, closed_fall):
 
 @pytest.mark.parametrize("name", bench.CORNERS)
 def test_committed_liberty_matches(checked, name):
-    found, faults = checked[name]
-    print(f"{name}: " + ", ".join(f"{state} {edge} {value:.5f} pF" for (state, edge), value in found.items()))
+    _, faults = checked[name]
     assert not faults, faults
 
 

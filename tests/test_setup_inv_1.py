@@ -27,8 +27,7 @@ def threshold(least, delay=0.1, calls=None):
 # The extracted cells against the committed slow Liberty
 
 def test_slow_setup_matches_liberty(tmp_path):
-    measured, faults = setup_inv_1.check(tmp_path)
-    print(measured, faults)
+    _, faults = setup_inv_1.check(tmp_path)
     assert not faults, faults
 
 
@@ -48,6 +47,13 @@ def test_search_narrows_inside_the_last_bracket():
     for before, after in zip(calls, calls[1:]):
         assert before[0] <= after[0] and after[-1] <= before[-1]
         assert after[-1] - after[0] < before[-1] - before[0]
+
+
+def test_search_never_reruns_the_ends():
+    calls = []
+    setup_inv_1.search(threshold(1.2345, calls=calls))
+    for before, after in zip(calls, calls[1:]):
+        assert not set(before) & set(after)
 
 
 def test_search_that_always_passes_fails():
@@ -126,6 +132,13 @@ def test_short_setup_table_fails(tmp_path):
     path = tmp_path / "case.lib"
     path.write_text(text[:start] + text[start:].replace(', \\' + row, ");", 1))
     with pytest.raises(BenchError, match="2 by 3, not 3 by 3"):
+        setup_inv_1.stated(path)
+
+
+def test_setup_table_at_other_slews_fails(tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_text(SLOW_LIBERTY.read_text().replace('index_2 ("0.05, 0.4, 2.5");', 'index_2 ("0.05, 0.3, 2.5");', 1))
+    with pytest.raises(BenchError, match="not 0.4 and 0.4 ns"):
         setup_inv_1.stated(path)
 
 
