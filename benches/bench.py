@@ -27,7 +27,10 @@ CORNERS = (TYP, SLOW, FAST)
 
 # Straight ramps whose 20-80 % time is the Liberty slew
 RAMP = 1 / 0.6
+
+# Solve tighter than the characteriser, so that a disagreement is not the solver's
 OPTIONS = "method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-18"
+
 RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)\s*$")
 JOBS = 2
 

@@ -27,6 +27,8 @@ def deck(where, folder=bench.EXTRACTED):
     end = fall + SLEW * bench.RAMP + SETTLE
     lines = bench.header(f"wplatch D capacitance at {where.name}", where, ["wplatch"], folder)
     data = bench.ramp([0, where.vddh, 0], [START, fall], SLEW)
+
+    # Give each state its own D source, so that each pin's charge can be read apart
     for index, (state, (clock, stored)) in enumerate(STATES.items()):
         lines += [f"* {state}", f"VD{index} d{index} 0 {data}", f"VC{index} clk{index} 0 {clock * where.vddl:g}",
                   f"X{index} d{index} clk{index} q{index} vddh vddl 0 wplatch", f"C{index} q{index} 0 {LOAD}p"]

@@ -5,12 +5,17 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import bench
 from bench import BenchError
 
 START = 1.0
 SETTLE = 6.0
 LEAD = 0.05
+
+# Allow 10 % or 1 fJ, whichever is wider. A rise's internal energy is a small difference between the supply energy
+# and C*VDDH^2, and a fall of a few fJ is gate charge handed back to VDDH less the crowbar energy.
 TOLERANCE = 0.10
 FLOOR = 1e-3
 
@@ -81,9 +86,12 @@ def measure(where, inverter, latch, folder, netlists=bench.EXTRACTED):
     inverter_power = -(where.vddh * found["i(vh1)"] + where.vddl * found["i(vl1)"])
     latch_power = -(where.vddh * found["i(vh2)"] + where.vddl * found["i(vl2)"])
 
-    # Check that each output made its edge
-    for name, wave, final in (("Y", found["v(y)"], where.vddh), ("Q", found["v(q)"], where.vddh)):
-        if abs(wave[-1] - final) > 0.05 * where.vddh:
+    # Check that each output made its edges
+    low = float(np.interp(windows["inv_1 fall"][1] * 1e-9, time, found["v(y)"]))
+    if low > 0.05 * where.vddh:
+        raise BenchError(f"Y is still at {low:.3f} V when A falls again")
+    for name, wave in (("Y", found["v(y)"]), ("Q", found["v(q)"])):
+        if abs(wave[-1] - where.vddh) > 0.05 * where.vddh:
             raise BenchError(f"{name} ends at {wave[-1]:.3f} V, not at VDDH")
     measured = {
         "inv_1 fall": energy(time, inverter_power, windows["inv_1 fall"]) * 1e12,

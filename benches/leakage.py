@@ -24,6 +24,8 @@ def deck(where, states, folder=bench.EXTRACTED):
     cells = sorted({cell for cell, _ in states})
     lines = bench.header(f"inv_1 and wplatch leakage at {where.name}", where, cells, folder)
     control = [".control", "op"]
+
+    # Set each closed latch's value with a nodeset, and read its output back to confirm it
     for index, (cell, when) in enumerate(states, 1):
         levels = states[cell, when]
         lines += [f"* {cell} {when}", f"VH{index} vddh{index} 0 {where.vddh:g}", f"VL{index} vddl{index} 0 {where.vddl:g}"]

@@ -33,6 +33,7 @@ def deck(where, slew, loads, folder=bench.EXTRACTED):
     lines = bench.header(f"inv_1 and wplatch output slew at {where.name}", where, ["inv_1", "wplatch"], folder)
     lines += [f"VA a 0 {bench.ramp(both, [START, second], slew)}", f"VD d 0 {bench.ramp(both, [START, second], slew)}",
               f"VC clk 0 {bench.ramp([0, where.vddl], [START], slew)}", f"VO open 0 {where.vddl:g}"]
+    # Drive D with the latch open, and CLK with D held against each stored value
     nodes = []
     for label, (inverter, latch) in loads.items():
         lines += [f"* {label}", f"XI{label} a y{label} vddh vddl 0 inv_1", f"CI{label} y{label} 0 {inverter:g}p",

@@ -34,6 +34,8 @@ def deck(where, edge, offsets, folder=bench.EXTRACTED):
     end = clock + related / 2 + SETTLE
     lines = bench.header(f"wplatch setup of D {edge} at {where.name}", where, ["inv_1", "wplatch"], folder)
     lines.append(f"VC clk 0 {bench.ramp([where.vddl, 0], [clock - related / 2], RELATED)}")
+
+    # Share the clock, and give each copy its own inv_1 with A moving at its offset
     for index, offset in enumerate(offsets):
         start = clock - offset - constrained / 2
         lines += [f"VA{index} a{index} 0 {bench.ramp([a_old, a_new], [start], CONSTRAINED)}",
