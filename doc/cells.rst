@@ -120,7 +120,7 @@ The output inverter is deliberately slow (0.8 and 0.9 um gates). The loop from C
 
 You must drive D from inv_1 or a stronger cell, and one inv_1 may drive only a bounded number of D pins. A schematic run of the plan's example sizing (``tests/cases/second_review/d_fanout_tt.sp`` and ``d_fanout_ss_125.sp``) shows why: one inv_1 writes one latch in 1.05 ns at tt and 1.99 ns at ss, 125 °C, two latches in 2.03 ns and 10.4 ns, and four latches not at all, because D stalls at 318 mV (tt) and 239 mV (ss). The bound for this sizing is not set yet (``plan:review:d_pins_per_driver``). Once it is, setup will be measured with that many latches writing together, and the bound goes into Liberty, into this page and into the block's netlist check.
 
-Liberty gives D the capacitance of the transparent state, 18.8 fF rising and 20.4 fF falling at the typical corner, about 3.5 times the 5.5 fF it has with CLK low, and takes its setup and minimum pulse width with inv_1 on D (``doc/liberty.rst``). Time your paths with those figures rather than with a ramp on D.
+Liberty gives D the capacitance of the transparent state, 17.9 fF rising and 20.4 fF falling at the typical corner, about 3.5 times the 5.5 fF it has with CLK low, and takes its setup and minimum pulse width with inv_1 on D (``doc/liberty.rst``). Time your paths with those figures rather than with a ramp on D.
 
 Every figure that a specification row reads from the toggle bench is measured with Q fed back to D through exactly one inv_1. Delay added in the feedback lengthens the longest pulse that toggles once and can open a window that the specified loop does not have. A loop with buf_2 cells in it may be reported, but only as a separate figure that gates nothing and names the number of buf_2 cells.
 

@@ -32,8 +32,8 @@ Runs named below are ``make check`` on the checkout of this commit (2026-12-19, 
    * - 4
      - wplatch's D is a ratioed pass-transistor input, so ramp-driven characterisation is optimistic and D's capacitance depends on the clock state.
      - high
-     - Liberty gives D its worst transparent-state capacitance, constraints on D are taken with inv_1 driving it, and inv_1 is the weakest driver allowed on D. inv_1 is now drawn (0.75/0.45 um NMOS, 1.5/0.4 um PMOS), so it can serve as that driver.
-     - The characterisation's D-capacitance test and the setup re-simulation with inv_1 on D (first Liberty work).
+     - Liberty gives D the worse of its two clock states for each edge, which is the transparent state (17.9 fF rising and 20.4 fF falling at typ, against 5.5 fF with CLK low). Setup and the minimum pulse width are taken with the extracted inv_1 driving D and declared under ``[models] differs``. Hold is taken with a ramp on D, the strongest driver, which disturbs the held value soonest, and ``signoff`` simulates it again.
+     - ``tests/test_d_capacitance.py`` measures D in both clock states and on both edges on the extracted netlist at the three corners, and Liberty matches the worst within 5 %; the planted case ``tests/cases/characterise/wplatch_d_closed.lib``, which holds the CLK-low value, fails. ``tests/test_setup_inv_1.py`` simulates setup again at the slow corner with inv_1 on D (1.457 and 1.348 ns against Liberty's 1.473 and 1.367 ns), and ``tests/test_pulse_inv_1.py`` does the same for the pulse width at typ. The bound on D pins for each driver is still open (``plan:review:d_pins_per_driver``).
    * - 5
      - lcbso_4's output NMOS on the 1.2 V clock is about ten times weaker than on 3.3 V, so it must be wide, loads the clock and fights the output PMOS.
      - medium
@@ -43,7 +43,7 @@ Runs named below are ``make check`` on the checkout of this commit (2026-12-19, 
      - Characterisation and benches took far longer than the CI budget on two cores.
      - high
      - 3 by 3 constraint tables, 5-step bisections, one ngspice process a table, a bound of 2,500 transients, and stage times logged rather than gated.
-     - ``make check`` prints the wall time of each stage it has today (views, tests and signoff). The transient bound and its unit test come with the first Liberty work.
+     - ``make check`` prints the wall time of each stage and the characterisation's transient count. The grids plan at most 2,220 transients and a run uses 1,491; ``tests/test_characterise.py`` holds the plan under 2,500 and refuses grids just past it (2,544). The toggle runs of the benches are not built yet.
    * - 7
      - With VDDL off and VDDH on, the LCB outputs float and a VDDH clock inverter behind them conducts.
      - medium

@@ -97,9 +97,9 @@ At the second slew and load of each table (input slew 0.15 ns, wplatch load 0.01
      - 1.66
      - 0.68
    * - D rise / fall capacitance (fF)
-     - 18.8 / 20.4
-     - 18.1 / 20.3
-     - 20.1 / 21.5
+     - 17.9 / 20.4
+     - 17.3 / 19.7
+     - 19.3 / 21.5
    * - CLK capacitance (fF)
      - 7.2
      - 6.9
@@ -113,7 +113,7 @@ At the second slew and load of each table (input slew 0.15 ns, wplatch load 0.01
      - 0.047
      - 0.047
 
-Q falls much later than it rises, because the storage PMOS (0.3/2.0 um) slowly raises SB after a write of 0, and the weak output NMOS (0.3/0.9 um) then pulls Q down. At the same point, the kit's thin-oxide ``sg13g2_dlhq_1`` at 1.2 V and 25 °C gives 0.23 ns from GATE to Q on both edges, with 2.3 fF on D and 368.5 pW of leakage, in 30.84 um² against wplatch's 58.06 um². inv_1 gives 0.109 ns rise and 0.093 ns fall into 0.01 pF at typ, with 4.4 fF on A and a ``max_capacitance`` of 0.225 pF, against 0.088 and 0.085 ns for the kit's ``sg13g2_inv_1``.
+Q falls much later than it rises, because the storage PMOS (0.3/2.0 um) slowly raises SB after a write of 0, and the weak output NMOS (0.3/0.9 um) then pulls Q down. At the same point, the kit's thin-oxide ``sg13g2_dlhq_1`` at 1.2 V and 25 °C gives 0.23 ns from GATE to Q on both edges, with 2.3 fF on D and 368.5 pW of leakage, in 30.84 um² against wplatch's 58.06 um². inv_1 gives 0.109 ns rise and 0.093 ns fall into 0.01 pF at typ, with 4.1 fF on A and a ``max_capacitance`` of 0.225 pF, against 0.088 and 0.085 ns for the kit's ``sg13g2_inv_1``.
 
 The table above was read from the files written by ``make characterise`` on 2026-12-20.
 
@@ -133,3 +133,57 @@ Checks
 ------
 
 ``signoff``'s logic, liberty and arcs checks pass for inv_1, tiehl and wplatch at all three corners. OpenSTA and Yosys read the files without a warning. ``signoff`` simulates delays, slews, hold, capacitance, energy and leakage again with its own ramps. It does not compare setup and the minimum pulse width, which are declared under ``[models] differs`` in ``signoff/urlac.toml`` because they are taken with inv_1 on D.
+
+The figures that ``signoff`` does not simulate again are each compared at one point with a second simulation, written apart from the characteriser in ``benches/`` and run by the unit tests on the extracted cells. The run of 2026-12-20 (``python3 -m pytest tests``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Point
+     - Liberty
+     - Second simulation
+     - Bound
+   * - wplatch setup, D rising / falling, inv_1 on D (``tests/test_setup_inv_1.py``)
+     - slow, 0.4 ns on both pins
+     - 1.473 / 1.367 ns
+     - 1.457 / 1.348 ns
+     - 5 %
+   * - wplatch minimum CLK pulse, inv_1 on D, the longer of the two writes (``tests/test_pulse_inv_1.py``)
+     - typ, 0.4 ns on both edges
+     - 0.960 ns
+     - 0.952 ns
+     - 5 %
+   * - wplatch D rise / fall capacitance, worst of both clock states (``tests/test_d_capacitance.py``)
+     - typ
+     - 17.95 / 20.44 fF
+     - 17.94 / 20.44 fF (5.55 / 5.51 fF with CLK low)
+     - 5 %
+   * - inv_1 Y rise / fall internal energy (``tests/test_second_simulations.py``)
+     - typ, 0.15 ns, 0.025 pF
+     - 37.51 / -4.46 fJ
+     - 37.20 / -4.46 fJ
+     - 10 % or 1 fJ
+   * - inv_1 Y rise / fall internal energy
+     - typ, 2.5 ns, 0.25 pF
+     - 149.4 / 111.2 fJ
+     - 150.3 / 110.9 fJ
+     - 10 % or 1 fJ
+   * - wplatch Q rise internal energy from CLK
+     - typ, 0.15 ns, 0.01 pF
+     - 147.2 fJ
+     - 147.3 fJ
+     - 10 % or 1 fJ
+   * - leakage of inv_1 (A high) and wplatch (``!CLK&!D&Q``, ``!CLK&D&Q``)
+     - slow
+     - 92.06, 114.1, 34.1 pW
+     - the same to four digits
+     - 10 %
+   * - slowest output edge at ``max_capacitance`` and at twice it, 2.5 ns input
+     - slow, inv_1 Y / wplatch Q
+     - 2.5 ns at 0.225 / 0.047 pF
+     - 2.48 and 4.74 ns / 2.45 and 4.83 ns
+     - within 10 % of 2.5 ns, and past 3.75 ns at twice the load
+
+The D capacitance test also reads a planted Liberty case (``tests/cases/characterise/wplatch_d_closed.lib``) that gives D its CLK-low capacitance, and that case must fail. A rise's internal energy is the small remainder of the supply energy after the load's CV², so its bound has a floor of 1 fJ. The second simulations first found two faults in the characteriser, both mended: the window of inv_1's rising output ended before Y had settled at 0.25 pF, which left rise energies near zero or negative there, and ngspice's ``meas ... integ`` started late in a long time step, which made D's and A's capacitance up to 10 % high. Every window now begins and ends on a breakpoint of the input sources, and the characteriser stops when an output ends more than 1 % of VDDH short of its rail (``tests/test_characterise.py``).
+

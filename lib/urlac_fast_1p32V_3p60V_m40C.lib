@@ -87,70 +87,70 @@ library (urlac_fast_1p32V_3p60V_m40C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_transition : 2.5;
-      capacitance : 0.00465164;
-      rise_capacitance : 0.00465164;
-      fall_capacitance : 0.0045765;
+      capacitance : 0.00425911;
+      rise_capacitance : 0.00425911;
+      fall_capacitance : 0.00425836;
     }
     pin (Y) {
       direction : output;
       function : "!A";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      max_capacitance : 0.225323;
+      max_capacitance : 0.225406;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_5x5) {
           index_2 ("0.002, 0.008, 0.025, 0.08, 0.25");
-          values ("0.0307659, 0.0517983, 0.106694, 0.284677, 0.83023", \
-            "0.0504839, 0.0812914, 0.140831, 0.316247, 0.861228", \
-            "0.0847508, 0.131456, 0.215917, 0.40222, 0.941818", \
-            "0.146462, 0.216687, 0.341525, 0.595371, 1.14848", \
-            "0.271349, 0.376439, 0.564315, 0.936982, 1.66086");
+          values ("0.0307657, 0.0517985, 0.106684, 0.284186, 0.830424", \
+            "0.0504743, 0.0812918, 0.140828, 0.316272, 0.861207", \
+            "0.0847508, 0.131445, 0.21592, 0.402278, 0.941811", \
+            "0.146458, 0.216678, 0.341537, 0.595375, 1.14844", \
+            "0.271357, 0.376386, 0.564319, 0.93697, 1.66087");
         }
         rise_transition (delay_5x5) {
           index_2 ("0.002, 0.008, 0.025, 0.08, 0.25");
-          values ("0.0228661, 0.0449964, 0.120876, 0.371004, 1.14255", \
-            "0.039291, 0.0647487, 0.127841, 0.371818, 1.14201", \
-            "0.0705991, 0.107065, 0.177112, 0.386308, 1.1412", \
-            "0.127315, 0.184082, 0.281985, 0.497121, 1.1622", \
-            "0.240929, 0.329694, 0.482484, 0.775298, 1.41021");
+          values ("0.0228684, 0.0449025, 0.120856, 0.371924, 1.14246", \
+            "0.0393102, 0.064718, 0.12787, 0.371802, 1.14162", \
+            "0.0705991, 0.107058, 0.177099, 0.386147, 1.14165", \
+            "0.127269, 0.184193, 0.281503, 0.497219, 1.16317", \
+            "0.241006, 0.330107, 0.482556, 0.775347, 1.41021");
         }
         cell_fall (delay_5x5) {
           index_2 ("0.002, 0.008, 0.025, 0.08, 0.25");
-          values ("0.026644, 0.049031, 0.105483, 0.288099, 0.850766", \
-            "0.032341, 0.0651516, 0.129297, 0.309448, 0.870538", \
-            "0.0330521, 0.0808216, 0.170783, 0.369724, 0.924544", \
-            "0.0163535, 0.0855764, 0.213589, 0.485524, 1.06867", \
-            "-0.0514989, 0.0485683, 0.234736, 0.620175, 1.3973");
+          values ("0.0266444, 0.0490319, 0.10545, 0.287904, 0.850657", \
+            "0.0323416, 0.0651551, 0.129297, 0.30945, 0.870519", \
+            "0.0330516, 0.0808269, 0.170782, 0.369724, 0.924539", \
+            "0.0163711, 0.0855728, 0.213598, 0.485498, 1.06877", \
+            "-0.0514682, 0.048482, 0.234387, 0.620264, 1.39729");
         }
         fall_transition (delay_5x5) {
           index_2 ("0.002, 0.008, 0.025, 0.08, 0.25");
-          values ("0.0221067, 0.0429889, 0.114597, 0.353684, 1.09096", \
-            "0.0401804, 0.0659799, 0.124992, 0.353602, 1.09141", \
-            "0.0752201, 0.113318, 0.183328, 0.376566, 1.09159", \
-            "0.140863, 0.200723, 0.301281, 0.514349, 1.12777", \
-            "0.274647, 0.370561, 0.528901, 0.828069, 1.44825");
+          values ("0.0221061, 0.0429455, 0.11466, 0.353581, 1.09129", \
+            "0.0401781, 0.065969, 0.125001, 0.353627, 1.09135", \
+            "0.0752259, 0.113197, 0.183324, 0.376566, 1.09161", \
+            "0.140911, 0.200726, 0.301258, 0.514742, 1.12876", \
+            "0.275149, 0.370405, 0.528459, 0.827137, 1.44861");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_5x5) {
           index_2 ("0.002, 0.008, 0.025, 0.08, 0.25");
-          values ("0.0443018, 0.043391, 0.044064, 0.04598, 0.04236", \
-            "0.0651706, 0.059708, 0.053457, 0.05002, 0.04365", \
-            "0.123162, 0.112761, 0.096564, 0.07602, 0.05584", \
-            "0.266935, 0.251711, 0.223288, 0.17554, 0.11444", \
-            "0.63054, 0.6106, 0.568862, 0.48454, 0.33439");
+          values ("0.0443005, 0.043396, 0.044046, 0.04601, 0.04575", \
+            "0.0651677, 0.059709, 0.053453, 0.05002, 0.04742", \
+            "0.123162, 0.112763, 0.096566, 0.07599, 0.06008", \
+            "0.266938, 0.25172, 0.223304, 0.17556, 0.12088", \
+            "0.630546, 0.610584, 0.568843, 0.48453, 0.35544");
         }
         fall_power (energy_5x5) {
           index_2 ("0.002, 0.008, 0.025, 0.08, 0.25");
-          values ("-0.00893754, -0.00946645, -0.0092305, -0.00887228, -0.00869592", \
-            "0.0114329, 0.00605319, 0.000238143, -0.00441323, -0.00694116", \
-            "0.0692428, 0.0587402, 0.0421428, 0.0216801, 0.00578083", \
-            "0.212961, 0.197714, 0.168504, 0.119261, 0.0652878", \
-            "0.576524, 0.556582, 0.514446, 0.426459, 0.294924");
+          values ("-0.00893757, -0.009466, -0.00923083, -0.0088741, -0.00869499", \
+            "0.0114326, 0.00605348, 0.000238276, -0.00441312, -0.00694017", \
+            "0.0692417, 0.0587432, 0.0421427, 0.0216803, 0.00578213", \
+            "0.212958, 0.197713, 0.168505, 0.119257, 0.0653081", \
+            "0.576591, 0.55665, 0.514532, 0.426523, 0.295032");
         }
       }
     }
@@ -236,9 +236,9 @@ library (urlac_fast_1p32V_3p60V_m40C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_transition : 2.5;
-      capacitance : 0.0215045;
-      rise_capacitance : 0.0201387;
-      fall_capacitance : 0.0215045;
+      capacitance : 0.0215049;
+      rise_capacitance : 0.0193123;
+      fall_capacitance : 0.0215049;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -270,10 +270,10 @@ library (urlac_fast_1p32V_3p60V_m40C) {
       internal_power () {
         when : "!CLK";
         rise_power (energy_5) {
-          values ("-0.00245248, -0.00245243, -0.00245263, -0.00245443, -0.00248267");
+          values ("-0.00245247, -0.00245239, -0.00245265, -0.00245443, -0.00245585");
         }
         fall_power (energy_5) {
-          values ("0.0038401, 0.0030933, 0.00293879, 0.00291573, 0.00290508");
+          values ("0.0038851, 0.00312543, 0.00294362, 0.00291663, 0.00290538");
         }
       }
     }
@@ -283,9 +283,9 @@ library (urlac_fast_1p32V_3p60V_m40C) {
       related_power_pin : VDDL;
       related_ground_pin : VSS;
       max_transition : 2.5;
-      capacitance : 0.00774189;
+      capacitance : 0.00774144;
       rise_capacitance : 0.00773856;
-      fall_capacitance : 0.00774189;
+      fall_capacitance : 0.00774144;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -298,19 +298,19 @@ library (urlac_fast_1p32V_3p60V_m40C) {
       internal_power () {
         when : "!D&!Q";
         rise_power (energy_5) {
-          values ("-0.00197521, -0.0019763, -0.00197884, -0.00198143, -0.001995");
+          values ("-0.00197528, -0.00197665, -0.00197872, -0.00198124, -0.00198242");
         }
         fall_power (energy_5) {
-          values ("0.00197864, 0.00197834, 0.00197969, 0.00198152, 0.00198264");
+          values ("0.00197829, 0.00197834, 0.0019797, 0.00198169, 0.00198253");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (energy_5) {
-          values ("-0.00333839, -0.00333771, -0.00334081, -0.00334602, -0.00336002");
+          values ("-0.0033383, -0.00333752, -0.0033413, -0.00334598, -0.00334817");
         }
         fall_power (energy_5) {
-          values ("0.00333902, 0.00333857, 0.00334132, 0.00334609, 0.00337213");
+          values ("0.00333892, 0.00333848, 0.00334164, 0.00334648, 0.00334801");
         }
       }
     }
@@ -319,61 +319,61 @@ library (urlac_fast_1p32V_3p60V_m40C) {
       function : "IQ";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      max_capacitance : 0.0473135;
+      max_capacitance : 0.0473145;
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.257032, 0.300015, 0.414887, 0.649423, 1.18978", \
-            "0.236276, 0.279157, 0.393825, 0.628292, 1.16866", \
-            "0.167156, 0.211167, 0.326654, 0.560728, 1.10111", \
-            "-0.029597, 0.0165088, 0.133861, 0.367697, 0.90808", \
-            "-0.583419, -0.533211, -0.410811, -0.178439, 0.360761");
+          values ("0.257033, 0.300014, 0.414887, 0.649423, 1.18978", \
+            "0.236273, 0.27916, 0.393825, 0.628286, 1.16867", \
+            "0.167153, 0.21117, 0.326659, 0.560729, 1.10111", \
+            "-0.0295957, 0.0165119, 0.133862, 0.367698, 0.908065", \
+            "-0.583425, -0.533215, -0.410811, -0.17845, 0.360761");
         }
         rise_transition (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.0688585, 0.105589, 0.241125, 0.559374, 1.30434", \
-            "0.0688992, 0.10571, 0.240723, 0.559404, 1.30397", \
-            "0.0717932, 0.10906, 0.242419, 0.558703, 1.30437", \
-            "0.0769599, 0.115528, 0.245874, 0.560233, 1.30482", \
-            "0.0876579, 0.128775, 0.254774, 0.561905, 1.3051");
+          values ("0.0688586, 0.105608, 0.241089, 0.559375, 1.30415", \
+            "0.0689059, 0.10571, 0.240833, 0.55936, 1.30435", \
+            "0.0717886, 0.10908, 0.242465, 0.5587, 1.30437", \
+            "0.0769601, 0.115539, 0.245892, 0.560234, 1.30487", \
+            "0.0877161, 0.128778, 0.254775, 0.561929, 1.3051");
         }
         cell_fall (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("1.20085, 1.27746, 1.46068, 1.74266, 2.25407", \
-            "1.26883, 1.34541, 1.52866, 1.81068, 2.32207", \
-            "1.43905, 1.51568, 1.69881, 1.98074, 2.49214", \
-            "1.83645, 1.91291, 2.0959, 2.37773, 2.88904", \
-            "2.83508, 2.91155, 3.09444, 3.37618, 3.88744");
+          values ("1.20084, 1.2774, 1.46064, 1.74266, 2.25407", \
+            "1.26881, 1.34541, 1.52869, 1.81069, 2.3221", \
+            "1.43909, 1.51563, 1.69886, 1.98078, 2.49214", \
+            "1.83642, 1.91295, 2.0959, 2.37773, 2.88905", \
+            "2.83507, 2.91159, 3.09444, 3.37618, 3.88744");
         }
         fall_transition (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.16022, 0.224655, 0.373224, 0.617971, 1.14339", \
-            "0.160226, 0.224595, 0.373035, 0.617937, 1.14339", \
-            "0.160218, 0.224633, 0.373189, 0.617939, 1.1434", \
-            "0.160257, 0.224654, 0.373256, 0.617953, 1.14341", \
-            "0.160237, 0.224647, 0.373207, 0.617959, 1.14361");
+          values ("0.160238, 0.2246, 0.373119, 0.617975, 1.14339", \
+            "0.160269, 0.224595, 0.37315, 0.61794, 1.14337", \
+            "0.160272, 0.224596, 0.373201, 0.617942, 1.14336", \
+            "0.160287, 0.224627, 0.373262, 0.617952, 1.14341", \
+            "0.160233, 0.224624, 0.373207, 0.617955, 1.1436");
         }
       }
       internal_power () {
         related_pin : "D";
         rise_power (energy_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.169852, 0.168676, 0.16824, 0.168921, 0.169038", \
-            "0.170613, 0.169395, 0.168852, 0.169506, 0.16964", \
-            "0.173625, 0.172187, 0.171228, 0.171692, 0.171778", \
-            "0.180461, 0.17861, 0.176984, 0.176971, 0.176891", \
-            "0.196188, 0.193543, 0.190591, 0.189403, 0.188888");
+          values ("0.169852, 0.168675, 0.168234, 0.168921, 0.169061", \
+            "0.170612, 0.169394, 0.168853, 0.169509, 0.169659", \
+            "0.173625, 0.172187, 0.17123, 0.171692, 0.171799", \
+            "0.180461, 0.178611, 0.176984, 0.176971, 0.176905", \
+            "0.19622, 0.193573, 0.190623, 0.189433, 0.188926");
         }
         fall_power (energy_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.260468, 0.256847, 0.249294, 0.242253, 0.236153", \
-            "0.260262, 0.256645, 0.2491, 0.242052, 0.235948", \
-            "0.260176, 0.256543, 0.24898, 0.241923, 0.235815", \
-            "0.25996, 0.256312, 0.248715, 0.241636, 0.235493", \
-            "0.267501, 0.263846, 0.256227, 0.249099, 0.242935");
+          values ("0.260469, 0.256846, 0.249295, 0.242255, 0.236132", \
+            "0.260263, 0.256647, 0.2491, 0.242055, 0.235931", \
+            "0.260173, 0.256551, 0.248989, 0.241933, 0.235797", \
+            "0.259961, 0.256314, 0.248716, 0.241637, 0.235486", \
+            "0.267483, 0.263827, 0.256209, 0.249106, 0.242936");
         }
       }
       timing () {
@@ -382,54 +382,54 @@ library (urlac_fast_1p32V_3p60V_m40C) {
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.273786, 0.316773, 0.431644, 0.666173, 1.20653", \
-            "0.318196, 0.361171, 0.475962, 0.710469, 1.25085", \
-            "0.435218, 0.477912, 0.591872, 0.825878, 1.36629", \
-            "0.695815, 0.743926, 0.860428, 1.09109, 1.62962", \
-            "1.17529, 1.23725, 1.37916, 1.6091, 2.14157");
+          values ("0.273786, 0.316773, 0.431643, 0.666178, 1.20653", \
+            "0.318195, 0.361174, 0.475963, 0.710452, 1.25085", \
+            "0.435215, 0.4779, 0.591861, 0.825881, 1.36629", \
+            "0.695827, 0.743926, 0.860432, 1.09109, 1.62962", \
+            "1.17528, 1.23725, 1.37916, 1.6091, 2.14158");
         }
         rise_transition (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.0688712, 0.105554, 0.240723, 0.559364, 1.30402", \
-            "0.0688588, 0.105568, 0.240935, 0.559409, 1.30434", \
-            "0.0689475, 0.105897, 0.240984, 0.559407, 1.30432", \
-            "0.0849853, 0.12356, 0.248498, 0.559898, 1.30429", \
-            "0.120856, 0.168586, 0.289692, 0.570263, 1.3061");
+          values ("0.0688587, 0.105564, 0.240879, 0.559407, 1.30413", \
+            "0.0688626, 0.105597, 0.241115, 0.559368, 1.30434", \
+            "0.0689882, 0.10589, 0.241409, 0.559403, 1.30431", \
+            "0.0849433, 0.123569, 0.248527, 0.559895, 1.30447", \
+            "0.120891, 0.168615, 0.28972, 0.570391, 1.30611");
         }
         cell_fall (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("1.17498, 1.2517, 1.43517, 1.71701, 2.22839", \
-            "1.19781, 1.2744, 1.45748, 1.73936, 2.25068", \
-            "1.24171, 1.31818, 1.50111, 1.78289, 2.29417", \
-            "1.36529, 1.44177, 1.62461, 1.90638, 2.41765", \
-            "1.62441, 1.70075, 1.8835, 2.16489, 2.67633");
+          values ("1.17503, 1.2517, 1.43499, 1.71701, 2.22839", \
+            "1.19781, 1.27436, 1.45747, 1.73937, 2.25068", \
+            "1.24171, 1.31818, 1.50111, 1.78293, 2.29416", \
+            "1.36533, 1.44179, 1.6246, 1.90638, 2.41763", \
+            "1.62441, 1.70075, 1.88348, 2.1649, 2.67631");
         }
         fall_transition (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.160213, 0.224595, 0.373251, 0.617948, 1.14341", \
-            "0.160246, 0.224632, 0.373268, 0.617991, 1.14341", \
-            "0.160268, 0.224653, 0.373179, 0.617958, 1.14343", \
-            "0.16023, 0.22462, 0.373129, 0.617962, 1.14338", \
-            "0.160015, 0.224219, 0.372764, 0.617365, 1.1436");
+          values ("0.160292, 0.2246, 0.373011, 0.617948, 1.14341", \
+            "0.160246, 0.224545, 0.373269, 0.618004, 1.14341", \
+            "0.160241, 0.224652, 0.373269, 0.617877, 1.14343", \
+            "0.160248, 0.224648, 0.373141, 0.617965, 1.14341", \
+            "0.160015, 0.224219, 0.372764, 0.617357, 1.1436");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.172005, 0.170828, 0.170386, 0.171074, 0.171199", \
-            "0.172679, 0.171498, 0.171016, 0.171693, 0.171823", \
-            "0.177679, 0.176385, 0.175523, 0.175979, 0.176113", \
-            "0.204759, 0.202473, 0.199531, 0.198327, 0.197577", \
-            "0.269411, 0.26511, 0.258612, 0.253893, 0.25002");
+          values ("0.172005, 0.170828, 0.170387, 0.171072, 0.171214", \
+            "0.172679, 0.171498, 0.171019, 0.171693, 0.17185", \
+            "0.177678, 0.176381, 0.175514, 0.17598, 0.176151", \
+            "0.204758, 0.202474, 0.199532, 0.198323, 0.197628", \
+            "0.269423, 0.265121, 0.258625, 0.253904, 0.25016");
         }
         fall_power (energy_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.254976, 0.251378, 0.243841, 0.236789, 0.230651", \
-            "0.252062, 0.248428, 0.240853, 0.233783, 0.227627", \
-            "0.247959, 0.244305, 0.236696, 0.2296, 0.223431", \
-            "0.254495, 0.250837, 0.243218, 0.23612, 0.229946", \
-            "0.278961, 0.275313, 0.267696, 0.260618, 0.254469");
+          values ("0.254982, 0.25138, 0.243844, 0.236791, 0.230654", \
+            "0.252064, 0.248429, 0.240852, 0.233785, 0.227629", \
+            "0.247958, 0.244307, 0.236697, 0.229606, 0.223429", \
+            "0.254498, 0.250841, 0.243218, 0.236123, 0.229949", \
+            "0.279003, 0.275343, 0.267737, 0.260661, 0.254501");
         }
       }
     }

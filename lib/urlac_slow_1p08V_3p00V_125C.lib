@@ -87,70 +87,70 @@ library (urlac_slow_1p08V_3p00V_125C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_transition : 2.5;
-      capacitance : 0.00426513;
-      rise_capacitance : 0.00426513;
-      fall_capacitance : 0.00387907;
+      capacitance : 0.0038796;
+      rise_capacitance : 0.0038796;
+      fall_capacitance : 0.00387923;
     }
     pin (Y) {
       direction : output;
       function : "!A";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      max_capacitance : 0.225323;
+      max_capacitance : 0.225406;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_5x5) {
           index_2 ("0.002, 0.008, 0.025, 0.08, 0.25");
-          values ("0.0508739, 0.0962636, 0.221453, 0.621219, 1.8523", \
-            "0.0744572, 0.128466, 0.252518, 0.652807, 1.88351", \
-            "0.110388, 0.187653, 0.335783, 0.733092, 1.96211", \
-            "0.167275, 0.278729, 0.486407, 0.934174, 2.1562", \
-            "0.264135, 0.42843, 0.728474, 1.35491, 2.65853");
+          values ("0.0508739, 0.0962649, 0.221423, 0.621801, 1.85327", \
+            "0.0744585, 0.128465, 0.252459, 0.652808, 1.88429", \
+            "0.110405, 0.187652, 0.335778, 0.733117, 1.96302", \
+            "0.167254, 0.278691, 0.486426, 0.934327, 2.15756", \
+            "0.264054, 0.428476, 0.728474, 1.35486, 2.66205");
         }
         rise_transition (delay_5x5) {
           index_2 ("0.002, 0.008, 0.025, 0.08, 0.25");
-          values ("0.0396681, 0.101255, 0.280525, 0.858849, 2.6389", \
-            "0.0605009, 0.11122, 0.280045, 0.859943, 2.63889", \
-            "0.0968851, 0.16142, 0.308127, 0.859515, 2.63908", \
-            "0.164918, 0.253159, 0.428564, 0.908978, 2.63878", \
-            "0.296189, 0.430129, 0.668047, 1.20613, 2.71971");
+          values ("0.0396681, 0.101287, 0.280532, 0.860005, 2.63932", \
+            "0.0604822, 0.111255, 0.280494, 0.859903, 2.63925", \
+            "0.0968088, 0.161417, 0.308147, 0.859588, 2.63868", \
+            "0.164885, 0.25323, 0.428561, 0.909634, 2.63914", \
+            "0.29643, 0.430228, 0.668041, 1.20623, 2.71883");
         }
         cell_fall (delay_5x5) {
           index_2 ("0.002, 0.008, 0.025, 0.08, 0.25");
-          values ("0.0463501, 0.0844449, 0.189502, 0.525818, 1.56108", \
-            "0.0652706, 0.114551, 0.219107, 0.555094, 1.59048", \
-            "0.0871628, 0.160688, 0.29701, 0.63182, 1.66507", \
-            "0.109382, 0.217359, 0.41538, 0.824326, 1.84975", \
-            "0.120386, 0.279877, 0.570772, 1.16645, 2.33154");
+          values ("0.0463501, 0.0844459, 0.189499, 0.525588, 1.56112", \
+            "0.0652675, 0.114551, 0.219146, 0.555105, 1.59052", \
+            "0.0871383, 0.160689, 0.297008, 0.631824, 1.66508", \
+            "0.109394, 0.217251, 0.415678, 0.824327, 1.84967", \
+            "0.120417, 0.279861, 0.570907, 1.16634, 2.33152");
         }
         fall_transition (delay_5x5) {
           index_2 ("0.002, 0.008, 0.025, 0.08, 0.25");
-          values ("0.0311808, 0.0790802, 0.220384, 0.677777, 2.08249", \
-            "0.0529616, 0.0922205, 0.220473, 0.678091, 2.08213", \
-            "0.0922987, 0.147679, 0.258283, 0.678235, 2.08202", \
-            "0.163975, 0.246747, 0.39449, 0.753481, 2.08207", \
-            "0.301641, 0.432635, 0.652568, 1.09854, 2.21674");
+          values ("0.0311807, 0.0790994, 0.220336, 0.678227, 2.08249", \
+            "0.0529604, 0.0922197, 0.220694, 0.678071, 2.08182", \
+            "0.0922642, 0.147679, 0.258325, 0.678201, 2.08196", \
+            "0.163821, 0.246624, 0.394469, 0.753359, 2.08235", \
+            "0.301708, 0.432694, 0.653411, 1.09843, 2.2168");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_5x5) {
           index_2 ("0.002, 0.008, 0.025, 0.08, 0.25");
-          values ("0.0262511, 0.027369, 0.028456, 0.029337, -0.0273", \
-            "0.0291618, 0.028372, 0.028495, 0.029192, -0.0288", \
-            "0.040553, 0.037119, 0.03336, 0.031125, -0.03196", \
-            "0.071492, 0.064732, 0.054991, 0.043519, -0.03697", \
-            "0.152361, 0.141879, 0.123417, 0.095072, -0.04441");
+          values ("0.026251, 0.0273686, 0.028465, 0.029284, 0.02893", \
+            "0.0291626, 0.028372, 0.028504, 0.029189, 0.02887", \
+            "0.0405524, 0.037119, 0.033361, 0.03113, 0.02958", \
+            "0.0714902, 0.064732, 0.054993, 0.043497, 0.03522", \
+            "0.152341, 0.141858, 0.123402, 0.095059, 0.06491");
         }
         fall_power (energy_5x5) {
           index_2 ("0.002, 0.008, 0.025, 0.08, 0.25");
-          values ("-0.00699484, -0.00593913, -0.00505546, -0.00458483, -0.00442891", \
-            "-0.00421204, -0.00473753, -0.00469816, -0.00449085, -0.00440203", \
-            "0.00735064, 0.00417739, 0.000778149, -0.00186185, -0.00333407", \
-            "0.0386699, 0.0325875, 0.0232121, 0.0120304, 0.00351483", \
-            "0.119962, 0.11094, 0.0939636, 0.0660527, 0.0364201");
+          values ("-0.00699409, -0.00593845, -0.00505469, -0.00458337, -0.00441213", \
+            "-0.00421101, -0.00473662, -0.00469655, -0.00448964, -0.00438431", \
+            "0.00735137, 0.00417816, 0.000777764, -0.00186019, -0.00331478", \
+            "0.0386647, 0.0325898, 0.0232143, 0.0120309, 0.00353922", \
+            "0.120011, 0.110997, 0.0940092, 0.0661126, 0.0365003");
         }
       }
     }
@@ -236,9 +236,9 @@ library (urlac_slow_1p08V_3p00V_125C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_transition : 2.5;
-      capacitance : 0.0203253;
-      rise_capacitance : 0.0181003;
-      fall_capacitance : 0.0203253;
+      capacitance : 0.019704;
+      rise_capacitance : 0.0173088;
+      fall_capacitance : 0.019704;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -270,10 +270,10 @@ library (urlac_slow_1p08V_3p00V_125C) {
       internal_power () {
         when : "!CLK";
         rise_power (energy_5) {
-          values ("-0.00192891, -0.00192886, -0.00192854, -0.00192872, -0.00194701");
+          values ("-0.00192857, -0.00192835, -0.00192815, -0.00192834, -0.00192857");
         }
         fall_power (energy_5) {
-          values ("0.00325074, 0.00255135, 0.0022269, 0.00209018, 0.00205179");
+          values ("0.00328196, 0.0025813, 0.00225177, 0.0021056, 0.00204364");
         }
       }
     }
@@ -283,9 +283,9 @@ library (urlac_slow_1p08V_3p00V_125C) {
       related_power_pin : VDDL;
       related_ground_pin : VSS;
       max_transition : 2.5;
-      capacitance : 0.00689066;
-      rise_capacitance : 0.00678851;
-      fall_capacitance : 0.00689066;
+      capacitance : 0.0068901;
+      rise_capacitance : 0.00678538;
+      fall_capacitance : 0.0068901;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -298,19 +298,19 @@ library (urlac_slow_1p08V_3p00V_125C) {
       internal_power () {
         when : "!D&!Q";
         rise_power (energy_5) {
-          values ("-5.96757e-05, -5.80965e-05, -5.92769e-05, -6.48443e-05, -8.4312e-05");
+          values ("-2.39566e-05, -2.20809e-05, -2.34088e-05, -2.76739e-05, -3.61165e-05");
         }
         fall_power (energy_5) {
-          values ("0.00137358, 0.00137257, 0.00137127, 0.00136864, 0.00135947");
+          values ("0.00136862, 0.00136779, 0.00136659, 0.00136463, 0.0013571");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (energy_5) {
-          values ("-0.00229902, -0.00229749, -0.0022974, -0.00229995, -0.00230934");
+          values ("-0.00229892, -0.00229721, -0.00229722, -0.0022998, -0.00230114");
         }
         fall_power (energy_5) {
-          values ("0.00229965, 0.00229809, 0.00229835, 0.00230045, 0.00230178");
+          values ("0.00230001, 0.00229834, 0.00229837, 0.00230057, 0.00230192");
         }
       }
     }
@@ -319,61 +319,61 @@ library (urlac_slow_1p08V_3p00V_125C) {
       function : "IQ";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      max_capacitance : 0.0473135;
+      max_capacitance : 0.0473145;
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.972681, 1.10818, 1.42969, 1.99433, 3.2823", \
-            "0.972585, 1.10819, 1.42969, 1.9943, 3.28228", \
-            "0.946242, 1.08183, 1.40316, 1.96771, 3.25572", \
-            "0.860552, 0.997125, 1.31872, 1.88218, 3.16953", \
-            "0.533692, 0.678286, 1.01547, 1.58145, 2.86732");
+          values ("0.972588, 1.10823, 1.42969, 1.99431, 3.2823", \
+            "0.972594, 1.10819, 1.42969, 1.9943, 3.28229", \
+            "0.946246, 1.08179, 1.40316, 1.96771, 3.25572", \
+            "0.860552, 0.99713, 1.31872, 1.88216, 3.16953", \
+            "0.533693, 0.678206, 1.01547, 1.58148, 2.86738");
         }
         rise_transition (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.226818, 0.333727, 0.629575, 1.33756, 3.08871", \
-            "0.227, 0.333726, 0.629619, 1.33744, 3.08873", \
-            "0.226548, 0.333771, 0.629964, 1.3376, 3.0887", \
-            "0.232932, 0.339419, 0.632916, 1.33821, 3.08881", \
-            "0.252381, 0.364415, 0.658519, 1.34483, 3.08975");
+          values ("0.226947, 0.333909, 0.629933, 1.33742, 3.08872", \
+            "0.227015, 0.333727, 0.629622, 1.3375, 3.08875", \
+            "0.226551, 0.333848, 0.629964, 1.33758, 3.08873", \
+            "0.232952, 0.339418, 0.632887, 1.33832, 3.08883", \
+            "0.252387, 0.364375, 0.658446, 1.34474, 3.0897");
         }
         cell_fall (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("2.9065, 3.09553, 3.54241, 4.21545, 5.408", \
-            "2.979, 3.16796, 3.61511, 4.28812, 5.48072", \
-            "3.16682, 3.35571, 3.80292, 4.47595, 5.66853", \
-            "3.61891, 3.80803, 4.25505, 4.92809, 6.12066", \
-            "4.74295, 4.93198, 5.379, 6.05192, 7.24446");
+          values ("2.90649, 3.09535, 3.54241, 4.21542, 5.40804", \
+            "2.97893, 3.16819, 3.61511, 4.28822, 5.48076", \
+            "3.16682, 3.3559, 3.80291, 4.47594, 5.66854", \
+            "3.61897, 3.80806, 4.25508, 4.92809, 6.12068", \
+            "4.74295, 4.93206, 5.37921, 6.05193, 7.24449");
         }
         fall_transition (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.375514, 0.529239, 0.886392, 1.46251, 2.68368", \
-            "0.375567, 0.529996, 0.886405, 1.46272, 2.68392", \
-            "0.375292, 0.530001, 0.88639, 1.46256, 2.68393", \
-            "0.3755, 0.529502, 0.886383, 1.46257, 2.68436", \
-            "0.375061, 0.529549, 0.886414, 1.4626, 2.68361");
+          values ("0.375515, 0.529976, 0.886391, 1.46268, 2.68435", \
+            "0.375046, 0.529536, 0.886407, 1.46238, 2.68372", \
+            "0.375242, 0.529634, 0.886383, 1.46257, 2.68402", \
+            "0.375081, 0.529533, 0.8864, 1.46257, 2.68403", \
+            "0.375327, 0.529483, 0.885748, 1.4626, 2.68366");
         }
       }
       internal_power () {
         related_pin : "D";
         rise_power (energy_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.130871, 0.129291, 0.127718, 0.127304, 0.127159", \
-            "0.130908, 0.12933, 0.127755, 0.127327, 0.127195", \
-            "0.131311, 0.129737, 0.128149, 0.127706, 0.127581", \
-            "0.133883, 0.132212, 0.130403, 0.129777, 0.129557", \
-            "0.140594, 0.138597, 0.136264, 0.135151, 0.134669");
+          values ("0.130869, 0.129297, 0.127724, 0.127292, 0.127197", \
+            "0.130907, 0.12933, 0.127755, 0.127327, 0.127233", \
+            "0.131311, 0.129736, 0.128149, 0.127719, 0.127616", \
+            "0.133883, 0.132212, 0.130403, 0.129775, 0.129592", \
+            "0.140612, 0.138614, 0.136283, 0.135174, 0.134718");
         }
         fall_power (energy_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.161323, 0.159215, 0.15505, 0.151367, 0.148382", \
-            "0.161289, 0.159183, 0.155021, 0.151343, 0.148356", \
-            "0.161555, 0.159452, 0.155293, 0.151613, 0.148627", \
-            "0.162252, 0.160151, 0.155992, 0.152312, 0.149323", \
-            "0.16394, 0.16184, 0.157661, 0.153977, 0.15097");
+          values ("0.161336, 0.159229, 0.155062, 0.151383, 0.148363", \
+            "0.161299, 0.159195, 0.155034, 0.151354, 0.148334", \
+            "0.161568, 0.159466, 0.155306, 0.151626, 0.148605", \
+            "0.162265, 0.160164, 0.156006, 0.152325, 0.149304", \
+            "0.163941, 0.161839, 0.157675, 0.153991, 0.150961");
         }
       }
       timing () {
@@ -382,54 +382,54 @@ library (urlac_slow_1p08V_3p00V_125C) {
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.979147, 1.1147, 1.43618, 2.00083, 3.28879", \
-            "1.03197, 1.16752, 1.48901, 2.05363, 3.34158", \
-            "1.16652, 1.30207, 1.62352, 2.18812, 3.47609", \
-            "1.50133, 1.63689, 1.95818, 2.52251, 3.81054", \
-            "2.3858, 2.52063, 2.83969, 3.40142, 4.68814");
+          values ("0.979104, 1.11472, 1.4362, 2.00082, 3.28879", \
+            "1.03188, 1.16749, 1.48902, 2.05362, 3.34162", \
+            "1.16654, 1.30205, 1.62352, 2.18812, 3.47611", \
+            "1.50131, 1.63692, 1.95816, 2.52251, 3.81056", \
+            "2.38587, 2.52066, 2.83966, 3.40143, 4.68808");
         }
         rise_transition (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.226619, 0.333734, 0.629879, 1.33745, 3.08868", \
-            "0.226528, 0.333962, 0.629617, 1.33748, 3.08868", \
-            "0.226547, 0.333975, 0.629624, 1.33742, 3.08871", \
-            "0.226784, 0.333873, 0.629748, 1.33758, 3.08869", \
-            "0.227547, 0.33521, 0.631899, 1.33826, 3.08872");
+          values ("0.226953, 0.333767, 0.630048, 1.33761, 3.08867", \
+            "0.226852, 0.333735, 0.629616, 1.33758, 3.08868", \
+            "0.226739, 0.333812, 0.629631, 1.33755, 3.08866", \
+            "0.226949, 0.333808, 0.630169, 1.33762, 3.08869", \
+            "0.227515, 0.335113, 0.63214, 1.33803, 3.0887");
         }
         cell_fall (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("2.90238, 3.09153, 3.53872, 4.21194, 5.40442", \
-            "2.95608, 3.14522, 3.59231, 4.26541, 5.45799", \
-            "3.08848, 3.27765, 3.72456, 4.39775, 5.59032", \
-            "3.38289, 3.57193, 4.01879, 4.69163, 5.88413", \
-            "4.07828, 4.26724, 4.71411, 5.38683, 6.57924");
+          values ("2.9025, 3.09142, 3.53874, 4.21182, 5.40442", \
+            "2.95609, 3.1452, 3.59253, 4.26541, 5.45798", \
+            "3.08848, 3.27766, 3.72495, 4.39775, 5.59031", \
+            "3.38287, 3.5719, 4.01898, 4.69166, 5.88413", \
+            "4.0782, 4.26734, 4.71413, 5.38681, 6.57924");
         }
         fall_transition (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.375565, 0.529387, 0.886387, 1.46224, 2.68371", \
-            "0.375503, 0.529592, 0.886384, 1.46254, 2.68405", \
-            "0.374888, 0.529558, 0.886113, 1.46268, 2.68392", \
-            "0.375062, 0.529582, 0.886466, 1.46241, 2.68403", \
-            "0.375579, 0.529068, 0.88646, 1.46273, 2.68384");
+          values ("0.375405, 0.529967, 0.886401, 1.4626, 2.68403", \
+            "0.3755, 0.529614, 0.885792, 1.46233, 2.68362", \
+            "0.375288, 0.529558, 0.885748, 1.46267, 2.68406", \
+            "0.374989, 0.529563, 0.885775, 1.46264, 2.68368", \
+            "0.375076, 0.529565, 0.88645, 1.46239, 2.68371");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.132325, 0.130748, 0.129179, 0.128749, 0.128616", \
-            "0.132308, 0.130736, 0.129158, 0.128731, 0.128596", \
-            "0.132473, 0.130902, 0.129319, 0.128889, 0.12875", \
-            "0.133895, 0.132321, 0.130714, 0.130246, 0.130104", \
-            "0.142458, 0.140814, 0.138901, 0.138093, 0.137702");
+          values ("0.132325, 0.130752, 0.129185, 0.12876, 0.128653", \
+            "0.132309, 0.130731, 0.129158, 0.128743, 0.128636", \
+            "0.132475, 0.130896, 0.129319, 0.128887, 0.128794", \
+            "0.133893, 0.132317, 0.130722, 0.130259, 0.130159", \
+            "0.142466, 0.140821, 0.138917, 0.138099, 0.137819");
         }
         fall_power (energy_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.159708, 0.157606, 0.15345, 0.149771, 0.14675", \
-            "0.159634, 0.157533, 0.153376, 0.149698, 0.146676", \
-            "0.159756, 0.157657, 0.1535, 0.149813, 0.146794", \
-            "0.160387, 0.158284, 0.154115, 0.150423, 0.147389", \
-            "0.166469, 0.164361, 0.160183, 0.156477, 0.153442");
+          values ("0.159719, 0.157619, 0.153463, 0.149786, 0.146764", \
+            "0.159647, 0.157546, 0.153392, 0.149707, 0.146685", \
+            "0.159772, 0.157669, 0.153512, 0.149831, 0.146807", \
+            "0.160399, 0.158297, 0.154127, 0.150435, 0.147399", \
+            "0.166481, 0.164374, 0.160197, 0.156497, 0.153455");
         }
       }
     }

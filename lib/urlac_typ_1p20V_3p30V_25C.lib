@@ -87,70 +87,70 @@ library (urlac_typ_1p20V_3p30V_25C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_transition : 2.5;
-      capacitance : 0.00444315;
-      rise_capacitance : 0.00444315;
-      fall_capacitance : 0.00434761;
+      capacitance : 0.00405397;
+      rise_capacitance : 0.00405397;
+      fall_capacitance : 0.00405358;
     }
     pin (Y) {
       direction : output;
       function : "!A";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      max_capacitance : 0.225323;
+      max_capacitance : 0.225406;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_5x5) {
           index_2 ("0.002, 0.008, 0.025, 0.08, 0.25");
-          values ("0.0386365, 0.0675469, 0.147719, 0.405272, 1.19586", \
-            "0.0596069, 0.0994695, 0.180726, 0.436927, 1.22701", \
-            "0.0957602, 0.153519, 0.262649, 0.520679, 1.30804", \
-            "0.158329, 0.243819, 0.398773, 0.728153, 1.51083", \
-            "0.279194, 0.406428, 0.635904, 1.10086, 2.04107");
+          values ("0.0386373, 0.0675463, 0.147841, 0.405119, 1.19596", \
+            "0.0596117, 0.0994702, 0.180724, 0.436646, 1.22715", \
+            "0.0957518, 0.153517, 0.262661, 0.520746, 1.30824", \
+            "0.158326, 0.243819, 0.398812, 0.728152, 1.51107", \
+            "0.279212, 0.406535, 0.635907, 1.10093, 2.04181");
         }
         rise_transition (delay_5x5) {
           index_2 ("0.002, 0.008, 0.025, 0.08, 0.25");
-          values ("0.0282868, 0.0638871, 0.17758, 0.544297, 1.67422", \
-            "0.0465229, 0.0809075, 0.179999, 0.545449, 1.67463", \
-            "0.0797006, 0.125797, 0.222108, 0.549005, 1.67451", \
-            "0.140245, 0.208547, 0.333228, 0.637394, 1.67566", \
-            "0.258161, 0.365138, 0.547311, 0.927194, 1.85571");
+          values ("0.0282855, 0.0638945, 0.177262, 0.545074, 1.67421", \
+            "0.0464867, 0.0809046, 0.180001, 0.545491, 1.67463", \
+            "0.0797435, 0.125929, 0.22215, 0.548912, 1.67427", \
+            "0.140265, 0.208547, 0.333347, 0.637166, 1.67551", \
+            "0.258205, 0.36486, 0.54724, 0.927581, 1.85522");
         }
         cell_fall (delay_5x5) {
           index_2 ("0.002, 0.008, 0.025, 0.08, 0.25");
-          values ("0.0342952, 0.0615064, 0.134923, 0.370698, 1.09608", \
-            "0.0442245, 0.0839862, 0.161139, 0.395896, 1.12051", \
-            "0.0518686, 0.109822, 0.218942, 0.462589, 1.18392", \
-            "0.0473455, 0.131666, 0.287269, 0.616111, 1.34559", \
-            "0.00249825, 0.125811, 0.353282, 0.821133, 1.75889");
+          values ("0.0342949, 0.0615084, 0.134928, 0.370696, 1.09608", \
+            "0.0442236, 0.0839822, 0.161139, 0.395329, 1.12045", \
+            "0.051869, 0.109808, 0.218942, 0.46258, 1.18389", \
+            "0.0473214, 0.131653, 0.287267, 0.616115, 1.34558", \
+            "0.00255202, 0.1259, 0.35324, 0.821157, 1.75881");
         }
         fall_transition (delay_5x5) {
           index_2 ("0.002, 0.008, 0.025, 0.08, 0.25");
-          values ("0.0249134, 0.0542235, 0.150485, 0.463644, 1.42701", \
-            "0.0444404, 0.0754384, 0.155335, 0.463805, 1.4277", \
-            "0.0805444, 0.12471, 0.209619, 0.47313, 1.42717", \
-            "0.146767, 0.215122, 0.332765, 0.591355, 1.4374", \
-            "0.278668, 0.387666, 0.568389, 0.92025, 1.68945");
+          values ("0.0249125, 0.0542549, 0.150487, 0.46364, 1.42694", \
+            "0.0444382, 0.0754101, 0.15535, 0.463326, 1.42767", \
+            "0.0805451, 0.124734, 0.20962, 0.473136, 1.42727", \
+            "0.146712, 0.21513, 0.332761, 0.591163, 1.43813", \
+            "0.278807, 0.387854, 0.568011, 0.92015, 1.69036");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_5x5) {
           index_2 ("0.002, 0.008, 0.025, 0.08, 0.25");
-          values ("0.0333723, 0.033949, 0.03527, 0.036755, -0.01108", \
-            "0.0421353, 0.039463, 0.037513, 0.037402, -0.01298", \
-            "0.069061, 0.062583, 0.053851, 0.045657, -0.01534", \
-            "0.137892, 0.127163, 0.109428, 0.083469, -0.01268", \
-            "0.313906, 0.298845, 0.269515, 0.21699, 0.00128");
+          values ("0.0333725, 0.03395, 0.035268, 0.036695, 0.03606", \
+            "0.0421358, 0.039457, 0.037513, 0.037379, 0.03625", \
+            "0.0690621, 0.062581, 0.053862, 0.045655, 0.03963", \
+            "0.137892, 0.127163, 0.109407, 0.083444, 0.05976", \
+            "0.313883, 0.298807, 0.269505, 0.21709, 0.14939");
         }
         fall_power (energy_5x5) {
           index_2 ("0.002, 0.008, 0.025, 0.08, 0.25");
-          values ("-0.00877543, -0.00810562, -0.00719837, -0.00660878, -0.00638921", \
-            "-0.000280803, -0.00265672, -0.00446157, -0.00549221, -0.0059803", \
-            "0.0267133, 0.0204484, 0.0120354, 0.00361544, -0.00193105", \
-            "0.0957668, 0.0856684, 0.0680256, 0.0426888, 0.0195511", \
-            "0.271972, 0.258058, 0.230106, 0.177586, 0.11106");
+          values ("-0.00877551, -0.00810523, -0.00719824, -0.00660868, -0.00637284", \
+            "-0.000280732, -0.00265682, -0.00446176, -0.00549027, -0.00596274", \
+            "0.0267133, 0.0204479, 0.0120354, 0.00361065, -0.001909", \
+            "0.0957667, 0.0856685, 0.0680255, 0.0426901, 0.0195777", \
+            "0.272035, 0.258151, 0.230181, 0.177647, 0.111224");
         }
       }
     }
@@ -236,9 +236,9 @@ library (urlac_typ_1p20V_3p30V_25C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_transition : 2.5;
-      capacitance : 0.0204373;
-      rise_capacitance : 0.0187551;
-      fall_capacitance : 0.0204373;
+      capacitance : 0.0204393;
+      rise_capacitance : 0.0179458;
+      fall_capacitance : 0.0204393;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -270,10 +270,10 @@ library (urlac_typ_1p20V_3p30V_25C) {
       internal_power () {
         when : "!CLK";
         rise_power (energy_5) {
-          values ("-0.00235016, -0.00235006, -0.00235016, -0.00235088, -0.00237355");
+          values ("-0.00235013, -0.00234994, -0.00235015, -0.0023509, -0.00235142");
         }
         fall_power (energy_5) {
-          values ("0.00340244, 0.00269525, 0.0024874, 0.0024489, 0.00243484");
+          values ("0.00345429, 0.00274012, 0.00250103, 0.00245235, 0.00243602");
         }
       }
     }
@@ -283,9 +283,9 @@ library (urlac_typ_1p20V_3p30V_25C) {
       related_power_pin : VDDL;
       related_ground_pin : VSS;
       max_transition : 2.5;
-      capacitance : 0.00723349;
-      rise_capacitance : 0.00713667;
-      fall_capacitance : 0.00723349;
+      capacitance : 0.00723258;
+      rise_capacitance : 0.00713272;
+      fall_capacitance : 0.00723258;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -298,19 +298,19 @@ library (urlac_typ_1p20V_3p30V_25C) {
       internal_power () {
         when : "!D&!Q";
         rise_power (energy_5) {
-          values ("-0.000281517, -0.000281592, -0.000284351, -0.000293809, -0.000326392");
+          values ("-0.000227956, -0.000227643, -0.000229651, -0.000236057, -0.000248651");
         }
         fall_power (energy_5) {
-          values ("0.00168451, 0.00168402, 0.00168311, 0.00168054, 0.00166595");
+          values ("0.0016728, 0.0016724, 0.0016717, 0.00167002, 0.00165969");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (energy_5) {
-          values ("-0.00279865, -0.00279679, -0.00279872, -0.00280366, -0.00281535");
+          values ("-0.00279862, -0.00279688, -0.00279854, -0.00280364, -0.00280541");
         }
         fall_power (energy_5) {
-          values ("0.0027986, 0.00279748, 0.00279837, 0.00280267, 0.00282346");
+          values ("0.00279863, 0.0027973, 0.00279869, 0.00280257, 0.00280457");
         }
       }
     }
@@ -319,61 +319,61 @@ library (urlac_typ_1p20V_3p30V_25C) {
       function : "IQ";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      max_capacitance : 0.0473135;
+      max_capacitance : 0.0473145;
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.462751, 0.534664, 0.713495, 1.06211, 1.86333", \
+          values ("0.462753, 0.534663, 0.713493, 1.06211, 1.86333", \
             "0.45086, 0.522773, 0.701549, 1.05009, 1.85139", \
-            "0.407424, 0.479292, 0.657665, 1.00586, 1.80697", \
-            "0.258847, 0.334038, 0.516644, 0.864842, 1.66568", \
-            "-0.18981, -0.109184, 0.0820541, 0.430009, 1.23026");
+            "0.407424, 0.479292, 0.657665, 1.00586, 1.80698", \
+            "0.258825, 0.334038, 0.516644, 0.864849, 1.66568", \
+            "-0.189843, -0.10918, 0.0820527, 0.43001, 1.23024");
         }
         rise_transition (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.115299, 0.173821, 0.364558, 0.826284, 1.92274", \
-            "0.11535, 0.173796, 0.364419, 0.826529, 1.92267", \
-            "0.116826, 0.175045, 0.365133, 0.826514, 1.92266", \
-            "0.123943, 0.184695, 0.371392, 0.827807, 1.92232", \
-            "0.137216, 0.201621, 0.384865, 0.830639, 1.9239");
+          values ("0.115298, 0.173827, 0.36485, 0.826272, 1.92274", \
+            "0.11535, 0.173798, 0.364462, 0.82653, 1.92267", \
+            "0.116826, 0.175045, 0.365133, 0.826514, 1.92273", \
+            "0.123935, 0.184695, 0.371395, 0.827777, 1.92232", \
+            "0.137204, 0.201677, 0.384831, 0.830639, 1.9239");
         }
         cell_fall (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("1.76343, 1.87895, 2.15347, 2.57126, 3.31986", \
-            "1.83427, 1.94973, 2.22436, 2.64209, 3.3907", \
-            "2.01687, 2.13244, 2.40697, 2.82476, 3.57334", \
-            "2.44964, 2.56515, 2.83953, 3.25735, 4.00594", \
-            "3.5124, 3.62773, 3.90204, 4.31964, 5.06814");
+          values ("1.76342, 1.87896, 2.15348, 2.57128, 3.31989", \
+            "1.83426, 1.94978, 2.22431, 2.64214, 3.39074", \
+            "2.01688, 2.13243, 2.40693, 2.82475, 3.57337", \
+            "2.44966, 2.5651, 2.8395, 3.25735, 4.00592", \
+            "3.5124, 3.62778, 3.90204, 4.31965, 5.06814");
         }
         fall_transition (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.230064, 0.324757, 0.5451, 0.905803, 1.6762", \
-            "0.229824, 0.324898, 0.545117, 0.905946, 1.67664", \
-            "0.229811, 0.324773, 0.545119, 0.906092, 1.67665", \
-            "0.229869, 0.32462, 0.545144, 0.906052, 1.67599", \
-            "0.229761, 0.324919, 0.545128, 0.906151, 1.67624");
+          values ("0.230018, 0.324744, 0.545101, 0.905978, 1.67622", \
+            "0.229812, 0.32478, 0.545127, 0.906259, 1.67622", \
+            "0.229759, 0.324757, 0.545131, 0.905925, 1.67611", \
+            "0.229901, 0.324584, 0.545173, 0.906047, 1.67622", \
+            "0.229894, 0.324815, 0.545128, 0.906138, 1.67622");
         }
       }
       internal_power () {
         related_pin : "D";
         rise_power (energy_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.14743, 0.14617, 0.145344, 0.145651, 0.14537", \
-            "0.147653, 0.146395, 0.145559, 0.145853, 0.145586", \
-            "0.149365, 0.148016, 0.146993, 0.14718, 0.146894", \
-            "0.15376, 0.152165, 0.150745, 0.150551, 0.150249", \
-            "0.163792, 0.161694, 0.159435, 0.15866, 0.15811");
+          values ("0.147431, 0.14617, 0.145347, 0.145651, 0.145731", \
+            "0.147653, 0.146395, 0.14556, 0.145853, 0.145942", \
+            "0.149365, 0.148016, 0.146993, 0.14718, 0.147232", \
+            "0.153759, 0.152165, 0.150745, 0.150552, 0.150535", \
+            "0.163815, 0.161722, 0.159459, 0.158684, 0.158303");
         }
         fall_power (energy_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.202712, 0.200014, 0.194671, 0.189967, 0.186395", \
-            "0.202621, 0.199928, 0.194593, 0.189882, 0.186303", \
-            "0.203075, 0.200389, 0.195051, 0.190343, 0.186738", \
-            "0.203854, 0.201159, 0.195809, 0.191093, 0.187416", \
-            "0.206384, 0.20366, 0.198311, 0.193546, 0.189607");
+          values ("0.202721, 0.200023, 0.194679, 0.189974, 0.186064", \
+            "0.202629, 0.199939, 0.194603, 0.189895, 0.18598", \
+            "0.203084, 0.200398, 0.195062, 0.190351, 0.186437", \
+            "0.203864, 0.201175, 0.195827, 0.191109, 0.187187", \
+            "0.206414, 0.203712, 0.198346, 0.193609, 0.189672");
         }
       }
       timing () {
@@ -382,54 +382,54 @@ library (urlac_typ_1p20V_3p30V_25C) {
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.475003, 0.546919, 0.725737, 1.07435, 1.87558", \
-            "0.524897, 0.596807, 0.775617, 1.12423, 1.92545", \
-            "0.653736, 0.725622, 0.904285, 1.25273, 2.05407", \
-            "0.978754, 1.05006, 1.22727, 1.57454, 2.37556", \
-            "1.73915, 1.8235, 2.01589, 2.35822, 3.15471");
+          values ("0.475002, 0.54692, 0.725751, 1.07435, 1.87558", \
+            "0.524911, 0.596808, 0.775617, 1.12422, 1.92545", \
+            "0.653734, 0.725623, 0.904287, 1.25274, 2.05407", \
+            "0.978754, 1.05007, 1.22727, 1.57447, 2.37556", \
+            "1.73914, 1.8235, 2.0159, 2.35822, 3.15472");
         }
         rise_transition (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.11532, 0.173828, 0.364976, 0.825911, 1.92274", \
-            "0.115314, 0.173821, 0.364457, 0.826339, 1.92273", \
-            "0.115349, 0.173854, 0.364398, 0.82655, 1.92272", \
-            "0.115746, 0.174641, 0.365258, 0.826593, 1.92279", \
-            "0.151644, 0.216403, 0.391621, 0.829711, 1.92314");
+          values ("0.115347, 0.17382, 0.364458, 0.826216, 1.92266", \
+            "0.115278, 0.173811, 0.364414, 0.826305, 1.92273", \
+            "0.115319, 0.173821, 0.364827, 0.82656, 1.92273", \
+            "0.115746, 0.174632, 0.365261, 0.826644, 1.92266", \
+            "0.151643, 0.216427, 0.391617, 0.82966, 1.92314");
         }
         cell_fall (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("1.74738, 1.86295, 2.13766, 2.55548, 3.30407", \
-            "1.79327, 1.90888, 2.18345, 2.6013, 3.34988", \
-            "1.8864, 2.00189, 2.27625, 2.69385, 3.44235", \
-            "2.09977, 2.21512, 2.48935, 2.9069, 3.65536", \
-            "2.60034, 2.71563, 2.98989, 3.40758, 4.15597");
+          values ("1.74737, 1.86299, 2.13763, 2.55548, 3.30407", \
+            "1.79327, 1.90885, 2.1835, 2.60129, 3.34988", \
+            "1.88633, 2.00176, 2.27621, 2.69386, 3.44236", \
+            "2.09977, 2.21511, 2.48934, 2.90694, 3.65537", \
+            "2.60034, 2.71576, 2.99001, 3.40755, 4.15597");
         }
         fall_transition (delay_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.229842, 0.324938, 0.545119, 0.906118, 1.67705", \
-            "0.229972, 0.324893, 0.545146, 0.905779, 1.67623", \
-            "0.229789, 0.324743, 0.545102, 0.905897, 1.67711", \
-            "0.22984, 0.324894, 0.545129, 0.905977, 1.67709", \
-            "0.230203, 0.325285, 0.54528, 0.906223, 1.67715");
+          values ("0.229836, 0.324646, 0.545129, 0.90607, 1.67701", \
+            "0.230003, 0.324941, 0.545123, 0.906163, 1.67615", \
+            "0.229874, 0.324599, 0.545119, 0.906225, 1.67711", \
+            "0.229817, 0.324912, 0.54513, 0.905926, 1.67625", \
+            "0.230189, 0.324974, 0.545229, 0.906223, 1.67716");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.149209, 0.14795, 0.147133, 0.147431, 0.147145", \
-            "0.149308, 0.148047, 0.147222, 0.147522, 0.147216", \
-            "0.150423, 0.149159, 0.148294, 0.148562, 0.148212", \
-            "0.157393, 0.156009, 0.154739, 0.1547, 0.154062", \
-            "0.190781, 0.188357, 0.185063, 0.183172, 0.180302");
+          values ("0.149209, 0.14795, 0.147131, 0.147432, 0.147511", \
+            "0.149306, 0.148048, 0.147222, 0.147522, 0.147604", \
+            "0.150424, 0.149158, 0.148291, 0.148562, 0.148664", \
+            "0.157393, 0.156011, 0.154737, 0.154696, 0.154725", \
+            "0.190791, 0.188369, 0.185073, 0.183182, 0.181992");
         }
         fall_power (energy_5x5) {
           index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
-          values ("0.199711, 0.197031, 0.191703, 0.186995, 0.183061", \
-            "0.199386, 0.196703, 0.191369, 0.186655, 0.182717", \
-            "0.197712, 0.195015, 0.189652, 0.184923, 0.180971", \
-            "0.19906, 0.196354, 0.190979, 0.186233, 0.182265", \
-            "0.212951, 0.210236, 0.204849, 0.200092, 0.196088");
+          values ("0.199718, 0.197038, 0.191712, 0.187004, 0.183085", \
+            "0.199395, 0.196711, 0.191377, 0.186665, 0.182742", \
+            "0.19772, 0.195024, 0.189663, 0.184934, 0.180999", \
+            "0.19907, 0.196365, 0.19099, 0.186246, 0.182298", \
+            "0.212971, 0.210256, 0.204867, 0.200114, 0.196157");
         }
       }
     }

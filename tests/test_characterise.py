@@ -57,7 +57,7 @@ def broken(tmp_path, old, new):
     ("slew: [0.05, 0.15, 0.4, 1.0, 2.5]", "slew: [0.05, 0.15, 0.4, 1.0]", "slew must list 5 numbers"),
     ("constraint_slew: [0.05, 0.4, 2.5]", "constraint_slew: [0, 0.4, 2.5]", "not a positive number"),
     ("corners: [typ_1p20V_3p30V_25C,", "corners: [nokit_typ,", "corner nokit_typ is not in urlac.limits.toml"),
-    ("slow_1p08V_3p00V_125C: 14,", "", "has no time for corner slow_1p08V_3p00V_125C"),
+    ("slow_1p08V_3p00V_125C: 18,", "", "has no time for corner slow_1p08V_3p00V_125C"),
     ("max_transition_corner: slow_1p08V_3p00V_125C", "max_transition_corner: slowest", "not one of the corners"),
     ("  steps: 5", "  steps: five", "search.steps is 'five'"),
     ("hold: [-1.0, 2.0]", "hold: [2.0, -1.0]", "search.first.hold must be"),
@@ -199,6 +199,7 @@ def made_up(grid):
                         if window["out"]:
                             found[("delay", window["name"], key)] = 1e-10 * (1 + i + 2 * j)
                             found[("slew", window["name"], key)] = 1e-10 * (1 + 5 * j)
+                            found[("final", window["name"], key)] = job.corner.vddh * (window["out"] == "rise")
                         if window["charge"]:
                             found[("charge", window["name"], key)] = 1e-14
     return values
@@ -242,6 +243,30 @@ def test_a_delay_that_falls_with_load_fails(tmp_path):
     values["slow_1p08V_3p00V_125C"]["wplatch.CLK"][("delay", "CLK_rise_Q_fall", "3.4")] = 1e-12
     with pytest.raises(CharacteriseError, match="wplatch wplatch.CLK cell_fall falls as the load grows, in row 3"):
         write(GRIDS, values, tmp_path)
+
+
+@pytest.mark.parametrize("final, edge, faulty", [(0.9901, "rise", False), (0.9899, "rise", True),
+                                                 (0.0099, "fall", False), (0.0101, "fall", True)])
+def test_an_output_that_has_not_settled_fails(final, edge, faulty):
+    corner = GRIDS["corners"][0]
+    values = {("final", "A_fall", f"{i}.{j}"): corner.vddh * (edge == "rise") for i in range(5) for j in range(5)}
+    values[("final", "A_fall", "3.4")] = corner.vddh * final
+    results = tables.Results(corner, {"inv_1.A": values})
+    if faulty:
+        with pytest.raises(CharacteriseError, match="inv_1 inv_1.A A_fall at point 3.4 ends .* short of its rail"):
+            tables.settled(results, "inv_1", "inv_1.A", "A_fall", edge)
+    else:
+        tables.settled(results, "inv_1", "inv_1.A", "A_fall", edge)
+
+
+def test_a_settle_too_short_for_the_heaviest_load_fails(tmp_path):
+    grid = copy.deepcopy(GRIDS)
+    corner = grid["corners"][0]
+    grid["cells"]["inv_1"]["settle"][corner.name] = 2.0
+    job = decks.edges_job(grid, corner, "inv_1", "A", "A", {}, "Y", "negative", decks.grid_points(grid, "inv_1"))
+    results = tables.Results(corner, {"inv_1.A": run.run(job, tmp_path / "run").values})
+    with pytest.raises(CharacteriseError, match=r"inv_1 inv_1.A A_fall at point \d.4 ends"):
+        tables.settled(results, "inv_1", "inv_1.A", "A_fall", "rise")
 
 
 # Reader and specify blocks

@@ -54,8 +54,7 @@ def test_energy_catches_a_factor_of_two(energy, factor):
     assert len(faults) == 3
 
 
-@pytest.mark.xfail(strict=True, reason="the characteriser's A-fall window ends about 2 ns after the slowest ramp, before Y settles "
-                                       "at 0.25 pF, so Liberty's inv_1 rise_power there is 1.3 fJ where a settled run gives about 150 fJ")
+# The characteriser once cut this window short, before Y settled at 0.25 pF
 def test_heavy_load_rise_energy(tmp_path):
     _, _, faults = internal_energy.check(tmp_path, inverter_point=(4, 4))
     assert not [fault for fault in faults if fault.startswith("inv_1 rise")], faults
@@ -204,7 +203,8 @@ def test_no_edge_of_the_cell_fails():
 
 
 def test_missing_max_capacitance_fails(tmp_path):
-    path = edited(tmp_path, SLOW_LIBERTY, "      max_capacitance : 0.0473135;\n", "")
+    line = next(line for line in SLOW_LIBERTY.read_text().splitlines(keepends=True) if "max_capacitance" in line)
+    path = edited(tmp_path, SLOW_LIBERTY, line, "")
     with pytest.raises(BenchError, match="states no max_capacitance"):
         max_capacitance.stated(bench.library(path))
 

@@ -70,13 +70,24 @@ def levels(corner, pin):
     return (0.0, corner.vddl) if pin == "CLK" else (0.0, corner.vddh)
 
 
-def ramp(low, high, times, half):
-    """PWL text of a pin whose edges are centred at times, each lasting the slew over the slew span."""
-    level, points = [low, high], [f"0 {low:g}"]
+def ramp(low, high, times, half, edge, marks, slew="slew"):
+    """PWL text of a pin whose edges are centred at times, each lasting the slew over the slew span.
+
+    Each mark, a window's start or stop, is a flat point of its own. ngspice's integral starts
+    late inside a long time step, so every window must begin on a breakpoint.
+    """
+    level, points, marks = [low, high], [f"0 {low:g}"], sorted(marks)
     for count, at in enumerate(times):
-        points.append(f"'{seconds(at)}-slew*{half:.6g}' {level[count % 2]:g}")
-        points.append(f"'{seconds(at)}+slew*{half:.6g}' {level[(count + 1) % 2]:g}")
+        while marks and marks[0] < at - edge:
+            points.append(f"{seconds(marks.pop(0))} {level[count % 2]:g}")
+        points.append(f"'{seconds(at)}-{slew}*{half:.6g}' {level[count % 2]:g}")
+        points.append(f"'{seconds(at)}+{slew}*{half:.6g}' {level[(count + 1) % 2]:g}")
+    points += [f"{seconds(mark)} {level[len(times) % 2]:g}" for mark in marks]
     return " ".join(points)
+
+
+def boundaries(windows):
+    return sorted({float(window[key]) for window in windows for key in ("start", "stop")})
 
 
 def step(slew):
@@ -113,7 +124,7 @@ def edges_job(grids, corner, cell, name, pin, held, out, sense, points, start=No
             window |= {"out": moves, "slew_from": f"{lower:.6g}" if moves == "rise" else f"{upper:.6g}",
                        "slew_to": f"{upper:.6g}" if moves == "rise" else f"{lower:.6g}"}
         windows.append(window)
-    sources = [{"pin": pin, "pwl": ramp(low, high, [first, second], half)}]
+    sources = [{"pin": pin, "pwl": ramp(low, high, [first, second], half, edge, boundaries(windows))}]
     sources += [{"pin": other, "pwl": f"0 {volts:g} 1 {volts:g}"} for other, volts in held.items()]
     nets = {port: port.lower() for port in order}
     deck = environment.get_template("edges.cir.j2").render(
@@ -145,8 +156,8 @@ def clock_job(grids, corner):
         {"name": "CLK_rise_Q_fall", "at": seconds(rise2), "start": seconds(rise2 - edge - MARGIN), "stop": seconds(end - MARGIN),
          "out": "fall", "slew_from": f"{upper:.6g}", "slew_to": f"{lower:.6g}", "charge": None}]
     half = 0.5 / span
-    sources = [{"pin": "CLK", "pwl": ramp(0, vddl, [rise1, fall1, rise2], half)},
-               {"pin": "D", "pwl": f"0 {vddh:g} {seconds(data - QUICK_EDGE / 2)} {vddh:g} {seconds(data + QUICK_EDGE / 2)} 0"}]
+    sources = [{"pin": "CLK", "pwl": ramp(0, vddl, [rise1, fall1, rise2], half, edge, boundaries(windows))},
+               {"pin": "D", "pwl": ramp(vddh, 0, [data], 0.5, QUICK_EDGE / 2, boundaries(windows), seconds(QUICK_EDGE))}]
     order = ports(cell)
     deck = environment.get_template("edges.cir.j2").render(
         **common(corner, cell, f"{cell} CLK to Q at {corner.name}", [EXTRACTED / f"{cell}.spice"]),

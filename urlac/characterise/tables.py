@@ -8,6 +8,7 @@ from urlac.characterise import CharacteriseError
 from urlac.characterise.grids import ROOT
 
 LEF = ROOT / "lef"
+SETTLED = 0.01
 
 
 class Results:
@@ -56,6 +57,16 @@ def crossing(loads, slews, limit):
     return float(np.interp(limit, worst[at - 1:at + 1], loads[at - 1:at + 1]))
 
 
+def settled(results, cell, job, window, edge):
+    """Refuse a window that ends before its output has settled, since its energy would be cut short."""
+    final = results.grid(job, "final", window, 5, 5) / results.corner.vddh
+    away = 1 - final if edge == "rise" else final
+    if (away > SETTLED).any():
+        i, j = np.unravel_index(np.argmax(away), away.shape)
+        raise CharacteriseError(f"{cell} {job} {window} at point {i}.{j} ends {100 * away[i, j]:.1f} % of VDDH short of its rail, "
+                                f"more than {100 * SETTLED:g} %: give it a longer settle")
+
+
 def energies(results, job, window, grids, cell, rises):
     """Internal energy of each point in pJ: the supplies' energy, less the load's CV2 on a rising output."""
     loads = np.array(grids["cells"][cell]["load"]) * 1e-12
@@ -69,6 +80,7 @@ def arc(results, grids, cell, job, windows, sense, kind):
     """One timing arc: 5 by 5 delay, slew and internal energy on each output edge."""
     found = {"sense": sense, "kind": kind}
     for edge, window in windows.items():
+        settled(results, cell, job, window, edge)
         delay = monotonic(f"{cell} {job} cell_{edge}", results.grid(job, "delay", window, 5, 5) * 1e9)
         slew = monotonic(f"{cell} {job} {edge}_transition", results.grid(job, "slew", window, 5, 5) * 1e9)
         if (slew <= 0).any():

@@ -17,8 +17,8 @@ max_transition_corner: slow_1p08V_3p00V_125C
 
 # Output loads of each cell's tables, and the time its output is given to settle
 cells:
-  inv_1: {load: [0.002, 0.008, 0.025, 0.08, 0.25], settle: {typ_1p20V_3p30V_25C: 2, slow_1p08V_3p00V_125C: 4, fast_1p32V_3p60V_m40C: 2}}
-  wplatch: {load: [0.001, 0.003, 0.01, 0.025, 0.06], settle: {typ_1p20V_3p30V_25C: 6, slow_1p08V_3p00V_125C: 14, fast_1p32V_3p60V_m40C: 5}}
+  inv_1: {load: [0.002, 0.008, 0.025, 0.08, 0.25], settle: {typ_1p20V_3p30V_25C: 8, slow_1p08V_3p00V_125C: 12, fast_1p32V_3p60V_m40C: 6}}
+  wplatch: {load: [0.001, 0.003, 0.01, 0.025, 0.06], settle: {typ_1p20V_3p30V_25C: 10, slow_1p08V_3p00V_125C: 18, fast_1p32V_3p60V_m40C: 8}}
   tiehl: {}
 
 # Setup, hold and pulse-width searches: bracket, bisection steps and widenings
