@@ -1,11 +1,10 @@
 # Second-simulation bench helpers
 
+import argparse
 import math
 import os
 import re
 import sys
-import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from urlac.characterise import CharacteriseError  # noqa: E402
+from urlac.characterise.grids import corners  # noqa: E402
 from urlac.characterise.read import read  # noqa: E402
 from urlac.sizing import SizingError, run  # noqa: E402
 
@@ -39,28 +39,29 @@ class BenchError(Exception):
     pass
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temp: float
-    vddh: float
-    vddl: float
-
-
 def corner(name, path=LIMITS):
     """A sign-off corner as the limits file states it."""
     try:
-        table = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"the limits file {path} can't be read: {error}") from None
-    for entry in table.get("corner", []):
-        if entry.get("name") == name:
-            try:
-                return Corner(name, entry["process"], float(entry["temp"]), float(entry["vdd"]), float(entry["params"]["vddl"]))
-            except (KeyError, TypeError, ValueError):
-                raise BenchError(f"corner {name} in {path} lacks its process, temp, vdd or params.vddl") from None
-    raise BenchError(f"corner {name} is not in {path}")
+        return corners([name], path)[0]
+    except CharacteriseError as error:
+        raise BenchError(str(error)) from None
+
+
+def command(name, description, check, argv=None):
+    """Run a bench's check from the command line; its last result is the list of faults."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--runs", default=str(RUNS / name))
+    args = parser.parse_args(argv)
+    try:
+        faults = check(args.runs)[-1]
+    except BenchError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    if faults:
+        print(f"{name}: FAIL " + "; ".join(faults))
+        return 1
+    print(f"{name}: PASS")
+    return 0
 
 
 def netlist(cell, folder=EXTRACTED):

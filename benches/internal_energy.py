@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Internal energy of inv_1 and wplatch
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -132,19 +131,7 @@ def check(runs, liberty=None, netlists=bench.EXTRACTED, inverter_point=INVERTER_
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Measure inv_1 and wplatch internal energy at one point and compare it with Liberty.")
-    parser.add_argument("--runs", default=str(bench.RUNS / "internal_energy"))
-    args = parser.parse_args(argv)
-    try:
-        _, _, faults = check(args.runs)
-    except BenchError as error:
-        print(f"internal_energy: {error}", file=sys.stderr)
-        return 1
-    if faults:
-        print("internal_energy: FAIL " + "; ".join(faults))
-        return 1
-    print("internal_energy: PASS")
-    return 0
+    return bench.command("internal_energy", "Measure inv_1 and wplatch internal energy at one point and compare it with Liberty.", check, argv)
 
 
 if __name__ == "__main__":

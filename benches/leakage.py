@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Leakage of inv_1 and wplatch
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -94,19 +93,7 @@ def check(runs, liberty=None, netlists=bench.EXTRACTED):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Measure inv_1 and wplatch leakage at the slow corner and compare it with Liberty.")
-    parser.add_argument("--runs", default=str(bench.RUNS / "leakage"))
-    args = parser.parse_args(argv)
-    try:
-        _, _, faults = check(args.runs)
-    except BenchError as error:
-        print(f"leakage: {error}", file=sys.stderr)
-        return 1
-    if faults:
-        print("leakage: FAIL " + "; ".join(faults))
-        return 1
-    print("leakage: PASS")
-    return 0
+    return bench.command("leakage", "Measure inv_1 and wplatch leakage at the slow corner and compare it with Liberty.", check, argv)
 
 
 if __name__ == "__main__":

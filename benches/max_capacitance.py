@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Output slew at max_capacitance
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -111,19 +110,7 @@ def check(runs, liberty=None, netlists=bench.EXTRACTED):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check the output slew of inv_1 and wplatch at their max_capacitance at the slow corner.")
-    parser.add_argument("--runs", default=str(bench.RUNS / "max_capacitance"))
-    args = parser.parse_args(argv)
-    try:
-        _, faults = check(args.runs)
-    except BenchError as error:
-        print(f"max_capacitance: {error}", file=sys.stderr)
-        return 1
-    if faults:
-        print("max_capacitance: FAIL " + "; ".join(faults))
-        return 1
-    print("max_capacitance: PASS")
-    return 0
+    return bench.command("max_capacitance", "Check the output slew of inv_1 and wplatch at their max_capacitance at the slow corner.", check, argv)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # wplatch minimum clock pulse with inv_1 on D
 
-import argparse
 import itertools
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -115,19 +114,7 @@ def check(runs, liberty=None, netlists=bench.EXTRACTED):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Search wplatch's minimum clock pulse with inv_1 on D at the typical corner and compare it with Liberty.")
-    parser.add_argument("--runs", default=str(bench.RUNS / "pulse_inv_1"))
-    args = parser.parse_args(argv)
-    try:
-        _, faults = check(args.runs)
-    except BenchError as error:
-        print(f"pulse_inv_1: {error}", file=sys.stderr)
-        return 1
-    if faults:
-        print("pulse_inv_1: FAIL " + "; ".join(faults))
-        return 1
-    print("pulse_inv_1: PASS")
-    return 0
+    return bench.command("pulse_inv_1", "Search wplatch's minimum clock pulse with inv_1 on D at the typical corner and compare it with Liberty.", check, argv)
 
 
 if __name__ == "__main__":
