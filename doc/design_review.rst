@@ -3,7 +3,7 @@ Design review
 
 This table follows the findings of the plan's design review, in its order, and says where each stands in the library as built. A finding whose part is not built yet names the work that will bring its test, and that work's open items stand in ``signoff/pending``.
 
-Runs named below are ``make check`` on the checkout of this commit (2026-12-19, and 2026-12-20 for wplatch), which ends with ``signoff run signoff/urlac.toml``.
+Runs named below are ``make check`` on the checkout of this commit (2026-12-19, and 2026-12-20 for wplatch and its Liberty), which ends with ``signoff run signoff/urlac.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +43,7 @@ Runs named below are ``make check`` on the checkout of this commit (2026-12-19, 
      - Characterisation and benches took far longer than the CI budget on two cores.
      - high
      - 3 by 3 constraint tables, 5-step bisections, one ngspice process a table, a bound of 2,500 transients, and stage times logged rather than gated.
-     - ``make check`` prints the wall time of each stage and the characterisation's transient count. The grids plan at most 2,220 transients and a run uses 1,491; ``tests/test_characterise.py`` holds the plan under 2,500 and refuses grids just past it (2,544). The toggle runs of the benches are not built yet.
+     - ``make check`` prints the wall time of each stage and the characterisation's transient count. The grids plan at most 2,220 transients and a run uses 1,491; ``tests/test_characterise.py`` holds the plan under 2,500 and refuses grids just past it (2,544). On two cores the characterisation took 88 s and the whole ``make check`` 289 s (``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit d7bc7c1, 2026-12-20). The toggle runs of the benches are not built yet.
    * - 7
      - With VDDL off and VDDH on, the LCB outputs float and a VDDH clock inverter behind them conducts.
      - medium
