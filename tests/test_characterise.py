@@ -184,8 +184,10 @@ def made_up(grid):
     for job in decks.plan(grid):
         found = values.setdefault(job.corner.name, {}).setdefault(job.name, {})
         if job.kind == "leakage":
-            for state in job.meta["states"]:
-                found[("leakage", state["key"])] = 1e-12 * state["index"]
+            for key, _, _, outputs in decks.leakage_states(job.cell):
+                found[("leakage", key)] = 1e-12 * len(key)
+                for pin, level in outputs.items():
+                    found[("level", f"{key}.{pin}")] = level * job.corner.vddh
         elif job.kind == "constraint":
             for i in range(3):
                 for j in range(3):
@@ -235,6 +237,17 @@ def test_a_missing_result_fails(tmp_path):
     values = made_up(GRIDS)
     del values["typ_1p20V_3p30V_25C"]["wplatch.hold.fall"][("hold", "2.1")]
     with pytest.raises(CharacteriseError, match="hold 2.1 of wplatch.hold.fall is missing at corner typ_1p20V_3p30V_25C"):
+        write(GRIDS, values, tmp_path)
+
+
+@pytest.mark.parametrize("volts, faulty", [(0.329, False), (0.331, True)])
+def test_a_state_that_the_operating_point_loses_fails(tmp_path, volts, faulty):
+    values = made_up(GRIDS)
+    values["typ_1p20V_3p30V_25C"]["wplatch.leakage"][("level", "!CLK&D&!Q.Q")] = volts
+    if faulty:
+        with pytest.raises(CharacteriseError, match="wplatch in state !CLK&D&!Q settles with Q at 0.331 V"):
+            write(GRIDS, values, tmp_path)
+    else:
         write(GRIDS, values, tmp_path)
 
 

@@ -184,7 +184,8 @@ def constraint_job(grids, corner, kind, edge):
     new = 1 if edge == "rise" else 0
     old = 1 - new
     mid = grids["thresholds"]["input"] * vddh
-    # Start each row from the first bracket, and each later point from its neighbour in the row
+    # Start each row from the first bracket, and each later point from its neighbour in the row;
+    # a pulse is no shorter than half its two edges, and 10 ps more keeps its PWL in order
     points = [{"key": f"{i}.{j}", "related": seconds(related * 1e-9), "constrained": seconds(constrained * 1e-9),
                "first": j == 0, "steps": search["first_steps"] if j == 0 else search["steps"],
                "least": f"{(related + constrained) / span / 2 + 0.01:.6g}" if kind == "pulse" else None}
@@ -197,7 +198,7 @@ def constraint_job(grids, corner, kind, edge):
         # Close the latch at clock, with D arriving x earlier through inv_1
         clock = LEAD + reach + longest
         end = clock + longest / 2 + settle
-        a_old, a_new = (vddh if old == 0 else 0), (0 if old == 0 else vddh)
+        a_old, a_new = (1 - old) * vddh, (1 - new) * vddh
         sources = [{"pin": "CLK", "value": f"pwl(0 {vddl:g} '{seconds(clock)}-rslew*{half}' {vddl:g} '{seconds(clock)}+rslew*{half}' 0)"},
                    {"pin": "A", "value": f"pwl(0 {a_old:g} '{seconds(clock)}-x*1e-9-cslew*{half}' {a_old:g} '{seconds(clock)}-x*1e-9+cslew*{half}' {a_new:g})"}]
         instances.append("XD a d vddh vddl vss inv_1")
@@ -231,31 +232,30 @@ def constraint_job(grids, corner, kind, edge):
         **common(corner, cell, f"{cell} {kind} of D {edge} at {corner.name}", netlists),
         sources=sources, instances=instances, load=seconds(load), start=start, points=points, first=first,
         window=search["window"], widen=search["widen"], kind=kind, measures=measures, okay=okay, seen=seen,
-        step=seconds(min(max(min(grids["constraint_slew"]) * 1e-9 / 10, 2e-12), 20e-12)), end=seconds(end), longest=LONGEST_STEP)
+        step=step(min(slews)), end=seconds(end), longest=LONGEST_STEP)
     most = sum(2 * (search["widen"] + 1) + point["steps"] for point in points)
     return Job(f"{cell}.{kind}.{edge}", corner, cell, "constraint", deck, most, {"kind": kind, "edge": edge})
 
 
-def leakage_job(grids, corner, cell):
-    """The supply power of each settled state."""
-    order = ports(cell)
-    vddh, vddl = corner.vddh, corner.vddl
+def leakage_states(cell):
+    """[(when, {input: level}, stored value or None, {output: level})] of each settled state of a cell."""
     if cell == "inv_1":
-        states = [({"A": 0}, {}), ({"A": 1}, {})]
-    elif cell == "tiehl":
-        states = [({}, {})]
-    else:
-        states = [({"CLK": clock, "D": data}, {"s": stored * vddh, "sb": (1 - stored) * vddh})
-                  for clock in (0, 1) for data in (0, 1) for stored in (0, 1) if not clock or stored == data]
-    outputs = {"inv_1": ["Y"], "tiehl": ["HI", "LO"], "wplatch": ["Q"]}[cell]
+        return [("!A", {"A": 0}, None, {"Y": 1}), ("A", {"A": 1}, None, {"Y": 0})]
+    if cell == "tiehl":
+        return [("1", {}, None, {"HI": 1, "LO": 0})]
+    return [(f"{'' if clock else '!'}CLK&{'' if data else '!'}D&{'' if stored else '!'}Q", {"CLK": clock, "D": data}, stored, {"Q": stored})
+            for clock in (0, 1) for data in (0, 1) for stored in (0, 1) if not clock or stored == data]
+
+
+def leakage_job(grids, corner, cell):
+    """The supply power of each settled state, one copy of the cell for each."""
+    order = ports(cell)
     found = []
-    for index, (inputs, start) in enumerate(states, 1):
-        key = "&".join(f"{'' if level else '!'}{pin}" for pin, level in inputs.items())
-        if cell == "wplatch":
-            key += f"&{'' if start['s'] else '!'}Q"
-        volts = {pin: (vddl if pin == "CLK" else vddh) * level for pin, level in inputs.items()}
+    for index, (key, inputs, stored, outputs) in enumerate(leakage_states(cell), 1):
+        start = {} if stored is None else {"s": stored * corner.vddh, "sb": (1 - stored) * corner.vddh}
+        volts = {pin: (corner.vddl if pin == "CLK" else corner.vddh) * level for pin, level in inputs.items()}
         nets = {port: "0" if port == "VSS" else f"{port.lower()}{index}" for port in order}
-        found.append({"index": index, "key": key or "1", "inputs": volts, "start": start, "outputs": outputs,
+        found.append({"index": index, "key": key, "inputs": volts, "start": start, "outputs": list(outputs),
                       "ports": " ".join(nets[port] for port in order)})
     deck = environment.get_template("leakage.cir.j2").render(
         **common(corner, cell, f"{cell} leakage at {corner.name}", [EXTRACTED / f"{cell}.spice"]), states=found)

@@ -88,8 +88,10 @@ def parse(text):
                 sort, after = take()
                 if after == "{":
                     found.groups.append(group(value, items))
+                elif after == ";" and value == "voltage_map":
+                    found.attributes.setdefault(value, []).append(items)
                 elif after == ";":
-                    found.attributes.setdefault(value, []).append(items) if value == "voltage_map" else found.attributes.__setitem__(value, items)
+                    found.attributes[value] = items
                 else:
                     raise CharacteriseError(f"unexpected {after!r} after {value} in {kind}")
             else:

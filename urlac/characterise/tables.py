@@ -5,6 +5,7 @@ import re
 import numpy as np
 
 from urlac.characterise import CharacteriseError
+from urlac.characterise.decks import leakage_states
 from urlac.characterise.grids import ROOT
 
 LEF = ROOT / "lef"
@@ -104,8 +105,16 @@ def constraint(results, job, count):
     return np.array([[results.get(job, job.split(".")[1], f"{i}.{j}") for j in range(count)] for i in range(count)])
 
 
-def leakage(results, job, keys):
-    return {key: results.get(job, "leakage", key) * 1e12 for key in keys}
+def leakage(results, cell):
+    """The supply power of each state in pW, refused where the operating point lost the state."""
+    found, vddh = {}, results.corner.vddh
+    for key, _, _, outputs in leakage_states(cell):
+        for pin, level in outputs.items():
+            volts = results.get(f"{cell}.leakage", "level", f"{key}.{pin}")
+            if abs(volts - level * vddh) > 0.1 * vddh:
+                raise CharacteriseError(f"{cell} in state {key} settles with {pin} at {volts:.3g} V, so its leakage would be another state's")
+        found[key] = results.get(f"{cell}.leakage", "leakage", key) * 1e12
+    return found
 
 
 def cells(results, grids, slowest):
@@ -117,10 +126,9 @@ def cells(results, grids, slowest):
     # inv_1
     inverter = arc(results, grids, "inv_1", "inv_1.A", {"fall": "A_rise", "rise": "A_fall"}, "negative_unate", "combinational")
     heavy = arc(slowest, grids, "inv_1", "inv_1.A", {"fall": "A_rise", "rise": "A_fall"}, "negative_unate", "combinational")
-    states = results.values.get("inv_1.leakage", {})
     found["inv_1"] = {
         "area": area("inv_1"), "load": load["inv_1"],
-        "leakage": leakage(results, "inv_1.leakage", [key[1] for key in states if key[0] == "leakage"]),
+        "leakage": leakage(results, "inv_1"),
         "inputs": {"A": {"power": "VDDH", "rise": charge(results, "inv_1.A.charge", "A_rise", vddh),
                          "fall": charge(results, "inv_1.A.charge", "A_fall", vddh)}},
         "outputs": {"Y": {"power": "VDDH", "function": "!A",
@@ -129,9 +137,8 @@ def cells(results, grids, slowest):
     }
 
     # tiehl
-    states = results.values.get("tiehl.leakage", {})
     found["tiehl"] = {
-        "area": area("tiehl"), "leakage": leakage(results, "tiehl.leakage", [key[1] for key in states if key[0] == "leakage"]),
+        "area": area("tiehl"), "leakage": leakage(results, "tiehl"),
         "inputs": {}, "outputs": {"HI": {"power": "VDDH", "function": "1", "arcs": {}}, "LO": {"power": "VDDH", "function": "0", "arcs": {}}},
     }
 
@@ -142,11 +149,10 @@ def cells(results, grids, slowest):
              for job, windows in (("wplatch.D", {"rise": "D_rise", "fall": "D_fall"}),
                                   ("wplatch.CLK", {"rise": "CLK_rise_Q_rise", "fall": "CLK_rise_Q_fall"}))]
     worst = np.maximum.reduce([table[edge]["slew"] for table in heavy for edge in ("rise", "fall")])
-    states = results.values.get("wplatch.leakage", {})
     pulse = np.maximum(constraint(results, "wplatch.pulse.rise", 3), constraint(results, "wplatch.pulse.fall", 3))
     found["wplatch"] = {
         "area": area("wplatch"), "load": load["wplatch"],
-        "leakage": leakage(results, "wplatch.leakage", [key[1] for key in states if key[0] == "leakage"]),
+        "leakage": leakage(results, "wplatch"),
         "latch": {"enable": "CLK", "data_in": "D"},
         "inputs": {
             "D": {"power": "VDDH",
