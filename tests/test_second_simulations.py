@@ -143,7 +143,8 @@ def test_leakage_missing_state_fails(tmp_path):
 
 
 def test_leakage_garbled_value_fails(tmp_path):
-    path = edited(tmp_path, SLOW_LIBERTY, "value : 92.0645;", "value : 92.06.45;")
+    line = next(line for line in SLOW_LIBERTY.read_text().splitlines(keepends=True) if line.strip().startswith("value : "))
+    path = edited(tmp_path, SLOW_LIBERTY, line, line.replace(".", ".0.", 1))
     with pytest.raises(BenchError, match="not a number"):
         leakage.stated(bench.library(path), leakage.STATES)
 

@@ -24,11 +24,12 @@ def write(grid, values, out):
             raise CharacteriseError(f"corner {corner.name} has no results, so its Liberty file can't be written")
     slowest = tables.Results(next(corner for corner in grid["corners"] if corner.name == grid["max_transition_corner"]),
                              values[grid["max_transition_corner"]])
+    limits = tables.max_capacitances(slowest, grid)
     written = []
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     for corner in grid["corners"]:
-        cells = tables.cells(tables.Results(corner, values[corner.name]), grid, slowest)
+        cells = tables.cells(tables.Results(corner, values[corner.name]), grid, limits)
         path = out / f"urlac_{corner.name}.lib"
         path.write_text(liberty.text(corner, grid, cells))
         written.append(path)

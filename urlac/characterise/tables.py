@@ -117,22 +117,36 @@ def leakage(results, cell):
     return found
 
 
-def cells(results, grids, slowest):
-    """Every cell's Liberty data at one corner. slowest holds the slow corner's results, which set max_capacitance."""
+ARCS = {"inv_1.A": {"fall": "A_rise", "rise": "A_fall"},
+        "wplatch.D": {"rise": "D_rise", "fall": "D_fall"},
+        "wplatch.CLK": {"rise": "CLK_rise_Q_rise", "fall": "CLK_rise_Q_fall"}}
+
+
+def max_capacitances(slowest, grids):
+    """{cell: the load at which its slowest output edge, over every arc, edge and input slew, reaches max_transition}."""
+    found = {}
+    for cell in ("inv_1", "wplatch"):
+        slews = [monotonic(f"{cell} {job} {edge}_transition", slowest.grid(job, "slew", window, 5, 5) * 1e9)
+                 for job, windows in ARCS.items() if job.startswith(f"{cell}.") for edge, window in windows.items()]
+        found[cell] = crossing(grids["cells"][cell]["load"], np.maximum.reduce(slews), grids["max_transition"])
+    return found
+
+
+def cells(results, grids, limits):
+    """Every cell's Liberty data at one corner, with each output's max_capacitance from limits."""
     corner, vddh, vddl = results.corner, results.corner.vddh, results.corner.vddl
     load = {cell: grids["cells"][cell]["load"] for cell in ("inv_1", "wplatch")}
     found = {}
 
     # inv_1
-    inverter = arc(results, grids, "inv_1", "inv_1.A", {"fall": "A_rise", "rise": "A_fall"}, "negative_unate", "combinational")
-    heavy = arc(slowest, grids, "inv_1", "inv_1.A", {"fall": "A_rise", "rise": "A_fall"}, "negative_unate", "combinational")
+    inverter = arc(results, grids, "inv_1", "inv_1.A", ARCS["inv_1.A"], "negative_unate", "combinational")
     found["inv_1"] = {
         "area": area("inv_1"), "load": load["inv_1"],
         "leakage": leakage(results, "inv_1"),
         "inputs": {"A": {"power": "VDDH", "rise": charge(results, "inv_1.A.charge", "A_rise", vddh),
                          "fall": charge(results, "inv_1.A.charge", "A_fall", vddh)}},
         "outputs": {"Y": {"power": "VDDH", "function": "!A",
-                          "max_capacitance": crossing(load["inv_1"], np.maximum(heavy["rise"]["slew"], heavy["fall"]["slew"]), grids["max_transition"]),
+                          "max_capacitance": limits["inv_1"],
                           "arcs": {"A": inverter}}},
     }
 
@@ -143,12 +157,8 @@ def cells(results, grids, slowest):
     }
 
     # wplatch: D capacitance is the worst of both clock states, as inv_1 must drive it while the latch is open
-    data = arc(results, grids, "wplatch", "wplatch.D", {"rise": "D_rise", "fall": "D_fall"}, "positive_unate", "combinational")
-    clock = arc(results, grids, "wplatch", "wplatch.CLK", {"rise": "CLK_rise_Q_rise", "fall": "CLK_rise_Q_fall"}, "non_unate", "rising_edge")
-    heavy = [arc(slowest, grids, "wplatch", job, windows, "", "")
-             for job, windows in (("wplatch.D", {"rise": "D_rise", "fall": "D_fall"}),
-                                  ("wplatch.CLK", {"rise": "CLK_rise_Q_rise", "fall": "CLK_rise_Q_fall"}))]
-    worst = np.maximum.reduce([table[edge]["slew"] for table in heavy for edge in ("rise", "fall")])
+    data = arc(results, grids, "wplatch", "wplatch.D", ARCS["wplatch.D"], "positive_unate", "combinational")
+    clock = arc(results, grids, "wplatch", "wplatch.CLK", ARCS["wplatch.CLK"], "non_unate", "rising_edge")
     pulse = np.maximum(constraint(results, "wplatch.pulse.rise", 3), constraint(results, "wplatch.pulse.fall", 3))
     found["wplatch"] = {
         "area": area("wplatch"), "load": load["wplatch"],
@@ -167,7 +177,7 @@ def cells(results, grids, slowest):
                     "power_when": {"!D&!Q": pin_energy(results, "wplatch.CLK.D0", "CLK"), "D&Q": pin_energy(results, "wplatch.CLK.D1", "CLK")},
                     "pulse": pulse},
         },
-        "outputs": {"Q": {"power": "VDDH", "function": "IQ", "max_capacitance": crossing(load["wplatch"], worst, grids["max_transition"]),
+        "outputs": {"Q": {"power": "VDDH", "function": "IQ", "max_capacitance": limits["wplatch"],
                           "arcs": {"D": data, "CLK": clock}}},
     }
     return found
