@@ -94,7 +94,8 @@ def test_energy_table_with_a_short_index_fails(tmp_path):
 
 
 def test_energy_table_with_a_garbled_value_fails(tmp_path):
-    path = edited(tmp_path, TYP_LIBERTY, "0.037513", "0.03751e")
+    entry = f"{internal_energy.table_point(bench.library(TYP_LIBERTY), 'inv_1', 'Y', 'A', 'rise_power', (1, 2))[2]:.6g}"
+    path = edited(tmp_path, TYP_LIBERTY, entry, entry[:-1] + "e")
     with pytest.raises(BenchError, match="rise_power"):
         internal_energy.table_point(bench.library(path), "inv_1", "Y", "A", "rise_power", (1, 2))
 
