@@ -94,7 +94,7 @@ def test_width_below_one_fails(tmp_path, width, fails):
 
 def test_bank_latches_each_inverted_bit_and_holds_its_identity(tmp_path):
     binary = tmp_path / "bank_tb"
-    sources = [CASES / "bank_tb.v", ROOT / "block" / "bank.v", *(ROOT / "cells" / f"{cell}.v" for cell in ("inv_1", "tiehl", "wplatch"))]
+    sources = [CASES / "bank_tb.v", ROOT / "block" / "bank.v", *(ROOT / "cells" / f"{cell}.v" for cell in ("inv_1", "tiehl", "wplatch", "lcbso_4"))]
     subprocess.run(["iverilog", "-o", str(binary), *map(str, sources)], check=True)
     output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
     print(output)

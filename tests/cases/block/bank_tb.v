@@ -6,10 +6,11 @@ module bank_tb;
   reg [15:0] held;
   wire [15:0] q;
   wire [1:0] id;
+  wire clk_h;
   integer errors = 0;
   integer step;
 
-  bank dut (.clk(clk), .d(d), .q(q), .id(id));
+  bank dut (.clk(clk), .d(d), .q(q), .id(id), .clk_h(clk_h));
 
   initial begin
     // Pass alternating, inverted and walking patterns while clk is high
@@ -27,8 +28,16 @@ module bank_tb;
 
     // Close the latches and change d: q must hold
     held = q;
+    if (clk_h !== 1'b0) begin
+      $display("bank_tb: clk high gives clk_h %b", clk_h);
+      errors = errors + 1;
+    end
     clk = 0;
     #1;
+    if (clk_h !== 1'b1) begin
+      $display("bank_tb: clk low gives clk_h %b", clk_h);
+      errors = errors + 1;
+    end
     d = ~d;
     #1;
     if (q !== held) begin

@@ -1,0 +1,62 @@
+# lcbso_4 layout tests
+
+import klayout.db as db
+import pytest
+import yaml
+
+from urlac import sizing
+from urlac.layout import lcbso_4, lef
+from urlac.layout.draw import LayoutError, nm
+
+
+def sized(tmp_path, change):
+    """A copy of the committed sizing with one change to lcbso_4's devices."""
+    table = yaml.safe_load(sizing.SIZING.read_text())
+    change(table["lcbso_4"]["devices"])
+    path = tmp_path / "sizing.yaml"
+    path.write_text(yaml.safe_dump(table, sort_keys=False))
+    return path
+
+
+def test_committed_sizing_draws(rules):
+    cell = lcbso_4.draw(rules)
+    print(f"lcbso_4 is {cell.sites} sites, {cell.width:g} um wide")
+    assert {pin.name for pin in cell.pins} == {"CLK", "Y", "VDDH", "VDDL", "VSS"}
+
+
+def test_both_wells_are_tied_inside(rules):
+    # N+ Activ outside pSD, one piece in each NWell band
+    cell = lcbso_4.draw(rules)
+    ties = cell.region("Activ") - cell.region("pSD")
+    bands = {name: db.Region(db.Box(0, nm(cell.t[name][0]), nm(cell.width), nm(cell.t[name][1]))) for name in ("vddl_nwell", "vddh_nwell")}
+    for name, band in bands.items():
+        found = (ties & band & cell.region("NWell")).count()
+        print(f"{name}: {found} tie")
+        assert found == 1
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda devices: devices["MN2"].update(l=0.5), "every NMOS is drawn at 0.45 um"),
+    (lambda devices: devices["MP3"].update(w=2.0, fingers=2), "MP3 has more"),
+    (lambda devices: devices["MP1"].update(w=15.0, fingers=25), "MP1 has more fingers than MN4 has gates"),
+    (lambda devices: devices.pop("MN4"), "the sizing has no MN4"),
+])
+def test_sizing_the_row_cannot_draw_is_refused(rules, tmp_path, change, message):
+    with pytest.raises(LayoutError, match=message):
+        lcbso_4.draw(rules, sized(tmp_path, change))
+
+
+def test_missing_sizing_is_refused(rules, tmp_path):
+    with pytest.raises(LayoutError, match="lcbso_4"):
+        lcbso_4.draw(rules, tmp_path / "absent.yaml")
+
+
+def test_lef_refuses_vddl_joined_to_vddh(rules):
+    # The same strap as the fault vddl_strap_cell: Metal2 from the VDDL track up to a Via1 on the VDDH rail
+    cell = lcbso_4.draw(rules)
+    lef.write(cell, cell.layout(), "urlac_hv")
+    x = round(cell.width - 4 * cell.t["pin_pitch_x"], 6)
+    cell.box("Metal2", x - rules["M2.a"] / 2, cell.t["vddl_track"][0], x + rules["M2.a"] / 2, cell.height)
+    cell.via1(x, cell.height)
+    with pytest.raises(ValueError, match="names no pin"):
+        lef.write(cell, cell.layout(), "urlac_hv")
