@@ -27,25 +27,29 @@ views: $(STAMP)
 	@start=$$(date +%s); $(PYTHON) -m urlac.layout.build --gds build/gds --lef build/lef || exit $$?; \
 	echo "stage views: $$(( $$(date +%s) - start )) s"
 
-# Size wplatch again into build/rules, which signoff compares with rules/sizing.yaml
+# Size wplatch and lcbso_4 again into build/rules, which signoff compares with rules/sizing.yaml
 sizing: $(STAMP)
 	@start=$$(date +%s); $(PYTHON) -m urlac.sizing --out build/rules/sizing.yaml --runs build/sizing --jobs $$(nproc) || exit $$?; \
 	echo "stage sizing: $$(( $$(date +%s) - start )) s"
 
 # Extract the characterised cells, for the characteriser and the benches that the tests run
 extracted: views
-	@start=$$(date +%s); signoff extract signoff/urlac.toml inv_1 tiehl wplatch > build/extract.log 2>&1 || { tail -n 20 build/extract.log; exit 1; }; \
+	@start=$$(date +%s); signoff extract signoff/urlac.toml inv_1 tiehl wplatch lcbso_4 > build/extract.log 2>&1 || { tail -n 20 build/extract.log; exit 1; }; \
 	echo "stage extracted: $$(( $$(date +%s) - start )) s"
+
+CHARACTERISE = $(PYTHON) -m urlac.characterise --out build/lib --runs build/char --jobs $$(nproc)
 
 # Characterise the extracted cells into build/lib, and write the models' delays from lib/ into build/cells;
 # signoff compares both with the committed views
 characterise: extracted
-	@start=$$(date +%s); $(PYTHON) -m urlac.characterise --out build/lib --runs build/char --jobs $$(nproc) || exit $$?; \
+	@start=$$(date +%s); $(CHARACTERISE) || exit $$?; \
 	$(PYTHON) -m urlac.characterise.specify --lib lib --out build/cells > /dev/null || exit $$?; \
 	echo "stage characterise: $$(( $$(date +%s) - start )) s"
 
-# Commit the characterised Liberty, then write the models' delays from it
-lib: characterise
+# Commit the characterised Liberty, then write the models' delays from it; the committed Liberty
+# is not read before it is replaced, so a newly characterised cell needs no entry in it yet
+lib: extracted
+	$(CHARACTERISE)
 	mkdir -p lib && cp build/lib/*.lib lib/
 	$(PYTHON) -m urlac.characterise.specify --lib lib --out cells
 

@@ -434,4 +434,101 @@ library (urlac_fast_1p32V_3p60V_m40C) {
       }
     }
   }
+
+  cell (lcbso_4) {
+    area : 193.536;
+    cell_leakage_power : 7.27086;
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDL) {
+      voltage_name : VDDL;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    leakage_power () {
+      when : "!CLK";
+      value : 1.89702;
+    }
+    leakage_power () {
+      when : "CLK";
+      value : 12.6447;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      max_transition : 2.5;
+      capacitance : 0.116416;
+      rise_capacitance : 0.116395;
+      fall_capacitance : 0.116416;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!CLK";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_capacitance : 0.909066;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.206603, 0.227647, 0.287904, 0.454463, 1.02089", \
+            "0.255292, 0.275963, 0.335308, 0.501128, 1.06855", \
+            "0.368189, 0.389024, 0.447944, 0.612883, 1.17958", \
+            "0.547956, 0.570888, 0.630431, 0.795232, 1.36083", \
+            "0.813603, 0.842561, 0.906239, 1.07082, 1.63636");
+        }
+        rise_transition (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.0408374, 0.0628007, 0.140514, 0.367996, 1.15748", \
+            "0.0415564, 0.0633721, 0.140599, 0.368169, 1.15799", \
+            "0.0429632, 0.0643423, 0.140749, 0.367998, 1.15741", \
+            "0.0497914, 0.0694431, 0.142459, 0.368342, 1.15737", \
+            "0.0647149, 0.083405, 0.14778, 0.368977, 1.15891");
+        }
+        cell_fall (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.045114, 0.0553791, 0.0902565, 0.190784, 0.495463", \
+            "0.0979951, 0.110981, 0.142994, 0.238828, 0.538805", \
+            "0.216524, 0.234837, 0.279982, 0.371539, 0.656164", \
+            "0.486472, 0.509912, 0.569944, 0.689868, 0.947326", \
+            "1.06892, 1.09198, 1.15034, 1.27334, 1.58764");
+        }
+        fall_transition (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.0307848, 0.0456982, 0.100037, 0.245636, 0.561925", \
+            "0.0621355, 0.0706384, 0.110502, 0.243489, 0.558681", \
+            "0.137632, 0.150302, 0.178137, 0.268881, 0.555528", \
+            "0.293746, 0.312193, 0.347526, 0.398908, 0.576796", \
+            "0.472586, 0.490797, 0.528758, 0.590965, 0.780607");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.664569, 0.67273, 0.69026, 0.71639, 0.7286", \
+            "0.654165, 0.65776, 0.6671, 0.68686, 0.7068", \
+            "0.65243, 0.65381, 0.65863, 0.67067, 0.6852", \
+            "0.649785, 0.64955, 0.65207, 0.65816, 0.6641", \
+            "0.665966, 0.66497, 0.66509, 0.66807, 0.6681");
+        }
+        fall_power (energy_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("3.40781, 3.35352, 3.21386, 2.95784, 2.25099", \
+            "3.46862, 3.39095, 3.21846, 2.93053, 2.21225", \
+            "3.88107, 3.78129, 3.56766, 3.15807, 2.32101", \
+            "4.723, 4.62722, 4.3527, 3.75552, 2.66489", \
+            "5.62455, 5.51527, 5.21629, 4.57715, 3.32692");
+        }
+      }
+    }
+  }
 }

@@ -434,4 +434,101 @@ library (urlac_typ_1p20V_3p30V_25C) {
       }
     }
   }
+
+  cell (lcbso_4) {
+    area : 193.536;
+    cell_leakage_power : 11.5275;
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDL) {
+      voltage_name : VDDL;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    leakage_power () {
+      when : "!CLK";
+      value : 16.6767;
+    }
+    leakage_power () {
+      when : "CLK";
+      value : 6.37829;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      max_transition : 2.5;
+      capacitance : 0.108041;
+      rise_capacitance : 0.108;
+      fall_capacitance : 0.108041;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!CLK";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_capacitance : 0.909066;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.349428, 0.383494, 0.472853, 0.714414, 1.53453", \
+            "0.399281, 0.432795, 0.521527, 0.763671, 1.58554", \
+            "0.530102, 0.563398, 0.651381, 0.892552, 1.71517", \
+            "0.801469, 0.83598, 0.924135, 1.16447, 1.98615", \
+            "1.26459, 1.30347, 1.39478, 1.63499, 2.45598");
+        }
+        rise_transition (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.0674005, 0.0992665, 0.210274, 0.543447, 1.70162", \
+            "0.0689028, 0.100714, 0.210683, 0.54342, 1.70187", \
+            "0.0698392, 0.101568, 0.21099, 0.543889, 1.70194", \
+            "0.0739962, 0.104993, 0.211929, 0.543929, 1.70174", \
+            "0.0861325, 0.115986, 0.216689, 0.545079, 1.70238");
+        }
+        cell_fall (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.0671787, 0.0915631, 0.169224, 0.382993, 0.920026", \
+            "0.130761, 0.151394, 0.224572, 0.434633, 0.966439", \
+            "0.293065, 0.315869, 0.377937, 0.572962, 1.09349", \
+            "0.66373, 0.693921, 0.769992, 0.933509, 1.41738", \
+            "1.52105, 1.55268, 1.63361, 1.8048, 2.22818");
+        }
+        fall_transition (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.0688584, 0.114936, 0.252111, 0.512387, 1.03783", \
+            "0.0843948, 0.122385, 0.251205, 0.506219, 1.03225", \
+            "0.150228, 0.17622, 0.275293, 0.498032, 1.02713", \
+            "0.321498, 0.342076, 0.394778, 0.538723, 1.0188", \
+            "0.569732, 0.592854, 0.641153, 0.719369, 1.04576");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.57654, 0.584778, 0.5988, 0.6134, 0.6162", \
+            "0.566346, 0.570034, 0.57946, 0.5965, 0.6077", \
+            "0.560311, 0.561808, 0.56677, 0.5789, 0.5933", \
+            "0.561129, 0.561215, 0.56362, 0.57116, 0.5808", \
+            "0.561493, 0.561053, 0.56156, 0.56588, 0.5697");
+        }
+        fall_power (energy_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("2.9398, 2.88134, 2.74485, 2.4222, 1.74866", \
+            "2.90143, 2.83474, 2.6926, 2.3672, 1.70378", \
+            "2.97863, 2.90298, 2.73872, 2.37729, 1.69455", \
+            "3.38771, 3.31255, 3.09975, 2.64095, 1.84195", \
+            "3.9924, 3.89993, 3.64842, 3.1262, 2.18243");
+        }
+      }
+    }
+  }
 }

@@ -213,7 +213,7 @@ def test_liberty_is_written_for_every_corner(tmp_path):
     library = read(written[0])
     maps = {entry[0]: float(entry[1]) for entry in library.attributes["voltage_map"]}
     assert maps == {"VDDH": 3.3, "VDDL": 1.2, "VSS": 0.0}
-    for cell in ("inv_1", "tiehl", "wplatch"):
+    for cell in ("inv_1", "tiehl", "wplatch", "lcbso_4"):
         group = library.one("cell", cell)
         assert {pin.names[0] for pin in group.all("pg_pin")} == {"VDDH", "VDDL", "VSS"}
         for pin in group.all("pin"):
@@ -223,6 +223,9 @@ def test_liberty_is_written_for_every_corner(tmp_path):
     assert latch.one("pin", "D").table is not None
     kinds = {timing.attributes["timing_type"] for timing in latch.one("pin", "D").all("timing")}
     assert kinds == {"setup_falling", "hold_falling"}
+    buffer = library.one("cell", "lcbso_4")
+    assert buffer.one("pin", "Y").attributes["function"] == "!CLK"
+    assert buffer.one("pin", "Y").one("timing").attributes["timing_sense"] == "negative_unate"
 
 
 def test_a_missing_corner_fails(tmp_path):

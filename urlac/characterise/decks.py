@@ -243,6 +243,8 @@ def leakage_states(cell):
         return [("!A", {"A": 0}, None, {"Y": 1}), ("A", {"A": 1}, None, {"Y": 0})]
     if cell == "tiehl":
         return [("1", {}, None, {"HI": 1, "LO": 0})]
+    if cell == "lcbso_4":
+        return [("!CLK", {"CLK": 0}, None, {"Y": 1}), ("CLK", {"CLK": 1}, None, {"Y": 0})]
     return [(f"{'' if clock else '!'}CLK&{'' if data else '!'}D&{'' if stored else '!'}Q", {"CLK": clock, "D": data}, stored, {"Q": stored})
             for clock in (0, 1) for data in (0, 1) for stored in (0, 1) if not clock or stored == data]
 
@@ -275,6 +277,7 @@ def plan(grids):
         jobs.append(clock_job(grids, corner))
         jobs.append(edges_job(grids, corner, "wplatch", "D", "D", {"CLK": vddl}, "Q", "positive", grid_points(grids, "wplatch")))
         jobs.append(edges_job(grids, corner, "inv_1", "A", "A", {}, "Y", "negative", grid_points(grids, "inv_1")))
+        jobs.append(edges_job(grids, corner, "lcbso_4", "CLK", "CLK", {}, "Y", "negative", grid_points(grids, "lcbso_4")))
 
         # Input pins: energy where the output holds, and charge at the first slew
         jobs.append(edges_job(grids, corner, "wplatch", "D.closed", "D", {"CLK": 0}, "Q", None,
@@ -286,7 +289,9 @@ def plan(grids):
                                   grid_points(grids, "wplatch", light), {"s": f"{level * vddh:g}", "sb": f"{(1 - level) * vddh:g}"}, charge=True))
         jobs.append(edges_job(grids, corner, "inv_1", "A.charge", "A", {}, "Y", None,
                               grid_points(grids, "inv_1", [grids["cells"]["inv_1"]["load"][0]], first_slew), charge=True))
-        for cell in ("inv_1", "tiehl", "wplatch"):
+        jobs.append(edges_job(grids, corner, "lcbso_4", "CLK.charge", "CLK", {}, "Y", None,
+                              grid_points(grids, "lcbso_4", [grids["cells"]["lcbso_4"]["load"][0]], first_slew), charge=True))
+        for cell in ("inv_1", "tiehl", "wplatch", "lcbso_4"):
             jobs.append(leakage_job(grids, corner, cell))
     return jobs
 

@@ -11,7 +11,7 @@ from urlac.rules import read_yaml
 ROOT = Path(__file__).resolve().parent.parent.parent
 GRIDS = ROOT / "rules" / "characterise.yaml"
 LIMITS = ROOT / "signoff" / "urlac.limits.toml"
-CELLS = ("inv_1", "tiehl", "wplatch")
+CELLS = ("inv_1", "tiehl", "wplatch", "lcbso_4")
 KINDS = ("setup", "hold", "pulse")
 
 

@@ -54,6 +54,9 @@ def block(libraries, cell, names):
         hold = [max(pair) for pair in zip(*(values(libraries, cell, "D", "CLK", "hold_falling", f"{edge}_constraint") for edge in ("rise", "fall")))]
         lines.append(f"    $setuphold(negedge CLK, D, {triple(setup)}, {triple(hold)});")
         lines.append(f"    $width(posedge CLK, {triple(values(libraries, cell, 'CLK', 'CLK', 'min_pulse_width', 'rise_constraint'))});")
+    elif cell == "lcbso_4":
+        lines.append(f"    (CLK => Y) = ({triple(values(libraries, cell, 'Y', 'CLK', 'combinational', 'cell_rise'))}, "
+                     f"{triple(values(libraries, cell, 'Y', 'CLK', 'combinational', 'cell_fall'))});")
     else:
         return ""
     return "\n".join(["", *lines, "  endspecify", ""])

@@ -118,6 +118,7 @@ def leakage(results, cell):
 
 
 ARCS = {"inv_1.A": {"fall": "A_rise", "rise": "A_fall"},
+        "lcbso_4.CLK": {"fall": "CLK_rise", "rise": "CLK_fall"},
         "wplatch.D": {"rise": "D_rise", "fall": "D_fall"},
         "wplatch.CLK": {"rise": "CLK_rise_Q_rise", "fall": "CLK_rise_Q_fall"}}
 
@@ -125,7 +126,7 @@ ARCS = {"inv_1.A": {"fall": "A_rise", "rise": "A_fall"},
 def max_capacitances(slowest, grids):
     """{cell: the load at which its slowest output edge, over every arc, edge and input slew, reaches max_transition}."""
     found = {}
-    for cell in ("inv_1", "wplatch"):
+    for cell in ("inv_1", "wplatch", "lcbso_4"):
         slews = [monotonic(f"{cell} {job} {edge}_transition", slowest.grid(job, "slew", window, 5, 5) * 1e9)
                  for job, windows in ARCS.items() if job.startswith(f"{cell}.") for edge, window in windows.items()]
         found[cell] = crossing(grids["cells"][cell]["load"], np.maximum.reduce(slews), grids["max_transition"])
@@ -135,7 +136,7 @@ def max_capacitances(slowest, grids):
 def cells(results, grids, limits):
     """Every cell's Liberty data at one corner, with each output's max_capacitance from limits."""
     corner, vddh, vddl = results.corner, results.corner.vddh, results.corner.vddl
-    load = {cell: grids["cells"][cell]["load"] for cell in ("inv_1", "wplatch")}
+    load = {cell: grids["cells"][cell]["load"] for cell in ("inv_1", "wplatch", "lcbso_4")}
     found = {}
 
     # inv_1
@@ -179,5 +180,16 @@ def cells(results, grids, limits):
         },
         "outputs": {"Q": {"power": "VDDH", "function": "IQ", "max_capacitance": limits["wplatch"],
                           "arcs": {"D": data, "CLK": clock}}},
+    }
+
+    # lcbso_4: CLK at VDDL swing in, Y at VDDH swing out, inverted
+    buffer = arc(results, grids, "lcbso_4", "lcbso_4.CLK", ARCS["lcbso_4.CLK"], "negative_unate", "combinational")
+    found["lcbso_4"] = {
+        "area": area("lcbso_4"), "load": load["lcbso_4"],
+        "leakage": leakage(results, "lcbso_4"),
+        "inputs": {"CLK": {"power": "VDDL", "rise": charge(results, "lcbso_4.CLK.charge", "CLK_rise", vddl),
+                           "fall": charge(results, "lcbso_4.CLK.charge", "CLK_fall", vddl)}},
+        "outputs": {"Y": {"power": "VDDH", "function": "!CLK", "max_capacitance": limits["lcbso_4"],
+                          "arcs": {"CLK": buffer}}},
     }
     return found

@@ -20,11 +20,12 @@ cells:
   inv_1: {load: [0.002, 0.008, 0.025, 0.08, 0.25], settle: {typ_1p20V_3p30V_25C: 8, slow_1p08V_3p00V_125C: 12, fast_1p32V_3p60V_m40C: 6}}
   wplatch: {load: [0.001, 0.003, 0.01, 0.025, 0.06], settle: {typ_1p20V_3p30V_25C: 10, slow_1p08V_3p00V_125C: 18, fast_1p32V_3p60V_m40C: 8}}
   tiehl: {}
+  lcbso_4: {load: [0.008, 0.03, 0.1, 0.3, 1.0], settle: {typ_1p20V_3p30V_25C: 8, slow_1p08V_3p00V_125C: 12, fast_1p32V_3p60V_m40C: 6}}
 
 # Setup, hold and pulse-width searches: bracket, bisection steps and widenings
 search:
   first: {setup: [-0.5, 6.0], hold: [-1.0, 2.0], pulse: [0.1, 6.0]}
   first_steps: 10
   window: 0.4
-  steps: 7
+  steps: 6
   widen: 2
