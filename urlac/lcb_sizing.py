@@ -181,16 +181,8 @@ def load_search(path=sizing.SEARCH):
 
 def sizes_of(path):
     """{device: {w, l, fingers}} as a hand-written schematic gives them."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise SizingError(f"the schematic {path} can't be read: {error}") from None
     found = {}
-    for line in lines:
-        words = line.split()
-        if not words or not words[0].upper().startswith("XM"):
-            continue
+    for line, words in sizing.device_lines(path):
         given = dict(word.split("=", 1) for word in words[6:] if "=" in word)
         try:
             found[words[0][1:].upper()] = {"w": float(given["w"].rstrip("u")), "l": float(given["l"].rstrip("u")),

@@ -119,18 +119,23 @@ def point(where, value):
     return {"process": value["process"], **{key: number(f"{where}.{key}", value[key]) for key in POINT_KEYS[1:]}}
 
 
-def read_schematic(path):
-    """{device: (model, [drain, gate, source, bulk])} of the subcircuit in a hand-written schematic."""
+def device_lines(path):
+    """(line, words) of every transistor line of a hand-written schematic."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise SizingError(f"the schematic {path} can't be read: {error}") from None
-    devices = {}
     for line in lines:
         words = line.split()
-        if not words or not words[0].upper().startswith("XM"):
-            continue
+        if words and words[0].upper().startswith("XM"):
+            yield line, words
+
+
+def read_schematic(path):
+    """{device: (model, [drain, gate, source, bulk])} of the subcircuit in a hand-written schematic."""
+    devices = {}
+    for line, words in device_lines(path):
         if len(words) < 6 or words[5] not in MODELS:
             raise SizingError(f"{path}: can't read the device line '{line.strip()}'")
         devices[words[0][1:].upper()] = (words[5], words[1:5])

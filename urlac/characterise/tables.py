@@ -135,21 +135,8 @@ def max_capacitances(slowest, grids):
 
 def cells(results, grids, limits):
     """Every cell's Liberty data at one corner, with each output's max_capacitance from limits."""
-    corner, vddh, vddl = results.corner, results.corner.vddh, results.corner.vddl
-    load = {cell: grids["cells"][cell]["load"] for cell in ("inv_1", "wplatch", "lcbso_4")}
-    found = {}
-
-    # inv_1
-    inverter = arc(results, grids, "inv_1", "inv_1.A", ARCS["inv_1.A"], "negative_unate", "combinational")
-    found["inv_1"] = {
-        "area": area("inv_1"), "load": load["inv_1"],
-        "leakage": leakage(results, "inv_1"),
-        "inputs": {"A": {"power": "VDDH", "rise": charge(results, "inv_1.A.charge", "A_rise", vddh),
-                         "fall": charge(results, "inv_1.A.charge", "A_fall", vddh)}},
-        "outputs": {"Y": {"power": "VDDH", "function": "!A",
-                          "max_capacitance": limits["inv_1"],
-                          "arcs": {"A": inverter}}},
-    }
+    vddh, vddl = results.corner.vddh, results.corner.vddl
+    found = {"inv_1": inverting(results, grids, limits, "inv_1", "A", "VDDH")}
 
     # tiehl
     found["tiehl"] = {
@@ -162,7 +149,7 @@ def cells(results, grids, limits):
     clock = arc(results, grids, "wplatch", "wplatch.CLK", ARCS["wplatch.CLK"], "non_unate", "rising_edge")
     pulse = np.maximum(constraint(results, "wplatch.pulse.rise", 3), constraint(results, "wplatch.pulse.fall", 3))
     found["wplatch"] = {
-        "area": area("wplatch"), "load": load["wplatch"],
+        "area": area("wplatch"), "load": grids["cells"]["wplatch"]["load"],
         "leakage": leakage(results, "wplatch"),
         "latch": {"enable": "CLK", "data_in": "D"},
         "inputs": {
@@ -182,14 +169,20 @@ def cells(results, grids, limits):
                           "arcs": {"D": data, "CLK": clock}}},
     }
 
-    # lcbso_4: CLK at VDDL swing in, Y at VDDH swing out, inverted
-    buffer = arc(results, grids, "lcbso_4", "lcbso_4.CLK", ARCS["lcbso_4.CLK"], "negative_unate", "combinational")
-    found["lcbso_4"] = {
-        "area": area("lcbso_4"), "load": load["lcbso_4"],
-        "leakage": leakage(results, "lcbso_4"),
-        "inputs": {"CLK": {"power": "VDDL", "rise": charge(results, "lcbso_4.CLK.charge", "CLK_rise", vddl),
-                           "fall": charge(results, "lcbso_4.CLK.charge", "CLK_fall", vddl)}},
-        "outputs": {"Y": {"power": "VDDH", "function": "!CLK", "max_capacitance": limits["lcbso_4"],
-                          "arcs": {"CLK": buffer}}},
-    }
+    # lcbso_4: CLK at VDDL swing in, Y at VDDH swing out
+    found["lcbso_4"] = inverting(results, grids, limits, "lcbso_4", "CLK", "VDDL")
     return found
+
+
+def inverting(results, grids, limits, cell, pin, power):
+    """A cell whose output Y is the inverse of one input pin, with that pin swinging to power."""
+    swing = results.corner.vddl if power == "VDDL" else results.corner.vddh
+    job = f"{cell}.{pin}"
+    return {
+        "area": area(cell), "load": grids["cells"][cell]["load"],
+        "leakage": leakage(results, cell),
+        "inputs": {pin: {"power": power, "rise": charge(results, f"{job}.charge", f"{pin}_rise", swing),
+                         "fall": charge(results, f"{job}.charge", f"{pin}_fall", swing)}},
+        "outputs": {"Y": {"power": "VDDH", "function": f"!{pin}", "max_capacitance": limits[cell],
+                          "arcs": {pin: arc(results, grids, cell, job, ARCS[job], "negative_unate", "combinational")}}},
+    }
