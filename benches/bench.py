@@ -73,11 +73,17 @@ def netlist(cell, folder=EXTRACTED):
 
 def header(title, where, cells, folder=EXTRACTED):
     """Title, models, extracted cells, temperature, options and the two supplies."""
+    # Pass the netlists lazily, so that a missing PDK_ROOT is reported first
+    return preamble(title, where, (netlist(cell, folder) for cell in cells))
+
+
+def preamble(title, where, paths):
+    """Title, models, the given netlists, temperature, options and the two supplies."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise BenchError("PDK_ROOT is not set, so the kit's models can't be found")
     lines = [title, f".lib {root}/{MODELS} mos_{where.process}"]
-    lines += [f".include {netlist(cell, folder)}" for cell in cells]
+    lines += [f".include {path}" for path in paths]
     lines += [f".temp {where.temp:g}", f".option {OPTIONS}", f"VH vddh 0 {where.vddh:g}", f"VL vddl 0 {where.vddl:g}"]
     return lines
 

@@ -2,6 +2,7 @@
 # Output slew at max_capacitance
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import bench
@@ -12,13 +13,20 @@ SETTLE = 30.0
 TOLERANCE = 0.10
 DOUBLE = 1.5
 
+# Settle lcbso_4 for 15 ns rather than 30 ns in a run of its own, because its extracted netlist makes it the slowest deck.
+# Its slews at max_capacitance and twice it at the slow corner came out the same with 30 ns.
+BUFFER_SETTLE = 15.0
+
 # Output edges of each copy as (edge, rising) in the order they happen
 EDGES = {
     "inv_1 A": (("Y fall", False), ("Y rise", True)),
     "wplatch D": (("Q rise", True), ("Q fall", False)),
     "wplatch CLK Q rise": (("Q rise", True),),
     "wplatch CLK Q fall": (("Q fall", False),),
+    "lcbso_4 CLK": (("Y fall", False), ("Y rise", True)),
 }
+
+CELLS = {"inv_1": "Y", "wplatch": "Q", "lcbso_4": "Y"}
 
 
 def deck(where, slew, loads, folder=bench.EXTRACTED):
@@ -47,19 +55,46 @@ def deck(where, slew, loads, folder=bench.EXTRACTED):
     return "\n".join(lines) + "\n", second
 
 
+def buffer_deck(where, slew, loads, folder=bench.EXTRACTED):
+    """lcbso_4 with CLK rising and falling between 0 and VDDL with slew, at each load in pF named in loads."""
+    second = START + slew * bench.RAMP + BUFFER_SETTLE
+    end = second + slew * bench.RAMP + BUFFER_SETTLE
+    lines = bench.header(f"lcbso_4 output slew at {where.name}", where, ["lcbso_4"], folder)
+    lines.append(f"VK clk 0 {bench.ramp([0, where.vddl, 0], [START, second], slew)}")
+    for label, load in loads.items():
+        lines += [f"* {label}", f"XL{label} clk yl{label} vddh vddl 0 lcbso_4", f"CL{label} yl{label} 0 {load:g}p"]
+    vectors = " ".join(f"v(yl{label})" for label in loads)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 10p {end:.6g}n 0 50p",
+              f"wrdata waves.txt {vectors}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", second
+
+
 def measure(where, slew, loads, folder, netlists=bench.EXTRACTED):
-    """{label: {(copy, edge): 20-80 % output time in ns}} for each load label."""
-    text, second = deck(where, slew, loads, netlists)
-    bench.simulate(text, folder)
-    nodes = {"inv_1 A": "y", "wplatch D": "qd", "wplatch CLK Q rise": "qr", "wplatch CLK Q fall": "qf"}
-    found = bench.waves(Path(folder) / "waves.txt", [f"v({node}{label})" for label in loads for node in nodes.values()])
-    time = found["time"]
-    measured = {}
-    for label in loads:
-        measured[label] = {}
-        for copy, node in nodes.items():
-            for (edge, rising), after in zip(EDGES[copy], (0.0, (second - 0.1) * 1e-9)):
-                measured[label][copy, edge] = bench.transition(time, found[f"v({node}{label})"], where.vddh, rising, after) * 1e9
+    """{label: {(copy, edge): 20-80 % output time in ns}} for each load label.
+
+    loads maps a label to {cell: load in pF}, with a load for each of CELLS.
+    """
+    for label, load in loads.items():
+        if missing := [cell for cell in CELLS if cell not in load]:
+            raise BenchError(f"the {label} loads give no load for {missing[0]}")
+    latch_text, latch_second = deck(where, slew, {label: (load["inv_1"], load["wplatch"]) for label, load in loads.items()}, netlists)
+    buffer_text, buffer_second = buffer_deck(where, slew, {label: load["lcbso_4"] for label, load in loads.items()}, netlists)
+    runs = {"latch": (latch_text, latch_second, {"inv_1 A": "y", "wplatch D": "qd", "wplatch CLK Q rise": "qr", "wplatch CLK Q fall": "qf"}),
+            "buffer": (buffer_text, buffer_second, {"lcbso_4 CLK": "yl"})}
+
+    # Run both decks at once, each in its own folder
+    with ThreadPoolExecutor(max_workers=bench.JOBS) as pool:
+        list(pool.map(lambda name: bench.simulate(runs[name][0], Path(folder) / name), runs))
+
+    # Time every edge of every copy
+    measured = {label: {} for label in loads}
+    for name, (_, second, nodes) in runs.items():
+        found = bench.waves(Path(folder) / name / "waves.txt", [f"v({node}{label})" for label in loads for node in nodes.values()])
+        time = found["time"]
+        for label in loads:
+            for copy, node in nodes.items():
+                for (edge, rising), after in zip(EDGES[copy], (0.0, (second - 0.1) * 1e-9)):
+                    measured[label][copy, edge] = bench.transition(time, found[f"v({node}{label})"], where.vddh, rising, after) * 1e9
     return measured
 
 
@@ -88,20 +123,20 @@ def stated(library):
     limit = bench.attribute(library, "default_max_transition")
     template = bench.one(library, "lu_table_template", "delay_5x5")
     slew = max(bench.numbers(template.attributes.get("index_1", ""), "delay_5x5 index_1"))
-    loads = {"inv_1": bench.attribute(bench.pin(library, "inv_1", "Y"), "max_capacitance"),
-             "wplatch": bench.attribute(bench.pin(library, "wplatch", "Q"), "max_capacitance")}
+    loads = {cell: bench.attribute(bench.pin(library, cell, pin), "max_capacitance") for cell, pin in CELLS.items()}
     return limit, slew, loads
 
 
 def check(runs, liberty=None, netlists=bench.EXTRACTED):
-    """Run both cells at max_capacitance and twice it at the slow corner; return (slews, faults)."""
+    """Run every cell at max_capacitance and twice it at the slow corner; return (slews, faults)."""
     where = bench.corner(bench.SLOW)
     limit, slew, loads = stated(bench.library(liberty or bench.SLOW))
-    print(f"max_capacitance: inv_1 Y {loads['inv_1']:.5g} pF, wplatch Q {loads['wplatch']:.5g} pF, input slew {slew:g} ns", flush=True)
-    measured = measure(where, slew, {"max": (loads["inv_1"], loads["wplatch"]), "double": (2 * loads["inv_1"], 2 * loads["wplatch"])},
+    print("max_capacitance: " + ", ".join(f"{cell} {pin} {loads[cell]:.5g} pF" for cell, pin in CELLS.items())
+          + f", input slew {slew:g} ns", flush=True)
+    measured = measure(where, slew, {"max": loads, "double": {cell: 2 * load for cell, load in loads.items()}},
                        Path(runs) / where.name, netlists)
     slews, faults = {}, []
-    for cell in ("inv_1", "wplatch"):
+    for cell in CELLS:
         slews[cell] = (worst(measured["max"], cell), worst(measured["double"], cell))
         print(f"max_capacitance: {cell}: slowest edge {slews[cell][0]:.4g} ns at max_capacitance, {slews[cell][1]:.4g} ns at twice it, "
               f"limit {limit:g} ns", flush=True)
@@ -110,7 +145,7 @@ def check(runs, liberty=None, netlists=bench.EXTRACTED):
 
 
 def main(argv=None):
-    return bench.command("max_capacitance", "Check the output slew of inv_1 and wplatch at their max_capacitance at the slow corner.", check, argv)
+    return bench.command("max_capacitance", "Check the output slew of inv_1, wplatch and lcbso_4 at their max_capacitance at the slow corner.", check, argv)
 
 
 if __name__ == "__main__":

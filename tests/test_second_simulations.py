@@ -173,6 +173,12 @@ def test_max_capacitance_gives_max_transition(slews):
     assert not faults, faults
 
 
+def test_lcbso_4_gives_max_transition_at_max_capacitance(slews):
+    at_max, at_double = slews[0]["lcbso_4"]
+    print(f"lcbso_4 Y: {at_max:.4g} ns at max_capacitance, {at_double:.4g} ns at twice it")
+    assert not max_capacitance.compare(2.5, at_max, at_double)
+
+
 def test_max_capacitance_is_the_same_at_every_corner():
     found = {name: max_capacitance.stated(bench.library(name))[2] for name in bench.CORNERS}
     print(found)
@@ -199,6 +205,12 @@ def test_slowest_edge_is_taken(first, second):
     assert max_capacitance.worst(measured, "wplatch") == 2.4
 
 
+@pytest.mark.parametrize("first, second", [(2.4, 2.2), (2.2, 2.4)])
+def test_slowest_lcbso_4_edge_is_taken(first, second):
+    measured = {("lcbso_4 CLK", "Y fall"): first, ("lcbso_4 CLK", "Y rise"): second, ("inv_1 A", "Y rise"): 9.0}
+    assert max_capacitance.worst(measured, "lcbso_4") == 2.4
+
+
 def test_no_edge_of_the_cell_fails():
     with pytest.raises(BenchError, match="no output edge of wplatch"):
         max_capacitance.worst({("inv_1 A", "Y rise"): 2.4}, "wplatch")
@@ -209,6 +221,30 @@ def test_missing_max_capacitance_fails(tmp_path):
     path = edited(tmp_path, SLOW_LIBERTY, line, "")
     with pytest.raises(BenchError, match="states no max_capacitance"):
         max_capacitance.stated(bench.library(path))
+
+
+def test_missing_lcbso_4_max_capacitance_fails(tmp_path):
+    text = SLOW_LIBERTY.read_text()
+    cell = text.index("cell (lcbso_4)")
+    line = next(line for line in text[cell:].splitlines(keepends=True) if "max_capacitance" in line)
+    path = tmp_path / "case.lib"
+    path.write_text(text[:cell] + text[cell:].replace(line, "", 1))
+    with pytest.raises(BenchError, match="pin Y states no max_capacitance"):
+        max_capacitance.stated(bench.library(path))
+
+
+def test_missing_lcbso_4_load_fails(tmp_path):
+    loads = {"inv_1": 0.2, "wplatch": 0.05}
+    with pytest.raises(BenchError, match="the max loads give no load for lcbso_4"):
+        max_capacitance.measure(bench.corner(bench.SLOW), 2.5, {"max": loads}, tmp_path)
+
+
+def test_missing_lcbso_4_netlist_fails(tmp_path):
+    for cell in ("inv_1", "wplatch"):
+        (tmp_path / f"{cell}.spice").write_text((bench.EXTRACTED / f"{cell}.spice").read_text())
+    loads = {"inv_1": 0.2, "wplatch": 0.05, "lcbso_4": 0.9}
+    with pytest.raises(BenchError, match="lcbso_4.spice is missing"):
+        max_capacitance.measure(bench.corner(bench.SLOW), 2.5, {"max": loads}, tmp_path / "runs", tmp_path)
 
 
 def test_edge_that_never_completes_fails():
