@@ -1,7 +1,7 @@
 Register bank
 =============
 
-The register bank is a small block that you place and route from the library's own LEF on the kit's technology LEF. It shows that the cells of the ``urlac_hv`` row abut, take their three supplies and route in a real block, and ``signoff`` judges its GDS with the kit's DRC and LVS at every landing (check ``routed``). The bank uses every row cell drawn so far. Today that is 16 data bits, each driven by inv_1 into a wplatch that the 1.2 V clock input ``clk`` opens, and a two-bit identity word held by tiehl through inv_1. The flow adds the taps and the fillers. Each cell drawn later gets its place in the bank in ``block/bank.py`` (lcbso_4 will clock the latches from ``clk``, and so on), and the generator refuses a drawn cell that has no place yet.
+The register bank is a small block that you place and route from the library's own LEF on the kit's technology LEF. It shows that the cells of the ``urlac_hv`` row abut, take their three supplies and route in a real block, and ``signoff`` judges its GDS with the kit's DRC and LVS at every landing (check ``routed``). The bank uses every row cell drawn so far. Today that is 16 data bits, each driven by inv_1 into a wplatch that the 1.2 V clock input ``clk`` opens, a two-bit identity word held by tiehl through inv_1, and lcbso_4, which turns ``clk`` into the inverted VDDH-swing clock ``clk_h`` for the I/O domain. The flow adds the taps and the fillers. Each cell drawn later gets its place in the bank in ``block/bank.py`` (pglatch will take a VDDH-swing clock of its own, and so on), and the generator refuses a drawn cell that has no place yet.
 
 Ports
 -----
@@ -24,6 +24,9 @@ Ports
    * - ``id[1:0]``
      - output
      - the constant ``01``
+   * - ``clk_h``
+     - output
+     - ``~clk`` at VDDH swing, from lcbso_4
    * - VDDH, VSS
      - supply
      - Metal4 stripes from pdngen

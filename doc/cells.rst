@@ -26,7 +26,7 @@ NMOS 0.75/0.45, PMOS 1.5/0.4. The cell is 3 sites (1.44 um) wide.
 tap
 ---
 
-The tap holds the VDDH well tie, the VDDL well tie and the substrate tie, and no device. The other cells have no ties of their own, so you must place a tap at both ends of every row and at most 36 um apart. The cell is 4 sites (1.92 um) wide, and its ties lie 0.62 um inside its sides (NW.e1), so it also serves as the row's end cap.
+The tap holds the VDDH well tie, the VDDL well tie and the substrate tie, and no device. No other cell has a substrate tie, and only lcbso_4 ties its wells, so you must place a tap at both ends of every row and at most 36 um apart. The cell is 4 sites (1.92 um) wide, and its ties lie 0.62 um inside its sides (NW.e1), so it also serves as the row's end cap.
 
 tiehl
 -----
@@ -141,11 +141,144 @@ The cell is 18 sites (8.64 um) wide, 58.06 um2, and every device lies under its 
 ``benches/wplatch_write.py`` writes both values into the netlist that ``signoff extract`` writes, at both cold write-margin points, with inv_1 on D and CLK held at VDDL for 20 ns. The extracted cell writes both (``tests/test_wplatch_write.py``), and a copy of it with the design review's 0.3/0.6 um storage PMOS writes neither. The static current of each settled state (``benches/static_wplatch.sp``, row ``wplatch_static_current``) is leakage alone: 8 pA at the typical corner, 6.2 nA at the slow corner and 1.8 pA at the fast corner, against a limit of 1 uA.
 
 
-lcbso_4 and lcbcvsl_4 (not drawn yet)
--------------------------------------
+lcbso_4
+-------
 
-Both level-converting clock buffers take the clock at VDDL swing and drive it at VDDH swing, and both must have the same output sense, stated here and in their Liberty functions. As the plan describes it, lcbso_4 drives its output NMOS directly from the input clock, so its output is low while the input is high and the cell inverts. A schematic run (``tests/cases/second_review/lcbso_sense_tt.sp``, tt, 25 °C) gives 0 V out with the input at 1.2 V and 3.3 V out with it at 0 V. The sense of both cells is chosen, and the circuits wired to it, when lcbso_4 is drawn.
+The split-output level-converting clock buffer takes the clock at VDDL swing on CLK and drives it at VDDH swing on Y, with four times the output current of inv_1 at the slow corner. It ports the split-output local clock buffer of "Dual Supply Voltage Clocking for 5GHz 130nm Integer Execution Core" (section "Dual-Vcc Latch and Local Clock Buffer") to the hv devices. The cell inverts: Y is low while CLK is high.
 
-The CVSL stage of each buffer is sized to switch fully both ways at the cold write-margin points (sf and ss, -40 °C, VDDH 3.795 V, VDDL 1.02 V) as well as at the sign-off corners.
+.. list-table::
+   :header-rows: 1
 
-You must bring VDDL up before the clock runs and hold it while VDDH is up. With VDDL off and VDDH on, both CVSL inputs are low and the output floats.
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock, swinging to VDDL
+   * - Y
+     - output
+     - ``!CLK``, swinging to VDDH
+
+MN1 and MP1 form an inverter on VDDL that makes CLKB. MP1 sits in the VDDL NWell band with its body on VDDL. The CVSL stage (MN2 on CLK, MN3 on CLKB, and the cross-coupled MP2 and MP3 on VDDH) turns the low-swing pair into X and XB at VDDH swing, and it drives only the gate of the output PMOS MP4. The output NMOS MN4 takes CLK directly. When CLK rises, MN4 starts to pull Y down at once, while MP4 is still on until the CVSL stage has lifted XB. The two output devices conduct together for that time, and the charge they pass is the crowbar charge given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Nets (drain, gate, source)
+     - W/L (um)
+   * - MN1, MP1
+     - CLKB, CLK, VSS and CLKB, CLK, VDDL
+     - 0.925/0.45 and 9.6/0.4 in 16 fingers
+   * - MN2, MN3
+     - X, CLK, VSS and XB, CLKB, VSS
+     - 2.05/0.45 in 2 fingers and 6.4/0.45 in 4 fingers
+   * - MP2, MP3
+     - X, XB, VDDH and XB, X, VDDH
+     - 0.3/1.45 and 0.3/0.515
+   * - MN4, MP4
+     - Y, CLK, VSS and Y, XB, VDDH
+     - 40/0.45 in 25 fingers and 6/0.4 in 4 fingers
+
+Sizing
+~~~~~~
+
+``python3 -m urlac.sizing`` sizes lcbso_4 after wplatch and writes both into ``rules/sizing.yaml``, from the ``lcbso_4`` section of ``rules/sizing_search.yaml``. MN4 and MP4 are set by the drive. Each must carry four times the current of the matching inv_1 device at the slow corner with its gate at the level that drives it in the cell. MN4's gate sees only VDDL, where an hv NMOS carries 26 uA/um against 344 uA/um at VDDH, so MN4 is 40 um wide and makes up most of the CLK capacitance.
+
+The other six devices are sized by SLSQP on a delay model of the schematic. The model's device currents and capacitances come from ngspice runs at each sign-off corner and at both cold write-margin points (sf and ss, -40 °C, VDDH 3.795 V, VDDL 1.02 V), and VDDL-gated and VDDH-gated devices are calibrated separately. The load is 0.05 pF. The CLK capacitance may be at most 110 fF at the typical corner, and each CVSL NMOS must carry twice the current of the PMOS it fights at both cold points. The objective is the latest time from CLK at 50 % of VDDL to Y at its far slew threshold (80 % of VDDH rising, 20 % falling), over both edges, at the slow corner and at the cold ss point. The result is then simulated in ngspice, and model and ngspice delays must agree within 15 % at the typical corner and at the cold ss point. The run of 2026-12-20 (``python3 -m urlac.sizing``, also run by ``make check`` into ``build/rules``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - CLK to Y at 50 %, rise / fall (ps), model and ngspice
+     - CLK to Y at 80 % / 20 % (ps), model and ngspice
+     - VDDH charge per cycle (fC)
+   * - typical
+     - 373 / 115 and 362 / 109
+     - 440 / 212 and 430 / 210
+     - 1,102
+   * - slow
+     - 665 / 315 and 652 / 306
+     - 779 / 773 and 765 / 843
+     - 1,078
+   * - ss, -40 °C, 3.795 / 1.02 V
+     - 809 / 710 and 792 / 728
+     - 907 / 900 and 892 / 896
+     - 1,155
+
+A first objective, the 50 % delays alone, picked the weakest MP3 (0.3/2.0 um) and a 0.3 um MN1. Y then fell through 50 % early but hung near 20 % of VDDH for 1.5 ns at the slow corner while MP4 stayed on, and VDDH delivered 2,851 fC per cycle into 0.05 pF. That sizing was rejected, and the objective now reads the far slew threshold. The CLK limit, MP1's 16 fingers and the MN2 to MP2 ratio (2.02 at the cold ss point) are all active in the result.
+
+Supply order
+~~~~~~~~~~~~
+
+You must bring VDDL up before the clock runs and hold it while VDDH is up. With VDDL off, CLKB and CLK are both low, nothing pulls X or XB down, and the CVSL stage settles where its own PMOS leave it. With this sizing MP3 is stronger than MP2, so XB comes up with VDDH and holds MP4 off, and Y is held by leakage alone. ``benches/powerdown_lcbso_4.sp`` ramps VDDH from 0 in 1 us with VDDL and CLK at 0 and reads Y after 10 s (``signoff sim signoff/urlac.toml powerdown_lcbso_4`` on the extracted cell, 2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Y (V)
+     - VDDH current
+   * - typical
+     - 0.076
+     - 1.6 pA
+   * - slow
+     - 0.184
+     - 176 pA
+   * - fast
+     - 1.372
+     - 0.15 pA
+
+At the fast corner Y floats to 1.37 V, where a VDDH clock inverter behind it conducts, so the stretch row ``lcbso_4_vddl_off_output`` (at most 0.3 V) is not met and stands in ``signoff/pending``. A clock isolation input is needed to hold Y, and it comes with the clock gate built on the LCB.
+
+Layout
+~~~~~~
+
+The cell is 60 sites (28.8 um) wide, 193.54 um2. MN4's 25 fingers set the width. MP1's 16 fingers lie in the VDDL band under MN4, each of its contact columns under one of MN4's gates, so MN4's source straps pass down to VSS between them. CLKB runs on a Metal2 bus just above the VDDL track, from MP1's drains to MN1's drain and the gates of MN3. XB runs on poly under the VDDH PMOS band from MP2's gate to the gates of MP4.
+
+lcbso_4 ties both of its NWell bands inside the cell, the VDDL band under MN3 to the VDDL track and the VDDH band between MP2 and MP4 to the rail. ``signoff``'s LVS of a single row cell matched the untied VDDH well of the other cells to VDDH, but with PMOS bodies in both bands it reported both wells as unmatched nets. The ties also hold MP1's body on VDDL however far the cell stands from a tap. You must still place taps as for every other cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal1 pad (um)
+   * - CLK
+     - 23.39 to 23.65 by 1.505 to 1.855
+   * - Y
+     - 20.51 to 20.77 by 4.025 to 4.375
+
+Figures
+~~~~~~~
+
+``benches/lcb.py`` times the extracted cell at the slow corner with a 0.15 ns CLK edge and 0.05 pF on Y, and measures its fanin, the contention energy of the CVSL stage and the crowbar charge (``python3 benches/lcb.py``, 2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - CLK to Y, falling / rising
+     - 0.382 / 0.789 ns
+   * - rise-to-fall skew
+     - 0.407 ns
+   * - Y fall / rise time (20 to 80 %)
+     - 0.749 / 0.230 ns
+   * - fanin capacitance
+     - 102.1 fF
+   * - CVSL-stage contention energy
+     - 205.5 fJ per cycle
+   * - crowbar charge from VDDH
+     - 870.5 fC per cycle
+
+The contention energy is VDDH times the charge that MP2 and MP3 draw over one clock cycle, less the charge that X and XB need to rise. The crowbar charge is all the charge VDDH delivers over one cycle, less the load's CV and the charge that X, XB and Y need to rise, each measured in a run of its own. It is 5.8 times the load's 150 fC. ``tests/test_lcb_bench.py`` holds it to a hand estimate, MP4's on-current at the slow corner (881.9 uA) times the time from CLK rising to XB rising through 50 % (1.421 ns), which gives 1,253 fC. The bench lies 30 % under the estimate, inside the test's bound of 35 %. Note that the estimate is high for MP4 alone, because MP4's current falls as XB rises, and that the measured figure includes the CVSL stage's contention, which the estimate leaves out, so part of the agreement is the two errors cancelling.
+
+``benches/lcb_complement.py`` runs the extracted cell at ss, 25 °C, VDDL 1.02 V and VDDH 3.795 V on a 100 MHz clock. CLKB passes 90 % of VDDL 0.50 ns after CLK falls and falls under 10 % 1.79 ns after CLK rises (``tests/test_lcb_complement.py``). A copy of the netlist with MP1's body on VDDH never lifts CLKB above 0 V and fails.
+
+The kit's own 1.2 V to 3.3 V converter, ``sg13g2_LevelUp`` in its I/O library, is a CVSL stage of hv devices behind a thin-oxide inverter in its own 1.2 V well (its drawn Activ spans 3.51 by 18.8 um), with a 1.9/3.9 um output inverter on VDDH gates. The kit ships it with no LEF and no Liberty, so only its area is quoted here, and its delay and energy are not compared yet.
+
+lcbcvsl_4 (not drawn yet)
+-------------------------
+
+The conventional CVSL buffer will have the same output sense as lcbso_4: Y is low while CLK is high, and its CVSL stage is wired to its output inverter to match, so a latch behind either buffer is transparent in the same clock phase. Its CVSL stage drives the output inverter, so it must be sized for the output load and its contention grows with it.

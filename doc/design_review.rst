@@ -3,7 +3,7 @@ Design review
 
 This table follows the findings of the plan's design review, in its order, and says where each stands in the library as built. A finding whose part is not built yet names the work that will bring its test, and that work's open items stand in ``signoff/pending``.
 
-Runs named below are ``make check`` on the checkout of this commit (2026-12-19, and 2026-12-20 for wplatch and its Liberty), which ends with ``signoff run signoff/urlac.toml``.
+Runs named below are ``make check`` on the checkout of this commit (2026-12-19, and 2026-12-20 for wplatch, lcbso_4 and their Liberty), which ends with ``signoff run signoff/urlac.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ Runs named below are ``make check`` on the checkout of this commit (2026-12-19, 
      - The PMOS of a VDDL inverter sat in the VDDH well, with its body 2.1 V above its source, so it passed nanoamperes and the complement clock never arrived.
      - high
      - The row has a second NWell band tied to VDDL, under the VDDL track and straddling the VSS edge, with 2.84 um of PWell to the VDDH band (NW.b1 asks 1.8 um). The tap cell ties both bands and the substrate. The height is derived for both bands in ``rules/template.yaml``.
-     - The loader refuses a template that breaks NW.b1, NW.c1 or NW.d1 between the bands (``tests/test_rules.py``); every drawn cell has NWell in exactly the two bands (``tests/test_template.py``); ``signoff`` drc and abutment pass on inv_1, tap and tiehl. In the routed register bank (``doc/block.rst``, ``make check`` of 2026-12-20), ``signoff``'s routed LVS compares each transistor's body with the well ties of the taps, and passes. Still to come with lcbso_4 and dffwp: drc and lvs with the VDDL PMOS body on VDDL, and a bench in which every VDDL-swing inner node reaches 90 % of VDDL at ss, 25 °C, VDDL 1.02 V, VDDH 3.795 V.
+     - The loader refuses a template that breaks NW.b1, NW.c1 or NW.d1 between the bands (``tests/test_rules.py``); every drawn cell has NWell in exactly the two bands (``tests/test_template.py``); ``signoff`` drc and abutment pass on inv_1, tap and tiehl. In the routed register bank (``doc/block.rst``, ``make check`` of 2026-12-20), ``signoff``'s routed LVS compares each transistor's body with the well ties of the taps, and passes. lcbso_4 puts MP1 in the VDDL band with its body on VDDL and ties that band to the VDDL track inside the cell, and ``signoff`` drc, abutment and lvs pass on it. ``benches/lcb_complement.py`` runs the extracted lcbso_4 at ss, 25 °C, VDDL 1.02 V, VDDH 3.795 V on a 100 MHz clock: CLKB, its only VDDL-swing inner node, passes 90 % of VDDL 0.50 ns after CLK falls, and a copy with MP1's body on VDDH fails (``tests/test_lcb_complement.py``). Still to come with dffwp: the same for its converter.
    * - 2
      - With Q-bar fed back to D, no clock pulse toggled wplatch at the slow corner, and a bisection of the pulse width could settle on a false edge.
      - high
@@ -38,17 +38,17 @@ Runs named below are ``make check`` on the checkout of this commit (2026-12-19, 
      - lcbso_4's output NMOS on the 1.2 V clock is about ten times weaker than on 3.3 V, so it must be wide, loads the clock and fights the output PMOS.
      - medium
      - The row's NMOS fingers are 1.60 um, chosen so that this device folds into the fewest fingers the 16-track row allows. The LCB bench reports crowbar charge and rise-to-fall skew, and the sizing model is calibrated separately for VDDL-gated and VDDH-gated devices.
-     - lcbso_4's sizing and LCB bench.
+     - ``python3 -m urlac.sizing`` takes MN4 (40 um in 25 fingers) and MP4 from four times inv_1's current at the slow corner, calibrates VDDL-gated and VDDH-gated devices separately at each corner and cold point from ngspice, and refuses a sizing whose model and ngspice delays differ by more than 15 % at tt and at ss, -40 °C, 3.795/1.02 V; they differ by at most 5.1 % (``rules/sizing.yaml``, ``tests/test_lcb_sizing.py``). ``benches/lcb.py`` reports the crowbar charge (870 fC per cycle into 0.05 pF at the slow corner, 5.8 times the load's CV) and the rise-to-fall skew (0.41 ns), and ``tests/test_lcb_bench.py`` holds the crowbar to a hand estimate of MP4's on-current times the CVSL delay within 35 % (it lies 30 % under it), and the CVSL-stage contention energy (205 fJ) to the same kind of estimate within 30 % (it lies 8 % under it). The first sizing, which minimised the 50 % delays, left Y hanging near 20 % of VDDH for 1.5 ns while MP4 stayed on, and was replaced by one that minimises the time to the far slew threshold (``doc/cells.rst``).
    * - 6
      - Characterisation and benches took far longer than the CI budget on two cores.
      - high
      - 3 by 3 constraint tables, 5-step bisections, one ngspice process a table, a bound of 2,500 transients, and stage times logged rather than gated.
-     - ``make check`` prints the wall time of each stage and the characterisation's transient count. The grids plan at most 2,220 transients and a run uses 1,491; ``tests/test_characterise.py`` holds the plan under 2,500 and refuses grids just past it (2,544). On two cores the characterisation took 88 s and the whole ``make check`` 289 s (``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit d7bc7c1, 2026-12-20). The toggle runs of the benches are not built yet.
+     - ``make check`` prints the wall time of each stage and the characterisation's transient count. With lcbso_4 the grids plan at most 2,298 transients and a run uses 1,569; ``tests/test_characterise.py`` holds the plan under 2,500, passes grids just inside it (2,460) and refuses grids just past it (2,514). On two cores the characterisation took 88 s and the whole ``make check`` 289 s (``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit d7bc7c1, 2026-12-20). The toggle runs of the benches are not built yet.
    * - 7
      - With VDDL off and VDDH on, the LCB outputs float and a VDDH clock inverter behind them conducts.
      - medium
      - The datasheet states the supply order, and a power-down bench records the output level and the VDDH current; an isolation input comes with the clock gate.
-     - lcbso_4's power-down bench (``plan:spec:lcbso_4_vddl_off_output`` is pending).
+     - ``benches/powerdown_lcbso_4.sp``, which ``signoff`` runs at every corner for the stretch row ``lcbso_4_vddl_off_output``. With this sizing XB comes up with VDDH and holds MP4 off, so Y is held by leakage alone: 0.08 V at typ, 0.18 V at slow, and 1.37 V at fast, which misses the row's 0.3 V. The row stands in ``signoff/pending`` (``plan:spec:lcbso_4_vddl_off_output``) until the clock isolation input exists. The supply order is stated in ``doc/cells.rst`` and the README.
    * - 8
      - A spacing fault that lowered M1.b made the loader refuse the table, so no GDS was written and the crash counted as no catch.
      - medium
@@ -79,7 +79,7 @@ A second review of the plan raised four cases by reading it, with nothing simula
    * - 3
      - lcbso_4 is called a buffer, but the circuit described inverts the clock.
      - Holds. The output is 0 V while the input is at 1.2 V.
-     - Both buffers state one output sense, in their description and Liberty. Not built yet (``plan:review:lcb_output_sense``).
+     - Both buffers invert. lcbso_4's Liberty function is ``!CLK`` and ``signoff``'s logic check passes on it, and ``doc/cells.rst`` states that lcbcvsl_4 will be wired to the same sense.
    * - 4
      - buf_2 cells in the toggle loop add delay that the specified loop lacks, and can open a window that the inv_1 loop does not have.
      - Holds, by the reasoning in the README: added feedback delay moves the long end of the window out and leaves the short end alone.

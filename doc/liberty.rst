@@ -27,12 +27,12 @@ The library has one Liberty file for each sign-off corner, characterised with ng
      - 3.6 V
      - 1.32 V
 
-The files hold inv_1, tiehl and wplatch. The tap and filler cells have no signal pins and no Liberty group. The other cells of the specification are not drawn yet and stand in ``signoff/pending``.
+The files hold inv_1, tiehl, wplatch and lcbso_4. The tap and filler cells have no signal pins and no Liberty group. The other cells of the specification are not drawn yet and stand in ``signoff/pending``.
 
 Supplies
 --------
 
-Each file maps VDDH, VDDL and VSS with ``voltage_map``, and each cell has a ``pg_pin`` for all three, because the VDDL track crosses every cell. Every signal pin names its ``related_power_pin``. CLK of wplatch is related to VDDL, so your tools drive it and time it at VDDL swing. D, Q, A, Y, HI and LO are related to VDDH. ``nom_voltage`` and the operating condition give VDDH.
+Each file maps VDDH, VDDL and VSS with ``voltage_map``, and each cell has a ``pg_pin`` for all three, because the VDDL track crosses every cell. Every signal pin names its ``related_power_pin``. CLK of wplatch and CLK of lcbso_4 are related to VDDL, so your tools drive them and time them at VDDL swing. Every other signal pin (D, Q, A, Y, HI and LO) is related to VDDH. ``nom_voltage`` and the operating condition give VDDH.
 
 Tables
 ------
@@ -47,7 +47,7 @@ Delays are taken at 50 % of each pin's own swing, and slews between 20 % and 80 
      - Index
    * - delay, slew and internal energy of each arc
      - 5 by 5
-     - input slew 0.05, 0.15, 0.4, 1.0 and 2.5 ns, by load (inv_1 0.002 to 0.25 pF, wplatch 0.001 to 0.06 pF)
+     - input slew 0.05, 0.15, 0.4, 1.0 and 2.5 ns, by load (inv_1 0.002 to 0.25 pF, wplatch 0.001 to 0.06 pF, lcbso_4 0.008 to 1.0 pF)
    * - internal energy of an input that leaves the output still
      - 5
      - input slew
@@ -117,24 +117,61 @@ Q falls much later than it rises, because the storage PMOS (0.3/2.0 um) slowly r
 
 The table above was read from the files written by ``make characterise`` on 2026-12-20.
 
+lcbso_4
+-------
+
+lcbso_4 has one arc, CLK to Y (``combinational``, negative unate), with the function ``!CLK``. CLK's capacitance is the charge over its VDDL swing, most of it the gate of the 40 um output NMOS. The internal energy of a falling Y holds the crowbar charge of the output stage, which flows while MN4 and MP4 conduct together, so it is several times that of a rising Y. ``max_capacitance`` of Y is 0.909 pF, four times that of inv_1.
+
+At the second slew and load of the table (CLK slew 0.15 ns, 0.03 pF), the files give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - CLK to Y rise / fall (ns)
+     - 0.433 / 0.151
+     - 0.741 / 0.307
+     - 0.276 / 0.111
+   * - Y rise / fall transition (ns)
+     - 0.101 / 0.122
+     - 0.184 / 0.690
+     - 0.063 / 0.071
+   * - Y rise / fall internal energy (pJ)
+     - 0.570 / 2.835
+     - 0.491 / 2.570
+     - 0.658 / 3.391
+   * - CLK capacitance (fF)
+     - 108.0
+     - 102.1
+     - 116.4
+   * - mean leakage (pW)
+     - 11.5
+     - 896
+     - 7.3
+
+The slow fall transition is long because Y reaches 20 % of VDDH only when the CVSL stage has turned MP4 off. The table above was read from the files written by ``make lib`` on 2026-12-20.
+
 Verilog models
 --------------
 
-``cells/inv_1.v`` and ``cells/wplatch.v`` carry a ``specify`` block written from the committed Liberty files by ``python3 -m urlac.characterise.specify``. Each delay, setup, hold and width is given as min:typ:max over the three corners at the second slew and load of its table, with the typical corner in the middle. The setup and hold of ``$setuphold`` are the larger of the D-rising and D-falling values.
+``cells/inv_1.v``, ``cells/wplatch.v`` and ``cells/lcbso_4.v`` carry a ``specify`` block written from the committed Liberty files by ``python3 -m urlac.characterise.specify``. Each delay, setup, hold and width is given as min:typ:max over the three corners at the second slew and load of its table, with the typical corner in the middle. The setup and hold of ``$setuphold`` are the larger of the D-rising and D-falling values.
 
 Rebuilding
 ----------
 
-``make lib`` characterises the extracted cells at the three corners, copies the Liberty files into ``lib/`` and writes the models' ``specify`` blocks from them. Run it after you change a cell, its sizing or the grids, and commit ``lib/`` and ``cells/*.v``. ``make check`` characterises again into ``build/lib`` and ``signoff``'s rebuilt check holds the committed files to it (figures within 1 % or 0.5 ps, and the models exactly).
+``make lib`` characterises the extracted cells at the three corners, copies the Liberty files into ``lib/`` and writes the models' ``specify`` blocks from them. It does not read the committed files first, so it also serves a cell that has no entry in them yet. Run it after you change a cell, its sizing or the grids, and commit ``lib/`` and ``cells/*.v``. ``make check`` characterises again into ``build/lib`` and ``signoff``'s rebuilt check holds the committed files to it (figures within 1 % or 0.5 ps, and the models exactly).
 
-Each table is one ngspice process with one thread, which loops over the table's points with ``alterparam`` in its own folder under ``build/char/``. The 51 processes run in a fixed order on as many workers as the machine has cores. A setup, hold or pulse-width search starts each row from a wide bracket with 8 bisection steps, and each later point from a bracket of 0.4 ns either side of its neighbour with 5 steps. A bracket that does not hold the limit is widened up to twice each way, and a search that still fails stops the run. The grids plan at most 2,220 transients over the three corners, under the library's bound of 2,500 that ``tests/test_characterise.py`` holds, and a run uses 1,491.
+Each table is one ngspice process with one thread, which loops over the table's points with ``alterparam`` in its own folder under ``build/char/``. The 60 processes run in a fixed order on as many workers as the machine has cores. A setup, hold or pulse-width search starts each row from a wide bracket with 8 bisection steps, and each later point from a bracket of 0.4 ns either side of its neighbour with 5 steps. A bracket that does not hold the limit is widened up to twice each way, and a search that still fails stops the run. The grids plan at most 2,298 transients over the three corners, under the library's bound of 2,500 that ``tests/test_characterise.py`` holds, and a run uses 1,569 (``make check`` of 2026-12-20). lcbso_4 adds 78 of them, 25 for its arc and one for its CLK charge at each corner.
 
 On two cores the characterisation of all three corners took 88 s and 116 s in two runs (stage characterise of ``taskset -c 0,1 bash .ci/run`` on fresh clones of commits d7bc7c1 and a2dc29b beside a copy of shared/, 2026-12-20), against the plan's budget of 15 minutes. In those runs ``make check`` took 289 s and 336 s, of which the unit tests took 80 s and 97 s and ``signoff run`` 68 s.
 
 Checks
 ------
 
-``signoff``'s logic, liberty and arcs checks pass for inv_1, tiehl and wplatch at all three corners. OpenSTA and Yosys read the files without a warning. ``signoff`` simulates delays, slews, hold, capacitance, energy and leakage again with its own ramps. It does not compare setup and the minimum pulse width, which are declared under ``[models] differs`` in ``signoff/urlac.toml`` because they are taken with inv_1 on D.
+``signoff``'s logic, liberty and arcs checks pass for inv_1, tiehl, wplatch and lcbso_4 at all three corners. OpenSTA and Yosys read the files without a warning. ``signoff`` simulates delays, slews, hold, capacitance, energy and leakage again with its own ramps. It does not compare setup and the minimum pulse width, which are declared under ``[models] differs`` in ``signoff/urlac.toml`` because they are taken with inv_1 on D.
 
 The figures that ``signoff`` does not simulate again are each compared at one point with a second simulation, written apart from the characteriser in ``benches/`` and run by the unit tests on the extracted cells. The run of 2026-12-20 (``python3 -m pytest tests``) gave:
 
@@ -182,10 +219,22 @@ The figures that ``signoff`` does not simulate again are each compared at one po
      - the same to four digits
      - 10 %
    * - slowest output edge at ``max_capacitance`` and at twice it, 2.5 ns input
-     - slow, inv_1 Y / wplatch Q
-     - 2.5 ns at 0.225 / 0.047 pF
-     - 2.48 and 4.74 ns / 2.45 and 4.83 ns
+     - slow, inv_1 Y / wplatch Q / lcbso_4 Y
+     - 2.5 ns at 0.225 / 0.047 / 0.909 pF
+     - 2.48 and 4.74 ns / 2.45 and 4.83 ns / 2.45 and 4.83 ns
      - within 10 % of 2.5 ns, and past 3.75 ns at twice the load
+   * - lcbso_4 CLK capacitance against the LCB bench's fanin (``tests/test_lcb_bench.py``)
+     - slow, 0.05 ns ramp against 0.15 ns
+     - 102.06 fF
+     - 102.05 fF
+     - 5 %
+   * - lcbso_4 CLK to Y rise / fall, and Y rise / fall transition, against the LCB bench
+     - slow, 0.15 ns, 0.05 pF (interpolated between 0.03 and 0.1 pF)
+     - 0.784 / 0.380 ns, 0.231 / 0.743 ns
+     - 0.789 / 0.382 ns, 0.230 / 0.749 ns
+     - 10 %, edge by edge
+
+The LCB bench's own figures that no Liberty table holds are each held to a hand estimate at the slow corner in ``tests/test_lcb_bench.py``. The crowbar charge (870.5 fC per cycle) lies 30.5 % under MP4's on-current times the CLK-to-XB delay (1,253 fC), inside a bound of 35 %. The CVSL-stage contention energy (205.5 fJ per cycle) lies 7.9 % under VDDH times the on-current of each CVSL PMOS times the time it fights its NMOS (223.2 fJ), inside a bound of 30 %. The crowbar's bound is wider than a third, so a factor of 2 fails it only because the figure sits at -30 %, and the CVSL estimate is a sum over both edges, so it would not catch MP2 and MP3 swapped. Both are listed weaknesses of these checks.
 
 The D capacitance test also reads a planted Liberty case (``tests/cases/characterise/wplatch_d_closed.lib``) that gives D its CLK-low capacitance, and that case must fail. A rise's internal energy is the small remainder of the supply energy after the load's CV², so its bound has a floor of 1 fJ. The second simulations first found two faults in the characteriser, both mended: the window of inv_1's rising output ended before Y had settled at 0.25 pF, which left rise energies near zero or negative there, and ngspice's ``meas ... integ`` started late in a long time step, which made D's and A's capacitance up to 10 % high. Every window now begins and ends on a breakpoint of the input sources, and the characteriser stops when an output ends more than 1 % of VDDH short of its rail (``tests/test_characterise.py``).
 
