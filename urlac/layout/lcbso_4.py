@@ -7,6 +7,10 @@ from .draw import Cell, LayoutError, snap_down
 # Metal1 tracks between the NMOS and VDDH PMOS bands, and the CLKB bus on Metal2 above the VDDL track
 LOW_TRACK, MIDDLE_TRACK, HIGH_TRACK = 3.95, 4.29, 4.63
 CLKB_BUS = 1.35
+
+# Half the width of a pin's Metal1 pad, and the room left between the CLKB bus and the CLK pin's Metal2 landing
+PIN_HALF = 0.13
+BUS_TO_PIN = 1.0
 SINGLE = ("MP2", "MP3")
 DEVICES = ("MN1", "MP1", "MN2", "MN3", "MP2", "MP3", "MN4", "MP4")
 
@@ -63,7 +67,7 @@ def draw(rules, sized=sizing.SIZING):
             raise LayoutError(f"lcbso_4: no pin grid point lies between x = {low:g} and {high:g} um")
         return x
 
-    # Place the CVSL PMOS widths first, since they set how far apart MN3 and MN2 must stand
+    # Find the CVSL PMOS pitches first, since they set how far apart MN3 and MN2 must stand
     mp3_pitch, mp2_pitch = cell.pitch(devices["MP3"]["l"]), cell.pitch(devices["MP2"]["l"])
 
     # Place the NMOS strips: MN3 (drain first), MN2 (drain last), MN1, then MN4
@@ -156,8 +160,8 @@ def draw(rules, sized=sizing.SIZING):
              bus_end + r["V1.a"] / 2 + r["M2.c1"], CLKB_BUS + r["V1.a"] / 2 + r["M2.c"])
 
     # Contact CLK between two of MN4's source straps, clear of the CLKB bus
-    clear = half + r["M1.b"] + 0.13
-    later = [column for column in mn4_sources if column.x > bus_end + 1.0]
+    clear = half + r["M1.b"] + PIN_HALF
+    later = [column for column in mn4_sources if column.x > bus_end + BUS_TO_PIN]
     if len(later) < 2:
         raise LayoutError("lcbso_4: MN4 leaves no room for the CLK pin right of the CLKB bus")
     clk_x = pin_x(later[0].x + clear, later[1].x - clear)
