@@ -74,7 +74,7 @@ Signals route on Metal2 to Metal5, with the pins on Metal3 and Metal4 at the die
 Figures
 -------
 
-The run is ``taskset -c 0,1 bash .ci/run`` on a fresh clone of the commit that put wplatch into the bank (2026-12-20), which calls ``make check``. The whole of ``make check`` took 314 s there, of which ``make block`` took 5 s.
+The run is ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit ea0fce7, which put lcbso_4 into the bank (2026-12-20), and which calls ``make check``. The whole of ``make check`` took 899 s there, of which ``make block`` took 5 s.
 
 .. list-table::
    :header-rows: 1
@@ -82,25 +82,25 @@ The run is ``taskset -c 0,1 bash .ci/run`` on a fresh clone of the commit that p
    * - Figure
      - Value
    * - Die
-     - 81.60 by 40.32 um (3,290 um2)
+     - 81.60 by 47.04 um (3,838 um2)
    * - Core
-     - 72.00 by 26.88 um in 4 rows (1,935 um2)
+     - 72.00 by 33.60 um in 5 rows (2,419 um2)
    * - Netlist cells
-     - 35 cells, 1,119.3 um2, 57.8 % of the core
+     - 36 cells, 1,312.8 um2, 54.3 % of the core
    * - Instances with taps and fillers
-     - 114
+     - 140
    * - Signal wire length
-     - 1,229.6 um
+     - 1,316.1 um
    * - Signal vias
-     - 200
+     - 225
    * - Router violations
      - 0
    * - Antenna violations (OpenROAD's ``check_antennas``)
      - 0
    * - Flow wall time on two cores
-     - 3.6 s (OpenROAD), 5 s for ``make block`` with the netlist and the GDS
+     - 3.3 s (OpenROAD), 5 s for ``make block`` with the netlist and the GDS
    * - ``signoff`` routed
-     - DRC: no violation. LVS: 183 devices match.
+     - DRC: no violation. LVS: 191 devices match.
 
 The wire length and via count are summed by ``block/figures.tcl`` from the stored wires of the signal nets. ``tests/test_block.py`` holds that sum to a hand count on a two-net DEF (21.44 um and three vias).
 

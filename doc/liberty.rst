@@ -166,7 +166,7 @@ Rebuilding
 
 Each table is one ngspice process with one thread, which loops over the table's points with ``alterparam`` in its own folder under ``build/char/``. The 60 processes run in a fixed order on as many workers as the machine has cores. A setup, hold or pulse-width search starts each row from a wide bracket with 8 bisection steps, and each later point from a bracket of 0.4 ns either side of its neighbour with 5 steps. A bracket that does not hold the limit is widened up to twice each way, and a search that still fails stops the run. The grids plan at most 2,298 transients over the three corners, under the library's bound of 2,500 that ``tests/test_characterise.py`` holds, and a run uses 1,569 (``make check`` of 2026-12-20). lcbso_4 adds 78 of them, 25 for its arc and one for its CLK charge at each corner.
 
-On two cores the characterisation of all three corners took 88 s and 116 s in two runs (stage characterise of ``taskset -c 0,1 bash .ci/run`` on fresh clones of commits d7bc7c1 and a2dc29b beside a copy of shared/, 2026-12-20), against the plan's budget of 15 minutes. In those runs ``make check`` took 289 s and 336 s, of which the unit tests took 80 s and 97 s and ``signoff run`` 68 s.
+On two cores the characterisation of all three corners took 337 s (stage characterise of ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit ea0fce7 beside a copy of shared/, 2026-12-20), against the plan's budget of 15 minutes. lcbso_4's three arc tables are the longest processes, and a timed run of every process on six cores put 159 of the 663 CPU seconds in lcbso_4's and 497 in wplatch's. In the same CI run ``make check`` took 899 s, of which the sizing took 138 s, the unit tests 220 s, over their line of 3 minutes, and ``signoff run`` 184 s.
 
 Checks
 ------
