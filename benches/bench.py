@@ -211,6 +211,21 @@ def table(group, kind):
         raise BenchError(f"{kind} in {group.kind} {' '.join(group.names)}: {error}") from None
 
 
+def indexed(library, group, kind, templates):
+    """(index_1, index_2, values) of a table group, its indices taken from the table or its template."""
+    entry = one(group, kind)
+    if len(entry.names) != 1:
+        raise BenchError(f"{kind} names {len(entry.names)} templates, not one")
+    template = one(library, templates, entry.names[0])
+    values = table(group, kind)
+    index_1 = numbers(entry.attributes.get("index_1", template.attributes.get("index_1", "")), f"{kind} index_1")
+    index_2 = numbers(entry.attributes.get("index_2", template.attributes.get("index_2", "")), f"{kind} index_2")
+    if values.shape != (len(index_1), len(index_2)):
+        raise BenchError(f"{' '.join(group.names) or group.kind} {kind} holds {values.shape[0]} by {values.shape[1]} values "
+                         f"for {len(index_1)} by {len(index_2)} indices")
+    return index_1, index_2, values
+
+
 def attribute(group, key):
     """A number that a Liberty group states."""
     if key not in group.attributes:

@@ -29,13 +29,7 @@ def table_point(library, cell, pin, related, kind, point):
     powers = [power for power in group.all("internal_power") if power.attributes.get("related_pin") == related]
     if len(powers) != 1:
         raise BenchError(f"{cell} {pin} holds {len(powers)} internal_power groups related to {related}, not one")
-    table = bench.one(powers[0], kind)
-    template = bench.one(library, "power_lut_template", table.names[0])
-    values = bench.table(powers[0], kind)
-    index_1 = bench.numbers(table.attributes.get("index_1", template.attributes.get("index_1", "")), f"{kind} index_1")
-    index_2 = bench.numbers(table.attributes.get("index_2", template.attributes.get("index_2", "")), f"{kind} index_2")
-    if values.shape != (len(index_1), len(index_2)):
-        raise BenchError(f"{cell} {pin} {kind} holds {values.shape[0]} by {values.shape[1]} values for {len(index_1)} by {len(index_2)} indices")
+    index_1, index_2, values = bench.indexed(library, powers[0], kind, "power_lut_template")
     i, j = point
     return index_1[i], index_2[j], float(values[i, j])
 

@@ -290,15 +290,7 @@ def liberty_conditions(library, where):
 
 def table_at(library, timing, kind, slew, load):
     """A Liberty table of a timing group at the row of slew, linear in load between the columns around it."""
-    table = bench.one(timing, kind)
-    if len(table.names) != 1:
-        raise BenchError(f"{kind} names {len(table.names)} templates, not one")
-    template = bench.one(library, "lu_table_template", table.names[0])
-    values = bench.table(timing, kind)
-    index_1 = bench.numbers(table.attributes.get("index_1", template.attributes.get("index_1", "")), f"{kind} index_1")
-    index_2 = bench.numbers(table.attributes.get("index_2", template.attributes.get("index_2", "")), f"{kind} index_2")
-    if values.shape != (len(index_1), len(index_2)):
-        raise BenchError(f"{kind} holds {values.shape[0]} by {values.shape[1]} values for {len(index_1)} by {len(index_2)} indices")
+    index_1, index_2, values = bench.indexed(library, timing, kind, "lu_table_template")
     if not np.all(np.isfinite(values)):
         raise BenchError(f"{kind} holds a value that is not finite")
     rows = [row for row, value in enumerate(index_1) if math.isclose(value, slew, rel_tol=1e-6)]
