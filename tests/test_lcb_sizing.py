@@ -260,7 +260,7 @@ def test_full_swing(high_xb, holds):
         assert faults[0].startswith("XB ends at 3.41") and "with CLK at 1 at ss_m40C, more than 10% of 3.795 V" in faults[0]
 
 
-# Unreadable ngspice results
+# Unreadable ngspice results; transient.log holds the measure lines of the sizing's ngspice run at typ, as that run printed them
 
 def test_transient_results_read():
     found = lcb_sizing.read_transient((CASES / "transient.log").read_text(), {"vddl": 1.2}, CIRCUIT, "typ")

@@ -430,7 +430,7 @@ def main(argv=None):
         for name, size in chosen.devices.items():
             print(f"sizing:   {name} w = {size['w']:g} um, l = {size['l']:g} um, {size['fingers']} finger(s)")
 
-        # Size lcbso_4 after wplatch, so that a wplatch rejection is reported first
+        # Size lcbso_4 after wplatch, so that a wplatch rejection is reported first; lcb_sizing imports this module, so it is imported here
         from . import lcb_sizing
         buffer = lcb_sizing.size(args.search, args.lcb_schematic, rules, Path(args.runs) / "lcbso_4", max(1, args.jobs))
     except (SizingError, rule_table.RuleError) as error:
