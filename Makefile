@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 STAMP := build/.installed
 BLOCK := build/block
 
-.PHONY: all cells views sizing extracted characterise lib block test signoff check clean
+.PHONY: all cells views sizing extracted characterise lib block test toggle toggle-kit toggle-picture signoff check clean
 
 all: cells
 
@@ -63,6 +63,35 @@ block: views
 	$(PYTHON) block/stream.py --def $(BLOCK)/bank.def --out $(BLOCK)/bank.gds || exit $$?; \
 	echo "stage block: $$(( $$(date +%s) - start )) s"
 
+# Toggle wplatch at the three sign-off corners, as signoff run does; the tests read the records
+# in build/toggle/wplatch
+CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C fast_1p32V_3p60V_m40C
+
+toggle: $(STAMP)
+	@mkdir -p build/toggle; status=0; \
+	for corner in $(CORNERS); do \
+	  $(PYTHON) benches/toggle.py wplatch --corner $$corner > build/toggle/wplatch_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(CORNERS); do grep -v '^toggle:' build/toggle/wplatch_$$corner.log | sed "s/^/$$corner: /"; done; \
+	exit $$status
+
+# Toggle the kit's sg13g2_dlhq_1 at its 1.2 V corners, as context for doc/use_cases.rst
+toggle-kit: $(STAMP)
+	@mkdir -p build/toggle; status=0; \
+	for corner in typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C; do \
+	  $(PYTHON) benches/toggle.py dlhq_1 --corner $$corner > build/toggle/dlhq_1_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C; do \
+	  grep -v '^toggle:' build/toggle/dlhq_1_$$corner.log | sed "s/^/$$corner: /"; done; \
+	exit $$status
+
+# Draw doc/toggle_wplatch.png from the slow corner's record; the picture is committed
+toggle-picture: $(STAMP)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e ".[picture]"
+	$(PYTHON) benches/toggle_picture.py --corner slow_1p08V_3p00V_125C --out doc/toggle_wplatch.png
+
 test: $(STAMP)
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests || exit $$?; \
 	echo "stage tests: $$(( $$(date +%s) - start )) s"
@@ -70,9 +99,11 @@ test: $(STAMP)
 signoff: block sizing characterise
 	signoff run signoff/urlac.toml
 
-check: block sizing characterise test
+# signoff runs before the unit tests, because its toggle bench writes the records that they read
+check: block sizing characterise
 	@start=$$(date +%s); status=0; signoff run signoff/urlac.toml || status=$$?; \
-	echo "stage signoff: $$(( $$(date +%s) - start )) s"; \
+	echo "stage signoff: $$(( $$(date +%s) - start )) s (line 1500 s)"; \
+	$(MAKE) --no-print-directory test || status=1; \
 	echo; echo "Open items in signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending; exit $$status
 
 clean:

@@ -1,0 +1,139 @@
+# Second toggle simulation
+
+import argparse
+import json
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+from bench import EXTRACTED, BenchError, corner  # noqa: E402
+from urlac import ngspice  # noqa: E402
+
+RECORDS = ROOT / "build" / "toggle" / "wplatch"
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib"
+
+# Written apart from benches/toggle.py: a PWL clock, a shorter longest step, its own reading of Q
+RAMP_PS = 250
+FIRST_PS = 1000
+STEP_PS = 20
+CYCLES = 20
+SHORT = 3
+
+
+def clock_points(width, period, level, cycles):
+    """PWL of a clock whose pulses are width ps wide at half swing, with 250 ps ramps."""
+    points = ["0 0"]
+    for cycle in range(cycles + 1):
+        start = FIRST_PS + cycle * period
+        points += [f"{start}p 0", f"{start + RAMP_PS}p {level:g}", f"{start + width}p {level:g}",
+                   f"{start + width + RAMP_PS}p 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def netlist(where, width, period, vddl, cycles, folder):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    paths = [Path(folder).resolve() / f"{name}.spice" for name in ("wplatch", "inv_1")]
+    if missing := [path for path in paths if not path.is_file()]:
+        raise BenchError(f"{missing[0]} is missing")
+    stop = FIRST_PS + cycles * period
+    return "\n".join([
+        f"* second toggle run, {width} ps pulses every {period} ps",
+        f".lib {root}/{MODELS} mos_{where.process}",
+        *[f".include {path}" for path in paths],
+        f".temp {where.temp:g}",
+        ".option method=gear reltol=1e-4 abstol=1e-10",
+        f"VDDH vddh 0 {where.vddh:g}", f"VDDL vddl 0 {vddl:g}",
+        f"VCLK clk 0 {clock_points(width, period, vddl, cycles)}",
+        "XDUT d clk q vddh vddl 0 wplatch", "XINV q d vddh vddl 0 inv_1",
+        f".ic v(xdut.s)=0 v(xdut.sb)={where.vddh:g} v(q)=0 v(d)={where.vddh:g}",
+        ".control", "set wr_singlescale", f"tran 5p {stop}p 0 {STEP_PS}p", "wrdata out.txt v(q)", ".endc", ".end", ""])
+
+
+def cycles_pass(path, vddh, period, cycles):
+    """Each cycle after the first: one crossing of half VDDH, and Q beyond 10 or 90 % at its end."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"can't read {path}: {error}") from None
+    time, q = data[:, 0] * 1e12, data[:, 1]
+    ends = [FIRST_PS + cycle * period for cycle in range(cycles + 1)]
+    if time[-1] < ends[-1] - 1:
+        raise BenchError(f"{path} ends at {time[-1]:.0f} ps, short of {ends[-1]} ps")
+    side = np.sign(q - vddh / 2)
+    results = []
+    for begin, end in zip(ends[1:], ends[2:]):
+        inside = (time > begin) & (time <= end)
+        before = np.interp(begin, time, q) - vddh / 2
+        changes = np.count_nonzero(np.diff(np.concatenate(([np.sign(before)], side[inside]))) != 0)
+        final = np.interp(end, time, q) / vddh
+        results.append(changes == 1 and (final < 0.1 or final > 0.9))
+    return all(results)
+
+
+def toggles(where, rate, width, vddl, folder):
+    """Whether the pulse toggles Q every cycle after the first: three cycles first, then all."""
+    period = round(1e6 / rate)
+    for cycles in (SHORT, CYCLES):
+        run = Path(folder) / f"{rate:g}_{width}_{cycles}"
+        ngspice.run(netlist(where, width, period, vddl, cycles, EXTRACTED), run, BenchError)
+        if not cycles_pass(run / "out.txt", where.vddh, period, cycles):
+            return False
+    return True
+
+
+def check(record, folder, jobs=2):
+    """Faults of the bench's record: the centre of the window at fmax, and the coarse pulses of the next faster rate."""
+    where = corner(record["corner"])
+    windows = {int(rate): window for rate, window in record["windows_ps"].items()}
+    fmax = record["figures"]["fmax_mhz"]
+    if not fmax or fmax not in windows:
+        raise BenchError(f"the record of {where.name} holds no window at fmax")
+    low, high = windows[fmax]
+    centre = int(round((low + high) / 20)) * 10
+    faster = sorted(rate for rate in windows if rate > fmax)
+    faults = []
+    toggled = toggles(where, fmax, centre, where.vddl, Path(folder) / "centre")
+    print(f"toggle_second: {where.name}: {centre} ps at {fmax} MHz {'toggles' if toggled else 'does not toggle'}")
+    if not toggled:
+        faults.append(f"{centre} ps at {fmax} MHz, the window's centre, does not toggle")
+    if faster:
+        rate = faster[0]
+        pulses = record["coarse_ps_at"][str(rate)]
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            found = list(pool.map(lambda width: toggles(where, rate, width, where.vddl, Path(folder) / "faster"), pulses))
+        faults += [f"{width} ps at {rate} MHz toggles" for width, hit in zip(pulses, found) if hit]
+        print(f"toggle_second: {where.name}: {len(pulses)} coarse pulses at {rate} MHz, {sum(found)} toggle")
+    return faults
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Simulate the toggle bench's fmax again, apart from the bench")
+    parser.add_argument("corner")
+    parser.add_argument("--records", default=str(RECORDS))
+    parser.add_argument("--runs", default=str(ROOT / "build" / "benches" / "toggle_second"))
+    args = parser.parse_args(argv)
+    try:
+        path = Path(args.records) / f"{args.corner}.json"
+        try:
+            record = json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            raise BenchError(f"the toggle record {path} can't be read: {error}") from None
+        faults = check(record, Path(args.runs) / args.corner)
+    except BenchError as error:
+        print(f"toggle_second: {error}", file=sys.stderr)
+        return 1
+    print("toggle_second: " + ("FAIL " + "; ".join(faults) if faults else "PASS"))
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

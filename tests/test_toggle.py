@@ -1,0 +1,307 @@
+# Toggle bench tests
+
+import os
+import stat
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import toggle  # noqa: E402
+from bench import BenchError  # noqa: E402
+
+VDDH = 3.3
+TYP = "typ_1p20V_3p30V_25C"
+
+
+def square(clock, levels, settle=0.2e-9, initial=None):
+    """Q that moves to levels[k] during cycle k, reaching it settle seconds after the clock opens."""
+    starts = clock.rising()
+    first = initial if initial is not None else (0.0 if levels[0] > VDDH / 2 else VDDH)
+    time, q = [0.0], [first]
+    for start, level in zip(starts[:-1], levels):
+        time += [start + 0.3e-9, start + 0.3e-9 + settle]
+        q += [q[-1], level]
+    time.append(starts[-1])
+    q.append(q[-1])
+    return np.array(time), np.array(q)
+
+
+def alternating(cycles):
+    return [VDDH if cycle % 2 == 0 else 0.0 for cycle in range(cycles)]
+
+
+CLOCK = toggle.Clock(100, 1000, 1.2)
+
+
+# Cycle judgement
+
+def test_clean_toggle_counts_every_cycle():
+    time, q = square(CLOCK, alternating(toggle.CYCLES))
+    counted = toggle.judged(time, q, VDDH, CLOCK)
+    assert len(counted) == toggle.CYCLES and all(counted)
+    assert toggle.toggled(counted)
+
+
+def test_the_first_cycle_may_fail():
+    levels = [0.0] + alternating(toggle.CYCLES - 1)
+    counted = toggle.judged(*square(CLOCK, levels, initial=0.0), VDDH, CLOCK)
+    assert not counted[0] and toggle.toggled(counted)
+
+
+@pytest.mark.parametrize("fraction, counts", [(0.89, False), (0.91, True)])
+def test_a_cycle_must_pass_ninety_percent(fraction, counts):
+    levels = alternating(toggle.CYCLES)
+    levels[4] = fraction * VDDH
+    counted = toggle.judged(*square(CLOCK, levels), VDDH, CLOCK)
+    assert counted[4] is counts
+    assert toggle.toggled(counted) is counts
+
+
+@pytest.mark.parametrize("fraction, counts", [(0.11, False), (0.09, True)])
+def test_a_cycle_must_pass_ten_percent(fraction, counts):
+    levels = alternating(toggle.CYCLES)
+    levels[5] = fraction * VDDH
+    counted = toggle.judged(*square(CLOCK, levels), VDDH, CLOCK)
+    assert counted[5] is counts
+
+
+def test_a_double_crossing_fails_its_cycle():
+    time, q = square(CLOCK, alternating(toggle.CYCLES))
+    start = CLOCK.rising()[6]
+
+    # Put a glitch back through half of VDDH into cycle 6, which ends where it should
+    spike = [start + 2e-9, start + 2.1e-9, start + 2.2e-9]
+    level = np.interp(start + 1e-9, time, q)
+    glitch = 0.2 * VDDH if level > VDDH / 2 else 0.8 * VDDH
+    order = np.argsort(np.concatenate([time, spike]), kind="stable")
+    time = np.concatenate([time, spike])[order]
+    q = np.concatenate([q, [level, glitch, level]])[order]
+    counted = toggle.judged(time, q, VDDH, CLOCK)
+    assert not counted[6] and sum(counted[1:]) == toggle.CYCLES - 2
+    assert not toggle.toggled(counted)
+
+
+def test_a_cycle_that_does_not_toggle_fails():
+    levels = alternating(toggle.CYCLES)
+    levels[7] = levels[6]
+    counted = toggle.judged(*square(CLOCK, levels), VDDH, CLOCK)
+    assert not counted[7]
+
+
+def test_a_run_that_ends_early_fails():
+    time, q = square(CLOCK, alternating(toggle.CYCLES))
+    keep = time < CLOCK.rising()[-1] - 1e-9
+    with pytest.raises(BenchError, match="ended at"):
+        toggle.judged(time[keep], q[keep], VDDH, CLOCK)
+
+
+def test_a_garbled_waveform_fails():
+    time, q = square(CLOCK, alternating(toggle.CYCLES))
+    q[3] = np.nan
+    with pytest.raises(BenchError, match="garbled"):
+        toggle.judged(time, q, VDDH, CLOCK)
+    time, q = square(CLOCK, alternating(toggle.CYCLES))
+    time[[3, 4]] = time[[4, 3]]
+    with pytest.raises(BenchError, match="garbled"):
+        toggle.judged(time, q, VDDH, CLOCK)
+
+
+# Clock and deck
+
+def test_pulse_width_is_taken_at_half_swing():
+    clock = toggle.Clock(200, 1370, 1.08)
+    assert clock.source(1.08) == "pulse(0 1.08 500p 250p 250p 1120p 5000p)"
+    assert clock.rising()[1] - clock.rising()[0] == pytest.approx(5e-9)
+
+
+def test_coarse_scan_spans_the_period():
+    widths = toggle.coarse(1000)
+    assert widths[0] == toggle.shortest() == toggle.EDGE_PS + toggle.RESOLUTION_PS
+    assert widths[-1] <= 1000 - toggle.shortest() < widths[-1] + toggle.COARSE_PS
+    assert all(b - a == toggle.COARSE_PS for a, b in zip(widths, widths[1:]))
+
+
+def test_a_pulse_without_a_flat_top_is_refused():
+    # ngspice would read a flat top of 0 as a clock held high for the whole run
+    with pytest.raises(BenchError, match="no flat top"):
+        toggle.Clock(100, toggle.EDGE_PS, 1.2).source(1.2)
+
+
+def test_every_listed_rate_has_a_whole_picosecond_period():
+    assert all(1e6 / rate == round(1e6 / rate) for rate in toggle.RATES_MHZ)
+
+
+def test_deck_feeds_q_back_through_one_inverter():
+    latch = toggle.LATCHES["wplatch"]
+    where = toggle.Where(TYP, "tt", 25.0, 3.3, 1.2)
+    text = toggle.deck(latch, where, CLOCK, [".include header.spice"], [Path("wplatch.spice"), Path("inv_1.spice")])
+    instances = [line for line in text.splitlines() if line[:1].upper() == "X"]
+    assert instances == ["XL d clk q vddh vddl 0 wplatch", "XF q d vddh vddl 0 inv_1"]
+    assert "VC clk 0 pulse(0 1.2 " in text
+
+
+# Search on a made-up latch
+
+def model(low, high, rates=None, narrow=None):
+    """A simulate function that toggles inside [low, high] ps, at the given rates only."""
+    calls = []
+
+    def simulate(clock, spend):
+        spend()
+        calls.append(clock)
+        if rates is not None and clock.rate_mhz not in rates:
+            return False
+        edges = narrow.get(clock.rate_mhz, (low, high)) if narrow else (low, high)
+        return edges[0] <= clock.width_ps <= edges[1]
+
+    simulate.calls = calls
+    return simulate
+
+
+def test_window_edges_are_bisected_to_ten_picoseconds():
+    simulate = model(733, 947)
+    search = toggle.Search(simulate)
+    low, high = search.rate(100, 1.2)
+    assert (low, high) == (740, 940)
+
+    # Just outside each edge fails, and the centre toggles
+    assert not simulate(toggle.Clock(100, low - 10, 1.2), lambda: 0)
+    assert not simulate(toggle.Clock(100, high + 10, 1.2), lambda: 0)
+    assert simulate(toggle.Clock(100, (low + high) // 2, 1.2), lambda: 0)
+
+
+def test_a_window_missed_by_the_coarse_scan_is_not_found():
+    search = toggle.Search(model(750, 810))
+    assert search.rate(100, 1.2) is None
+
+
+@pytest.mark.parametrize("width, counts", [(10, False), (20, True)])
+def test_a_rate_counts_from_twenty_picoseconds(width, counts):
+    assert toggle.wide((900, 900 + width)) is counts
+
+
+@pytest.mark.parametrize("windows", [{200: (1000, 1100), 100: (900, 1200)}, {100: (900, 1200), 200: (1000, 1100)}])
+def test_fmax_picks_the_highest_rate_in_either_order(windows):
+    assert toggle.greatest(windows) == 200
+
+
+@pytest.mark.parametrize("windows", [{200: (1000, 1010), 100: (900, 1200)}, {100: (900, 1200), 200: (1000, 1010)}])
+def test_fmax_passes_over_a_narrow_window_in_either_order(windows):
+    assert toggle.greatest(windows) == 100
+
+
+def test_no_window_gives_no_fmax():
+    assert toggle.greatest({100: None, 200: (1000, 1010)}) is None
+
+
+@pytest.mark.parametrize("rates", [(125, 250, 500), (500, 250, 125)])
+def test_fastest_searches_from_the_top_in_either_order(rates):
+    simulate = model(890, 1130, rates={125, 250})
+    windows = toggle.Search(simulate).fastest(rates, 1.2)
+    assert list(windows) == [500, 250] and toggle.greatest(windows) == 250
+    assert {clock.rate_mhz for clock in simulate.calls} == {500, 250}
+
+
+@pytest.mark.parametrize("passes", [{1.2: True, 1.18: True, 1.16: False}, {1.16: False, 1.18: True, 1.2: True}])
+def test_vddl_min_picks_the_lowest_in_either_order(passes):
+    assert toggle.least(passes) == 1.18
+
+
+def test_vddl_min_stops_at_the_first_failing_step():
+    assert toggle.least({1.2: True, 1.18: False, 1.16: True}) == 1.2
+    assert toggle.least({1.2: False, 1.18: True}) is None
+
+
+def test_vddl_steps_follow_a_moving_window():
+    # The window moves 40 ps later with each 20 mV and closes below 1.1 V
+    def simulate(clock, spend):
+        spend()
+        steps = round((1.2 - clock.vddl) / toggle.VDDL_STEP_V)
+        low = 730 + 40 * steps
+        return clock.vddl > 1.09 and low <= clock.width_ps <= low + 60
+
+    search = toggle.Search(simulate)
+    window = search.rate(100, 1.2)
+    windows = search.lowest(1.2, window)
+    assert toggle.least({vddl: found is not None for vddl, found in windows.items()}) == 1.1
+    assert windows[1.1] == (930, 990)
+
+
+@pytest.mark.parametrize("bound, fails", [(len(toggle.coarse(100)), False), (len(toggle.coarse(100)) - 1, True)])
+def test_the_run_bound_holds(bound, fails):
+    search = toggle.Search(model(0, -1), bound)
+    if fails:
+        with pytest.raises(BenchError, match=f"bound of {bound} runs"):
+            search.rate(100, 1.2)
+    else:
+        assert search.rate(100, 1.2) is None and search.runs == bound
+
+
+def test_a_fully_failing_search_fits_the_bound():
+    planned = sum(len(toggle.coarse(rate)) for rate in toggle.RATES_MHZ)
+    assert planned <= toggle.RUN_BOUND
+    figures, record = toggle.measure(toggle.LATCHES["wplatch"], toggle.Where(TYP, "tt", 25.0, 3.3, 1.2), model(0, -1))
+    assert figures["fmax_mhz"] == 0 and "vddl_min_v" not in figures and record["runs"] == planned
+
+
+# The command line
+
+def netlists(tmp_path):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    for name in ("wplatch", "inv_1"):
+        (folder / f"{name}.spice").write_text(f".subckt {name} A\n.ends\n")
+    return folder
+
+
+def fake_ngspice(tmp_path, monkeypatch, body):
+    """Put an ngspice on PATH that writes q.txt with the given body."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\ncat > q.txt <<'EOF'\n" + body + "EOF\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def run(tmp_path, capsys, folder):
+    status = toggle.main(["wplatch", "--corner", TYP, "--netlists", str(folder), "--runs", str(tmp_path / "runs"),
+                          "--out", str(tmp_path / "out")])
+    out = capsys.readouterr()
+    print(out.out, out.err)
+    return status, out
+
+
+def test_missing_netlist_fails_and_prints_no_figure(tmp_path, capsys):
+    status, out = run(tmp_path, capsys, tmp_path)
+    assert status == 1 and " = " not in out.out
+    assert "wplatch.spice is missing" in out.err
+
+
+def test_run_that_ends_early_fails_and_prints_no_figure(tmp_path, capsys, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "time v(q)\n0 0\n1e-9 3.3\n2e-9 0\n")
+    status, out = run(tmp_path, capsys, netlists(tmp_path))
+    assert status == 1 and " = " not in out.out
+    assert "before its last cycle" in out.err
+
+
+def test_unparsed_result_fails_and_prints_no_figure(tmp_path, capsys, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "time v(q)\n0 0\n1e-9 high\n")
+    status, out = run(tmp_path, capsys, netlists(tmp_path))
+    assert status == 1 and " = " not in out.out
+    assert "not a number" in out.err
+
+
+def test_netlist_unlike_signoffs_extraction_fails(tmp_path):
+    ours, theirs = tmp_path / "ours.spice", tmp_path / "theirs.spice"
+    ours.write_text("* ours\n.subckt wplatch D\nX0 D 0 nmos\n.ends\n")
+    theirs.write_text("* The cells of bench toggle_wplatch\n* theirs\n.subckt wplatch D\nX0 D 0 nmos\n.ends\n")
+    toggle.same_subcircuit(ours, theirs, "wplatch")
+    theirs.write_text(".subckt wplatch D\nX0 D 0 pmos\n.ends\n")
+    with pytest.raises(BenchError, match="differs"):
+        toggle.same_subcircuit(ours, theirs, "wplatch")
