@@ -122,7 +122,7 @@ You must drive D from inv_1 or a stronger cell, and one inv_1 may drive only a b
 
 Liberty gives D the capacitance of the transparent state, 17.9 fF rising and 20.4 fF falling at the typical corner, about 3.5 times the 5.5 fF it has with CLK low, and takes its setup and minimum pulse width with inv_1 on D (``doc/liberty.rst``). Time your paths with those figures rather than with a ramp on D.
 
-Every figure that a specification row reads from the toggle bench is measured with Q fed back to D through exactly one inv_1. Delay added in the feedback lengthens the longest pulse that toggles once and can open a window that the specified loop does not have. A loop with buf_2 cells in it may be reported, but only as a separate figure that gates nothing and names the number of buf_2 cells.
+The toggle rate and the lowest VDDL of the extracted cell, with the pulse windows behind them, are in ``doc/use_cases.rst``. Every figure that a specification row reads from the toggle bench is measured with Q fed back to D through exactly one inv_1. Delay added in the feedback lengthens the longest pulse that toggles once and can open a window that the specified loop does not have. A loop with buf_2 cells in it may be reported, but only as a separate figure that gates nothing and names the number of buf_2 cells.
 
 The cell is 18 sites (8.64 um) wide, 58.06 um2, and every device lies under its ThickGateOx. The kit's thin-oxide ``sg13g2_dlhq_1`` latch is 8.16 by 3.78 um (30.84 um2), so wplatch takes 1.88 times its area. The storage PMOS stand over the storage NMOS, so the long PMOS gates cost no width of their own. The gates of MN3 and MN4 are joined on poly below the NMOS row, and D runs on Metal2 at y = 1.68 um from the pass strip to the gate of MN5, under the D pin.
 

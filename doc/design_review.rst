@@ -23,7 +23,7 @@ Runs named below are ``make check`` on the checkout of this commit (2026-12-19, 
      - With Q-bar fed back to D, no clock pulse toggled wplatch at the slow corner, and a bisection of the pulse width could settle on a false edge.
      - high
      - The toggle bench scans the pulse width and reports the window from the shortest pulse that writes both values to the longest that toggles exactly once; the sizing holds a window of stated width.
-     - ``python3 -m urlac.sizing`` scans 37 clock pulses from 0.20 to 2.00 ns at the typical and the slow corner on the schematic, with Q fed back through one inv_1, and needs a window of 0.2 ns at both. The sized cell (storage PMOS 0.3/2.0 um) toggles exactly once for pulses of 0.55 to 0.80 ns and 1.10 to 1.45 ns. ``make check`` runs the script again and ``signoff``'s rebuilt check holds its output to ``rules/sizing.yaml``. The narrow and empty windows that the script rejected stay as cases (``tests/cases/sizing/fast_output_stage.yaml`` and ``empty_window.yaml``), and ``tests/test_sizing.py`` shows the window read past a false start and stopped at a hole. Still to come: the toggle bench on the extracted cell, with 20 full-swing toggles in a row (``urlac:spec:wplatch_toggle_rate`` is pending).
+     - ``python3 -m urlac.sizing`` scans 37 clock pulses from 0.20 to 2.00 ns at the typical and the slow corner on the schematic, with Q fed back through one inv_1, and needs a window of 0.2 ns at both. The sized cell (storage PMOS 0.3/2.0 um) toggles exactly once for pulses of 0.55 to 0.80 ns and 1.10 to 1.45 ns. ``make check`` runs the script again and ``signoff``'s rebuilt check holds its output to ``rules/sizing.yaml``. The narrow and empty windows that the script rejected stay as cases (``tests/cases/sizing/fast_output_stage.yaml`` and ``empty_window.yaml``), and ``tests/test_sizing.py`` shows the window read past a false start and stopped at a hole. On the extracted cell ``signoff`` runs ``benches/toggle.py`` as ``toggle_wplatch`` at every corner: a pulse counts only if all 19 cycles after the first of a 20-cycle run toggle Q past 10 and 90 % of VDDH, and the windows at 100 MHz are 0.72 to 0.95 ns (typ), 1.36 to 1.60 ns (slow) and 0.48 to 0.66 ns (fast). ``wplatch_toggle_rate`` is met at every corner (625, 200 and 500 MHz). ``tests/test_toggle_simulation.py`` shows a pulse 10 ps outside each edge of the window at fmax failing and the centre toggling, and a second simulation written apart from the bench agrees (``doc/use_cases.rst``).
    * - 3
      - The DC write ratio of a VDDL-gated NMOS against a VDDH-gated PMOS is worst at cold sf, which no sign-off corner visits.
      - high
@@ -83,4 +83,22 @@ A second review of the plan raised four cases by reading it, with nothing simula
    * - 4
      - buf_2 cells in the toggle loop add delay that the specified loop lacks, and can open a window that the inv_1 loop does not have.
      - Holds, by the reasoning in the README: added feedback delay moves the long end of the window out and leaves the short end alone.
-     - Every figure that a specification row reads uses exactly one inv_1 in the feedback; a buf_2 loop is a separate figure that gates nothing. Not built yet (``plan:review:toggle_loop``).
+     - Every figure that a specification row reads uses exactly one inv_1 in the feedback; a buf_2 loop is a separate figure that gates nothing. The toggle bench's deck holds the latch and one extracted inv_1 and nothing else (``tests/test_toggle.py``). No buf_2 loop is reported, because buf_2 is not drawn yet.
+
+Review after the first landings
+-------------------------------
+
+The review of the work after the first landings read the plan and the four issues that followed, with short schematic probes, and made five findings (9 to 13), without severities. Each one is added here with the issue that builds the part it guards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 30 38
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 13
+     - wplatch's windows run from under 0.4 ns (ff, schematic) to about 2 ns (slow, extracted, low VDDL), so one fixed pulse grid fine enough for every window costs hours a corner, and a figure set by one grid point moves with the grid.
+     - A coarse scan finds one pulse that toggles, each window edge is bisected to 10 ps, fmax is the highest listed rate with a window of at least 20 ps, the clock edge is stated (0.15 ns from 20 to 80 %), and the bench bounds its own runs.
+     - ``benches/toggle.py`` scans in 80 ps steps and bisects each edge in three steps, with at most 600 runs a corner (304, 396 and 393 in the run of 2026-12-20, ``doc/use_cases.rst``). ``tests/test_toggle.py`` checks the bisection, the 20 ps rule and the bound just inside and just past it on a made-up latch. At fmax at every corner, ``tests/test_toggle_simulation.py`` finds no toggle 10 ps outside either edge and a toggle at the centre, and ``benches/toggle_second.py`` toggles at the centre and at none of the coarse pulses of the next faster rate. A figure still moves with the grid where a window is narrower than the coarse step: the fast corner's 50 ps window at 1000 MHz lies between two coarse pulses, so fmax reads 500 MHz, and that case stays as a listed miss.

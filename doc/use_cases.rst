@@ -1,0 +1,153 @@
+Use cases
+=========
+
+Capture a 3.3 V bit on a 1.2 V clock
+------------------------------------
+
+In the first use case you clock wplatch straight from the 1.2 V core clock tree. CLK swings from 0 to VDDL and gates only the two clock NMOS, while D and Q are 3.3 V signals. Two rows of the specification hold this use: ``wplatch_toggle_rate`` asks for at least 100 MHz, and ``wplatch_write_vddl`` asks that the latch still writes both values at 100 MHz with VDDL at 1.02 V, 15 % under its nominal 1.2 V.
+
+Both rows are measured by toggling the latch. Q is fed back to D through exactly one inv_1, so every clock pulse must write the value that the latch does not hold. A pulse that is too short writes nothing, and one that is too long lets the new Q come round the loop and write the latch back while it is still open. Only the pulses in between, the window, toggle Q once per cycle.
+
+.. list-table:: Toggle rate and lowest VDDL of the extracted wplatch (``make toggle``, 2026-12-20; ``signoff run`` prints the same figures as ``toggle_wplatch``)
+   :header-rows: 1
+
+   * - Corner
+     - fmax (MHz)
+     - Window at fmax (ns)
+     - Window at 100 MHz (ns)
+     - Lowest VDDL at 100 MHz (V)
+     - Window there (ns)
+     - Runs
+   * - typ_1p20V_3p30V_25C
+     - 625
+     - 0.95 to 1.00
+     - 0.72 to 0.95
+     - 1.06
+     - 1.05 to 1.13
+     - 304
+   * - slow_1p08V_3p00V_125C
+     - 200
+     - 1.27 to 1.48
+     - 1.36 to 1.60
+     - 1.02
+     - 1.77 to 1.79
+     - 396
+   * - fast_1p32V_3p60V_m40C
+     - 500
+     - 0.48 to 0.63
+     - 0.48 to 0.66
+     - 1.04
+     - 0.80 to 0.82
+     - 393
+
+``wplatch_toggle_rate`` is met at every corner. ``wplatch_write_vddl`` is met at the slow corner only, exactly at its limit, and misses by 40 mV at typ and 20 mV at fast, so it stands in ``signoff/pending`` with these values. As VDDL falls, the shortest pulse that writes both values grows faster than the longest that toggles once, and the window closes from below. At typ the window runs from 0.72 to 0.95 ns at 1.2 V, from 0.97 to 1.09 ns at 1.08 V and from 1.05 to 1.13 ns at 1.06 V, and no pulse toggles at 1.04 V. The write through a clock NMOS with only VDDL on its gate slows against the storage PMOS, and the regeneration that follows runs through the same long PMOS. Meeting the row needs a stronger write against that PMOS, which is a change to the sizing, not to the bench.
+
+Pulse widths and the toggle bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/toggle.py`` runs the extracted ``build/extracted/wplatch.spice`` with one extracted ``build/extracted/inv_1.spice`` from Q to D and no other element in the loop. ``signoff`` runs it as the bench ``toggle_wplatch`` at every corner. Under ``signoff`` the bench first compares its netlist with the one that ``signoff`` extracted in the same run, and refuses to measure if they differ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Clock
+     - 0 to VDDL, ramps of 250 ps from 0 to 100 % (0.15 ns from 20 to 80 %)
+   * - Pulse width
+     - from the rising to the falling half-swing point; the shortest is 260 ps, which keeps a 10 ps flat top
+   * - Start
+     - Q at 0, D at VDDH, S at 0 and SB at VDDH; the first rising edge at 0.5 ns
+   * - Cycle
+     - from one rising edge to the next; it counts when Q crosses half of VDDH exactly once and sits under 10 % or over 90 % of VDDH when the next rising ramp starts
+   * - Run
+     - 20 cycles, and every cycle after the first must count; a 3-cycle run comes first, and only a pulse that passes it gets the 20-cycle run
+   * - Rates
+     - 100, 125, 160, 200, 250, 320, 400, 500, 625, 800, 1000 and 1250 MHz, each with a whole number of picoseconds in its period
+   * - Window
+     - a coarse scan in steps of 80 ps from the shortest pulse to the period less the shortest, then each edge bisected in three steps to 10 ps
+   * - fmax
+     - the highest listed rate whose window is at least 20 ps wide, searched from the top
+   * - Lowest VDDL
+     - at 100 MHz, VDDL stepped down by 20 mV from the corner's nominal value; each step scans outward from the centre of the window one step up, and the lowest VDDL at which a pulse toggles is reported with its window
+   * - Side by side
+     - the fast rates in one thread, and the 100 MHz search with its VDDL steps in another, each ngspice run with one thread of its own
+   * - Bound
+     - 600 ngspice runs a corner; a latch that toggles nowhere takes 498
+
+The 3-cycle run is the first part of the 20-cycle run, step for step, because the two decks differ only in their stop time. A pulse that fails in it would fail the same way in the long run, so only the pulses that pass it cost 20 cycles.
+
+The bench prints ``fmax_mhz`` with ``fmax_window_low_ns`` and ``fmax_window_high_ns``, the window at 100 MHz, ``vddl_min_v`` with its window, and its run count beside the bound. It writes the whole search, every pulse tried and its result, to ``build/toggle/wplatch/CORNER.json``. ``make toggle`` runs the bench at the three corners outside ``signoff``.
+
+Note that a window narrower than the 80 ps coarse step can lie between two coarse pulses and go unseen. At the fast corner 1000 MHz has a window of about 50 ps around 0.70 ns, which a scan whose pulses started at 250 ps found (0.68 to 0.73 ns), and which the present scan from 260 ps passes over, so fmax reads 500 MHz there. The lowest-VDDL search is less exposed, because it starts each step inside the window that it tracks. ``tests/test_toggle_simulation.py`` keeps the fast corner's 1000 MHz window as a listed miss.
+
+What limits the rate
+~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: toggle_wplatch.png
+
+   The extracted wplatch at the slow corner with a 1.38 ns pulse, the centre of the window at 200 MHz, at 200 MHz (top) and at 250 MHz (bottom). Drawn by ``make toggle-picture`` from the bench's deck on 2026-12-20. The grey lines are the rising edges and the dotted lines 10 and 90 % of VDDH.
+
+The rising edge of SB after a write of 0 sets the rate. The clock NMOS pulls S to 0 quickly, but SB then rises only through the 0.3/2.0 um storage PMOS, and Q falls only once SB passes the output stage's threshold. At 200 MHz SB crosses half of VDDH about 3.3 ns after the clock opens and Q is below 10 % by the next edge. At 250 MHz the next edge arrives with SB near 2.1 V and Q still at 0.48 V, so the cycle fails and the latch falls out of step. A write of 1 is quicker at Q, because SB is pulled low by the MN4 and MN5 stack and Q rises as soon as SB falls.
+
+Windows beside the sizing's
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizing scans the schematic with 50 ps clock ramps and quotes the flat top of a single pulse from each state (``rules/sizing.yaml``). In the table below the sizing's windows are converted to half-swing widths by adding 50 ps. The middle columns run the same bench on the schematic (``python3 benches/toggle.py wplatch --netlists cells --edge-ps 50`` and ``--edge-ps 250``, 2026-12-20), which splits the change into the clock edge and the parasitics.
+
+.. list-table:: Windows at 100 MHz, from half swing to half swing (ns)
+   :header-rows: 1
+
+   * - Corner
+     - Sizing, schematic, 50 ps ramps
+     - Bench, schematic, 50 ps ramps
+     - Bench, schematic, 250 ps ramps
+     - Bench, extracted, 250 ps ramps
+   * - typ_1p20V_3p30V_25C
+     - 0.60 to 0.85
+     - 0.56 to 0.86
+     - 0.70 to 0.99
+     - 0.72 to 0.95
+   * - slow_1p08V_3p00V_125C
+     - 1.15 to 1.50
+     - 1.12 to 1.53
+     - 1.24 to 1.65
+     - 1.36 to 1.60
+
+The bench agrees with the sizing within its 50 ps pulse step when the ramps match. The slower ramp moves both edges out by 0.11 to 0.14 ns. A clock NMOS with VDDL on its gate has little overdrive, so it writes mostly while CLK is near VDDL, and at the same half-swing width a 250 ps ramp leaves 200 ps less flat top than a 50 ps one. The extracted parasitics on S, SB and D then slow the write and narrow the window, from 0.29 to 0.23 ns at typ and from 0.41 to 0.24 ns at slow. They also cost VDDL: the schematic still toggles at 1.00 V (typ) and 0.98 V (slow) with 250 ps ramps, against 1.06 and 1.02 V extracted.
+
+The kit latch as context
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make toggle-kit`` runs the same bench on the kit's thin-oxide ``sg13g2_dlhq_1`` at 1.2 V, with the kit's ``sg13g2_inv_1`` in the loop, from the kit's schematic netlist with no parasitics, at the kit's three standard-cell corners. It is context only and no row reads it. dlhq_1 has one supply, so the lowest-VDDL search does not apply.
+
+.. list-table:: sg13g2_dlhq_1 at 1.2 V with sg13g2_inv_1 in the loop (``make toggle-kit``, 2026-12-20)
+   :header-rows: 1
+
+   * - Corner
+     - fmax (MHz)
+     - Window at fmax (ns)
+     - Window at 100 MHz (ns)
+     - Runs
+   * - typ_1p20V_25C
+     - none
+     - none
+     - none
+     - 498
+   * - slow_1p08V_125C
+     - 1250, the top of the list
+     - 0.26 to 0.33
+     - 0.26 to 0.33
+     - 19
+   * - fast_1p32V_m40C
+     - none
+     - none
+     - none
+     - 498
+
+The thin-oxide loop is shorter than the shortest pulse that this bench's clock can make. Even the 260 ps pulse toggles Q and toggles it back within the same pulse, 0.18 ns later at typ and 0.12 ns later at fast, so no pulse with 0.15 ns edges toggles the kit latch once per cycle at those corners. Only at the slow corner is its loop long enough, and there both 1250 MHz, the top of the list, and 100 MHz toggle with pulses of 0.26 to 0.33 ns. wplatch's windows at 100 MHz start at 0.48 to 1.36 ns, because its write is ratioed and its clock NMOS see only VDDL, but its longer loop is what gives it a window with these edges at every corner.
+
+Tests of the bench
+~~~~~~~~~~~~~~~~~~
+
+``tests/test_toggle.py`` checks the cycle rules on drawn waveforms (a Q that reaches only 89 % of VDDH in one cycle, or crosses twice, fails it), the search on a made-up latch (edges bisected to 10 ps, fmax and the lowest VDDL picked in either order of two unequal candidates, the run bound just inside and just past), and the command line, which fails and prints no figure on a missing netlist, an ngspice run that ends early and an unparsed result. ``tests/test_toggle_simulation.py`` reads the records of the last run and simulates, at fmax at every corner, a pulse 10 ps outside each edge (no toggle) and one at the centre (toggle). It also runs ``benches/toggle_second.py``, a second simulation written apart from the bench with a PWL clock, a 20 ps longest step and its own reading of Q, which toggles at the centre of the window at fmax and at none of the coarse pulses of the next faster rate.
