@@ -275,7 +275,7 @@ def least(passes):
 # Runs
 
 def header_lines(latch, where):
-    """Models, temperature and the cell netlists, for runs outside signoff."""
+    """Models and temperature, for runs outside signoff."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise BenchError("PDK_ROOT is not set, so the kit's models can't be found")

@@ -24,7 +24,8 @@ RAMP_PS = 250
 FIRST_PS = 1000
 STEP_PS = 20
 CYCLES = 20
-SHORT = 3
+SHORT = 2
+JOBS = max(2, (os.cpu_count() or 2) // 2)
 
 
 def clock_points(width, period, level, cycles):
@@ -80,17 +81,17 @@ def cycles_pass(path, vddh, period, cycles):
 
 
 def toggles(where, rate, width, vddl, folder):
-    """Whether the pulse toggles Q every cycle after the first: three cycles first, then all."""
+    """Whether the pulse toggles Q every cycle after the first: two cycles first, then all."""
     period = round(1e6 / rate)
     for cycles in (SHORT, CYCLES):
-        run = Path(folder) / f"{rate:g}_{width}_{cycles}"
+        run = Path(folder) / f"{rate:g}_{width}_{vddl:g}_{cycles}"
         ngspice.run(netlist(where, width, period, vddl, cycles, EXTRACTED), run, BenchError)
         if not cycles_pass(run / "out.txt", where.vddh, period, cycles):
             return False
     return True
 
 
-def check(record, folder, jobs=2):
+def check(record, folder, jobs=JOBS):
     """Faults of the bench's record: the centre of the window at fmax, and the coarse pulses of the next faster rate."""
     where = corner(record["corner"])
     windows = {int(rate): window for rate, window in record["windows_ps"].items()}
@@ -115,6 +116,29 @@ def check(record, folder, jobs=2):
     return faults
 
 
+def check_vddl(record, folder, jobs=JOBS):
+    """Faults of the bench's lowest VDDL: the centre of its window there, and the coarse pulses one step lower."""
+    where = corner(record["corner"])
+    lowest = record["figures"].get("vddl_min_v")
+    windows = record.get("vddl_windows_ps", {})
+    if lowest is None or f"{lowest:.3f}" not in windows:
+        raise BenchError(f"the record of {where.name} holds no window at its lowest VDDL")
+    low, high = windows[f"{lowest:.3f}"]
+    centre = int(round((low + high) / 20)) * 10
+    below = round(lowest - 0.02, 3)
+    faults = []
+    toggled = toggles(where, 100, centre, lowest, Path(folder) / "lowest")
+    print(f"toggle_second: {where.name}: {centre} ps at 100 MHz and VDDL {lowest:g} V {'toggles' if toggled else 'does not toggle'}")
+    if not toggled:
+        faults.append(f"{centre} ps at VDDL {lowest:g} V, the window's centre, does not toggle")
+    pulses = [centre] + record["coarse_ps_at"]["100"]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        found = list(pool.map(lambda width: toggles(where, 100, width, below, Path(folder) / "below"), pulses))
+    faults += [f"{width} ps at VDDL {below:g} V toggles" for width, hit in zip(pulses, found) if hit]
+    print(f"toggle_second: {where.name}: {len(pulses)} pulses at 100 MHz and VDDL {below:g} V, {sum(found)} toggle")
+    return faults
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Simulate the toggle bench's fmax again, apart from the bench")
     parser.add_argument("corner")
@@ -128,6 +152,8 @@ def main(argv=None):
         except (OSError, ValueError) as error:
             raise BenchError(f"the toggle record {path} can't be read: {error}") from None
         faults = check(record, Path(args.runs) / args.corner)
+        if "vddl_min_v" in record["figures"]:
+            faults += check_vddl(record, Path(args.runs) / args.corner)
     except BenchError as error:
         print(f"toggle_second: {error}", file=sys.stderr)
         return 1

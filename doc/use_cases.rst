@@ -150,4 +150,4 @@ The thin-oxide loop is shorter than the shortest pulse that this bench's clock c
 Tests of the bench
 ~~~~~~~~~~~~~~~~~~
 
-``tests/test_toggle.py`` checks the cycle rules on drawn waveforms (a Q that reaches only 89 % of VDDH in one cycle, or crosses twice, fails it), the search on a made-up latch (edges bisected to 10 ps, fmax and the lowest VDDL picked in either order of two unequal candidates, the run bound just inside and just past), and the command line, which fails and prints no figure on a missing netlist, an ngspice run that ends early and an unparsed result. ``tests/test_toggle_simulation.py`` reads the records of the last run and simulates, at fmax at every corner, a pulse 10 ps outside each edge (no toggle) and one at the centre (toggle). It also runs ``benches/toggle_second.py``, a second simulation written apart from the bench with a PWL clock, a 20 ps longest step and its own reading of Q, which toggles at the centre of the window at fmax and at none of the coarse pulses of the next faster rate.
+``tests/test_toggle.py`` checks the cycle rules on drawn waveforms (a Q that reaches only 89 % of VDDH in one cycle, or crosses twice, fails it), the search on a made-up latch (edges bisected to 10 ps, fmax and the lowest VDDL picked in either order of two unequal candidates, the run bound just inside and just past), and the command line, which fails and prints no figure on a missing netlist, an ngspice run that ends early and an unparsed result. ``tests/test_toggle_simulation.py`` reads the records of the last run and simulates, at fmax at every corner, a pulse 10 ps outside each edge (no toggle) and one at the centre (toggle). It also runs ``benches/toggle_second.py``, a second simulation written apart from the bench with a PWL clock, a 20 ps longest step and its own reading of Q. At every corner it toggles at the centre of the window at fmax and at none of the coarse pulses of the next faster rate. At the slow corner, where the lowest VDDL meets its row exactly, it toggles at the centre of the window at 1.02 V and at none of the 120 pulses that the bench tried at 1.00 V.

@@ -59,6 +59,11 @@ def test_second_simulation_agrees_at_fmax(name, tmp_path):
     assert not faults, "; ".join(faults)
 
 
+def test_second_simulation_agrees_at_the_lowest_vddl_at_slow(tmp_path):
+    faults = toggle_second.check_vddl(record(CORNERS[1]), tmp_path)
+    assert not faults, "; ".join(faults)
+
+
 def test_short_run_is_the_start_of_the_full_run(tmp_path):
     where = place(CORNERS[0])
     header, netlists = toggle.header_lines(LATCH, where), toggle.netlist_paths(LATCH, EXTRACTED)
