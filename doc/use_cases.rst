@@ -8,7 +8,7 @@ In the first use case you clock wplatch straight from the 1.2 V core clock tree.
 
 Both rows are measured by toggling the latch. Q is fed back to D through exactly one inv_1, so every clock pulse must write the value that the latch does not hold. A pulse that is too short writes nothing, and one that is too long lets the new Q come round the loop and write the latch back while it is still open. Only the pulses in between, the window, toggle Q once per cycle.
 
-.. list-table:: Toggle rate and lowest VDDL of the extracted wplatch (``make toggle``, 2026-12-20; ``signoff run`` prints the same figures as ``toggle_wplatch``)
+.. list-table:: Toggle rate and lowest VDDL of the extracted wplatch (``toggle_wplatch`` in ``signoff run``, ``make check`` on a fresh clone of commit 84b36aa, 2026-12-20; ``make toggle`` gives the same figures)
    :header-rows: 1
 
    * - Corner
@@ -65,7 +65,7 @@ Pulse widths and the toggle bench
    * - Rates
      - 100, 125, 160, 200, 250, 320, 400, 500, 625, 800, 1000 and 1250 MHz, each with a whole number of picoseconds in its period
    * - Window
-     - a coarse scan in steps of 80 ps from the shortest pulse to the period less the shortest, then each edge bisected in three steps to 10 ps
+     - a coarse scan in steps of 80 ps, from the shortest pulse to the period less the shortest, for one pulse that toggles, then 80 ps steps outward from it until a pulse fails on each side, and each edge bisected in three steps to 10 ps
    * - fmax
      - the highest listed rate whose window is at least 20 ps wide, searched from the top
    * - Lowest VDDL
@@ -78,6 +78,8 @@ Pulse widths and the toggle bench
 The 3-cycle run is the first part of the 20-cycle run, step for step, because the two decks differ only in their stop time. A pulse that fails in it would fail the same way in the long run, so only the pulses that pass it cost 20 cycles.
 
 The bench prints ``fmax_mhz`` with ``fmax_window_low_ns`` and ``fmax_window_high_ns``, the window at 100 MHz, ``vddl_min_v`` with its window, and its run count beside the bound. It writes the whole search, every pulse tried and its result, to ``build/toggle/wplatch/CORNER.json``. ``make toggle`` runs the bench at the three corners outside ``signoff``.
+
+On two cores, in the run of the table, the whole ``signoff run``, this bench included, took 616 s against its line of 25 minutes, and its spec group 556 s (``taskset -c 0,1 bash .ci/run``).
 
 Note that a window narrower than the 80 ps coarse step can lie between two coarse pulses and go unseen. At the fast corner 1000 MHz has a window of about 50 ps around 0.70 ns, which a scan whose pulses started at 250 ps found (0.68 to 0.73 ns), and which the present scan from 260 ps passes over, so fmax reads 500 MHz there. The lowest-VDDL search is less exposed, because it starts each step inside the window that it tracks. ``tests/test_toggle_simulation.py`` keeps the fast corner's 1000 MHz window as a listed miss.
 
