@@ -53,21 +53,14 @@ def test_the_first_cycle_may_fail():
     assert not counted[0] and toggle.toggled(counted)
 
 
-@pytest.mark.parametrize("fraction, counts", [(0.89, False), (0.91, True)])
-def test_a_cycle_must_pass_ninety_percent(fraction, counts):
+# Cycle 4 should rise past 90 % of VDDH and cycle 5 fall under 10 %
+@pytest.mark.parametrize("cycle, fraction, counts", [(4, 0.89, False), (4, 0.91, True), (5, 0.11, False), (5, 0.09, True)])
+def test_a_cycle_must_pass_ten_and_ninety_percent(cycle, fraction, counts):
     levels = alternating(toggle.CYCLES)
-    levels[4] = fraction * VDDH
+    levels[cycle] = fraction * VDDH
     counted = toggle.judged(*square(CLOCK, levels), VDDH, CLOCK)
-    assert counted[4] is counts
+    assert counted[cycle] is counts
     assert toggle.toggled(counted) is counts
-
-
-@pytest.mark.parametrize("fraction, counts", [(0.11, False), (0.09, True)])
-def test_a_cycle_must_pass_ten_percent(fraction, counts):
-    levels = alternating(toggle.CYCLES)
-    levels[5] = fraction * VDDH
-    counted = toggle.judged(*square(CLOCK, levels), VDDH, CLOCK)
-    assert counted[5] is counts
 
 
 def test_a_double_crossing_fails_its_cycle():
