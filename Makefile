@@ -63,29 +63,25 @@ block: views
 	$(PYTHON) block/stream.py --def $(BLOCK)/bank.def --out $(BLOCK)/bank.gds || exit $$?; \
 	echo "stage block: $$(( $$(date +%s) - start )) s"
 
+# Run the toggle bench on a latch at several corners side by side: $(call toggle_at,LATCH,CORNERS)
+toggle_at = mkdir -p build/toggle; status=0; pids=; \
+	for corner in $(2); do \
+	  $(PYTHON) benches/toggle.py $(1) --corner $$corner > build/toggle/$(1)_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(2); do grep -v '^toggle:' build/toggle/$(1)_$$corner.log | sed "s/^/$$corner: /"; done; \
+	exit $$status
+
 # Toggle wplatch at the three sign-off corners, as signoff run does; the tests read the records
 # in build/toggle/wplatch
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C fast_1p32V_3p60V_m40C
 
 toggle: $(STAMP)
-	@mkdir -p build/toggle; status=0; \
-	for corner in $(CORNERS); do \
-	  $(PYTHON) benches/toggle.py wplatch --corner $$corner > build/toggle/wplatch_$$corner.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for corner in $(CORNERS); do grep -v '^toggle:' build/toggle/wplatch_$$corner.log | sed "s/^/$$corner: /"; done; \
-	exit $$status
+	@$(call toggle_at,wplatch,$(CORNERS))
 
 # Toggle the kit's sg13g2_dlhq_1 at its 1.2 V corners, as context for doc/use_cases.rst
 toggle-kit: $(STAMP)
-	@mkdir -p build/toggle; status=0; \
-	for corner in typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C; do \
-	  $(PYTHON) benches/toggle.py dlhq_1 --corner $$corner > build/toggle/dlhq_1_$$corner.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for corner in typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C; do \
-	  grep -v '^toggle:' build/toggle/dlhq_1_$$corner.log | sed "s/^/$$corner: /"; done; \
-	exit $$status
+	@$(call toggle_at,dlhq_1,typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C)
 
 # Draw doc/toggle_wplatch.png from the slow corner's record; the picture is committed
 toggle-picture: $(STAMP)
