@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from urlac.characterise import CharacteriseError  # noqa: E402
+from urlac.characterise import bound as d_bound  # noqa: E402
+from urlac.characterise import grids  # noqa: E402
 from urlac.characterise.grids import corners  # noqa: E402
 from urlac.characterise.read import read  # noqa: E402
 from urlac.sizing import SizingError, run  # noqa: E402
@@ -62,6 +64,28 @@ def command(name, description, check, argv=None):
         return 1
     print(f"{name}: PASS")
     return 0
+
+
+def at_bound(driver="inv_1", record=d_bound.RECORD, table=grids.GRIDS):
+    """(pins, wire in pF on each pin) of a driver at its committed D-pin bound."""
+    try:
+        return d_bound.read(record, [driver])[driver], grids.load(table)["d_bound"]["wire"]
+    except CharacteriseError as error:
+        raise BenchError(str(error)) from None
+
+
+def latch(index, copy):
+    """The name of a copy's latch: the first is XL{index}, its Q q{index}."""
+    return f"XL{index}" if copy == 0 else f"XL{index}_{copy}"
+
+
+def latches(index, d, clock, pins, wire, load):
+    """Instance lines of pins wplatch on net d, with the D-net wire; the first latch's Q is q{index}."""
+    lines = [f"CW{index} {d} 0 {pins * wire:.6g}p"]
+    for copy in range(pins):
+        q = "q" + latch(index, copy)[2:]
+        lines += [f"{latch(index, copy)} {d} {clock} {q} vddh vddl 0 wplatch", f"C{latch(index, copy)[2:]} {q} 0 {load}p"]
+    return lines
 
 
 def netlist(cell, folder=EXTRACTED):

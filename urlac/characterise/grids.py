@@ -14,6 +14,9 @@ LIMITS = ROOT / "signoff" / "urlac.limits.toml"
 CELLS = ("inv_1", "tiehl", "wplatch", "lcbso_4")
 KINDS = ("setup", "hold", "pulse")
 
+# Each driver that may write wplatch D pins: its input and the supply that input swings to
+DRIVERS = {"inv_1": ("A", "vddh"), "lcbso_4": ("CLK", "vddl")}
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -135,4 +138,17 @@ def load(path=GRIDS, limits=LIMITS):
         if isinstance(value, bool) or not isinstance(value, int) or value < (0 if key == "widen" else 1):
             raise CharacteriseError(f"search.{key} is {value!r}, not a whole number of steps")
         grids["search"][key] = value
+
+    # Read the D-pin bound's pulse, wire and drivers
+    bound = section(table, "d_bound")
+    if bound.get("corner") not in names:
+        raise CharacteriseError(f"d_bound.corner is {bound.get('corner')!r}, not one of the corners")
+    drivers = bound.get("drivers")
+    if not isinstance(drivers, list) or not drivers or any(driver not in DRIVERS for driver in drivers) or len(set(drivers)) != len(drivers):
+        raise CharacteriseError(f"d_bound.drivers must list drivers among {', '.join(DRIVERS)} once each, and holds {drivers!r}")
+    most = bound.get("most")
+    if isinstance(most, bool) or not isinstance(most, int) or most < 1:
+        raise CharacteriseError(f"d_bound.most is {most!r}, not a whole number of pins")
+    grids["d_bound"] = {"corner": bound["corner"], "pulse": positive("d_bound.pulse", bound.get("pulse")),
+                        "wire": positive("d_bound.wire", bound.get("wire")), "drivers": drivers, "most": most}
     return grids
