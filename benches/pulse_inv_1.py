@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# wplatch minimum clock pulse with inv_1 on D
+# wplatch minimum clock pulse with inv_1 at its D-pin bound
 
 import itertools
 import sys
@@ -22,8 +22,9 @@ BRACKET = (0.7, 3.0)
 VALUES = (1, 0)
 
 
-def deck(where, value, widths, folder=bench.EXTRACTED):
-    """One inv_1 and wplatch pair for each high clock pulse, the latch holding the other value."""
+def deck(where, value, widths, folder=bench.EXTRACTED, bound=None):
+    """One inv_1 at its D-pin bound for each high clock pulse, the latches holding the other value."""
+    pins, wire = bound or bench.at_bound()
     opening, closing = OPENING * bench.RAMP, CLOSING * bench.RAMP
     centre = LEAD + opening / 2
     end = centre + max(widths) + closing / 2 + SETTLE
@@ -34,10 +35,10 @@ def deck(where, value, widths, folder=bench.EXTRACTED):
     for index, width in enumerate(widths):
         rise, fall = centre - opening / 2, centre + width - closing / 2
         clock = f"pwl(0 0 {rise:.6g}n 0 {rise + opening:.6g}n {where.vddl:g} {fall:.6g}n {where.vddl:g} {fall + closing:.6g}n 0)"
-        lines += [f"VC{index} clk{index} 0 {clock}",
-                  f"XI{index} a d{index} vddh vddl 0 inv_1",
-                  f"XL{index} d{index} clk{index} q{index} vddh vddl 0 wplatch", f"C{index} q{index} 0 {LOAD}p",
-                  f".ic v(xl{index}.s)={(1 - value) * where.vddh:g} v(xl{index}.sb)={value * where.vddh:g}"]
+        lines += [f"VC{index} clk{index} 0 {clock}", f"XI{index} a d{index} vddh vddl 0 inv_1"]
+        lines += bench.latches(index, f"d{index}", f"clk{index}", pins, wire, LOAD)
+        lines += [f".ic v({bench.latch(index, copy).lower()}.s)={(1 - value) * where.vddh:g} "
+                  f"v({bench.latch(index, copy).lower()}.sb)={value * where.vddh:g}" for copy in range(pins)]
     vectors = " ".join(f"v(clk{index}) v(q{index})" for index in range(len(widths)))
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 5p {end:.6g}n 0 20p",
               f"wrdata waves.txt {vectors}", ".endc", ".end"]

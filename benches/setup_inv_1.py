@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# wplatch setup with inv_1 on D
+# wplatch setup with inv_1 at its D-pin bound
 
 import itertools
 import sys
@@ -24,8 +24,9 @@ BRACKET = (-1.0, 5.0)
 EDGES = ("rise", "fall")
 
 
-def deck(where, edge, offsets, folder=bench.EXTRACTED):
-    """One inv_1 and wplatch pair for each offset, A centred that far ahead of the CLK fall, in ns."""
+def deck(where, edge, offsets, folder=bench.EXTRACTED, bound=None):
+    """One inv_1 at its D-pin bound for each offset, A centred that far ahead of the CLK fall, in ns."""
+    pins, wire = bound or bench.at_bound()
     new = 1 if edge == "rise" else 0
     a_old, a_new = (where.vddh, 0) if new else (0, where.vddh)
     related, constrained = RELATED * bench.RAMP, CONSTRAINED * bench.RAMP
@@ -38,8 +39,8 @@ def deck(where, edge, offsets, folder=bench.EXTRACTED):
     for index, offset in enumerate(offsets):
         start = clock - offset - constrained / 2
         lines += [f"VA{index} a{index} 0 {bench.ramp([a_old, a_new], [start], CONSTRAINED)}",
-                  f"XI{index} a{index} d{index} vddh vddl 0 inv_1",
-                  f"XL{index} d{index} clk q{index} vddh vddl 0 wplatch", f"C{index} q{index} 0 {LOAD}p"]
+                  f"XI{index} a{index} d{index} vddh vddl 0 inv_1"]
+        lines += bench.latches(index, f"d{index}", "clk", pins, wire, LOAD)
     vectors = " ".join(["v(clk)"] + [f"v(d{index}) v(q{index})" for index in range(len(offsets))])
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 5p {end:.6g}n 0 20p",
               f"wrdata waves.txt {vectors}", ".endc", ".end"]
@@ -112,10 +113,9 @@ def stated(path):
     for edge in EDGES:
         table = bench.table(timings[0], f"{edge}_constraint")
         template = bench.one(library, "lu_table_template", bench.one(timings[0], f"{edge}_constraint").names[0])
-        slews = [bench.numbers(template.attributes.get(key, ""), f"{key} of {template.names[0]}")[POINT[n]]
-                 for n, key in enumerate(("index_1", "index_2"))]
-        if slews != [RELATED, CONSTRAINED]:
-            raise BenchError(f"the setup table point {POINT} is at slews {slews}, not {RELATED:g} and {CONSTRAINED:g} ns")
+        related = bench.numbers(template.attributes.get("index_1", ""), f"index_1 of {template.names[0]}")
+        if len(related) != 3 or related[POINT[0]] != RELATED:
+            raise BenchError(f"the setup table's CLK slews are {related}, not 3 with {RELATED:g} ns at {POINT[0]}")
         if table.shape != (3, 3):
             raise BenchError(f"setup_falling {edge}_constraint is {table.shape[0]} by {table.shape[1]}, not 3 by 3")
         found[edge] = float(table[POINT])

@@ -22,7 +22,7 @@ library (urlac_fast_1p32V_3p60V_m40C) {
   nom_voltage : 3.6;
   default_max_transition : 2.5;
   default_cell_leakage_power : 0;
-  default_fanout_load : 1;
+  default_fanout_load : 0;
   default_inout_pin_cap : 0;
   default_input_pin_cap : 0;
   default_output_pin_cap : 0;
@@ -97,6 +97,7 @@ library (urlac_fast_1p32V_3p60V_m40C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_capacitance : 0.225406;
+      max_fanout : 2;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -179,12 +180,14 @@ library (urlac_fast_1p32V_3p60V_m40C) {
       function : "1";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
+      max_fanout : 0;
     }
     pin (LO) {
       direction : output;
       function : "0";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
+      max_fanout : 0;
     }
   }
 
@@ -239,18 +242,21 @@ library (urlac_fast_1p32V_3p60V_m40C) {
       capacitance : 0.0215049;
       rise_capacitance : 0.0193123;
       fall_capacitance : 0.0215049;
+      fanout_load : 1;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (constraint_3x3) {
-          values ("0.32853, 0.31281, 0.236", \
-            "0.50626, 0.49054, 0.41374", \
-            "1.45186, 1.43185, 1.38114");
+          index_2 ("0.306053, 0.319501, 0.475978");
+          values ("0.27449, 0.25312, 0.17417", \
+            "0.45222, 0.43085, 0.3519", \
+            "1.42984, 1.40059, 1.32336");
         }
         fall_constraint (constraint_3x3) {
-          values ("0.42229, 0.47205, 0.768", \
-            "0.49847, 0.5482, 0.89419", \
-            "1.15874, 1.20876, 1.70534");
+          index_2 ("0.102524, 0.17335, 0.507245");
+          values ("0.57184, 0.60956, 0.93335", \
+            "0.67339, 0.68608, 1.03484", \
+            "1.51152, 1.52455, 1.94843");
         }
       }
       timing () {
@@ -290,8 +296,8 @@ library (urlac_fast_1p32V_3p60V_m40C) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (constraint_3x3) {
-          values ("0.422656, 0.535444, 2.135", \
-            "0.516602, 0.676667, 2.42667", \
+          values ("0.514844, 0.649922, 2.135", \
+            "0.604336, 0.738105, 2.42667", \
             "2.135, 2.42667, 4.17667");
         }
       }
@@ -320,6 +326,7 @@ library (urlac_fast_1p32V_3p60V_m40C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_capacitance : 0.0473145;
+      max_fanout : 0;
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
@@ -473,6 +480,7 @@ library (urlac_fast_1p32V_3p60V_m40C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_capacitance : 0.909066;
+      max_fanout : 8;
       timing () {
         related_pin : "CLK";
         timing_sense : negative_unate;

@@ -22,7 +22,7 @@ library (urlac_slow_1p08V_3p00V_125C) {
   nom_voltage : 3;
   default_max_transition : 2.5;
   default_cell_leakage_power : 0;
-  default_fanout_load : 1;
+  default_fanout_load : 0;
   default_inout_pin_cap : 0;
   default_input_pin_cap : 0;
   default_output_pin_cap : 0;
@@ -97,6 +97,7 @@ library (urlac_slow_1p08V_3p00V_125C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_capacitance : 0.225406;
+      max_fanout : 2;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -179,12 +180,14 @@ library (urlac_slow_1p08V_3p00V_125C) {
       function : "1";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
+      max_fanout : 0;
     }
     pin (LO) {
       direction : output;
       function : "0";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
+      max_fanout : 0;
     }
   }
 
@@ -239,18 +242,21 @@ library (urlac_slow_1p08V_3p00V_125C) {
       capacitance : 0.019704;
       rise_capacitance : 0.0173088;
       fall_capacitance : 0.019704;
+      fanout_load : 1;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (constraint_3x3) {
-          values ("1.26584, 1.26958, 1.23801", \
-            "1.46896, 1.4727, 1.41612", \
-            "2.76388, 2.76762, 2.71105");
+          index_2 ("0.488762, 0.502388, 0.867821");
+          values ("1.2789, 1.27468, 1.17474", \
+            "1.45664, 1.45241, 1.37747", \
+            "2.75156, 2.74734, 2.6724");
         }
         fall_constraint (constraint_3x3) {
-          values ("1.13103, 1.16409, 1.57121", \
-            "1.30876, 1.36682, 1.74891", \
-            "2.32438, 2.35745, 2.76455");
+          index_2 ("0.189747, 0.234279, 0.610466");
+          values ("1.66735, 1.66178, 2.01273", \
+            "1.81969, 1.83912, 2.1899", \
+            "2.8861, 2.90553, 3.25647");
         }
       }
       timing () {
@@ -290,9 +296,9 @@ library (urlac_slow_1p08V_3p00V_125C) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (constraint_3x3) {
-          values ("1.27539, 1.47539, 2.685", \
-            "1.48168, 1.65668, 2.87667", \
-            "2.754, 2.94944, 4.17667");
+          values ("1.50586, 1.68086, 2.835", \
+            "1.67908, 1.85408, 3.00167", \
+            "2.7691, 2.96029, 4.17667");
         }
       }
       internal_power () {
@@ -320,6 +326,7 @@ library (urlac_slow_1p08V_3p00V_125C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_capacitance : 0.0473145;
+      max_fanout : 0;
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
@@ -473,6 +480,7 @@ library (urlac_slow_1p08V_3p00V_125C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_capacitance : 0.909066;
+      max_fanout : 8;
       timing () {
         related_pin : "CLK";
         timing_sense : negative_unate;

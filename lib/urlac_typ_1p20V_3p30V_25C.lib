@@ -22,7 +22,7 @@ library (urlac_typ_1p20V_3p30V_25C) {
   nom_voltage : 3.3;
   default_max_transition : 2.5;
   default_cell_leakage_power : 0;
-  default_fanout_load : 1;
+  default_fanout_load : 0;
   default_inout_pin_cap : 0;
   default_input_pin_cap : 0;
   default_output_pin_cap : 0;
@@ -97,6 +97,7 @@ library (urlac_typ_1p20V_3p30V_25C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_capacitance : 0.225406;
+      max_fanout : 2;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -179,12 +180,14 @@ library (urlac_typ_1p20V_3p30V_25C) {
       function : "1";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
+      max_fanout : 0;
     }
     pin (LO) {
       direction : output;
       function : "0";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
+      max_fanout : 0;
     }
   }
 
@@ -239,18 +242,21 @@ library (urlac_typ_1p20V_3p30V_25C) {
       capacitance : 0.0204393;
       rise_capacitance : 0.0179458;
       fall_capacitance : 0.0204393;
+      fanout_load : 1;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (constraint_3x3) {
-          values ("0.57299, 0.56787, 0.5088", \
-            "0.77612, 0.771, 0.71192", \
-            "1.99547, 1.99122, 1.94136");
+          index_2 ("0.403405, 0.419797, 0.668321");
+          values ("0.5418, 0.53942, 0.43784", \
+            "0.74494, 0.74255, 0.64099", \
+            "1.96824, 1.96602, 1.86407");
         }
         fall_constraint (constraint_3x3) {
-          values ("0.64108, 0.67571, 1.02825", \
-            "0.76804, 0.82766, 1.18023", \
-            "1.70758, 1.74237, 2.1696");
+          index_2 ("0.132133, 0.19502, 0.539004");
+          values ("0.90187, 0.92126, 1.27878", \
+            "1.05419, 1.0736, 1.43127", \
+            "2.06988, 2.08923, 2.44689");
         }
       }
       timing () {
@@ -290,8 +296,8 @@ library (urlac_typ_1p20V_3p30V_25C) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (constraint_3x3) {
-          values ("0.630078, 0.788174, 2.135", \
-            "0.779805, 0.959682, 2.42667", \
+          values ("0.814453, 0.989453, 2.135", \
+            "0.955273, 1.122, 2.42667", \
             "2.135, 2.42667, 4.17667");
         }
       }
@@ -320,6 +326,7 @@ library (urlac_typ_1p20V_3p30V_25C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_capacitance : 0.0473145;
+      max_fanout : 0;
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
@@ -473,6 +480,7 @@ library (urlac_typ_1p20V_3p30V_25C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_capacitance : 0.909066;
+      max_fanout : 8;
       timing () {
         related_pin : "CLK";
         timing_sense : negative_unate;

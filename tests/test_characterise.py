@@ -7,38 +7,39 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from urlac.characterise import CharacteriseError, decks, grids, liberty, run, specify, tables
-from urlac.characterise.__main__ import BUDGET, budget, write
+from urlac.characterise import CharacteriseError, bound, decks, grids, liberty, run, specify, tables
+from urlac.characterise.__main__ import BUDGET, budget, planned, write
 from urlac.characterise.read import parse, read
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "characterise"
 GRIDS = grids.load()
+BOUNDS = bound.read()
 
 
 # Count bound
 
 def test_committed_grids_stay_within_the_bound():
-    most = decks.transients(decks.plan(GRIDS))
+    most = planned(GRIDS, BOUNDS)
     print(f"the committed grids plan at most {most} transients of {BUDGET}")
     assert budget(most) <= BUDGET
 
 
 def test_grids_just_inside_the_bound_pass():
-    most = decks.transients(decks.plan(grids.load(CASES / "grids_inside_budget.yaml")))
-    assert 2400 < most <= BUDGET
+    most = planned(grids.load(CASES / "grids_inside_budget.yaml"), BOUNDS)
+    assert BUDGET - 6 < most <= BUDGET
     budget(most)
 
 
 def test_grids_just_past_the_bound_fail():
-    most = decks.transients(decks.plan(grids.load(CASES / "grids_over_budget.yaml")))
-    assert BUDGET < most < 2600
+    most = planned(grids.load(CASES / "grids_over_budget.yaml"), BOUNDS)
+    assert BUDGET < most <= BUDGET + 6
     with pytest.raises(CharacteriseError, match="more than the 2500 allowed"):
         budget(most)
 
 
 def test_every_job_has_its_own_folder_name():
-    names = [(job.corner.name, job.name) for job in decks.plan(GRIDS)]
+    names = [(job.corner.name, job.name) for job in decks.plan(GRIDS, BOUNDS)]
     assert len(names) == len(set(names))
 
 
@@ -62,6 +63,12 @@ def broken(tmp_path, old, new):
     ("  steps: 5", "  steps: five", "search.steps is 'five'"),
     ("hold: [-1.0, 2.0]", "hold: [2.0, -1.0]", "search.first.hold must be"),
     ("  tiehl: {}\n", "", "cells in the grids lacks tiehl"),
+    ("  corner: slow_1p08V_3p00V_125C\n  pulse", "  corner: nokit_slow\n  pulse", "d_bound.corner is 'nokit_slow'"),
+    ("drivers: [inv_1, lcbso_4]", "drivers: [inv_1, wplatch]", "d_bound.drivers must list drivers"),
+    ("drivers: [inv_1, lcbso_4]", "drivers: [inv_1, inv_1]", "d_bound.drivers must list drivers"),
+    ("  most: 8", "  most: 0", "d_bound.most is 0"),
+    ("  wire: 0.005", "  wire: -0.005", "d_bound.wire is -0.005"),
+    ("  pulse: 5.0", "", "d_bound.pulse is None"),
 ])
 def test_bad_grids_are_refused(tmp_path, old, new, message):
     with pytest.raises(CharacteriseError, match=re.escape(message)):
@@ -181,9 +188,14 @@ def test_no_liberty_value_is_written_as_a_number_it_is_not():
 def made_up(grid):
     """Results of every job with delays that grow with load, as a run would give."""
     values = {}
-    for job in decks.plan(grid):
+    for job in decks.plan(grid, BOUNDS):
         found = values.setdefault(job.corner.name, {}).setdefault(job.name, {})
-        if job.kind == "leakage":
+        if job.kind == "slew":
+            for window in job.meta["windows"]:
+                for i in range(3):
+                    found[("dslew", window["name"], f"{i}")] = 1e-10 * (1 + i)
+                    found[("final", window["name"], f"{i}")] = job.corner.vddh * (window["way"] == "rise")
+        elif job.kind == "leakage":
             for key, _, _, outputs in decks.leakage_states(job.cell):
                 found[("leakage", key)] = 1e-12 * len(key)
                 for pin, level in outputs.items():
@@ -208,7 +220,7 @@ def made_up(grid):
 
 
 def test_liberty_is_written_for_every_corner(tmp_path):
-    written = write(GRIDS, made_up(GRIDS), tmp_path)
+    written = write(GRIDS, made_up(GRIDS), tmp_path, BOUNDS)
     assert [path.name for path in written] == [f"urlac_{corner.name}.lib" for corner in GRIDS["corners"]]
     library = read(written[0])
     maps = {entry[0]: float(entry[1]) for entry in library.attributes["voltage_map"]}
@@ -223,6 +235,14 @@ def test_liberty_is_written_for_every_corner(tmp_path):
     assert latch.one("pin", "D").table is not None
     kinds = {timing.attributes["timing_type"] for timing in latch.one("pin", "D").all("timing")}
     assert kinds == {"setup_falling", "hold_falling"}
+    assert library.attributes["default_fanout_load"] == "0"
+    assert latch.one("pin", "D").attributes["fanout_load"] == "1"
+    fanouts = {(cell, pin.names[0]): pin.attributes.get("max_fanout") for cell in ("inv_1", "tiehl", "wplatch", "lcbso_4")
+               for pin in library.one("cell", cell).all("pin") if pin.attributes["direction"] == "output"}
+    assert fanouts == {("inv_1", "Y"): str(BOUNDS["inv_1"]), ("tiehl", "HI"): "0", ("tiehl", "LO"): "0", ("wplatch", "Q"): "0",
+                       ("lcbso_4", "Y"): str(BOUNDS["lcbso_4"])}
+    setup = next(timing for timing in latch.one("pin", "D").all("timing") if timing.attributes["timing_type"] == "setup_falling")
+    assert setup.one("rise_constraint").attributes["index_2"] == ["0.1, 0.2, 0.3"]
     buffer = library.one("cell", "lcbso_4")
     assert buffer.one("pin", "Y").attributes["function"] == "!CLK"
     assert buffer.one("pin", "Y").one("timing").attributes["timing_sense"] == "negative_unate"
@@ -232,7 +252,7 @@ def test_a_missing_corner_fails(tmp_path):
     values = made_up(GRIDS)
     del values["fast_1p32V_3p60V_m40C"]
     with pytest.raises(CharacteriseError, match="corner fast_1p32V_3p60V_m40C has no results"):
-        write(GRIDS, values, tmp_path)
+        write(GRIDS, values, tmp_path, BOUNDS)
     assert not list(tmp_path.glob("*.lib"))
 
 
@@ -240,7 +260,7 @@ def test_a_missing_result_fails(tmp_path):
     values = made_up(GRIDS)
     del values["typ_1p20V_3p30V_25C"]["wplatch.hold.fall"][("hold", "2.1")]
     with pytest.raises(CharacteriseError, match="hold 2.1 of wplatch.hold.fall is missing at corner typ_1p20V_3p30V_25C"):
-        write(GRIDS, values, tmp_path)
+        write(GRIDS, values, tmp_path, BOUNDS)
 
 
 @pytest.mark.parametrize("volts, faulty", [(0.329, False), (0.331, True)])
@@ -249,16 +269,16 @@ def test_a_state_that_the_operating_point_loses_fails(tmp_path, volts, faulty):
     values["typ_1p20V_3p30V_25C"]["wplatch.leakage"][("level", "!CLK&D&!Q.Q")] = volts
     if faulty:
         with pytest.raises(CharacteriseError, match="wplatch in state !CLK&D&!Q settles with Q at 0.331 V"):
-            write(GRIDS, values, tmp_path)
+            write(GRIDS, values, tmp_path, BOUNDS)
     else:
-        write(GRIDS, values, tmp_path)
+        write(GRIDS, values, tmp_path, BOUNDS)
 
 
 def test_a_delay_that_falls_with_load_fails(tmp_path):
     values = made_up(GRIDS)
     values["slow_1p08V_3p00V_125C"]["wplatch.CLK"][("delay", "CLK_rise_Q_fall", "3.4")] = 1e-12
     with pytest.raises(CharacteriseError, match="wplatch wplatch.CLK cell_fall falls as the load grows, in row 3"):
-        write(GRIDS, values, tmp_path)
+        write(GRIDS, values, tmp_path, BOUNDS)
 
 
 @pytest.mark.parametrize("final, edge, faulty", [(0.9901, "rise", False), (0.9899, "rise", True),
@@ -313,3 +333,31 @@ def test_specify_needs_every_arc(tmp_path):
     cut = text.replace("timing_type : rising_edge;", "timing_type : falling_edge;")
     with pytest.raises(CharacteriseError, match="0 rising_edge arcs from CLK"):
         specify.block([parse(cut)], "wplatch", "probe")
+
+
+# D-pin slews of inv_1 at its bound
+
+def slew_results(final=0.0, slews=(1e-10, 2e-10, 3e-10)):
+    corner = GRIDS["corners"][0]
+    values = {}
+    for edge in ("rise", "fall"):
+        for i in range(3):
+            values[("dslew", f"D_{edge}", f"{i}")] = slews[i]
+            values[("final", f"D_{edge}", f"{i}")] = corner.vddh * (1 if edge == "rise" else final)
+    return tables.Results(corner, {"wplatch.D.slew": values}), corner.vddh
+
+
+@pytest.mark.parametrize("final, faulty", [(0.0099, False), (0.0101, True)])
+def test_a_d_pin_that_has_not_settled_fails(final, faulty):
+    results, vddh = slew_results(final)
+    if faulty:
+        with pytest.raises(CharacteriseError, match="ends its fall at 1.0 % of VDDH at point 0"):
+            tables.d_slews(results, 3, vddh)
+    else:
+        assert tables.d_slews(results, 3, vddh)["fall"] == pytest.approx([0.1, 0.2, 0.3])
+
+
+def test_d_pin_slews_that_do_not_rise_fail():
+    results, vddh = slew_results(slews=(1e-10, 3e-10, 2e-10))
+    with pytest.raises(CharacteriseError, match="do not rise with A's slew"):
+        tables.d_slews(results, 3, vddh)

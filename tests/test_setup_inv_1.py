@@ -103,7 +103,7 @@ def test_tolerance(edge, scale, faulty):
 
 
 def test_swapped_edges_fail():
-    faults = setup_inv_1.compare({"rise": 1.3668, "fall": 1.4727}, {"rise": 1.4553, "fall": 1.3469})
+    faults = setup_inv_1.compare({"rise": 1.8391, "fall": 1.4524}, {"rise": 1.4524, "fall": 1.8391})
     assert len(faults) == 2
 
 
@@ -115,7 +115,7 @@ def test_missing_edge_fails():
 # Liberty input
 
 def test_liberty_point_is_read():
-    assert setup_inv_1.stated(SLOW_LIBERTY) == {"rise": 1.4727, "fall": 1.36682}
+    assert setup_inv_1.stated(SLOW_LIBERTY) == {"rise": 1.45241, "fall": 1.83912}
 
 
 def test_missing_setup_table_fails(tmp_path):
@@ -128,7 +128,7 @@ def test_missing_setup_table_fails(tmp_path):
 def test_short_setup_table_fails(tmp_path):
     text = SLOW_LIBERTY.read_text()
     start = text.index("setup_falling")
-    row = '\n            "2.76388, 2.76762, 2.71105");'
+    row = '\n            "2.75156, 2.74734, 2.6724");'
     path = tmp_path / "case.lib"
     path.write_text(text[:start] + text[start:].replace(', \\' + row, ");", 1))
     with pytest.raises(BenchError, match="2 by 3, not 3 by 3"):
@@ -137,13 +137,13 @@ def test_short_setup_table_fails(tmp_path):
 
 def test_setup_table_at_other_slews_fails(tmp_path):
     path = tmp_path / "case.lib"
-    path.write_text(SLOW_LIBERTY.read_text().replace('index_2 ("0.05, 0.4, 2.5");', 'index_2 ("0.05, 0.3, 2.5");', 1))
-    with pytest.raises(BenchError, match="not 0.4 and 0.4 ns"):
+    path.write_text(SLOW_LIBERTY.read_text().replace('index_1 ("0.05, 0.4, 2.5");', 'index_1 ("0.05, 0.3, 2.5");', 1))
+    with pytest.raises(BenchError, match="not 3 with 0.4 ns at 1"):
         setup_inv_1.stated(path)
 
 
 def test_garbled_setup_value_fails(tmp_path):
     path = tmp_path / "case.lib"
-    path.write_text(SLOW_LIBERTY.read_text().replace("1.4727,", "1.47x7,"))
+    path.write_text(SLOW_LIBERTY.read_text().replace("1.45241,", "1.45x41,"))
     with pytest.raises(BenchError, match="rise_constraint"):
         setup_inv_1.stated(path)

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from urlac.characterise import CharacteriseError, decks, grids, liberty, run, tables
+from urlac.characterise import CharacteriseError, bound, decks, grids, liberty, run, tables
 
 BUDGET = 2500
 
@@ -17,8 +17,13 @@ def budget(most):
     return most
 
 
-def write(grid, values, out):
-    """One Liberty file a corner from {corner name: {job name: results}}."""
+def planned(grid, bounds):
+    """The most transients of the characterisation and of the D-pin bound's search together."""
+    return decks.transients(decks.plan(grid, bounds)) + bound.planned(grid)
+
+
+def write(grid, values, out, bounds):
+    """One Liberty file a corner from {corner name: {job name: results}}, with each driver's D-pin bound."""
     for corner in grid["corners"]:
         if not values.get(corner.name):
             raise CharacteriseError(f"corner {corner.name} has no results, so its Liberty file can't be written")
@@ -29,7 +34,7 @@ def write(grid, values, out):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     for corner in grid["corners"]:
-        cells = tables.cells(tables.Results(corner, values[corner.name]), grid, limits)
+        cells = tables.cells(tables.Results(corner, values[corner.name]), grid, limits, bounds)
         path = out / f"urlac_{corner.name}.lib"
         path.write_text(liberty.text(corner, grid, cells))
         written.append(path)
@@ -43,14 +48,18 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
     parser.add_argument("--grids", default=str(grids.GRIDS))
     parser.add_argument("--limits", default=str(grids.LIMITS))
+    parser.add_argument("--bound", default=str(bound.RECORD), help="the committed D-pin bound of each driver")
     args = parser.parse_args(argv)
     start = time.time()
     try:
         grid = grids.load(args.grids, args.limits)
-        jobs = decks.plan(grid)
+        bounds = bound.read(args.bound, grid["d_bound"]["drivers"])
+        jobs = decks.plan(grid, bounds)
         most = decks.transients(jobs)
-        print(f"characterise: {len(jobs)} ngspice runs on {args.jobs} workers, at most {most} transients")
-        budget(most)
+        searched = bound.planned(grid)
+        print(f"characterise: {len(jobs)} ngspice runs on {args.jobs} workers, at most {most} transients, "
+              f"and at most {searched} in the D-pin bound's search")
+        budget(most + searched)
 
         # Run every job, then gather its results by corner
         outcomes = run.run_all(jobs, args.runs, args.jobs)
@@ -59,7 +68,7 @@ def main(argv=None):
             values.setdefault(outcome.job.corner.name, {})[outcome.job.name] = outcome.values
         count = sum(outcome.transients for outcome in outcomes)
         print(f"characterise: {count} transients run in {time.time() - start:.0f} s")
-        for path in write(grid, values, args.out):
+        for path in write(grid, values, args.out, bounds):
             print(f"characterise: wrote {path}")
     except CharacteriseError as error:
         print(f"characterise: {error}", file=sys.stderr)

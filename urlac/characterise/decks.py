@@ -19,6 +19,7 @@ LEAD = 0.3e-9
 MARGIN = 0.05e-9
 QUICK_EDGE = 0.05e-9
 SETTLE_D = 0.5e-9
+LOAD_COPY = 1e-15
 
 environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                  keep_trailing_newline=True)
@@ -166,10 +167,19 @@ def clock_job(grids, corner):
     return Job(f"{cell}.CLK", corner, cell, "edges", deck, len(points), {"windows": windows, "pin": "CLK", "out": "Q", "vddh": vddh, "swing": vddl})
 
 
-def constraint_job(grids, corner, kind, edge):
+def at_bound(pins, wire, vddh=None, old=None):
+    """Instance lines of the latches that inv_1 drives beside X1 at its bound, the D-net wire, and their start."""
+    lines = [f"X{copy} d clk q{copy} vddh vddl vss wplatch\nCq{copy} q{copy} 0 {seconds(LOAD_COPY)}" for copy in range(2, pins + 1)]
+    lines.append(f"Cwire d 0 {seconds(pins * wire * 1e-12)}")
+    start = {} if old is None else {f"x{copy}.{node}": f"{level * vddh:g}" for copy in range(1, pins + 1)
+                                    for node, level in (("s", old), ("sb", 1 - old))}
+    return lines, start
+
+
+def constraint_job(grids, corner, kind, edge, pins=1):
     """A search at each point of a 3 by 3 setup, hold or pulse-width table of wplatch.
 
-    Setup and pulse width are taken with inv_1 driving D, hold with a ramp on D.
+    Setup and pulse width are taken with inv_1 driving D at its D-pin bound, hold with a ramp on D.
     """
     cell = "wplatch"
     search = grids["search"]
@@ -202,6 +212,7 @@ def constraint_job(grids, corner, kind, edge):
         sources = [{"pin": "CLK", "value": f"pwl(0 {vddl:g} '{seconds(clock)}-rslew*{half}' {vddl:g} '{seconds(clock)}+rslew*{half}' 0)"},
                    {"pin": "A", "value": f"pwl(0 {a_old:g} '{seconds(clock)}-x*1e-9-cslew*{half}' {a_old:g} '{seconds(clock)}-x*1e-9+cslew*{half}' {a_new:g})"}]
         instances.append("XD a d vddh vddl vss inv_1")
+        instances += at_bound(pins, grids["d_bound"]["wire"])[0]
         measures = [f"meas tran arrival when v(d)={mid:.6g} {edge}=1", f"meas tran qend find v(q) at={seconds(end - MARGIN)}",
                     f"let seenv = ({seconds(clock)} - arrival) * 1e9"]
         seen = True
@@ -221,7 +232,8 @@ def constraint_job(grids, corner, kind, edge):
                                            f"'{seconds(clock)}+x*1e-9-rslew*{half}' {vddl:g} '{seconds(clock)}+x*1e-9+rslew*{half}' 0)"},
                    {"pin": "A", "value": f"{(1 - new) * vddh:g}"}]
         instances.append("XD a d vddh vddl vss inv_1")
-        start = {"x1.s": f"{old * vddh:g}", "x1.sb": f"{new * vddh:g}"}
+        copies, start = at_bound(pins, grids["d_bound"]["wire"], vddh, old)
+        instances += copies
         measures = [f"meas tran qend find v(q) at={seconds(end - MARGIN)}"]
     if kind == "hold":
         okay = f"(qworst lt {0.1 * vddh:.6g}) and (qend lt {0.1 * vddh:.6g})" if old == 0 else f"(qworst gt {0.9 * vddh:.6g}) and (qend gt {0.9 * vddh:.6g})"
@@ -235,6 +247,30 @@ def constraint_job(grids, corner, kind, edge):
         step=step(min(slews)), end=seconds(end), longest=LONGEST_STEP)
     most = sum(2 * (search["widen"] + 1) + point["steps"] for point in points)
     return Job(f"{cell}.{kind}.{edge}", corner, cell, "constraint", deck, most, {"kind": kind, "edge": edge})
+
+
+def slew_job(grids, corner, pins):
+    """D's own slews with inv_1 at its bound into open latches, at each constraint slew on A."""
+    span = grids["thresholds"]["slew_upper"] - grids["thresholds"]["slew_lower"]
+    slews = grids["constraint_slew"]
+    edge = max(slews) * 1e-9 / span / 2
+    settle = grids["cells"]["wplatch"]["settle"][corner.name] * 1e-9
+    first = LEAD + edge
+    second = first + 2 * edge + settle
+    end = second + edge + settle
+    vddh = corner.vddh
+    lower, upper = (grids["thresholds"][key] * vddh for key in ("slew_lower", "slew_upper"))
+    copies, _ = at_bound(pins, grids["d_bound"]["wire"])
+    points = [{"key": f"{i}", "slew": seconds(slew * 1e-9), "step": step(slew)} for i, slew in enumerate(slews)]
+    windows = [{"name": "D_fall", "start": seconds(first - edge - MARGIN), "stop": seconds(second - edge - MARGIN), "way": "fall",
+                "from": f"{upper:.6g}", "to": f"{lower:.6g}"},
+               {"name": "D_rise", "start": seconds(second - edge - MARGIN), "stop": seconds(end - MARGIN), "way": "rise",
+                "from": f"{lower:.6g}", "to": f"{upper:.6g}"}]
+    deck = environment.get_template("slew.cir.j2").render(
+        **common(corner, "wplatch", f"D slew of inv_1 on {pins} open wplatch at {corner.name}", [EXTRACTED / "inv_1.spice", EXTRACTED / "wplatch.spice"]),
+        input=ramp(0, vddh, [first, second], 0.5 / span, edge, []), copies=copies, load=seconds(LOAD_COPY), points=points,
+        windows=windows, end=seconds(end), longest=LONGEST_STEP)
+    return Job("wplatch.D.slew", corner, "wplatch", "slew", deck, len(points), {"windows": windows})
 
 
 def leakage_states(cell):
@@ -264,8 +300,9 @@ def leakage_job(grids, corner, cell):
     return Job(f"{cell}.leakage", corner, cell, "leakage", deck, 0, {"states": found})
 
 
-def plan(grids):
-    """Every job of every corner, longest first, in a fixed order."""
+def plan(grids, bounds):
+    """Every job of every corner, longest first, in a fixed order; bounds gives each driver's D-pin bound."""
+    pins = bounds["inv_1"]
     jobs = []
     for corner in grids["corners"]:
         vddh, vddl = corner.vddh, corner.vddl
@@ -273,7 +310,8 @@ def plan(grids):
         light = [grids["cells"]["wplatch"]["load"][0]]
         for kind in ("setup", "hold", "pulse"):
             for edge in ("rise", "fall"):
-                jobs.append(constraint_job(grids, corner, kind, edge))
+                jobs.append(constraint_job(grids, corner, kind, edge, 1 if kind == "hold" else pins))
+        jobs.append(slew_job(grids, corner, pins))
         jobs.append(clock_job(grids, corner))
         jobs.append(edges_job(grids, corner, "wplatch", "D", "D", {"CLK": vddl}, "Q", "positive", grid_points(grids, "wplatch")))
         jobs.append(edges_job(grids, corner, "inv_1", "A", "A", {}, "Y", "negative", grid_points(grids, "inv_1")))

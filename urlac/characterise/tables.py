@@ -105,6 +105,22 @@ def constraint(results, job, count):
     return np.array([[results.get(job, job.split(".")[1], f"{i}.{j}") for j in range(count)] for i in range(count)])
 
 
+def d_slews(results, count, vddh):
+    """{edge: D's slews in ns} with inv_1 at its bound, one at each constraint slew, refused where D did not settle."""
+    found = {}
+    for edge in ("rise", "fall"):
+        for i in range(count):
+            final = results.get("wplatch.D.slew", "final", f"D_{edge}", f"{i}") / vddh
+            if (1 - final if edge == "rise" else final) > SETTLED:
+                raise CharacteriseError(f"D of inv_1 at its bound ends its {edge} at {100 * final:.1f} % of VDDH at point {i}, "
+                                        f"more than {100 * SETTLED:g} % short of its rail")
+        found[edge] = [results.get("wplatch.D.slew", "dslew", f"D_{edge}", f"{i}") * 1e9 for i in range(count)]
+        if any(later <= earlier for earlier, later in zip(found[edge], found[edge][1:])):
+            raise CharacteriseError(f"D's {edge} slews with inv_1 at its bound do not rise with A's slew: "
+                                    + ", ".join(f"{value:.4g}" for value in found[edge]))
+    return found
+
+
 def leakage(results, cell):
     """The supply power of each state in pW, refused where the operating point lost the state."""
     found, vddh = {}, results.corner.vddh
@@ -133,48 +149,51 @@ def max_capacitances(slowest, grids):
     return found
 
 
-def cells(results, grids, limits):
-    """Every cell's Liberty data at one corner, with each output's max_capacitance from limits."""
+def cells(results, grids, limits, bounds):
+    """Every cell's Liberty data at one corner, with each output's max_capacitance from limits and max_fanout from bounds."""
     vddh, vddl = results.corner.vddh, results.corner.vddl
-    found = {"inv_1": inverting(results, grids, limits, "inv_1", "A", "VDDH")}
+    found = {"inv_1": inverting(results, grids, limits, "inv_1", "A", "VDDH", bounds["inv_1"])}
 
     # tiehl
     found["tiehl"] = {
         "area": area("tiehl"), "leakage": leakage(results, "tiehl"),
-        "inputs": {}, "outputs": {"HI": {"power": "VDDH", "function": "1", "arcs": {}}, "LO": {"power": "VDDH", "function": "0", "arcs": {}}},
+        "inputs": {}, "outputs": {"HI": {"power": "VDDH", "function": "1", "max_fanout": 0, "arcs": {}},
+                    "LO": {"power": "VDDH", "function": "0", "max_fanout": 0, "arcs": {}}},
     }
 
     # wplatch: D capacitance is the worst of both clock states, as inv_1 must drive it while the latch is open
     data = arc(results, grids, "wplatch", "wplatch.D", ARCS["wplatch.D"], "positive_unate", "combinational")
     clock = arc(results, grids, "wplatch", "wplatch.CLK", ARCS["wplatch.CLK"], "non_unate", "rising_edge")
     pulse = np.maximum(constraint(results, "wplatch.pulse.rise", 3), constraint(results, "wplatch.pulse.fall", 3))
+    slews = d_slews(results, 3, vddh)
     found["wplatch"] = {
         "area": area("wplatch"), "load": grids["cells"]["wplatch"]["load"],
         "leakage": leakage(results, "wplatch"),
         "latch": {"enable": "CLK", "data_in": "D"},
         "inputs": {
-            "D": {"power": "VDDH",
+            "D": {"power": "VDDH", "fanout_load": 1,
                   "rise": max(charge(results, job, "D_rise", vddh) for job in ("wplatch.D.closed", "wplatch.D.open")),
                   "fall": max(charge(results, job, "D_fall", vddh) for job in ("wplatch.D.closed", "wplatch.D.open")),
                   "power_when": {"!CLK": pin_energy(results, "wplatch.D.closed", "D")},
-                  "constraints": {"setup_falling": {edge: constraint(results, f"wplatch.setup.{edge}", 3) for edge in ("rise", "fall")},
-                                  "hold_falling": {edge: constraint(results, f"wplatch.hold.{edge}", 3) for edge in ("rise", "fall")}}},
+                  "constraints": {"setup_falling": {edge: {"values": constraint(results, f"wplatch.setup.{edge}", 3), "index_2": slews[edge]}
+                                                    for edge in ("rise", "fall")},
+                                  "hold_falling": {edge: {"values": constraint(results, f"wplatch.hold.{edge}", 3)} for edge in ("rise", "fall")}}},
             "CLK": {"power": "VDDL", "clock": True,
                     "rise": max(charge(results, f"wplatch.CLK.D{level}", "CLK_rise", vddl) for level in (0, 1)),
                     "fall": max(charge(results, f"wplatch.CLK.D{level}", "CLK_fall", vddl) for level in (0, 1)),
                     "power_when": {"!D&!Q": pin_energy(results, "wplatch.CLK.D0", "CLK"), "D&Q": pin_energy(results, "wplatch.CLK.D1", "CLK")},
                     "pulse": pulse},
         },
-        "outputs": {"Q": {"power": "VDDH", "function": "IQ", "max_capacitance": limits["wplatch"],
+        "outputs": {"Q": {"power": "VDDH", "function": "IQ", "max_capacitance": limits["wplatch"], "max_fanout": 0,
                           "arcs": {"D": data, "CLK": clock}}},
     }
 
     # lcbso_4: CLK at VDDL swing in, Y at VDDH swing out
-    found["lcbso_4"] = inverting(results, grids, limits, "lcbso_4", "CLK", "VDDL")
+    found["lcbso_4"] = inverting(results, grids, limits, "lcbso_4", "CLK", "VDDL", bounds["lcbso_4"])
     return found
 
 
-def inverting(results, grids, limits, cell, pin, power):
+def inverting(results, grids, limits, cell, pin, power, fanout):
     """A cell whose output Y is the inverse of one input pin, with that pin swinging to power."""
     swing = results.corner.vddl if power == "VDDL" else results.corner.vddh
     job = f"{cell}.{pin}"
@@ -183,6 +202,6 @@ def inverting(results, grids, limits, cell, pin, power):
         "leakage": leakage(results, cell),
         "inputs": {pin: {"power": power, "rise": charge(results, f"{job}.charge", f"{pin}_rise", swing),
                          "fall": charge(results, f"{job}.charge", f"{pin}_fall", swing)}},
-        "outputs": {"Y": {"power": "VDDH", "function": f"!{pin}", "max_capacitance": limits[cell],
+        "outputs": {"Y": {"power": "VDDH", "function": f"!{pin}", "max_capacitance": limits[cell], "max_fanout": fanout,
                           "arcs": {pin: arc(results, grids, cell, job, ARCS[job], "negative_unate", "combinational")}}},
     }

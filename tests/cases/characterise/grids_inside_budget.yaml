@@ -1,5 +1,4 @@
-# Grids with longer searches, just inside the bound of 2,500 transients
-
+# Grids whose D-pin bound search tries more pins, just inside the bound of 2,500 transients
 corners: [typ_1p20V_3p30V_25C, slow_1p08V_3p00V_125C, fast_1p32V_3p60V_m40C]
 
 # Thresholds, in percent of each pin's own swing
@@ -25,7 +24,18 @@ cells:
 # Setup, hold and pulse-width searches: bracket, bisection steps and widenings
 search:
   first: {setup: [-0.5, 6.0], hold: [-1.0, 2.0], pulse: [0.1, 6.0]}
-  first_steps: 9
+  first_steps: 8
   window: 0.4
-  steps: 6
+  steps: 5
   widen: 2
+
+# D-pin bound: the most wplatch D pins that one driver writes with a clock pulse no longer than
+# pulse (ns), with wire (pF) on each pin, at corner and at the cold points of
+# rules/sizing_search.yaml; wire must be no less than any D net's wire capacitance per D pin in
+# the routed bank, and a driver that writes most pins is given most as its bound
+d_bound:
+  corner: slow_1p08V_3p00V_125C
+  pulse: 5.0
+  wire: 0.005
+  drivers: [inv_1, lcbso_4]
+  most: 22
