@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 STAMP := build/.installed
 BLOCK := build/block
 
-.PHONY: all cells views sizing extracted characterise lib block test toggle toggle-kit toggle-picture signoff check clean
+.PHONY: all cells views sizing extracted bound characterise lib block d-check test toggle toggle-kit toggle-picture signoff check clean
 
 all: cells
 
@@ -37,6 +37,12 @@ extracted: views
 	@start=$$(date +%s); signoff extract signoff/urlac.toml inv_1 tiehl wplatch lcbso_4 > build/extract.log 2>&1 || { tail -n 20 build/extract.log; exit 1; }; \
 	echo "stage extracted: $$(( $$(date +%s) - start )) s"
 
+# Find the D-pin bound of each driver again into build/rules, which signoff compares with rules/d_bound.yaml
+bound: extracted
+	@start=$$(date +%s); $(PYTHON) -m urlac.characterise.bound --out build/rules/d_bound.yaml --runs build/bound --jobs $$(nproc) \
+	  > build/bound.log 2>&1 || { tail -n 20 build/bound.log; exit 1; }; grep -v ' pins, ' build/bound.log; \
+	echo "stage bound: $$(( $$(date +%s) - start )) s"
+
 CHARACTERISE = $(PYTHON) -m urlac.characterise --out build/lib --runs build/char --jobs $$(nproc)
 
 # Characterise the extracted cells into build/lib, and write the models' delays from lib/ into build/cells;
@@ -62,6 +68,11 @@ block: views
 	if [ $$status -ne 0 ]; then tail -n 30 $(BLOCK)/flow.log; echo "block: openroad failed, see $(BLOCK)/flow.log"; exit 1; fi; \
 	$(PYTHON) block/stream.py --def $(BLOCK)/bank.def --out $(BLOCK)/bank.gds || exit $$?; \
 	echo "stage block: $$(( $$(date +%s) - start )) s"
+
+# Check the wplatch D pins of the routed bank: every driver's max_fanout and the wire on each D pin
+d-check: block
+	@start=$$(date +%s); $(PYTHON) block/d_check.py || exit $$?; \
+	echo "stage d-check: $$(( $$(date +%s) - start )) s"
 
 # Run the toggle bench on a latch at several corners side by side: $(call toggle_at,LATCH,CORNERS)
 toggle_at = mkdir -p build/toggle; status=0; pids=; \
@@ -92,12 +103,13 @@ test: $(STAMP)
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests || exit $$?; \
 	echo "stage tests: $$(( $$(date +%s) - start )) s"
 
-signoff: block sizing characterise
+signoff: block sizing bound characterise
 	signoff run signoff/urlac.toml
 
 # signoff runs before the unit tests, because its toggle bench writes the records that they read
-check: block sizing characterise
-	@start=$$(date +%s); status=0; signoff run signoff/urlac.toml || status=$$?; \
+check: block sizing bound characterise
+	@status=0; $(PYTHON) block/d_check.py || status=1; \
+	start=$$(date +%s); signoff run signoff/urlac.toml || status=$$?; \
 	echo "stage signoff: $$(( $$(date +%s) - start )) s (line 1500 s)"; \
 	$(MAKE) --no-print-directory test || status=1; \
 	echo; echo "Open items in signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending; exit $$status
