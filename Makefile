@@ -40,7 +40,7 @@ extracted: views
 # Find the D-pin bound of each driver again into build/rules, which signoff compares with rules/d_bound.yaml
 bound: extracted
 	@start=$$(date +%s); $(PYTHON) -m urlac.characterise.bound --out build/rules/d_bound.yaml --runs build/bound --jobs $$(nproc) \
-	  > build/bound.log 2>&1 || { tail -n 20 build/bound.log; exit 1; }; grep -v ' pins, ' build/bound.log; \
+	  > build/bound.log 2>&1 || { tail -n 20 build/bound.log; exit 1; }; grep -v ' ns pulse: ' build/bound.log; \
 	echo "stage bound: $$(( $$(date +%s) - start )) s"
 
 CHARACTERISE = $(PYTHON) -m urlac.characterise --out build/lib --runs build/char --jobs $$(nproc)

@@ -192,7 +192,6 @@ def extract(odb, out):
 
 # Every line that sta may print around the report; anything else fails the check
 QUIET = (
-    re.compile(r"^Warning 1171: .* default_fanout_load is 0\.0\.$"),
     re.compile(r"^$"),
 )
 FIGURE = r"-?\d+(?:\.\d+)?"

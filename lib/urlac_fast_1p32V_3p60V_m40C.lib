@@ -22,7 +22,6 @@ library (urlac_fast_1p32V_3p60V_m40C) {
   nom_voltage : 3.6;
   default_max_transition : 2.5;
   default_cell_leakage_power : 0;
-  default_fanout_load : 0;
   default_inout_pin_cap : 0;
   default_input_pin_cap : 0;
   default_output_pin_cap : 0;
@@ -90,6 +89,7 @@ library (urlac_fast_1p32V_3p60V_m40C) {
       capacitance : 0.00425911;
       rise_capacitance : 0.00425911;
       fall_capacitance : 0.00425836;
+      fanout_load : 0;
     }
     pin (Y) {
       direction : output;
@@ -292,6 +292,7 @@ library (urlac_fast_1p32V_3p60V_m40C) {
       capacitance : 0.00774144;
       rise_capacitance : 0.00773856;
       fall_capacitance : 0.00774144;
+      fanout_load : 0;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -473,6 +474,7 @@ library (urlac_fast_1p32V_3p60V_m40C) {
       capacitance : 0.116416;
       rise_capacitance : 0.116395;
       fall_capacitance : 0.116416;
+      fanout_load : 0;
     }
     pin (Y) {
       direction : output;

@@ -22,7 +22,6 @@ library (urlac_slow_1p08V_3p00V_125C) {
   nom_voltage : 3;
   default_max_transition : 2.5;
   default_cell_leakage_power : 0;
-  default_fanout_load : 0;
   default_inout_pin_cap : 0;
   default_input_pin_cap : 0;
   default_output_pin_cap : 0;
@@ -90,6 +89,7 @@ library (urlac_slow_1p08V_3p00V_125C) {
       capacitance : 0.0038796;
       rise_capacitance : 0.0038796;
       fall_capacitance : 0.00387923;
+      fanout_load : 0;
     }
     pin (Y) {
       direction : output;
@@ -292,6 +292,7 @@ library (urlac_slow_1p08V_3p00V_125C) {
       capacitance : 0.0068901;
       rise_capacitance : 0.00678538;
       fall_capacitance : 0.0068901;
+      fanout_load : 0;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -473,6 +474,7 @@ library (urlac_slow_1p08V_3p00V_125C) {
       capacitance : 0.10206;
       rise_capacitance : 0.101999;
       fall_capacitance : 0.10206;
+      fanout_load : 0;
     }
     pin (Y) {
       direction : output;

@@ -22,7 +22,6 @@ library (urlac_typ_1p20V_3p30V_25C) {
   nom_voltage : 3.3;
   default_max_transition : 2.5;
   default_cell_leakage_power : 0;
-  default_fanout_load : 0;
   default_inout_pin_cap : 0;
   default_input_pin_cap : 0;
   default_output_pin_cap : 0;
@@ -90,6 +89,7 @@ library (urlac_typ_1p20V_3p30V_25C) {
       capacitance : 0.00405397;
       rise_capacitance : 0.00405397;
       fall_capacitance : 0.00405358;
+      fanout_load : 0;
     }
     pin (Y) {
       direction : output;
@@ -292,6 +292,7 @@ library (urlac_typ_1p20V_3p30V_25C) {
       capacitance : 0.00723258;
       rise_capacitance : 0.00713272;
       fall_capacitance : 0.00723258;
+      fanout_load : 0;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -473,6 +474,7 @@ library (urlac_typ_1p20V_3p30V_25C) {
       capacitance : 0.108041;
       rise_capacitance : 0.108;
       fall_capacitance : 0.108041;
+      fanout_load : 0;
     }
     pin (Y) {
       direction : output;

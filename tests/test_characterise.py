@@ -235,8 +235,10 @@ def test_liberty_is_written_for_every_corner(tmp_path):
     assert latch.one("pin", "D").table is not None
     kinds = {timing.attributes["timing_type"] for timing in latch.one("pin", "D").all("timing")}
     assert kinds == {"setup_falling", "hold_falling"}
-    assert library.attributes["default_fanout_load"] == "0"
-    assert latch.one("pin", "D").attributes["fanout_load"] == "1"
+    assert "default_fanout_load" not in library.attributes
+    loads = {(cell, pin.names[0]): pin.attributes["fanout_load"] for cell in ("inv_1", "wplatch", "lcbso_4")
+             for pin in library.one("cell", cell).all("pin") if pin.attributes["direction"] == "input"}
+    assert loads == {("inv_1", "A"): "0", ("wplatch", "D"): "1", ("wplatch", "CLK"): "0", ("lcbso_4", "CLK"): "0"}
     fanouts = {(cell, pin.names[0]): pin.attributes.get("max_fanout") for cell in ("inv_1", "tiehl", "wplatch", "lcbso_4")
                for pin in library.one("cell", cell).all("pin") if pin.attributes["direction"] == "output"}
     assert fanouts == {("inv_1", "Y"): str(BOUNDS["inv_1"]), ("tiehl", "HI"): "0", ("tiehl", "LO"): "0", ("wplatch", "Q"): "0",

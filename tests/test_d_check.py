@@ -10,7 +10,6 @@ from block import d_check
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "block"
 LIBERTY = d_check.committed_liberty(d_check.RULES)
-ODB = ROOT / "build" / "block" / "bank.odb"
 
 
 def check(capsys, *arguments):
@@ -96,6 +95,20 @@ def test_missing_liberty_fails(tmp_path, capsys):
     status, lines = check(capsys, "--netlist", CASES / "d_at_bound.v", "--liberty", tmp_path / "none.lib", "--out", tmp_path)
     assert status == 1
     assert lines[-1] == f"d_check: FAIL there is no Liberty {tmp_path / 'none.lib'}"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("fanout_load : 0;", "", "gives inv_1 A no fanout_load and has no default_fanout_load"),
+    ("fanout_load : 0;", "fanout_load : 1;", "inv_1 A has a fanout_load of 1, but must have 0"),
+    ("fanout_load : 1;", "fanout_load : 2;", "wplatch D has a fanout_load of 2"),
+    ("max_fanout : 0;", "", "gives tiehl HI no max_fanout"),
+])
+def test_liberty_without_the_fanout_attributes_fails(tmp_path, old, new, message):
+    text = LIBERTY[0].read_text()
+    assert old in text
+    path = tmp_path / LIBERTY[0].name
+    path.write_text(text.replace(old, new, 1))
+    refused(re.escape(message), d_check.check_liberty, path)
 
 
 # Violator report
@@ -272,7 +285,6 @@ def test_missing_odb_fails(tmp_path, capsys):
     assert lines[-1] == f"d_check: FAIL there is no routed bank {tmp_path / 'none.odb'}; run make block"
 
 
-@pytest.mark.skipif(not ODB.is_file(), reason="build/block/bank.odb is missing; make block routes the bank")
 def test_routed_bank_passes(tmp_path, capsys):
     status, lines = check(capsys, "--out", tmp_path)
     assert status == 0, lines[-1]

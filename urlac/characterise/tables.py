@@ -178,7 +178,7 @@ def cells(results, grids, limits, bounds):
                   "constraints": {"setup_falling": {edge: {"values": constraint(results, f"wplatch.setup.{edge}", 3), "index_2": slews[edge]}
                                                     for edge in ("rise", "fall")},
                                   "hold_falling": {edge: {"values": constraint(results, f"wplatch.hold.{edge}", 3)} for edge in ("rise", "fall")}}},
-            "CLK": {"power": "VDDL", "clock": True,
+            "CLK": {"power": "VDDL", "clock": True, "fanout_load": 0,
                     "rise": max(charge(results, f"wplatch.CLK.D{level}", "CLK_rise", vddl) for level in (0, 1)),
                     "fall": max(charge(results, f"wplatch.CLK.D{level}", "CLK_fall", vddl) for level in (0, 1)),
                     "power_when": {"!D&!Q": pin_energy(results, "wplatch.CLK.D0", "CLK"), "D&Q": pin_energy(results, "wplatch.CLK.D1", "CLK")},
@@ -200,7 +200,7 @@ def inverting(results, grids, limits, cell, pin, power, fanout):
     return {
         "area": area(cell), "load": grids["cells"][cell]["load"],
         "leakage": leakage(results, cell),
-        "inputs": {pin: {"power": power, "rise": charge(results, f"{job}.charge", f"{pin}_rise", swing),
+        "inputs": {pin: {"power": power, "fanout_load": 0, "rise": charge(results, f"{job}.charge", f"{pin}_rise", swing),
                          "fall": charge(results, f"{job}.charge", f"{pin}_fall", swing)}},
         "outputs": {"Y": {"power": "VDDH", "function": f"!{pin}", "max_capacitance": limits[cell], "max_fanout": fanout,
                           "arcs": {pin: arc(results, grids, cell, job, ARCS[job], "negative_unate", "combinational")}}},
