@@ -143,9 +143,16 @@ The bank's earlier netlist, 64 inv_1 drivers before wplatch was drawn, was place
 
 A 24 um core of 5 rows did not reach routing, because global placement refused it at 102.5 % utilisation with its 13 taps. So at this size the rows fill before the routing does, and no pin went unreached in any probe.
 
+D pins
+------
+
+The generator drives every D pin of wplatch from its own inv_1, one pin under inv_1's D-pin bound of 2. ``make check`` runs ``python3 block/d_check.py`` on the routed bank (``make d-check`` runs it alone). The check writes the routed netlist without the tap and filler cells, extracts the routed wires with the kit's OpenRCX rules, and runs OpenSTA's max_fanout check with each corner's Liberty and ``set_max_fanout 0 [all_inputs]``. Because only wplatch's D has a ``fanout_load`` (1) and every output has a ``max_fanout`` (the bound, or 0 below inv_1's strength), a violator is a driver past its bound, a D pin on an input port, or a D pin on a weak output such as wplatch's Q. The check also divides each D net's extracted capacitance by its D pins, and that wire must not exceed the 5 fF that the bound was found with (``d_bound.wire`` in ``rules/characterise.yaml``). On the routed bank of 2026-12-20 it found no violator at any corner and at most 4.10 fF on one D pin (``written[6]``).
+
+The planted netlists in ``tests/cases/block/`` each fail it: ``d_past_bound.v`` puts three D pins on one inv_1, ``d_from_port.v`` feeds a D pin from an input port and ``d_from_q.v`` from another latch's Q, while ``d_at_bound.v``, with two pins on one inv_1, passes (``tests/test_d_check.py``). The check fails on any line from OpenSTA that it does not understand, and on a Liberty file in which an input other than wplatch's D has a ``fanout_load`` other than 0 or an output has no ``max_fanout``.
+
 What is not checked
 -------------------
 
-``signoff``'s routed check judges DRC and LVS only. The block's timing, antennas and density are not checked there. The flow prints OpenROAD's antenna count but does not stop on it, and the block is not timed yet. The Liberty files exist, but the OpenSTA run on the routed bank is not written (``plan:block:timing``). The generator drives every D pin of wplatch from its own inv_1, but no check on the routed netlist confirms that a D pin's driver is inv_1 or stronger, nor bounds the D pins of one driver (``plan:block:d_driver_check``).
+``signoff``'s routed check judges DRC and LVS only. The block's timing, antennas and density are not checked there. The flow prints OpenROAD's antenna count but does not stop on it, and the block is not timed yet. The Liberty files exist, but the OpenSTA run on the routed bank is not written (``plan:block:timing``).
 
 The fault ``vddl_strap_block`` (``tests/faults/vddl_strap_block.patch``) drops a via stack from the first VDDL stripe onto a VDDH rail in ``block/power.tcl``, and ``signoff``'s faults check shows that the routed LVS then fails with VDDH and VDDL shorted.

@@ -118,9 +118,31 @@ On two cores the wplatch part of the script takes 96 s for 10 write-margin runs 
 
 The output inverter is deliberately slow (0.8 and 0.9 um gates). The loop from CLK through Q and inv_1 back to D sets the long end of the toggle window, and with the 0.4 and 0.45 um gates of inv_1 the window at the typical corner shrank to 0.05 ns (``tests/cases/sizing/fast_output_stage.yaml``). Q is therefore a weak output, and you should buffer it before a long wire.
 
-You must drive D from inv_1 or a stronger cell, and one inv_1 may drive only a bounded number of D pins. A schematic run of the plan's example sizing (``tests/cases/second_review/d_fanout_tt.sp`` and ``d_fanout_ss_125.sp``) shows why: one inv_1 writes one latch in 1.05 ns at tt and 1.99 ns at ss, 125 °C, two latches in 2.03 ns and 10.4 ns, and four latches not at all, because D stalls at 318 mV (tt) and 239 mV (ss). The bound for this sizing is not set yet (``plan:review:d_pins_per_driver``). Once it is, setup will be measured with that many latches writing together, and the bound goes into Liberty, into this page and into the block's netlist check.
+You must drive D from inv_1 or a stronger cell, and one driver may write only a bounded number of D pins, because every open latch on the net sinks its storage PMOS current into it. The D-pin bound is the most D pins that a driver writes within a 5 ns clock pulse at the slow corner and at both cold write points, with 5 fF of wire on each pin (``doc/liberty.rst``, run of 2026-12-20):
 
-Liberty gives D the capacitance of the transparent state, 17.9 fF rising and 20.4 fF falling at the typical corner, about 3.5 times the 5.5 fF it has with CLK low, and takes its setup and minimum pulse width with inv_1 on D (``doc/liberty.rst``). Time your paths with those figures rather than with a ramp on D.
+.. list-table::
+   :header-rows: 1
+
+   * - Driver
+     - D-pin bound
+     - Set at
+     - Shortest pulse at the bound (ss, -40 °C)
+   * - inv_1
+     - 2
+     - ss, -40 °C (3 pins leave D at 0.119 V and write nothing)
+     - 2.44 ns
+   * - lcbso_4
+     - 8 (every count tried writes)
+     - none of the points
+     - 2.44 ns
+   * - wplatch Q, tiehl HI and LO
+     - 0
+     - weaker than inv_1
+     -
+
+Liberty carries the bound as ``max_fanout`` on each output, with ``fanout_load`` 1 on wplatch's D and 0 on every other input, so your STA tool's max_fanout check enforces it. Drive D from a cell, never straight from an input of your block, and give ``set_max_fanout 0 [all_inputs]`` so that the check flags such a pin. The register bank passes this check after routing (``doc/block.rst``).
+
+Liberty gives D the capacitance of the transparent state, 17.9 fF rising and 20.4 fF falling at the typical corner, about 3.5 times the 5.5 fF it has with CLK low, and takes its setup and minimum pulse width with inv_1 at its bound on D (``doc/liberty.rst``). Time your paths with those figures rather than with a ramp on D.
 
 The toggle rate and the lowest VDDL of the extracted cell, with the pulse windows behind them, are in ``doc/use_cases.rst``. Every figure that a specification row reads from the toggle bench is measured with Q fed back to D through exactly one inv_1. Delay added in the feedback lengthens the longest pulse that toggles once and can open a window that the specified loop does not have. A loop with buf_2 cells in it may be reported, but only as a separate figure that gates nothing and names the number of buf_2 cells.
 

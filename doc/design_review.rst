@@ -33,7 +33,7 @@ Runs named below are ``make check`` on the checkout of this commit (2026-12-19, 
      - wplatch's D is a ratioed pass-transistor input, so ramp-driven characterisation is optimistic and D's capacitance depends on the clock state.
      - high
      - Liberty gives D the worse of its two clock states for each edge, which is the transparent state (17.9 fF rising and 20.4 fF falling at typ, against 5.5 fF with CLK low). Setup and the minimum pulse width are taken with the extracted inv_1 driving D and declared under ``[models] differs``. Hold is taken with a ramp on D, the strongest driver, which disturbs the held value soonest, and ``signoff`` simulates it again.
-     - ``tests/test_d_capacitance.py`` measures D in both clock states and on both edges on the extracted netlist at the three corners, and Liberty matches the worst within 5 %; the planted case ``tests/cases/characterise/wplatch_d_closed.lib``, which holds the CLK-low value, fails. ``tests/test_setup_inv_1.py`` simulates setup again at the slow corner with inv_1 on D (1.457 and 1.348 ns against Liberty's 1.473 and 1.367 ns), and ``tests/test_pulse_inv_1.py`` does the same for the pulse width at typ. The bound on D pins for each driver is still open (``plan:review:d_pins_per_driver``).
+     - ``tests/test_d_capacitance.py`` measures D in both clock states and on both edges on the extracted netlist at the three corners, and Liberty matches the worst within 5 %; the planted case ``tests/cases/characterise/wplatch_d_closed.lib``, which holds the CLK-low value, fails. ``tests/test_setup_inv_1.py`` simulates setup again at the slow corner with inv_1 at its D-pin bound on D (1.454 and 1.824 ns against Liberty's 1.452 and 1.839 ns), and ``tests/test_pulse_inv_1.py`` does the same for the pulse width at typ (1.103 ns against 1.122 ns). The bound itself is finding 10.
    * - 5
      - lcbso_4's output NMOS on the 1.2 V clock is about ten times weaker than on 3.3 V, so it must be wide, loads the clock and fights the output PMOS.
      - medium
@@ -75,7 +75,7 @@ A second review of the plan raised four cases by reading it, with nothing simula
    * - 2
      - One inv_1 may drive any number of wplatch D pins, though each sinks its storage PMOS current into it.
      - Holds. One inv_1 writes one latch, writes two slowly (2.03 ns at tt, 10.4 ns at ss, 125 °C), and never writes four, with D stalled at 318 mV and 239 mV.
-     - A bound on D pins for each driver strength, with setup measured at that bound, in Liberty, the datasheet and the block check. Not built yet (``plan:review:d_pins_per_driver``).
+     - A bound on D pins for each driver strength, with setup measured at that bound, in Liberty, the datasheet and the block check. Built: inv_1's bound is 2 on the extracted cells (findings 10 to 12 below).
    * - 3
      - lcbso_4 is called a buffer, but the circuit described inverts the clock.
      - Holds. The output is 0 V while the input is at 1.2 V.
@@ -98,6 +98,18 @@ The review of the work after the first landings read the plan and the four issue
      - Failing case
      - Fix
      - Covered by
+   * - 10
+     - "The most D pins one driver can write" has no time limit. At sf, -40 °C, 3.795/1.02 V one inv_1 writes 3 pins in 4 to 5 ns and never 4, and at ss, 125 °C 8 pins still write, so a bound of 3 passes STA but misses the 5 ns high phase of 100 MHz at ss, -40 °C (schematic probes).
+     - The bound is the most pins written within a 5 ns pulse at the slow corner and at both cold points, and Liberty's setup and pulse width are taken at the bound.
+     - ``python3 -m urlac.characterise.bound`` writes both values into 1, 2 and more pins, each with 5 fF of wire, on the extracted cells and takes the least over the three points. On the run of 2026-12-20 inv_1 writes 6 pins at slow, 3 at sf and 2 at ss, -40 °C, so its bound is 2, and ``rules/d_bound.yaml`` holds it; ``make check`` searches again and ``signoff``'s rebuilt check holds the record to the new search. ``tests/test_d_bound.py`` stops the search at the first pin count that fails, takes the least of two unequal points in both orders, and fails on a missing netlist, a netlist with other ports, a missing Q or an unparsed result. ``benches/d_bound_second.py``, written apart from the search, writes 2 pins and not 3 within 5 ns at ss, -40 °C, and 2 pins with a pulse 30 ps above the search's 2.44 ns and not 30 ps below it. ``tests/test_setup_inv_1.py`` and ``tests/test_pulse_inv_1.py`` simulate setup and the pulse width at the bound again (finding 4).
+   * - 11
+     - The setup table can't be indexed at 0.05 or 2.5 ns of slew at D while inv_1 drives it: over input slews of 0.05 to 2.5 ns inv_1 gives D slews of only 0.15 to 0.57 ns at typ.
+     - The setup table's D axis gets its own index, the D-pin slews that inv_1 at its bound makes at the grid's three input slews, for each corner and edge.
+     - The characteriser measures D's 20 to 80 % times with inv_1 at its bound into open latches and writes them as each setup table's own ``index_2`` (0.40 to 0.67 ns rising and 0.13 to 0.54 ns falling at typ, ``doc/liberty.rst``). ``tests/test_d_slew.py`` measures every index value again with ``benches/d_slew.py`` at every corner and holds it within 5 %, and fails a value just past 5 % either way, swapped edges, and a table without its own index or with a short or garbled one.
+   * - 12
+     - With ``default_fanout_load 1`` in every Liberty file, an inv_1 at its bound that also drives one inv_1 input is flagged, and a D pin fed from a bank input port or from another wplatch's Q is never checked, because only a net whose driver has a limit is checked.
+     - ``default_fanout_load 0``, ``fanout_load 1`` on wplatch's D, ``max_fanout`` on every output (0 for outputs weaker than inv_1), and ``set_max_fanout 0 [all_inputs]`` in the check.
+     - Each Liberty file now carries these, except that every input states its own ``fanout_load`` (1 on D, 0 elsewhere) in place of a library default of 0: OpenSTA warns on a ``default_fanout_load`` of 0.0, ``signoff``'s liberty check counts that warning as a complaint, and OpenSTA reads the pins' own values the same way. ``tests/test_characterise.py`` checks them on every pin. ``make check`` runs ``block/d_check.py``: OpenSTA's max_fanout check on the routed bank at each corner, and each D net's wire per D pin against the 5 fF the bound was found with. The routed bank passes (at most 4.10 fF per D pin). ``tests/test_d_check.py`` fails the planted banks ``d_past_bound.v`` (three pins on one inv_1), ``d_from_port.v`` and ``d_from_q.v``, passes ``d_at_bound.v``, and fails a Liberty without the attributes, a missing netlist or Liberty, an sta line it does not understand, and SPEF cases just past the wire and garbled.
    * - 13
      - wplatch's windows run from under 0.4 ns (ff, schematic) to about 2 ns (slow, extracted, low VDDL), so one fixed pulse grid fine enough for every window costs hours a corner, and a figure set by one grid point moves with the grid.
      - A coarse scan finds one pulse that toggles, each window edge is bisected to 10 ps, fmax is the highest listed rate with a window of at least 20 ps, the clock edge is stated (0.15 ns from 20 to 80 %), and the bench bounds its own runs.

@@ -51,7 +51,10 @@ Delays are taken at 50 % of each pin's own swing, and slews between 20 % and 80 
    * - internal energy of an input that leaves the output still
      - 5
      - input slew
-   * - setup, hold and minimum pulse width of wplatch
+   * - setup of wplatch
+     - 3 by 3
+     - CLK slew 0.05, 0.4 and 2.5 ns, by the slew at D (its own index in each table, see below)
+   * - hold and minimum pulse width of wplatch
      - 3 by 3
      - slews 0.05, 0.4 and 2.5 ns of both pins
    * - leakage
@@ -65,9 +68,27 @@ wplatch
 
 wplatch has a CLK-to-Q arc (``rising_edge``, Q follows D as the latch opens), a D-to-Q arc while the latch is open (``combinational``, positive unate), setup and hold of D on the falling clock edge, and the minimum width of the high clock pulse. For the minimum pulse width, index_1 is the slew of the closing (falling) clock edge and index_2 that of the opening edge. A pulse is never shorter than half the sum of its two edges.
 
-D is a ratioed input: while CLK is high it drives the storage node S through MN3 against the storage PMOS. Its capacitance is therefore about 3.5 times larger in the transparent state than with CLK low, and D's ``rise_capacitance`` and ``fall_capacitance`` give the worse of the two states for each edge. A ramp from an ideal source also writes the latch sooner than any real driver. Setup and the minimum pulse width are therefore taken with inv_1, the weakest driver allowed on D, driving D from its extracted netlist. The constrained slew of the setup table is the slew at inv_1's input, and setup runs from D's 50 % crossing at the wplatch pin to the clock's 50 % crossing. Hold is taken with a ramp on D, because a strong driver disturbs the held value soonest. Each constraint is the least passing value of a bisection: the new value must end past 90 % of its swing on Q for setup and pulse width, and for hold the old value on Q must not move by more than 10 % of VDDH.
+D is a ratioed input: while CLK is high it drives the storage node S through MN3 against the storage PMOS. Its capacitance is therefore about 3.5 times larger in the transparent state than with CLK low, and D's ``rise_capacitance`` and ``fall_capacitance`` give the worse of the two states for each edge. A ramp from an ideal source also writes the latch sooner than any real driver. Setup and the minimum pulse width are therefore taken with inv_1, the weakest driver allowed on D, at its D-pin bound: one extracted inv_1 drives two wplatch D pins and 10 fF of wire (the next section). Setup runs from D's 50 % crossing at the wplatch pin to the clock's 50 % crossing.
 
-At the second slew and load of each table (input slew 0.15 ns, wplatch load 0.01 pF; constraints at 0.4 ns on both pins), the files give:
+The setup tables are indexed by the slew at D, as ``constrained_pin_transition`` means, but inv_1 at its bound can't make a slew of 0.05 or 2.5 ns there. Each ``rise_constraint`` and ``fall_constraint`` of ``setup_falling`` therefore carries its own ``index_2``: the 20 to 80 % times of D that inv_1 at its bound makes, into open latches, from input slews of 0.05, 0.4 and 2.5 ns at that corner and edge. Your tool extrapolates a D slew outside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setup D index (ns)
+     - typ
+     - slow
+     - fast
+   * - D rising
+     - 0.403, 0.420, 0.668
+     - 0.489, 0.502, 0.868
+     - 0.306, 0.320, 0.476
+   * - D falling
+     - 0.132, 0.195, 0.539
+     - 0.190, 0.234, 0.610
+     - 0.103, 0.173, 0.507 Hold is taken with a ramp on D, because a strong driver disturbs the held value soonest. Each constraint is the least passing value of a bisection: the new value must end past 90 % of its swing on Q for setup and pulse width, and for hold the old value on Q must not move by more than 10 % of VDDH.
+
+At the second slew and load of each table (input slew 0.15 ns, wplatch load 0.01 pF; constraints at 0.4 ns on both pins, and setup at the D slew that a 0.4 ns input slew gives), the files give:
 
 .. list-table::
    :header-rows: 1
@@ -85,17 +106,17 @@ At the second slew and load of each table (input slew 0.15 ns, wplatch load 0.01
      - 1.43 / 3.62
      - 0.39 / 1.53
    * - setup, D rising / falling (ns)
-     - 0.77 / 0.83
-     - 1.47 / 1.37
-     - 0.49 / 0.55
+     - 0.74 / 1.07
+     - 1.45 / 1.84
+     - 0.43 / 0.69
    * - hold, D rising / falling (ns)
      - -0.47 / -0.91
      - -0.87 / -1.29
      - -0.26 / -0.66
    * - minimum CLK pulse (ns)
-     - 0.96
-     - 1.66
-     - 0.68
+     - 1.12
+     - 1.85
+     - 0.74
    * - D rise / fall capacitance (fF)
      - 17.9 / 20.4
      - 17.3 / 19.7
@@ -115,7 +136,37 @@ At the second slew and load of each table (input slew 0.15 ns, wplatch load 0.01
 
 Q falls much later than it rises, because the storage PMOS (0.3/2.0 um) slowly raises SB after a write of 0, and the weak output NMOS (0.3/0.9 um) then pulls Q down. At the same point, the kit's thin-oxide ``sg13g2_dlhq_1`` at 1.2 V and 25 °C gives 0.23 ns from GATE to Q on both edges, with 2.3 fF on D and 368.5 pW of leakage, in 30.84 um² against wplatch's 58.06 um². inv_1 gives 0.109 ns rise and 0.093 ns fall into 0.01 pF at typ, with 4.1 fF on A and a ``max_capacitance`` of 0.225 pF, against 0.088 and 0.085 ns for the kit's ``sg13g2_inv_1``.
 
-The table above was read from the files written by ``make characterise`` on 2026-12-20.
+The table above was read from the files written by ``make characterise`` on 2026-12-20. With one latch on inv_1, before the bound, setup was 0.83 ns for a falling D and the pulse 0.96 ns at typ, so the second latch on D costs 0.24 and 0.16 ns.
+
+D-pin bound
+-----------
+
+Every open latch on a D net sinks its storage PMOS current into the driver while a 0 is written, so D stalls above 0 V and one driver can write only a few D pins. The D-pin bound of a driver is the most wplatch D pins it writes, first a 0 and then a 1, with a clock pulse of 5 ns, the high phase of the specification's 100 MHz. It is searched at the slow corner and at both cold write points of ``rules/sizing_search.yaml`` (sf and ss at -40 °C, VDDH 3.795 V, VDDL 1.02 V), and the bound is the least over the three. Each D pin carries 5 fF of wire, more than the 4.10 fF of the worst D net in the routed bank. D settles before the clock opens, the clock edges take 0.15 ns from 20 to 80 %, and a write must leave every Q past 10 % or 90 % of VDDH 15 ns after the clock closes. ``python3 -m urlac.characterise.bound`` tries 1, 2 and more pins up to 8 on the extracted cells and writes ``rules/d_bound.yaml``. The run of 2026-12-20 (98 transients in 145 s on four workers) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver
+     - Pins written at slow
+     - at sf, -40 °C
+     - at ss, -40 °C
+     - Bound (``max_fanout``)
+   * - inv_1
+     - 6
+     - 3
+     - 2
+     - 2
+   * - lcbso_4
+     - 8 (every count tried)
+     - 8
+     - 8
+     - 8
+
+One pin past its bound, inv_1 leaves D at 0.119 V at the end of the pulse at ss, -40 °C (3 pins), 0.165 V at sf, -40 °C (4 pins) and 0.243 V at slow (7 pins), and no latch is written. lcbso_4 wrote all 8 pins at every point, so 8 is a floor of its bound rather than a measured limit.
+
+The cold points are not Liberty corners, so the clock pulse that the bound needs there is given here. At its bound of 2 pins inv_1 writes both values with a pulse of 2.44 ns at ss, -40 °C, 1.95 ns at sf, -40 °C and 1.61 ns at slow (0.15 ns edges, found to 10 ps). lcbso_4 at 8 pins needs 2.44, 1.95 and 1.39 ns. If your part must write at the cold points with a driver at its bound, give the clock a high phase of at least 2.44 ns.
+
+Each Liberty file gives wplatch's D a ``fanout_load`` of 1 and every other input its own ``fanout_load`` of 0, and every output a ``max_fanout``: the bound for inv_1's Y and lcbso_4's Y, and 0 for wplatch's Q and tiehl's HI and LO, which are weaker than inv_1 and must drive no D pin. Your STA tool's max_fanout check then counts exactly the D pins of each net against the bound of its driver. Add ``set_max_fanout 0 [all_inputs]`` to your constraints, so that a D pin fed straight from an input of your block is flagged as well. OpenSTA counts an output port as no fanout load, so a latch's Q on an output port passes. The files state no ``default_fanout_load``, because OpenSTA warns on a default of 0.0 and ``signoff``'s liberty check counts that warning as a complaint. Every input states its own value instead, so no tool falls back on a default.
 
 lcbso_4
 -------
@@ -162,18 +213,18 @@ Verilog models
 Rebuilding
 ----------
 
-``make lib`` characterises the extracted cells at the three corners, copies the Liberty files into ``lib/`` and writes the models' ``specify`` blocks from them. It does not read the committed files first, so it also serves a cell that has no entry in them yet. Run it after you change a cell, its sizing or the grids, and commit ``lib/`` and ``cells/*.v``. ``make check`` characterises again into ``build/lib`` and ``signoff``'s rebuilt check holds the committed files to it (figures within 1 % or 0.5 ps, and the models exactly).
+``make lib`` characterises the extracted cells at the three corners, copies the Liberty files into ``lib/`` and writes the models' ``specify`` blocks from them. It does not read the committed files first, so it also serves a cell that has no entry in them yet. Run it after you change a cell, its sizing or the grids, and commit ``lib/`` and ``cells/*.v``. The characteriser reads each driver's D-pin bound from the committed ``rules/d_bound.yaml``, so after a change to wplatch, inv_1 or lcbso_4 you first run ``python3 -m urlac.characterise.bound --out rules/d_bound.yaml --runs build/bound --jobs 4`` and then ``make lib``. ``make check`` searches the bound again into ``build/rules`` (``make bound``) and characterises again into ``build/lib`` and ``signoff``'s rebuilt check holds the committed files to it (figures within 1 % or 0.5 ps, and the models and the bound's record exactly).
 
-Each table is one ngspice process with one thread, which loops over the table's points with ``alterparam`` in its own folder under ``build/char/``. The 60 processes run in a fixed order on as many workers as the machine has cores. A setup, hold or pulse-width search starts each row from a wide bracket with 8 bisection steps, and each later point from a bracket of 0.4 ns either side of its neighbour with 5 steps. A bracket that does not hold the limit is widened up to twice each way, and a search that still fails stops the run. The grids plan at most 2,298 transients over the three corners, under the library's bound of 2,500 that ``tests/test_characterise.py`` holds, and a run uses 1,569 (``make check`` of 2026-12-20). lcbso_4 adds 78 of them, 25 for its arc and one for its CLK charge at each corner.
+Each table is one ngspice process with one thread, which loops over the table's points with ``alterparam`` in its own folder under ``build/char/``. The 63 processes run in a fixed order on as many workers as the machine has cores. A setup, hold or pulse-width search starts each row from a wide bracket with 8 bisection steps, and each later point from a bracket of 0.4 ns either side of its neighbour with 5 steps. A bracket that does not hold the limit is widened up to twice each way, and a search that still fails stops the run. The grids plan at most 2,307 transients over the three corners and the D-pin bound's search at most 108, 2,415 together, under the library's bound of 2,500 that ``tests/test_characterise.py`` holds. A run used 1,587 and the search 98 (``python3 -m urlac.characterise`` on six workers and the search on four, 2026-12-20). lcbso_4 adds 78 of the 1,587, 25 for its arc and one for its CLK charge at each corner, and the D slews of inv_1 at its bound add 3 a corner. The search plans 8 pin counts and a 10-step pulse search for each driver at each of its three points.
 
 On two cores the characterisation of all three corners took 337 s (stage characterise of ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit ea0fce7 beside a copy of shared/, 2026-12-20), against the plan's budget of 15 minutes. lcbso_4's three arc tables are the longest processes, and a timed run of every process on six cores put 159 of the 663 CPU seconds in lcbso_4's and 497 in wplatch's. In the same CI run ``make check`` took 899 s, of which the sizing took 138 s, the unit tests 220 s, over their line of 3 minutes, and ``signoff run`` 184 s.
 
 Checks
 ------
 
-``signoff``'s logic, liberty and arcs checks pass for inv_1, tiehl, wplatch and lcbso_4 at all three corners. OpenSTA and Yosys read the files without a warning. ``signoff`` simulates delays, slews, hold, capacitance, energy and leakage again with its own ramps. It does not compare setup and the minimum pulse width, which are declared under ``[models] differs`` in ``signoff/urlac.toml`` because they are taken with inv_1 on D.
+``signoff``'s logic, liberty and arcs checks pass for inv_1, tiehl, wplatch and lcbso_4 at all three corners. OpenSTA and Yosys read the files without a warning. ``signoff`` simulates delays, slews, hold, capacitance, energy and leakage again with its own ramps. It does not compare setup and the minimum pulse width, which are declared under ``[models] differs`` in ``signoff/urlac.toml`` because they are taken with inv_1 at its bound on D.
 
-The figures that ``signoff`` does not simulate again are each compared at one point with a second simulation, written apart from the characteriser in ``benches/`` and run by the unit tests on the extracted cells. The run of 2026-12-20 (``python3 -m pytest tests``) gave:
+The figures that ``signoff`` does not simulate again are each compared at one point with a second simulation, written apart from the characteriser in ``benches/`` and run by the unit tests on the extracted cells. The runs of 2026-12-20 (``python3 -m pytest tests``, and each bench run alone for the rows of the D-pin bound) gave:
 
 .. list-table::
    :header-rows: 1
@@ -183,16 +234,26 @@ The figures that ``signoff`` does not simulate again are each compared at one po
      - Liberty
      - Second simulation
      - Bound
-   * - wplatch setup, D rising / falling, inv_1 on D (``tests/test_setup_inv_1.py``)
-     - slow, 0.4 ns on both pins
-     - 1.473 / 1.367 ns
-     - 1.457 / 1.348 ns
+   * - wplatch setup, D rising / falling, inv_1 at its bound on D (``tests/test_setup_inv_1.py``)
+     - slow, 0.4 ns on CLK and on inv_1's input
+     - 1.452 / 1.839 ns
+     - 1.454 / 1.824 ns
      - 5 %
-   * - wplatch minimum CLK pulse, inv_1 on D, the longer of the two writes (``tests/test_pulse_inv_1.py``)
+   * - wplatch minimum CLK pulse, inv_1 at its bound on D, the longer of the two writes (``tests/test_pulse_inv_1.py``)
      - typ, 0.4 ns on both edges
-     - 0.960 ns
-     - 0.952 ns
+     - 1.122 ns
+     - 1.103 ns (writing 0; 0.957 ns writing 1)
      - 5 %
+   * - setup D index, each value, rising and falling (``tests/test_d_slew.py``)
+     - every corner, input slews 0.05, 0.4 and 2.5 ns
+     - the table above
+     - the same to the third digit at slow (0.4886, 0.5022, 0.8674 ns rising)
+     - 5 %
+   * - inv_1's D-pin bound, and its shortest pulse (``tests/test_d_bound.py``, ``benches/d_bound_second.py``)
+     - ss, -40 °C, 3.795 / 1.02 V
+     - 2 pins write in 5 ns and 3 do not; 2.44 ns
+     - the same; 2 pins write with 2.47 ns and not with 2.41 ns
+     - whole pins; 30 ps either side
    * - wplatch D rise / fall capacitance, worst of both clock states (``tests/test_d_capacitance.py``)
      - typ
      - 17.95 / 20.44 fF
