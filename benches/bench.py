@@ -227,6 +227,15 @@ def pin(group, cell, name):
     return one(one(group, "cell", cell), "pin", name)
 
 
+def timing(library, cell, pin_name, kind):
+    """The one timing group of a pin with that timing_type."""
+    group = pin(library, cell, pin_name)
+    found = [entry for entry in group.all("timing") if entry.attributes.get("timing_type") == kind]
+    if len(found) != 1:
+        raise BenchError(f"{cell} {pin_name} holds {len(found)} {kind} timing groups, not one")
+    return found[0]
+
+
 def table(group, kind):
     """The rows of a Liberty table group as a numpy array."""
     try:

@@ -54,13 +54,10 @@ def measure(where, folder, netlists=bench.EXTRACTED, bound=None):
 def stated(path):
     """{edge: index_2 of wplatch D's setup_falling table}, the D-pin slews that Liberty indexes."""
     library = bench.library(path)
-    group = bench.pin(library, "wplatch", "D")
-    timings = [timing for timing in group.all("timing") if timing.attributes.get("timing_type") == "setup_falling"]
-    if len(timings) != 1:
-        raise BenchError(f"wplatch D holds {len(timings)} setup_falling timing groups, not one")
+    setup = bench.timing(library, "wplatch", "D", "setup_falling")
     found = {}
     for edge in EDGES:
-        entry = bench.one(timings[0], f"{edge}_constraint")
+        entry = bench.one(setup, f"{edge}_constraint")
         if "index_2" not in entry.attributes:
             raise BenchError(f"setup_falling {edge}_constraint has no index_2 of its own")
         found[edge] = bench.numbers(entry.attributes["index_2"], f"setup_falling {edge}_constraint index_2")

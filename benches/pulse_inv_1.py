@@ -70,12 +70,9 @@ def measure(where, value, folder, netlists=bench.EXTRACTED, log=None):
 def stated(path):
     """Liberty's minimum high pulse of wplatch CLK at the table point."""
     library = bench.library(path)
-    group = bench.pin(library, "wplatch", "CLK")
-    timings = [timing for timing in group.all("timing") if timing.attributes.get("timing_type") == "min_pulse_width"]
-    if len(timings) != 1:
-        raise BenchError(f"wplatch CLK holds {len(timings)} min_pulse_width timing groups, not one")
-    table = bench.table(timings[0], "rise_constraint")
-    template = bench.one(library, "lu_table_template", bench.one(timings[0], "rise_constraint").names[0])
+    pulse = bench.timing(library, "wplatch", "CLK", "min_pulse_width")
+    table = bench.table(pulse, "rise_constraint")
+    template = bench.one(library, "lu_table_template", bench.one(pulse, "rise_constraint").names[0])
     slews = [bench.numbers(template.attributes.get(key, ""), f"{key} of {template.names[0]}")[POINT[n]]
              for n, key in enumerate(("index_1", "index_2"))]
     if slews != [CLOSING, OPENING] or table.shape != (3, 3):

@@ -105,14 +105,11 @@ def measure(where, edge, folder, netlists=bench.EXTRACTED, log=None):
 def stated(path):
     """Liberty's setup_falling rise and fall constraint of wplatch D at the table point."""
     library = bench.library(path)
-    group = bench.pin(library, "wplatch", "D")
-    timings = [timing for timing in group.all("timing") if timing.attributes.get("timing_type") == "setup_falling"]
-    if len(timings) != 1:
-        raise BenchError(f"wplatch D holds {len(timings)} setup_falling timing groups, not one")
+    setup = bench.timing(library, "wplatch", "D", "setup_falling")
     found = {}
     for edge in EDGES:
-        table = bench.table(timings[0], f"{edge}_constraint")
-        template = bench.one(library, "lu_table_template", bench.one(timings[0], f"{edge}_constraint").names[0])
+        table = bench.table(setup, f"{edge}_constraint")
+        template = bench.one(library, "lu_table_template", bench.one(setup, f"{edge}_constraint").names[0])
         related = bench.numbers(template.attributes.get("index_1", ""), f"index_1 of {template.names[0]}")
         if len(related) != 3 or related[POINT[0]] != RELATED:
             raise BenchError(f"the setup table's CLK slews are {related}, not 3 with {RELATED:g} ns at {POINT[0]}")

@@ -8,12 +8,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import yaml
-
 from urlac import ngspice
 from urlac.characterise import CharacteriseError, grids
 from urlac.characterise.decks import EXTRACTED, LONGEST_STEP, OPTIONS, environment, models, ports, seconds
 from urlac.characterise.run import parse
+from urlac.rules import read_yaml
 from urlac.sizing import SizingError, load_search
 
 ROOT = grids.ROOT
@@ -153,12 +152,14 @@ def search(grid, runs, jobs, netlists=EXTRACTED, log=print):
     given = grid["d_bound"]
     where = {corner.name: corner for corner in points(grid)}
     tasks = [(driver, name) for driver in given["drivers"] for name in where]
-    count = [0]
+    done_trials = []
 
     def trial(driver, name, pins, width):
+        if len(done_trials) >= planned(grid):
+            raise CharacteriseError(f"the search would run more than the {planned(grid)} transients planned")
         done = Trial(driver, name, pins, width)
         simulate(done, where[name], given["wire"], Path(runs) / driver / name / f"{pins}_{width:.3f}", netlists)
-        count[0] += 1
+        done_trials.append(done)
         log(f"d_bound: {driver} at {name}: {pins} pins, {width:.3f} ns pulse: {'writes' if done.written else 'fails'} "
             f"(D at close {done.d_close[0]:.3f} V after 0, {done.d_close[1]:.3f} V after 1)")
         return done
@@ -199,7 +200,7 @@ def search(grid, runs, jobs, netlists=EXTRACTED, log=print):
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         for (driver, name), pulse in zip(tasks, pool.map(pulse_at, tasks)):
             result[driver]["points"][name]["pulse"] = pulse
-    return result, count[0]
+    return result, len(done_trials)
 
 
 def text(grid, result):
@@ -224,12 +225,7 @@ def text(grid, result):
 
 def read(path=RECORD, drivers=None):
     """{driver: bound} from the committed record, refusing a missing, garbled or partial one."""
-    try:
-        table = yaml.safe_load(Path(path).read_text())
-    except OSError as error:
-        raise CharacteriseError(f"the D-pin bound {path} can't be read ({error}); run python3 -m urlac.characterise.bound") from None
-    except yaml.YAMLError as error:
-        raise CharacteriseError(f"the D-pin bound {path} is garbled YAML: {error}") from None
+    table = read_yaml(path, "D-pin bound", CharacteriseError)
     if not isinstance(table, dict):
         raise CharacteriseError(f"the D-pin bound {path} holds no drivers")
     found = {}
