@@ -363,3 +363,14 @@ def test_d_pin_slews_that_do_not_rise_fail():
     results, vddh = slew_results(slews=(1e-10, 3e-10, 2e-10))
     with pytest.raises(CharacteriseError, match="do not rise with A's slew"):
         tables.d_slews(results, 3, vddh)
+
+
+@pytest.mark.parametrize("kind, copies", [("setup", 2), ("pulse", 2), ("hold", 1)])
+def test_setup_and_pulse_decks_drive_the_bound(kind, copies):
+    job = next(job for job in decks.plan(GRIDS, {"inv_1": 2, "lcbso_4": 8}) if job.name == f"wplatch.{kind}.fall")
+    latches = re.findall(r"(?m)^X\d+ d clk \S+ vddh vddl vss wplatch$", job.deck)
+    print(f"{kind}: {len(latches)} latches on D")
+    assert len(latches) == copies
+    assert ("Cwire d 0 1e-14" in job.deck) == (kind != "hold")
+    if kind == "pulse":
+        assert ".ic v(x2.s)=" in job.deck
