@@ -188,3 +188,15 @@ def test_second_simulation_of_a_bad_record_fails(tmp_path):
     path.write_text("inv_1: {bound: 2}\n")
     with pytest.raises(bench.BenchError, match="can't be read for inv_1"):
         d_bound_second.record(path)
+
+
+def test_record_text_names_what_set_each_bound():
+    result = {"inv_1": {"bound": 2, "at": "ss_m40C", "points": {
+                  "sf_m40C": {"pins": 3, "pulse": 1.954, "past": {"pins": 4, "d_close": {0: 0.1651, 1: 3.7949}}},
+                  "ss_m40C": {"pins": 2, "pulse": 2.436, "past": {"pins": 3, "d_close": {0: 0.1189, 1: 3.7951}}}}},
+              "lcbso_4": {"bound": 8, "at": None, "points": {"sf_m40C": {"pins": 8, "pulse": 1.954}}}}
+    text = bound.text(GRIDS, result)
+    print(text)
+    assert "  at: ss_m40C\n" in text and "  at: every point writes the most pins tried\n" in text
+    assert "    ss_m40C: {pins: 2, pulse_ns: 2.44, past: {pins: 3, d_close_v: [0.119, 3.795]}}\n" in text
+    assert yaml.safe_load(text)["lcbso_4"]["points"]["sf_m40C"] == {"pins": 8, "pulse_ns": 1.95}

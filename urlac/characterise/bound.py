@@ -148,7 +148,7 @@ def least_pulse(writes, shortest, longest, resolution):
 
 
 def search(grid, runs, jobs, netlists=EXTRACTED, log=print):
-    """{driver: {"bound", "at", "points": {point: {...}}}} and the transients run."""
+    """{driver: {"bound", "at", "points": {point: {...}}}} and the transients run; "at" is None where every point writes the most pins."""
     given = grid["d_bound"]
     where = {corner.name: corner for corner in points(grid)}
     tasks = [(driver, name) for driver in given["drivers"] for name in where]
@@ -184,7 +184,8 @@ def search(grid, runs, jobs, netlists=EXTRACTED, log=print):
         bound, at = least({name: found[(driver, name)][0] for name in where})
         if bound < 1:
             raise CharacteriseError(f"{driver} writes no wplatch D pin within {given['pulse']:g} ns at {at}")
-        result[driver] = {"bound": bound, "at": at, "points": {}}
+        capped = all(found[(driver, name)][0] == given["most"] for name in where)
+        result[driver] = {"bound": bound, "at": None if capped else at, "points": {}}
         for name in where:
             pins, tried = found[(driver, name)]
             entry = {"pins": pins}
@@ -211,8 +212,7 @@ def text(grid, result):
              f"wire_pf: {given['wire']:g}",
              f"most: {given['most']}"]
     for driver, found in result.items():
-        capped = all(entry["pins"] == given["most"] for entry in found["points"].values())
-        lines += [f"{driver}:", f"  bound: {found['bound']}", "  at: every point writes the most pins tried" if capped else f"  at: {found['at']}",
+        lines += [f"{driver}:", f"  bound: {found['bound']}", f"  at: {found['at'] or 'every point writes the most pins tried'}",
                   "  points:  # pins written within pulse_ns, and the shortest pulse at the bound; past: D at each close with one pin more"]
         for name, entry in found["points"].items():
             line = f"    {name}: {{pins: {entry['pins']}, pulse_ns: {entry['pulse']:.2f}"
@@ -259,7 +259,7 @@ def main(argv=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text(grid, result))
     for driver, found in result.items():
-        print(f"d_bound: {driver} writes at most {found['bound']} D pins, set at {found['at']}")
+        print(f"d_bound: {driver} writes at most {found['bound']} D pins, set at {found['at'] or 'none of the points, the most tried'}")
     print(f"d_bound: {count} transients in {time.time() - start:.0f} s; wrote {out}")
     return 0
 
