@@ -217,7 +217,7 @@ Rebuilding
 
 Each table is one ngspice process with one thread, which loops over the table's points with ``alterparam`` in its own folder under ``build/char/``. The 63 processes run in a fixed order on as many workers as the machine has cores. A setup, hold or pulse-width search starts each row from a wide bracket with 8 bisection steps, and each later point from a bracket of 0.4 ns either side of its neighbour with 5 steps. A bracket that does not hold the limit is widened up to twice each way, and a search that still fails stops the run. The grids plan at most 2,307 transients over the three corners and the D-pin bound's search at most 108, 2,415 together, under the library's bound of 2,500 that ``tests/test_characterise.py`` holds. A run used 1,587 and the search 98 (``python3 -m urlac.characterise`` on six workers and the search on four, 2026-12-20). lcbso_4 adds 78 of the 1,587, 25 for its arc and one for its CLK charge at each corner, and the D slews of inv_1 at its bound add 3 a corner. The search plans 8 pin counts and a 10-step pulse search for each driver at each of its three points.
 
-On two cores the characterisation of all three corners took 337 s (stage characterise of ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit ea0fce7 beside a copy of shared/, 2026-12-20), against the plan's budget of 15 minutes. lcbso_4's three arc tables are the longest processes, and a timed run of every process on six cores put 159 of the 663 CPU seconds in lcbso_4's and 497 in wplatch's. In the same CI run ``make check`` took 899 s, of which the sizing took 138 s, the unit tests 220 s, over their line of 3 minutes, and ``signoff run`` 184 s.
+On two cores the D-pin bound's search took 207 s and the characterisation of all three corners 352 s, 559 s together against the plan's budget of 15 minutes (stages bound and characterise of ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 293a574 beside a copy of shared/, 2026-12-20). Before the bound, with one latch on inv_1, the characterisation took 337 s (the same on a clone of commit ea0fce7). lcbso_4's three arc tables are the longest processes, and a timed run of every process on six cores put 159 of the 663 CPU seconds in lcbso_4's and 497 in wplatch's. In the run on commit 293a574 ``make check`` took 1,743 s, of which the sizing took 84 s, ``signoff run`` 757 s and the unit tests 328 s, over their line of 3 minutes.
 
 Checks
 ------
