@@ -8,6 +8,7 @@ import yaml
 
 import bench
 from bench import BenchError
+from urlac.sizing import SizingError, load_search
 
 # Clock edges as in the bound's search: 0.15 ns from 20 to 80 %
 CLOCK_SLEW = 0.15
@@ -24,8 +25,8 @@ def where(name):
     if name in bench.CORNERS:
         return bench.corner(name)
     try:
-        table = yaml.safe_load((bench.ROOT / "rules" / "sizing_search.yaml").read_text())["wplatch"]["cold_points"][name]
-    except (OSError, KeyError, TypeError, yaml.YAMLError):
+        table = load_search()["cold_points"][name]
+    except (SizingError, KeyError):
         raise BenchError(f"{name} is neither a sign-off corner nor a cold point of rules/sizing_search.yaml") from None
     return bench.grids.Corner(name, table["process"], float(table["temp"]), float(table["vddh"]), float(table["vddl"]))
 

@@ -12,6 +12,11 @@ from pathlib import Path
 import yaml
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from urlac.characterise import CharacteriseError  # noqa: E402
+from urlac.characterise.read import read  # noqa: E402
+
 RULES = ROOT / "rules" / "characterise.yaml"
 ODB = ROOT / "build" / "block" / "bank.odb"
 OUT = ROOT / "build" / "d_check"
@@ -31,33 +36,15 @@ def say(text):
 # Liberty
 
 def liberty_groups(path):
-    """(library attributes, {cell: {pin: attributes}}) of a Liberty file's simple attributes."""
+    """(library attributes, {cell: {pin: attributes}}) of a Liberty file, read by the characteriser's reader."""
     if not Path(path).is_file():
         raise CheckError(f"there is no Liberty {path}")
-    library, cells, stack = {}, {}, []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        text = line.strip()
-        if opened := re.match(r"^(\w+)\s*\(\s*\"?([^\")]*)\"?\s*\)\s*\{$", text):
-            stack.append((opened.group(1), opened.group(2)))
-            if opened.group(1) == "cell" and len(stack) == 2:
-                cells[opened.group(2)] = {}
-            elif opened.group(1) == "pin" and len(stack) == 3 and stack[1][0] == "cell":
-                cells[stack[1][1]][opened.group(2)] = {}
-        elif "{" in text:
-            raise CheckError(f"{path} line {number}: the group {text!r} is not understood")
-        elif text == "}":
-            if not stack:
-                raise CheckError(f"{path} line {number}: a '}}' closes no group")
-            stack.pop()
-        elif simple := re.match(r"^(\w+)\s*:\s*\"?([^\";]*)\"?\s*;$", text):
-            name, value = simple.groups()
-            if len(stack) == 1:
-                library[name] = value
-            elif len(stack) == 3 and stack[1][0] == "cell" and stack[2][0] == "pin":
-                cells[stack[1][1]][stack[2][1]][name] = value
-    if stack or not library:
-        raise CheckError(f"{path} is not a whole Liberty library")
-    return library, cells
+    try:
+        library = read(path)
+    except CharacteriseError as error:
+        raise CheckError(f"{path} can't be read as Liberty: {error}") from None
+    cells = {cell.names[0]: {pin.names[0]: pin.attributes for pin in cell.all("pin")} for cell in library.all("cell")}
+    return library.attributes, cells
 
 
 def number(value, what):

@@ -111,6 +111,12 @@ def test_liberty_without_the_fanout_attributes_fails(tmp_path, old, new, message
     refused(re.escape(message), d_check.check_liberty, path)
 
 
+def test_garbled_liberty_fails(tmp_path):
+    path = tmp_path / LIBERTY[0].name
+    path.write_text(LIBERTY[0].read_text()[:5000])
+    refused("can't be read as Liberty", d_check.check_liberty, path)
+
+
 # Violator report
 
 @pytest.fixture(scope="module")

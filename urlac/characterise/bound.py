@@ -42,11 +42,11 @@ class Trial:
     d_close: dict = field(default_factory=dict)
 
 
-def points(grid, search=None):
+def points(grid):
     """The slow corner and the cold write points, as corners."""
     slow = next(corner for corner in grid["corners"] if corner.name == grid["d_bound"]["corner"])
     try:
-        cold = (search or load_search())["cold_points"]
+        cold = load_search()["cold_points"]
     except SizingError as error:
         raise CharacteriseError(f"the cold write points can't be read: {error}") from None
     return [slow] + [grids.Corner(name, value["process"], float(value["temp"]), float(value["vddh"]), float(value["vddl"]))
