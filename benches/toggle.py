@@ -228,14 +228,20 @@ class Search:
         hit = self.scan(rate_mhz, vddl, hint)
         return None if hit is None else self.window(rate_mhz, vddl, hit)
 
-    def fastest(self, rates, vddl):
-        """Windows from the fastest rate down, stopping at the first at least 20 ps wide."""
-        windows = {}
-        for rate_mhz in sorted(rates, reverse=True):
-            windows[rate_mhz] = self.rate(rate_mhz, vddl)
-            if wide(windows[rate_mhz]):
+    def upward(self, rates, vddl):
+        """Windows from the slowest rate up, each scan starting at the centre of the window below,
+        until the first rate without a window at least 20 ps wide; no faster rate is run."""
+        windows, hint = {}, None
+        for rate_mhz in sorted(rates):
+            windows[rate_mhz] = self.rate(rate_mhz, vddl, within(rate_mhz, hint))
+            if not wide(windows[rate_mhz]):
                 break
+            hint = centre(windows[rate_mhz])
         return windows
+
+    def beyond(self, rates, vddl, hint=None):
+        """Windows at rates that no figure reads, each scanned once, starting from the hint."""
+        return {rate_mhz: self.rate(rate_mhz, vddl, within(rate_mhz, hint)) for rate_mhz in sorted(rates)}
 
     def lowest(self, nominal, window):
         """Windows at the write rate for each VDDL stepped down from nominal, until none toggles;
@@ -245,21 +251,51 @@ class Search:
             lower = round(vddl - VDDL_STEP_V, 3)
             if lower < VDDL_FLOOR_V - 1e-9:
                 return windows
-            centre = int(round((window[0] + window[1]) / 2 / RESOLUTION_PS)) * RESOLUTION_PS
-            window = self.rate(WRITE_RATE_MHZ, lower, centre)
+            window = self.rate(WRITE_RATE_MHZ, lower, centre(window))
             windows[lower] = window
             if window is None:
                 return windows
             vddl = lower
 
 
+def centre(window):
+    """The middle of a window, on the 10 ps resolution."""
+    return int(round((window[0] + window[1]) / 2 / RESOLUTION_PS)) * RESOLUTION_PS
+
+
+def within(rate_mhz, hint):
+    """A hint moved into the pulses that a rate's period allows, or None."""
+    if hint is None:
+        return None
+    return max(shortest(), min(hint, round(1e6 / rate_mhz) - shortest()))
+
+
 def wide(window):
     return window is not None and window[1] - window[0] >= LEAST_WINDOW_PS
 
 
-def greatest(windows):
-    """The highest rate whose window is at least 20 ps wide, or None."""
-    return max((rate for rate, window in windows.items() if wide(window)), default=None)
+def unbroken(windows, rates=RATES_MHZ):
+    """fmax: the highest listed rate that has a window at least 20 ps wide, as has every lower listed
+    rate; None when the lowest has none. A rate missing from the windows has none."""
+    found = None
+    for rate_mhz in sorted(rates):
+        if not wide(windows.get(rate_mhz)):
+            break
+        found = rate_mhz
+    return found
+
+
+def first_gap(windows, rates=RATES_MHZ):
+    """The lowest listed rate without a window at least 20 ps wide, or None."""
+    return next((rate_mhz for rate_mhz in sorted(rates) if not wide(windows.get(rate_mhz))), None)
+
+
+def isolated(windows, rates=RATES_MHZ):
+    """Windows at least 20 ps wide above the first rate without one; no figure reads them."""
+    gap = first_gap(windows, rates)
+    if gap is None:
+        return {}
+    return {rate_mhz: windows[rate_mhz] for rate_mhz in sorted(windows) if rate_mhz > gap and wide(windows[rate_mhz])}
 
 
 def least(passes):
@@ -334,39 +370,49 @@ def simulator(latch, where, header, netlists, folder):
 def measure(latch, where, simulate, bound=RUN_BOUND):
     """Search the windows and the lowest VDDL; return the figures and the search record."""
     search = Search(simulate, bound)
-    faster = [rate for rate in RATES_MHZ if rate > WRITE_RATE_MHZ]
 
-    # Run the fast rates beside the write rate and the VDDL steps
-    def write_chain():
-        window = search.rate(WRITE_RATE_MHZ, where.vddl)
-        if window is None or latch.clock_supply != "vddl":
-            return window, None
-        return window, search.lowest(where.vddl, window)
+    # Find the write rate's window first, because the climb and the VDDL steps both start there
+    nominal = search.rate(WRITE_RATE_MHZ, where.vddl)
+
+    # Climb the rates and then scan those above the first gap once, beside the VDDL steps
+    def climb():
+        windows = search.upward(RATES_MHZ, where.vddl)
+        fmax, gap = unbroken(windows), first_gap(windows)
+        above = [rate for rate in RATES_MHZ if gap is not None and rate > gap]
+        windows.update(search.beyond(above, where.vddl, centre(windows[fmax]) if fmax else None))
+        return windows
+
+    def steps():
+        if nominal is None or latch.clock_supply != "vddl":
+            return None
+        return search.lowest(where.vddl, nominal)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        fast = pool.submit(search.fastest, faster, where.vddl)
-        write = pool.submit(write_chain)
-        windows, (nominal, steps) = fast.result(), write.result()
-    windows[WRITE_RATE_MHZ] = nominal
+        climbing, stepping = pool.submit(climb), pool.submit(steps)
+        windows, vddl_windows = climbing.result(), stepping.result()
 
+    fmax, gap, lone = unbroken(windows), first_gap(windows), isolated(windows)
     record = {"cell": latch.name, "corner": where.name, "vddh": where.vddh, "vddl": where.vddl,
               "edge_ps": EDGE_PS, "coarse_ps": COARSE_PS, "resolution_ps": RESOLUTION_PS, "cycles": CYCLES,
+              "rates_mhz": list(RATES_MHZ), "least_window_ps": LEAST_WINDOW_PS,
               "windows_ps": {str(rate): windows[rate] for rate in sorted(windows)},
               "coarse_ps_at": {str(rate): coarse(rate) for rate in sorted(windows)},
+              "no_window_mhz": gap, "isolated_ps": {str(rate): window for rate, window in lone.items()},
               "runs": search.runs, "run_bound": bound,
               "tried": [{"rate_mhz": rate, "width_ps": width, "vddl": vddl, "toggles": result}
                         for (rate, width, vddl), result in sorted(search.known.items())]}
-    fmax = greatest(windows)
     figures = {"fmax_mhz": fmax or 0}
     if fmax:
         figures["fmax_window_low_ns"], figures["fmax_window_high_ns"] = (edge / 1000 for edge in windows[fmax])
+    if gap:
+        figures["no_window_mhz"] = gap
     if nominal:
         figures["window_100mhz_low_ns"], figures["window_100mhz_high_ns"] = (edge / 1000 for edge in nominal)
-    if steps:
-        record["vddl_windows_ps"] = {f"{vddl:.3f}": window for vddl, window in sorted(steps.items())}
-        lowest = least({vddl: window is not None for vddl, window in steps.items()})
+    if vddl_windows:
+        record["vddl_windows_ps"] = {f"{vddl:.3f}": window for vddl, window in sorted(vddl_windows.items())}
+        lowest = least({vddl: window is not None for vddl, window in vddl_windows.items()})
         figures["vddl_min_v"] = lowest
-        figures["vddl_min_window_low_ns"], figures["vddl_min_window_high_ns"] = (edge / 1000 for edge in steps[lowest])
+        figures["vddl_min_window_low_ns"], figures["vddl_min_window_high_ns"] = (edge / 1000 for edge in vddl_windows[lowest])
     figures["runs"] = search.runs
     figures["run_bound"] = bound
     record["figures"] = figures
@@ -430,9 +476,14 @@ def main(argv=None):
     if figures["fmax_mhz"] == max(RATES_MHZ):
         print("toggle: fmax is the top of the list of rates, so the latch may toggle faster")
     elif not figures["fmax_mhz"]:
-        print("toggle: no listed rate has a window, so fmax is printed as 0")
+        print(f"toggle: no window at {min(RATES_MHZ)} MHz, the lowest listed rate, so fmax is printed as 0")
     for name, value in figures.items():
         print(f"{name} = {value:g}")
+
+    # Print the windows above the first gap apart from the figures, because no row reads them
+    for rate, (low, high) in ((int(rate), window) for rate, window in record["isolated_ps"].items()):
+        print(f"isolated window at {rate} MHz: {low / 1000:g} to {high / 1000:g} ns, "
+              f"above the gap at {record['no_window_mhz']} MHz; no row reads it")
     return 0
 
 

@@ -92,7 +92,7 @@ def toggles(where, rate, width, vddl, folder):
 
 
 def check(record, folder, jobs=JOBS):
-    """Faults of the bench's record: the centre of the window at fmax, and the coarse pulses of the next faster rate."""
+    """Faults of the bench's record: the centre of the window at fmax, and the coarse pulses of the next listed rate."""
     where = corner(record["corner"])
     windows = {int(rate): window for rate, window in record["windows_ps"].items()}
     fmax = record["figures"]["fmax_mhz"]
@@ -100,7 +100,7 @@ def check(record, folder, jobs=JOBS):
         raise BenchError(f"the record of {where.name} holds no window at fmax")
     low, high = windows[fmax]
     centre = int(round((low + high) / 20)) * 10
-    faster = sorted(rate for rate in windows if rate > fmax)
+    faster = sorted(int(rate) for rate in record["rates_mhz"] if int(rate) > fmax)
     faults = []
     toggled = toggles(where, fmax, centre, where.vddl, Path(folder) / "centre")
     print(f"toggle_second: {where.name}: {centre} ps at {fmax} MHz {'toggles' if toggled else 'does not toggle'}")
@@ -108,6 +108,8 @@ def check(record, folder, jobs=JOBS):
         faults.append(f"{centre} ps at {fmax} MHz, the window's centre, does not toggle")
     if faster:
         rate = faster[0]
+        if str(rate) not in record["coarse_ps_at"]:
+            raise BenchError(f"the record of {where.name} holds no scan at {rate} MHz, the next listed rate")
         pulses = record["coarse_ps_at"][str(rate)]
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             found = list(pool.map(lambda width: toggles(where, rate, width, where.vddl, Path(folder) / "faster"), pulses))

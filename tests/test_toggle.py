@@ -178,26 +178,86 @@ def test_a_rate_counts_from_twenty_picoseconds(width, counts):
     assert toggle.wide((900, 900 + width)) is counts
 
 
-@pytest.mark.parametrize("windows", [{200: (1000, 1100), 100: (900, 1200)}, {100: (900, 1200), 200: (1000, 1100)}])
-def test_fmax_picks_the_highest_rate_in_either_order(windows):
-    assert toggle.greatest(windows) == 200
+# fmax over the listed rates
+
+WIDE = (900, 1100)
+TYP_WINDOWS = {100: WIDE, 125: WIDE, 160: WIDE, 200: WIDE, 250: WIDE, 320: WIDE, 400: None, 500: None,
+               625: (950, 1000), 800: None, 1000: None, 1250: None}
 
 
-@pytest.mark.parametrize("windows", [{200: (1000, 1010), 100: (900, 1200)}, {100: (900, 1200), 200: (1000, 1010)}])
-def test_fmax_passes_over_a_narrow_window_in_either_order(windows):
-    assert toggle.greatest(windows) == 100
+def reversed_order(windows):
+    return dict(reversed(list(windows.items())))
 
 
-def test_no_window_gives_no_fmax():
-    assert toggle.greatest({100: None, 200: (1000, 1010)}) is None
+@pytest.mark.parametrize("order", [dict, reversed_order])
+def test_a_hole_under_the_top_window_gives_the_rate_under_it(order):
+    windows = order(TYP_WINDOWS)
+    assert toggle.unbroken(windows) == 320
+    assert toggle.first_gap(windows) == 400
+    assert toggle.isolated(windows) == {625: (950, 1000)}
 
 
-@pytest.mark.parametrize("rates", [(125, 250, 500), (500, 250, 125)])
-def test_fastest_searches_from_the_top_in_either_order(rates):
-    simulate = model(890, 1130, rates={125, 250})
-    windows = toggle.Search(simulate).fastest(rates, 1.2)
-    assert list(windows) == [500, 250] and toggle.greatest(windows) == 250
-    assert {clock.rate_mhz for clock in simulate.calls} == {500, 250}
+@pytest.mark.parametrize("order", [dict, reversed_order])
+def test_no_hole_gives_the_top(order):
+    windows = order({rate: WIDE for rate in toggle.RATES_MHZ})
+    assert toggle.unbroken(windows) == max(toggle.RATES_MHZ)
+    assert toggle.first_gap(windows) is None and toggle.isolated(windows) == {}
+
+
+@pytest.mark.parametrize("windows", [{100: WIDE, 125: WIDE, 160: None, 200: WIDE},
+                                     {200: WIDE, 160: None, 125: WIDE, 100: WIDE}])
+def test_fmax_picks_the_lower_of_two_candidates_in_either_order(windows):
+    assert toggle.unbroken(windows) == 125 and toggle.isolated(windows) == {200: WIDE}
+
+
+@pytest.mark.parametrize("width, fmax", [(10, 125), (20, 200)])
+def test_a_narrow_window_is_a_hole(width, fmax):
+    windows = {100: WIDE, 125: WIDE, 160: (900, 900 + width), 200: WIDE}
+    assert toggle.unbroken(windows) == fmax
+
+
+def test_a_rate_missing_from_the_table_is_a_hole():
+    assert toggle.unbroken({100: WIDE, 125: WIDE, 200: WIDE}) == 125
+    assert toggle.first_gap({100: WIDE, 125: WIDE, 200: WIDE}) == 160
+
+
+def test_no_window_at_the_lowest_rate_gives_no_fmax():
+    assert toggle.unbroken({100: None, 125: WIDE}) is None
+    assert toggle.unbroken({100: (1000, 1010), 125: WIDE}) is None
+    assert toggle.isolated({100: None, 125: WIDE}) == {125: WIDE}
+
+
+def test_the_first_rate_without_a_window_stops_the_climb():
+    simulate = model(890, 1130, rates={100, 125, 160, 250})
+    windows = toggle.Search(simulate).upward(toggle.RATES_MHZ, 1.2)
+    assert list(windows) == [100, 125, 160, 200] and windows[200] is None
+    assert {clock.rate_mhz for clock in simulate.calls} == {100, 125, 160, 200}
+
+
+def test_each_climbing_scan_starts_at_the_centre_of_the_window_below():
+    simulate = model(733, 947)
+    windows = toggle.Search(simulate).upward((100, 125, 160), 1.2)
+    assert windows[100] == (740, 940)
+    first = {}
+    for clock in simulate.calls:
+        first.setdefault(clock.rate_mhz, clock.width_ps)
+    assert first == {100: toggle.shortest(), 125: 840, 160: 840}
+
+
+@pytest.mark.parametrize("hint, moved", [(900, 540), (250, 260), (400, 400), (None, None)])
+def test_a_hint_is_moved_into_the_period(hint, moved):
+    assert toggle.within(1250, hint) == moved
+
+
+def test_rates_above_the_gap_are_scanned_once_and_read_by_no_figure():
+    rates = {100, 125, 160, 200, 250, 320, 625}
+    simulate = model(890, 1130, narrow={625: (900, 940)}, rates=rates)
+    figures, record = toggle.measure(toggle.LATCHES["wplatch"], toggle.Where(TYP, "tt", 25.0, 3.3, 1.2), simulate)
+    assert figures["fmax_mhz"] == 320 and figures["no_window_mhz"] == 400
+    assert record["isolated_ps"] == {"625": (900, 940)}
+    assert set(record["windows_ps"]) == {str(rate) for rate in toggle.RATES_MHZ}
+    assert record["windows_ps"]["400"] is None and record["windows_ps"]["500"] is None
+    assert all(record["windows_ps"][str(rate)] for rate in sorted(rates) if rate <= 320)
 
 
 @pytest.mark.parametrize("passes", [{1.2: True, 1.18: True, 1.16: False}, {1.16: False, 1.18: True, 1.2: True}])
@@ -298,3 +358,13 @@ def test_netlist_unlike_signoffs_extraction_fails(tmp_path):
     theirs.write_text(".subckt wplatch D\nX0 D 0 pmos\n.ends\n")
     with pytest.raises(BenchError, match="differs"):
         toggle.same_subcircuit(ours, theirs, "wplatch")
+
+
+def test_the_gap_and_an_isolated_window_are_printed_beside_fmax(tmp_path, capsys, monkeypatch):
+    simulate = model(890, 1130, narrow={625: (900, 940)}, rates={100, 125, 160, 200, 250, 320, 625})
+    monkeypatch.setattr(toggle, "simulator", lambda *args: simulate)
+    status, out = run(tmp_path, capsys, netlists(tmp_path))
+    assert status == 0
+    lines = out.out.splitlines()
+    assert lines.index("fmax_mhz = 320") < lines.index("no_window_mhz = 400")
+    assert "isolated window at 625 MHz: 0.9 to 0.94 ns, above the gap at 400 MHz; no row reads it" in lines

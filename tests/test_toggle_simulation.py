@@ -54,6 +54,19 @@ def test_pulses_just_outside_the_window_at_fmax_do_not_toggle(name, tmp_path):
 
 
 @pytest.mark.parametrize("name", CORNERS)
+def test_every_listed_rate_up_to_fmax_has_a_window(name):
+    found = record(name)
+    fmax = found["figures"]["fmax_mhz"]
+    windows = found["windows_ps"]
+    lower = [rate for rate in toggle.RATES_MHZ if rate <= fmax]
+    print(name, fmax, {rate: windows.get(str(rate)) for rate in lower})
+    assert lower and all(toggle.wide(windows.get(str(rate))) for rate in lower)
+    if fmax < max(toggle.RATES_MHZ):
+        following = toggle.RATES_MHZ[toggle.RATES_MHZ.index(fmax) + 1]
+        assert found["no_window_mhz"] == following and not toggle.wide(windows[str(following)])
+
+
+@pytest.mark.parametrize("name", CORNERS)
 def test_second_simulation_agrees_at_fmax(name, tmp_path):
     faults = toggle_second.check(record(name), tmp_path)
     assert not faults, "; ".join(faults)
@@ -91,6 +104,6 @@ def test_a_narrow_window_at_1000_mhz_exists_at_fast(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the 80 ps coarse scan passes over the 50 ps window at 1000 MHz "
-                                       "at the fast corner (660 and 740 ps both fail), so fmax reads 500 MHz")
-def test_fmax_at_fast_reaches_the_narrow_window():
-    assert record(FAST)["figures"]["fmax_mhz"] >= 1000
+                                       "at the fast corner (660 and 740 ps both fail), so the record holds no window there")
+def test_the_record_holds_the_narrow_window_at_1000_mhz_at_fast():
+    assert toggle.wide(record(FAST)["windows_ps"].get("1000"))
