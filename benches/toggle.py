@@ -210,17 +210,19 @@ class Search:
         """(shortest, longest) pulse of the window that holds the hit."""
         period = round(1e6 / rate_mhz)
         ends = []
-        for step in (-COARSE_PS, COARSE_PS):
+        for step, limit in ((-COARSE_PS, shortest()), (COARSE_PS, period - shortest())):
             inside = hit
-            while True:
+            while inside != limit:
+                # Stop a step that passes the shortest or longest pulse at that pulse, because a hit
+                # off the coarse grid would otherwise leave the pulses beyond it untried
                 outside = inside + step
-                if outside < shortest() or outside > period - shortest():
-                    ends.append(inside)
-                    break
+                if (outside - limit) * step > 0:
+                    outside = limit
                 if not self.toggles(rate_mhz, outside, vddl):
-                    ends.append(self.edge(rate_mhz, vddl, inside, outside))
+                    inside = self.edge(rate_mhz, vddl, inside, outside)
                     break
                 inside = outside
+            ends.append(inside)
         return tuple(ends)
 
     def rate(self, rate_mhz, vddl, hint=None):

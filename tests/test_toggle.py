@@ -168,6 +168,13 @@ def test_window_edges_are_bisected_to_ten_picoseconds():
     assert simulate(toggle.Clock(100, (low + high) // 2, 1.2), lambda: 0)
 
 
+@pytest.mark.parametrize("rate, hint, low, high, window", [(100, 320, 262, 335, (270, 330)), (160, 320, 255, 335, (260, 330)),
+                                                          (1250, 500, 400, 545, (400, 540)), (1250, 500, 400, 535, (400, 530))])
+def test_a_window_from_a_hint_off_the_grid_reaches_the_shortest_and_longest_pulse(rate, hint, low, high, window):
+    # The shortest pulse is 260 ps, and the longest at 1250 MHz is 540 ps
+    assert toggle.Search(model(low, high)).rate(rate, 1.2, hint) == window
+
+
 def test_a_window_missed_by_the_coarse_scan_is_not_found():
     search = toggle.Search(model(750, 810))
     assert search.rate(100, 1.2) is None
