@@ -94,10 +94,11 @@ toggle: $(STAMP)
 toggle-kit: $(STAMP)
 	@$(call toggle_at,dlhq_1,typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C)
 
-# Draw doc/toggle_wplatch.png from the slow corner's record; the picture is committed
+# Draw doc/toggle_wplatch.png, the windows against rate, from the three corners' records in
+# build/toggle/wplatch; the picture is committed
 toggle-picture: $(STAMP)
 	$(PYTHON) -m pip install --quiet --no-cache-dir -e ".[picture]"
-	$(PYTHON) benches/toggle_picture.py --corner slow_1p08V_3p00V_125C --out doc/toggle_wplatch.png
+	$(PYTHON) benches/toggle_picture.py --out doc/toggle_wplatch.png
 
 test: $(STAMP)
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests || exit $$?; \

@@ -1,4 +1,4 @@
-# Toggle picture for the use-case page
+# Toggle window picture
 
 import argparse
 import json
@@ -15,58 +15,84 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import toggle  # noqa: E402
-from bench import EXTRACTED, BenchError, corner, waves  # noqa: E402
-from urlac import ngspice  # noqa: E402
+from bench import BenchError  # noqa: E402
 
-PROBES = ("v(clk)", "v(d)", "v(xl.s)", "v(xl.sb)", "v(q)")
-NAMES = {"v(clk)": "CLK", "v(d)": "D", "v(xl.s)": "S", "v(xl.sb)": "SB", "v(q)": "Q"}
-CYCLES = 4
+CORNERS = ("typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C", "fast_1p32V_3p60V_m40C")
+RECORDS = ROOT / "build" / "toggle" / "wplatch"
 
 
-def run(where, rate, width, folder):
-    latch = toggle.LATCHES["wplatch"]
-    clock = toggle.Clock(rate, width, where.vddl, CYCLES)
-    text = toggle.deck(latch, where, clock, toggle.header_lines(latch, where), toggle.netlist_paths(latch, EXTRACTED), PROBES)
-    ngspice.run(text, folder, BenchError)
-    return clock, waves(Path(folder) / "q.txt", list(PROBES))
+def read(folder, name):
+    """A corner's record, with the windows keyed by rate."""
+    path = Path(folder) / f"{name}.json"
+    try:
+        record = json.loads(path.read_text())
+        windows = {int(rate): window for rate, window in record["windows_ps"].items()}
+        rates = [int(rate) for rate in record["rates_mhz"]]
+        fmax = record["figures"]["fmax_mhz"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"the toggle record {path} can't be read ({error!r}); make toggle writes it") from None
+    if fmax and toggle.unbroken(windows, rates) != fmax:
+        raise BenchError(f"the toggle record {path} gives fmax {fmax} MHz, but its windows give {toggle.unbroken(windows, rates)}")
+    return record, windows, rates
+
+
+def draw(axis, name, record, windows, rates):
+    fmax = record["figures"]["fmax_mhz"]
+    gap = toggle.first_gap(windows, rates)
+    lone = toggle.isolated(windows, rates)
+
+    # Shade the unbroken run of windows up to fmax
+    run = [rate for rate in sorted(windows) if fmax and rate <= fmax]
+    if run:
+        axis.fill_between(run, [windows[rate][0] / 1000 for rate in run], [windows[rate][1] / 1000 for rate in run],
+                          color="tab:blue", alpha=0.25, linewidth=0)
+        for side in (0, 1):
+            axis.plot(run, [windows[rate][side] / 1000 for rate in run], "o-", color="tab:blue", markersize=4,
+                      label="window edges" if side == 0 else None)
+        axis.axvline(fmax, color="tab:blue", linestyle="--", linewidth=0.8)
+        axis.annotate(f"fmax {fmax} MHz", (fmax, 0.97), xycoords=("data", "axes fraction"), xytext=(-4, 0),
+                      textcoords="offset points", rotation=90, fontsize=8, ha="right", va="top", color="tab:blue")
+
+    # Mark the windows above the first gap, and every rate tried without one
+    for rate, (low, high) in lone.items():
+        axis.plot([rate, rate], [low / 1000, high / 1000], "s-", color="tab:red", markersize=4,
+                  label="isolated window" if rate == min(lone) else None)
+    empty = [rate for rate in sorted(windows) if not toggle.wide(windows[rate])]
+    axis.plot(empty, [0.1] * len(empty), "x", color="0.3", label="no window")
+    if gap:
+        axis.annotate(f"first gap {gap} MHz", (gap, 0.13), fontsize=8, ha="center", va="bottom", color="0.3")
+
+    # Show the longest pulse that each period allows
+    longest = [(rate, (round(1e6 / rate) - toggle.shortest()) / 1000) for rate in rates]
+    axis.plot(*zip(*longest), ":", color="0.6", linewidth=0.8, label="longest pulse of the period")
+
+    axis.set_xscale("log")
+    axis.set_xticks(rates)
+    axis.set_xticklabels([str(rate) for rate in rates], fontsize=7)
+    axis.minorticks_off()
+    axis.set_ylim(0, 2.5)
+    axis.set_ylabel("pulse width (ns)")
+    axis.set_title(f"{name}: fmax {fmax or 'none'} MHz, {record['runs']} runs", fontsize=10)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw wplatch's nodes at fmax and at the next faster rate")
-    parser.add_argument("--corner", default="slow_1p08V_3p00V_125C")
-    parser.add_argument("--record", help="the bench's record; default build/toggle/wplatch/CORNER.json")
+    parser = argparse.ArgumentParser(description="Draw wplatch's toggle windows against rate from the bench's records")
+    parser.add_argument("--records", default=str(RECORDS))
     parser.add_argument("--out", default=str(ROOT / "doc" / "toggle_wplatch.png"))
     args = parser.parse_args(argv)
-    found = corner(args.corner)
-    where = toggle.Where(found.name, found.process, found.temp, found.vddh, found.vddl)
-    record = json.loads(Path(args.record or ROOT / "build" / "toggle" / "wplatch" / f"{args.corner}.json").read_text())
+    try:
+        found = {name: read(args.records, name) for name in CORNERS}
+    except BenchError as error:
+        print(f"toggle_picture: {error}", file=sys.stderr)
+        return 1
 
-    # Take the centre of the window at fmax, and the same pulse one listed rate faster
-    fmax = record["figures"]["fmax_mhz"]
-    low, high = record["windows_ps"][str(fmax)]
-    width = int(round((low + high) / 20)) * 10
-    faster = toggle.RATES_MHZ[toggle.RATES_MHZ.index(fmax) + 1]
-
-    figure, axes = plt.subplots(2, 1, figsize=(9, 6.5), sharey=True)
-    for axis, rate in zip(axes, (fmax, faster)):
-        print(f"toggle_picture: {args.corner}, {rate} MHz, {width} ps", flush=True)
-        clock, data = run(where, rate, width, ROOT / "build" / "toggle" / "picture" / f"{rate}")
-        counted = toggle.judged(data["time"], data["v(q)"], where.vddh, clock)
-        time = data["time"] * 1e9
-        for probe in PROBES:
-            axis.plot(time, data[probe], label=NAMES[probe], linewidth=1.4 if probe == "v(q)" else 1.0)
-        for edge in clock.rising()[1:]:
-            axis.axvline(edge * 1e9, color="0.75", linewidth=0.6, zorder=0)
-        for fraction in (0.1, 0.9):
-            axis.axhline(fraction * where.vddh, color="0.6", linestyle=":", linewidth=0.6)
-        verdict = "every cycle after the first counts" if toggle.toggled(counted) else \
-            f"{sum(counted[1:])} of {CYCLES - 1} cycles after the first count"
-        axis.set_title(f"{rate} MHz, {width} ps pulse: {verdict}", fontsize=10)
-        axis.set_ylabel("V")
-        axis.set_xlim(0, time[-1])
-    axes[0].legend(ncol=5, fontsize=8, loc="upper right")
-    axes[-1].set_xlabel("ns")
-    figure.suptitle(f"wplatch with Q fed back through inv_1, extracted, {args.corner}", fontsize=11)
+    figure, axes = plt.subplots(len(CORNERS), 1, figsize=(8, 9), sharex=True)
+    for axis, name in zip(axes, CORNERS):
+        print(f"toggle_picture: drawing {name}", flush=True)
+        draw(axis, name, *found[name])
+    axes[0].legend(fontsize=8, loc="upper right")
+    axes[-1].set_xlabel("clock rate (MHz)")
+    figure.suptitle("wplatch toggle windows against rate, extracted, Q fed back through inv_1", fontsize=11)
     figure.tight_layout()
     figure.savefig(args.out, dpi=90, metadata={"Software": "benches/toggle_picture.py (make toggle-picture)"})
     print(f"toggle_picture: wrote {args.out}")

@@ -41,7 +41,7 @@ Pins are on Metal1, centred on the 0.48 by 0.42 um grid and above the VDDL track
 
 ## Set-up
 
-You need these tools on `PATH`: `signoff` (the project's sign-off command), ngspice, KLayout, Magic, Netgen, OpenROAD and Icarus Verilog, with the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`). The Makefile sets `PDK=ihp-sg13g2` itself. The Python packages (klayout, numpy, scipy, jinja2, PyYAML and pytest, on Python 3.11, and matplotlib for `make toggle-picture` alone) are installed from PyPI by the Makefile, and every one of them is served there.
+You need these tools on `PATH`: `signoff` (the project's sign-off command), ngspice, KLayout, Magic, Netgen, OpenROAD and Icarus Verilog, with the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`). The Makefile sets `PDK=ihp-sg13g2` itself. The Python packages (klayout, numpy, scipy, jinja2, PyYAML and pytest, on Python 3.11, and matplotlib for `make toggle-picture` and its tests) are installed from PyPI by the Makefile, and every one of them is served there.
 
 Two commands do all the set-up on a fresh machine:
 
