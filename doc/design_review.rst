@@ -23,7 +23,7 @@ Runs named below are ``make check`` on the checkout of this commit (2026-12-19, 
      - With Q-bar fed back to D, no clock pulse toggled wplatch at the slow corner, and a bisection of the pulse width could settle on a false edge.
      - high
      - The toggle bench scans the pulse width and reports the window from the shortest pulse that writes both values to the longest that toggles exactly once; the sizing holds a window of stated width.
-     - ``python3 -m urlac.sizing`` scans 37 clock pulses from 0.20 to 2.00 ns at the typical and the slow corner on the schematic, with Q fed back through one inv_1, and needs a window of 0.2 ns at both. The sized cell (storage PMOS 0.3/2.0 um) toggles exactly once for pulses of 0.55 to 0.80 ns and 1.10 to 1.45 ns. ``make check`` runs the script again and ``signoff``'s rebuilt check holds its output to ``rules/sizing.yaml``. The narrow and empty windows that the script rejected stay as cases (``tests/cases/sizing/fast_output_stage.yaml`` and ``empty_window.yaml``), and ``tests/test_sizing.py`` shows the window read past a false start and stopped at a hole. On the extracted cell ``signoff`` runs ``benches/toggle.py`` as ``toggle_wplatch`` at every corner: a pulse counts only if all 19 cycles after the first of a 20-cycle run toggle Q past 10 and 90 % of VDDH, and the windows at 100 MHz are 0.72 to 0.95 ns (typ), 1.36 to 1.60 ns (slow) and 0.48 to 0.66 ns (fast). ``wplatch_toggle_rate`` is met at every corner (625, 200 and 500 MHz). ``tests/test_toggle_simulation.py`` shows a pulse 10 ps outside each edge of the window at fmax failing and the centre toggling, and a second simulation written apart from the bench agrees (``doc/use_cases.rst``).
+     - ``python3 -m urlac.sizing`` scans 37 clock pulses from 0.20 to 2.00 ns at the typical and the slow corner on the schematic, with Q fed back through one inv_1, and needs a window of 0.2 ns at both. The sized cell (storage PMOS 0.3/2.0 um) toggles exactly once for pulses of 0.55 to 0.80 ns and 1.10 to 1.45 ns. ``make check`` runs the script again and ``signoff``'s rebuilt check holds its output to ``rules/sizing.yaml``. The narrow and empty windows that the script rejected stay as cases (``tests/cases/sizing/fast_output_stage.yaml`` and ``empty_window.yaml``), and ``tests/test_sizing.py`` shows the window read past a false start and stopped at a hole. On the extracted cell ``signoff`` runs ``benches/toggle.py`` as ``toggle_wplatch`` at every corner: a pulse counts only if all 19 cycles after the first of a 20-cycle run toggle Q past 10 and 90 % of VDDH, and the windows at 100 MHz are 0.72 to 0.95 ns (typ), 1.36 to 1.60 ns (slow) and 0.48 to 0.66 ns (fast). ``wplatch_toggle_rate`` is met at every corner (320, 200 and 500 MHz, with every lower listed rate toggling too). ``tests/test_toggle_simulation.py`` shows a pulse 10 ps outside each edge of the window at fmax failing and the centre toggling, and a second simulation written apart from the bench agrees (``doc/use_cases.rst``).
    * - 3
      - The DC write ratio of a VDDL-gated NMOS against a VDDH-gated PMOS is worst at cold sf, which no sign-off corner visits.
      - high
@@ -112,5 +112,5 @@ The review of the work after the first landings read the plan and the four issue
      - Each Liberty file now carries these, except that every input states its own ``fanout_load`` (1 on D, 0 elsewhere) in place of a library default of 0: OpenSTA warns on a ``default_fanout_load`` of 0.0, ``signoff``'s liberty check counts that warning as a complaint, and OpenSTA reads the pins' own values the same way. ``tests/test_characterise.py`` checks them on every pin. ``make check`` runs ``block/d_check.py``: OpenSTA's max_fanout check on the routed bank at each corner, and each D net's wire per D pin against the 5 fF the bound was found with. The routed bank passes (at most 4.10 fF per D pin). ``tests/test_d_check.py`` fails the planted banks ``d_past_bound.v`` (three pins on one inv_1), ``d_from_port.v`` and ``d_from_q.v``, passes ``d_at_bound.v``, and fails a Liberty without the attributes, a missing netlist or Liberty, an sta line it does not understand, and SPEF cases just past the wire and garbled.
    * - 13
      - wplatch's windows run from under 0.4 ns (ff, schematic) to about 2 ns (slow, extracted, low VDDL), so one fixed pulse grid fine enough for every window costs hours a corner, and a figure set by one grid point moves with the grid.
-     - A coarse scan finds one pulse that toggles, each window edge is bisected to 10 ps, fmax is the highest listed rate with a window of at least 20 ps, the clock edge is stated (0.15 ns from 20 to 80 %), and the bench bounds its own runs.
-     - ``benches/toggle.py`` scans in 80 ps steps and bisects each edge in three steps, with at most 600 runs a corner (304, 396 and 393 in the run of 2026-12-20, ``doc/use_cases.rst``). ``tests/test_toggle.py`` checks the bisection, the 20 ps rule and the bound just inside and just past it on a made-up latch. At fmax at every corner, ``tests/test_toggle_simulation.py`` finds no toggle 10 ps outside either edge and a toggle at the centre, and ``benches/toggle_second.py`` toggles at the centre and at none of the coarse pulses of the next faster rate. A figure still moves with the grid where a window is narrower than the coarse step: the fast corner's 50 ps window at 1000 MHz lies between two coarse pulses, so fmax reads 500 MHz, and that case stays as a listed miss.
+     - A coarse scan finds one pulse that toggles, each window edge is bisected to 10 ps, fmax is the highest listed rate such that it and every lower listed rate have a window of at least 20 ps, searched from 100 MHz upward, the clock edge is stated (0.15 ns from 20 to 80 %), and the bench bounds its own runs.
+     - ``benches/toggle.py`` scans in 80 ps steps and bisects each edge in three steps, with at most 600 runs a corner (435, 420 and 489 in the ``make toggle`` run on commit 7c22b62, 2026-12-21, ``doc/use_cases.rst``). It climbs from 100 MHz and each rate's scan starts at the centre of the window below, so no rate under fmax goes untried. ``tests/test_toggle.py`` checks the bisection, the 20 ps rule, a table with a hole under its top window, the climb stopping at the first gap, and the bound just inside and just past it on a made-up latch. At fmax at every corner, ``tests/test_toggle_simulation.py`` finds every lower listed rate with a window in the record, no toggle 10 ps outside either edge and a toggle at the centre, and ``benches/toggle_second.py`` toggles at the centre and at none of the coarse pulses of the next listed rate. A window still goes unseen where it is narrower than the coarse step: the fast corner's 50 ps window at 1000 MHz lies between two coarse pulses, so the record holds no window there, and that case stays as a listed miss.

@@ -8,39 +8,49 @@ In the first use case you clock wplatch straight from the 1.2 V core clock tree.
 
 Both rows are measured by toggling the latch. Q is fed back to D through exactly one inv_1, so every clock pulse must write the value that the latch does not hold. A pulse that is too short writes nothing, and one that is too long lets the new Q come round the loop and write the latch back while it is still open. Only the pulses in between, the window, toggle Q once per cycle.
 
-.. list-table:: Toggle rate and lowest VDDL of the extracted wplatch (``toggle_wplatch`` in ``signoff run``, ``make check`` on a fresh clone of commit 84b36aa, 2026-12-20; ``make toggle`` gives the same figures)
+.. list-table:: Toggle rate and lowest VDDL of the extracted wplatch (``make toggle`` on the extracted cells of commit 7c22b62, 2026-12-21)
    :header-rows: 1
 
    * - Corner
      - fmax (MHz)
      - Window at fmax (ns)
+     - First rate without a window (MHz)
      - Window at 100 MHz (ns)
      - Lowest VDDL at 100 MHz (V)
      - Window there (ns)
      - Runs
    * - typ_1p20V_3p30V_25C
-     - 625
-     - 0.95 to 1.00
+     - 320
+     - 0.71 to 0.91
+     - 400
      - 0.72 to 0.95
      - 1.06
      - 1.05 to 1.13
-     - 304
+     - 435
    * - slow_1p08V_3p00V_125C
      - 200
      - 1.27 to 1.48
+     - 250
      - 1.36 to 1.60
      - 1.02
      - 1.77 to 1.79
-     - 396
+     - 420
    * - fast_1p32V_3p60V_m40C
      - 500
      - 0.48 to 0.63
+     - 625
      - 0.48 to 0.66
      - 1.04
      - 0.80 to 0.82
-     - 393
+     - 489
 
-``wplatch_toggle_rate`` is met at every corner. ``wplatch_write_vddl`` is met at the slow corner only, exactly at its limit, and misses by 40 mV at typ and 20 mV at fast, so it stands in ``signoff/pending`` with these values. As VDDL falls, the shortest pulse that writes both values grows faster than the longest that toggles once, and the window closes from below. At typ the window runs from 0.72 to 0.95 ns at 1.2 V, from 0.97 to 1.09 ns at 1.08 V and from 1.05 to 1.13 ns at 1.06 V, and no pulse toggles at 1.04 V. The write through a clock NMOS with only VDDL on its gate slows against the storage PMOS, and the regeneration that follows runs through the same long PMOS. Meeting the row needs a stronger write against that PMOS, which is a change to the sizing, not to the bench.
+fmax is the rate up to which the latch toggles: every listed rate from 100 MHz to fmax has a window. ``wplatch_toggle_rate`` is met at every corner. At typ the latch also toggles at 625 MHz, with pulses of 0.95 to 1.00 ns, but not at 400 or 500 MHz, so that isolated window is recorded and printed and no row reads it.
+
+``wplatch_write_vddl`` is met at the slow corner only, exactly at its limit, and misses by 40 mV at typ and 20 mV at fast, so it stands in ``signoff/pending`` with these values. As VDDL falls, the shortest pulse that writes both values grows faster than the longest that toggles once, and the window closes from below. At typ the window runs from 0.72 to 0.95 ns at 1.2 V, from 0.97 to 1.09 ns at 1.08 V and from 1.05 to 1.13 ns at 1.06 V, and no pulse toggles at 1.04 V. The write through a clock NMOS with only VDDL on its gate slows against the storage PMOS, and the regeneration that follows runs through the same long PMOS. Meeting the row needs a stronger write against that PMOS, which is a change to the sizing, not to the bench.
+
+.. figure:: toggle_wplatch.png
+
+   Window edges against rate at the three corners, drawn by ``make toggle-picture`` from the records of the run of the table. The shaded band is the unbroken run of windows up to fmax, a cross is a rate tried without a window at least 20 ps wide, and the red bar at 625 MHz (typ) is the isolated window. The dotted line is the longest pulse that each period allows.
 
 Pulse widths and the toggle bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -65,32 +75,25 @@ Pulse widths and the toggle bench
    * - Rates
      - 100, 125, 160, 200, 250, 320, 400, 500, 625, 800, 1000 and 1250 MHz, each with a whole number of picoseconds in its period
    * - Window
-     - a coarse scan in steps of 80 ps, from the shortest pulse to the period less the shortest, for one pulse that toggles, then 80 ps steps outward from it until a pulse fails on each side, and each edge bisected in three steps to 10 ps
+     - a scan for one pulse that toggles, from a starting pulse outward through the coarse pulses in steps of 80 ps, from the shortest pulse to the period less the shortest, then 80 ps steps outward from the pulse found until a pulse fails on each side, the last step cut short at the shortest or longest pulse, and each edge bisected in three steps to 10 ps
    * - fmax
-     - the highest listed rate whose window is at least 20 ps wide, searched from the top
+     - the highest listed rate such that it and every lower listed rate have a window at least 20 ps wide, searched from 100 MHz upward; each rate's scan starts at the centre of the window of the rate below, and the first rate without a window ends the search
+   * - Above the gap
+     - each listed rate above the first rate without a window is scanned once, starting at the centre of the window at fmax; a window found there is recorded and printed as isolated, and no row reads it
    * - Lowest VDDL
      - at 100 MHz, VDDL stepped down by 20 mV from the corner's nominal value; each step scans outward from the centre of the window one step up, and the lowest VDDL at which a pulse toggles is reported with its window
    * - Side by side
-     - the fast rates in one thread, and the 100 MHz search with its VDDL steps in another, each ngspice run with one thread of its own
+     - the window at 100 MHz first, then the climb through the faster rates in one thread and the VDDL steps in another, each ngspice run with one thread of its own
    * - Bound
-     - 600 ngspice runs a corner; a latch that toggles nowhere takes 498
+     - 600 ngspice runs a corner; the run of the table used 435 (typ), 420 (slow) and 489 (fast), and a latch that toggles nowhere takes 498, because each listed rate is scanned once
 
 The 3-cycle run is the first part of the 20-cycle run, step for step, because the two decks differ only in their stop time. A pulse that fails in it would fail the same way in the long run, so only the pulses that pass it cost 20 cycles.
 
-The bench prints ``fmax_mhz`` with ``fmax_window_low_ns`` and ``fmax_window_high_ns``, the window at 100 MHz, ``vddl_min_v`` with its window, and its run count beside the bound. It writes the whole search, every pulse tried and its result, to ``build/toggle/wplatch/CORNER.json``. ``make toggle`` runs the bench at the three corners outside ``signoff``.
+The bench prints ``fmax_mhz`` with ``fmax_window_low_ns`` and ``fmax_window_high_ns``, the first rate without a window as ``no_window_mhz``, the window at 100 MHz, ``vddl_min_v`` with its window, and its run count beside the bound. Each isolated window is printed on a line of its own, with no figure name. The bench writes the whole search to ``build/toggle/wplatch/CORNER.json``: the window of every rate tried, the isolated windows, and every pulse tried with its result. ``make toggle`` runs the bench at the three corners outside ``signoff``.
 
 On two cores, in the run of the table, the whole ``signoff run``, this bench included, took 616 s against its line of 25 minutes, and its spec group 556 s (``taskset -c 0,1 bash .ci/run``).
 
-Note that a window narrower than the 80 ps coarse step can lie between two coarse pulses and go unseen. At the fast corner 1000 MHz has a window of about 50 ps around 0.70 ns, which a scan whose pulses started at 250 ps found (0.68 to 0.73 ns), and which the present scan from 260 ps passes over, so fmax reads 500 MHz there. The lowest-VDDL search is less exposed, because it starts each step inside the window that it tracks. ``tests/test_toggle_simulation.py`` keeps the fast corner's 1000 MHz window as a listed miss.
-
-What limits the rate
-~~~~~~~~~~~~~~~~~~~~
-
-.. figure:: toggle_wplatch.png
-
-   The extracted wplatch at the slow corner with a 1.38 ns pulse, the centre of the window at 200 MHz, at 200 MHz (top) and at 250 MHz (bottom). Drawn by ``make toggle-picture`` from the bench's deck on 2026-12-20. The grey lines are the rising edges and the dotted lines 10 and 90 % of VDDH.
-
-The rising edge of SB after a write of 0 sets the rate. The clock NMOS pulls S to 0 quickly, but SB then rises only through the 0.3/2.0 um storage PMOS, and Q falls only once SB passes the output stage's threshold. At 200 MHz SB crosses half of VDDH about 3.3 ns after the clock opens and Q is below 10 % by the next edge. At 250 MHz the next edge arrives with SB near 2.1 V and Q still at 0.48 V, so the cycle fails and the latch falls out of step. A write of 1 is quicker at Q, because SB is pulled low by the MN4 and MN5 stack and Q rises as soon as SB falls.
+Note that a window narrower than the 80 ps coarse step can lie between two coarse pulses and go unseen. At the fast corner 1000 MHz has a window of about 50 ps around 0.70 ns, which a scan whose pulses started at 250 ps found (0.68 to 0.73 ns). The present scan at 1000 MHz tries 560 ps first and then the coarse pulses, of which 660 and 740 ps both fail, so the record holds no window there. Because 625 MHz has none at fast, that window would be isolated and fmax would stay at 500 MHz. The climb and the lowest-VDDL search are less exposed, because each scan starts inside the window of the step before. ``tests/test_toggle_simulation.py`` keeps the fast corner's 1000 MHz window as a listed miss.
 
 Windows beside the sizing's
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -123,7 +126,7 @@ The kit latch as context
 
 ``make toggle-kit`` runs the same bench on the kit's thin-oxide ``sg13g2_dlhq_1`` at 1.2 V, with the kit's ``sg13g2_inv_1`` in the loop, from the kit's schematic netlist with no parasitics, at the kit's three standard-cell corners. It is context only and no row reads it. dlhq_1 has one supply, so the lowest-VDDL search does not apply.
 
-.. list-table:: sg13g2_dlhq_1 at 1.2 V with sg13g2_inv_1 in the loop (``make toggle-kit``, 2026-12-20)
+.. list-table:: sg13g2_dlhq_1 at 1.2 V with sg13g2_inv_1 in the loop (``make toggle-kit``, 2026-12-21; the slow corner again with the window's last step cut short at the shortest pulse)
    :header-rows: 1
 
    * - Corner
@@ -140,16 +143,18 @@ The kit latch as context
      - 1250, the top of the list
      - 0.26 to 0.33
      - 0.26 to 0.33
-     - 19
+     - 120
    * - fast_1p32V_m40C
      - none
      - none
      - none
      - 498
 
-The thin-oxide loop is shorter than the shortest pulse that this bench's clock can make. Even the 260 ps pulse toggles Q and toggles it back within the same pulse, 0.18 ns later at typ and 0.12 ns later at fast, so no pulse with 0.15 ns edges toggles the kit latch once per cycle at those corners. Only at the slow corner is its loop long enough, and there both 1250 MHz, the top of the list, and 100 MHz toggle with pulses of 0.26 to 0.33 ns. wplatch's windows at 100 MHz start at 0.48 to 1.36 ns, because its write is ratioed and its clock NMOS see only VDDL, but its longer loop is what gives it a window with these edges at every corner.
+The thin-oxide loop is shorter than the shortest pulse that this bench's clock can make. Even the 260 ps pulse toggles Q and toggles it back within the same pulse, 0.18 ns later at typ and 0.12 ns later at fast, so no pulse with 0.15 ns edges toggles the kit latch once per cycle at those corners. Only at the slow corner is its loop long enough, and there every listed rate from 100 to 1250 MHz, the top of the list, toggles with pulses of 0.26 to 0.33 ns. wplatch's windows at 100 MHz start at 0.48 to 1.36 ns, because its write is ratioed and its clock NMOS see only VDDL, but its longer loop is what gives it a window with these edges at every corner.
 
 Tests of the bench
 ~~~~~~~~~~~~~~~~~~
 
-``tests/test_toggle.py`` checks the cycle rules on drawn waveforms (a Q that reaches only 89 % of VDDH in one cycle, or crosses twice, fails it), the search on a made-up latch (edges bisected to 10 ps, fmax and the lowest VDDL picked in either order of two unequal candidates, the run bound just inside and just past), and the command line, which fails and prints no figure on a missing netlist, an ngspice run that ends early and an unparsed result. ``tests/test_toggle_simulation.py`` reads the records of the last run and simulates, at fmax at every corner, a pulse 10 ps outside each edge (no toggle) and one at the centre (toggle). It also runs ``benches/toggle_second.py``, a second simulation written apart from the bench with a PWL clock, a 20 ps longest step and its own reading of Q. At every corner it toggles at the centre of the window at fmax and at none of the coarse pulses of the next faster rate. At the slow corner, where the lowest VDDL meets its row exactly, it toggles at the centre of the window at 1.02 V and at none of the 120 pulses that the bench tried at 1.00 V.
+``tests/test_toggle.py`` checks the cycle rules on drawn waveforms (a Q that reaches only 89 % of VDDH in one cycle, or crosses twice, fails it), the search on a made-up latch, and the command line. On the made-up latch the edges are bisected to 10 ps, a window found from a starting pulse off the coarse grid reaches the shortest and the longest pulse, a table of windows with a hole under its top window gives the rate under the hole and one with no hole gives the top, fmax and the lowest VDDL are picked in either order of two unequal candidates, the climb stops at the first rate without a window and runs no faster rate, each climbing scan starts at the centre of the window below, and the run bound holds just inside and fails just past. The command line prints the first rate without a window beside fmax and the isolated window on its own line, and it fails and prints no figure on a missing netlist, an ngspice run that ends early and an unparsed result. ``tests/test_toggle_picture.py`` draws the picture from cut-down records in ``tests/cases/toggle/``, and a missing record, a garbled one and one whose fmax jumps the gap at typ each fail and draw nothing.
+
+``tests/test_toggle_simulation.py`` reads the records of the last run. At every corner every listed rate up to fmax holds a window at least 20 ps wide, and the next listed rate is the first without one. At fmax it simulates a pulse 10 ps outside each edge (no toggle) and one at the centre (toggle). It also runs ``benches/toggle_second.py``, a second simulation written apart from the bench with a PWL clock, a 20 ps longest step and its own reading of Q. At every corner it toggles at the centre of the window at fmax and at none of the coarse pulses of the next listed rate. At the slow corner, where the lowest VDDL meets its row exactly, it toggles at the centre of the window at 1.02 V and at none of the 120 pulses that the bench tried at 1.00 V.
