@@ -75,7 +75,7 @@ Pulse widths and the toggle bench
    * - Rates
      - 100, 125, 160, 200, 250, 320, 400, 500, 625, 800, 1000 and 1250 MHz, each with a whole number of picoseconds in its period
    * - Window
-     - a scan for one pulse that toggles, from a starting pulse outward through the coarse pulses in steps of 80 ps, from the shortest pulse to the period less the shortest, then 80 ps steps outward from the pulse found until a pulse fails on each side, the last step cut short at the shortest or longest pulse, and each edge bisected in three steps to 10 ps
+     - a scan for one pulse that toggles, trying a starting pulse and then the coarse pulses nearest it (80 ps apart, from the shortest pulse to the period less the shortest, and from the shortest up where there is no starting pulse), then 80 ps steps outward from the pulse found until a pulse fails on each side, the last step cut short at the shortest or longest pulse, and each edge bisected in three steps to 10 ps
    * - fmax
      - the highest listed rate such that it and every lower listed rate have a window at least 20 ps wide, searched from 100 MHz upward; each rate's scan starts at the centre of the window of the rate below, and the first rate without a window ends the search
    * - Above the gap
@@ -91,7 +91,7 @@ The 3-cycle run is the first part of the 20-cycle run, step for step, because th
 
 The bench prints ``fmax_mhz`` with ``fmax_window_low_ns`` and ``fmax_window_high_ns``, the first rate without a window as ``no_window_mhz``, the window at 100 MHz, ``vddl_min_v`` with its window, and its run count beside the bound. Each isolated window is printed on a line of its own, with no figure name. The bench writes the whole search to ``build/toggle/wplatch/CORNER.json``: the window of every rate tried, the isolated windows, and every pulse tried with its result. ``make toggle`` runs the bench at the three corners outside ``signoff``.
 
-On two cores, in the run of the table, the whole ``signoff run``, this bench included, took 616 s against its line of 25 minutes, and its spec group 556 s (``taskset -c 0,1 bash .ci/run``).
+Under ``signoff`` the bench gave the figures and run counts of the table at every corner. On two cores the whole ``signoff run``, this bench included, took 912 s against its line of 25 minutes, and its spec group 856 s (``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 121ceef, 2026-12-21). The climb costs more runs than the search from the top did (304, 396 and 393), because it bisects the window edges at every rate up to fmax.
 
 Note that a window narrower than the 80 ps coarse step can lie between two coarse pulses and go unseen. At the fast corner 1000 MHz has a window of about 50 ps around 0.70 ns, which a scan whose pulses started at 250 ps found (0.68 to 0.73 ns). The present scan at 1000 MHz tries 560 ps first and then the coarse pulses, of which 660 and 740 ps both fail, so the record holds no window there. Because 625 MHz has none at fast, that window would be isolated and fmax would stay at 500 MHz. The climb and the lowest-VDDL search are less exposed, because each scan starts inside the window of the step before. ``tests/test_toggle_simulation.py`` keeps the fast corner's 1000 MHz window as a listed miss.
 
@@ -126,7 +126,7 @@ The kit latch as context
 
 ``make toggle-kit`` runs the same bench on the kit's thin-oxide ``sg13g2_dlhq_1`` at 1.2 V, with the kit's ``sg13g2_inv_1`` in the loop, from the kit's schematic netlist with no parasitics, at the kit's three standard-cell corners. It is context only and no row reads it. dlhq_1 has one supply, so the lowest-VDDL search does not apply.
 
-.. list-table:: sg13g2_dlhq_1 at 1.2 V with sg13g2_inv_1 in the loop (``make toggle-kit``, 2026-12-21; the slow corner again with the window's last step cut short at the shortest pulse)
+.. list-table:: sg13g2_dlhq_1 at 1.2 V with sg13g2_inv_1 in the loop (``benches/toggle.py dlhq_1`` as ``make toggle-kit`` runs it, 2026-12-21, at slow on commit 7c22b62 and at typ and fast on the commit before it, where no pulse toggled, so the search never reached the window step that 7c22b62 changed)
    :header-rows: 1
 
    * - Corner

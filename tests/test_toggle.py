@@ -265,6 +265,9 @@ def test_rates_above_the_gap_are_scanned_once_and_read_by_no_figure():
     assert set(record["windows_ps"]) == {str(rate) for rate in toggle.RATES_MHZ}
     assert record["windows_ps"]["400"] is None and record["windows_ps"]["500"] is None
     assert all(record["windows_ps"][str(rate)] for rate in sorted(rates) if rate <= 320)
+    start = toggle.centre(record["windows_ps"]["320"])
+    tried = [clock.width_ps for clock in simulate.calls if clock.rate_mhz == 500]
+    assert tried[0] == start and sorted(tried[1:]) == toggle.coarse(500)
 
 
 @pytest.mark.parametrize("passes", [{1.2: True, 1.18: True, 1.16: False}, {1.16: False, 1.18: True, 1.2: True}])
