@@ -100,6 +100,8 @@ def check(record, folder, jobs=JOBS):
         raise BenchError(f"the record of {where.name} holds no window at fmax")
     low, high = windows[fmax]
     centre = int(round((low + high) / 20)) * 10
+    if "rates_mhz" not in record:
+        raise BenchError(f"the record of {where.name} holds no list of rates; run the toggle bench again")
     faster = sorted(int(rate) for rate in record["rates_mhz"] if int(rate) > fmax)
     faults = []
     toggled = toggles(where, fmax, centre, where.vddl, Path(folder) / "centre")

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import toggle  # noqa: E402
 import toggle_second  # noqa: E402
-from bench import EXTRACTED, corner, waves  # noqa: E402
+from bench import EXTRACTED, BenchError, corner, waves  # noqa: E402
 from urlac import ngspice  # noqa: E402
 
 CORNERS = ("typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C", "fast_1p32V_3p60V_m40C")
@@ -70,6 +70,13 @@ def test_every_listed_rate_up_to_fmax_has_a_window(name):
 def test_second_simulation_agrees_at_fmax(name, tmp_path):
     faults = toggle_second.check(record(name), tmp_path)
     assert not faults, "; ".join(faults)
+
+
+def test_second_simulation_refuses_a_record_without_its_rates(tmp_path):
+    found = record(CORNERS[0])
+    del found["rates_mhz"]
+    with pytest.raises(BenchError, match="no list of rates"):
+        toggle_second.check(found, tmp_path)
 
 
 def test_second_simulation_agrees_at_the_lowest_vddl_at_slow(tmp_path):
