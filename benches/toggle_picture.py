@@ -31,8 +31,8 @@ def read(folder, name):
         fmax = record["figures"]["fmax_mhz"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise BenchError(f"the toggle record {path} can't be read ({error!r}); make toggle writes it") from None
-    if fmax and toggle.unbroken(windows, rates) != fmax:
-        raise BenchError(f"the toggle record {path} gives fmax {fmax} MHz, but its windows give {toggle.unbroken(windows, rates)}")
+    if (toggle.unbroken(windows, rates) or 0) != fmax:
+        raise BenchError(f"the toggle record {path} gives fmax {fmax} MHz, but its windows give {toggle.unbroken(windows, rates) or 0}")
     return record, windows, rates
 
 

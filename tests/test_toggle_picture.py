@@ -5,6 +5,8 @@ import shutil
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -51,12 +53,13 @@ def test_a_garbled_record_fails(tmp_path, capsys):
     assert status == 1 and not out.exists() and "can't be read" in err
 
 
-def test_a_record_whose_fmax_jumps_a_gap_fails(tmp_path, capsys):
-    # The top-down search read the isolated window at 625 MHz as fmax
+# The top-down search read the isolated window at 625 MHz as fmax; 200 and 0 fall short of the windows
+@pytest.mark.parametrize("fmax", [625, 200, 0])
+def test_a_record_whose_fmax_differs_from_its_windows_fails(fmax, tmp_path, capsys):
     folder = records(tmp_path)
     path = folder / f"{TYP}.json"
     found = json.loads(path.read_text())
-    found["figures"]["fmax_mhz"] = 625
+    found["figures"]["fmax_mhz"] = fmax
     path.write_text(json.dumps(found))
     status, out, err = draw(folder, tmp_path, capsys)
     assert status == 1 and not out.exists() and "windows give 320" in err
