@@ -27,14 +27,14 @@ views: $(STAMP)
 	@start=$$(date +%s); $(PYTHON) -m urlac.layout.build --gds build/gds --lef build/lef || exit $$?; \
 	echo "stage views: $$(( $$(date +%s) - start )) s"
 
-# Size wplatch and lcbso_4 again into build/rules, which signoff compares with rules/sizing.yaml
+# Size the cells again into build/rules, which signoff compares with rules/sizing.yaml
 sizing: $(STAMP)
 	@start=$$(date +%s); $(PYTHON) -m urlac.sizing --out build/rules/sizing.yaml --runs build/sizing --jobs $$(nproc) || exit $$?; \
 	echo "stage sizing: $$(( $$(date +%s) - start )) s"
 
 # Extract the characterised cells, for the characteriser and the benches that the tests run
 extracted: views
-	@start=$$(date +%s); signoff extract signoff/urlac.toml inv_1 tiehl wplatch lcbso_4 > build/extract.log 2>&1 || { tail -n 20 build/extract.log; exit 1; }; \
+	@start=$$(date +%s); signoff extract signoff/urlac.toml inv_1 inv_4 buf_2 tiehl wplatch lcbso_4 > build/extract.log 2>&1 || { tail -n 20 build/extract.log; exit 1; }; \
 	echo "stage extracted: $$(( $$(date +%s) - start )) s"
 
 # Find the D-pin bound of each driver again into build/rules, which signoff compares with rules/d_bound.yaml
@@ -50,7 +50,7 @@ CHARACTERISE = $(PYTHON) -m urlac.characterise --out build/lib --runs build/char
 characterise: extracted
 	@start=$$(date +%s); $(CHARACTERISE) || exit $$?; \
 	$(PYTHON) -m urlac.characterise.specify --lib lib --out build/cells > /dev/null || exit $$?; \
-	echo "stage characterise: $$(( $$(date +%s) - start )) s"
+	echo "stage characterise: $$(( $$(date +%s) - start )) s (line 900 s with the bound)"
 
 # Commit the characterised Liberty, then write the models' delays from it; the committed Liberty
 # is not read before it is replaced, so a newly characterised cell needs no entry in it yet
@@ -99,6 +99,10 @@ toggle-kit: $(STAMP)
 toggle-picture: $(STAMP)
 	$(PYTHON) -m pip install --quiet --no-cache-dir -e ".[picture]"
 	$(PYTHON) benches/toggle_picture.py --out doc/toggle_wplatch.png
+
+# Time inv_1, inv_4 and buf_2 beside the kit's thin-oxide drivers at the typical corner, for doc/cells.rst
+drivers: $(STAMP)
+	$(PYTHON) benches/drivers.py
 
 test: $(STAMP)
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests || exit $$?; \

@@ -145,6 +145,8 @@ def results(output, names):
             raise BenchError(f"{match[1]} is {match[2]!r}, not a number") from None
         if not math.isfinite(value):
             raise BenchError(f"{match[1]} is {value}")
+        if match[1] in found:
+            raise BenchError(f"the run printed {match[1]} twice")
         found[match[1]] = value
     if missing := [name for name in names if name not in found]:
         raise BenchError(f"the run printed no {missing[0]}")

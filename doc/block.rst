@@ -1,7 +1,7 @@
 Register bank
 =============
 
-The register bank is a small block that you place and route from the library's own LEF on the kit's technology LEF. It shows that the cells of the ``urlac_hv`` row abut, take their three supplies and route in a real block, and ``signoff`` judges its GDS with the kit's DRC and LVS at every landing (check ``routed``). The bank uses every row cell drawn so far. Today that is 16 data bits, each driven by inv_1 into a wplatch that the 1.2 V clock input ``clk`` opens, a two-bit identity word held by tiehl through inv_1, and lcbso_4, which turns ``clk`` into the inverted VDDH-swing clock ``clk_h`` for the I/O domain. The flow adds the taps and the fillers. Each cell drawn later gets its place in the bank in ``block/bank.py`` (pglatch will take a VDDH-swing clock of its own, and so on), and the generator refuses a drawn cell that has no place yet.
+The register bank is a small block that you place and route from the library's own LEF on the kit's technology LEF. It shows that the cells of the ``urlac_hv`` row abut, take their three supplies and route in a real block, and ``signoff`` judges its GDS with the kit's DRC and LVS at every landing (check ``routed``). The bank uses every row cell drawn so far. Today that is 16 data bits, each driven by inv_1 into a wplatch that the 1.2 V clock input ``clk`` opens, a mode group of four wplatch latches on the same clock whose D pins all hang on one inv_4 driven from the input ``mode``, a two-bit identity word held by tiehl through inv_1, and lcbso_4, which turns ``clk`` into the inverted VDDH-swing clock ``clk_h`` for the I/O domain. Every latch drives its output port through a buf_2 of its own, because wplatch's Q is a weak output (Cells, section wplatch). The flow adds the taps and the fillers. Each cell drawn later gets its place in the bank in ``block/bank.py`` (pglatch will take a VDDH-swing clock of its own, and so on), and the generator refuses a drawn cell that has no place yet.
 
 Ports
 -----
@@ -20,7 +20,13 @@ Ports
      - data, VDDH swing
    * - ``q[15:0]``
      - output
-     - ``~d`` while ``clk`` is high, held while it is low
+     - ``~d`` while ``clk`` is high, held while it is low, driven by buf_2
+   * - ``mode``
+     - input
+     - mode bit, VDDH swing, written by one inv_4 into every latch of the mode group
+   * - ``mode_q[3:0]``
+     - output
+     - ``~mode`` on every bit while ``clk`` is high, held while it is low, driven by buf_2
    * - ``id[1:0]``
      - output
      - the constant ``01``
@@ -74,7 +80,7 @@ Signals route on Metal2 to Metal5, with the pins on Metal3 and Metal4 at the die
 Figures
 -------
 
-The run is ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit ea0fce7, which put lcbso_4 into the bank (2026-12-20), and which calls ``make check``. The whole of ``make check`` took 899 s there, of which ``make block`` took 5 s.
+The run is ``taskset -c 0,1 make block`` on the working tree of 2026-12-21, which is commit e517dfb with inv_4 and buf_2 drawn, their D-pin bounds in ``rules/d_bound.yaml`` and the bank's mode group and buf_2 outputs, followed by ``signoff run signoff/urlac.toml --only routed``. The stage took 11 s after the 3 s of ``make views``. ``make check``, the whole of ``signoff run`` and its rebuilt and faults checks were not run on this tree, so the committed ``block/bank.v`` was only compared with ``build/block/bank.v`` by ``cmp``, which found them equal.
 
 .. list-table::
    :header-rows: 1
@@ -82,25 +88,25 @@ The run is ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit ea0fce7, w
    * - Figure
      - Value
    * - Die
-     - 81.60 by 47.04 um (3,838 um2)
+     - 81.60 by 60.48 um (4,935 um2)
    * - Core
-     - 72.00 by 33.60 um in 5 rows (2,419 um2)
+     - 72.00 by 47.04 um in 7 rows (3,387 um2)
    * - Netlist cells
-     - 36 cells, 1,312.8 um2, 54.3 % of the core
+     - 61 cells, 2,022.5 um2, 59.7 % of the core
    * - Instances with taps and fillers
-     - 140
+     - 190
    * - Signal wire length
-     - 1,316.1 um
+     - 1,821.9 um
    * - Signal vias
-     - 225
+     - 298
    * - Router violations
      - 0
    * - Antenna violations (OpenROAD's ``check_antennas``)
      - 0
    * - Flow wall time on two cores
-     - 3.3 s (OpenROAD), 5 s for ``make block`` with the netlist and the GDS
+     - 8.7 s (OpenROAD), 11 s for ``make block`` with the netlist and the GDS
    * - ``signoff`` routed
-     - DRC: no violation. LVS: 191 devices match.
+     - DRC: no violation. LVS: 309 devices match.
 
 The wire length and via count are summed by ``block/figures.tcl`` from the stored wires of the signal nets. ``tests/test_block.py`` holds that sum to a hand count on a two-net DEF (21.44 um and three vias).
 
@@ -146,7 +152,9 @@ A 24 um core of 5 rows did not reach routing, because global placement refused i
 D pins
 ------
 
-The generator drives every D pin of wplatch from its own inv_1, one pin under inv_1's D-pin bound of 2. ``make check`` runs ``python3 block/d_check.py`` on the routed bank (``make d-check`` runs it alone). The check writes the routed netlist without the tap and filler cells, extracts the routed wires with the kit's OpenRCX rules, and runs OpenSTA's max_fanout check with each corner's Liberty and ``set_max_fanout 0 [all_inputs]``. Because only wplatch's D has a ``fanout_load`` (1) and every output has a ``max_fanout`` (the bound, or 0 below inv_1's strength), a violator is a driver past its bound, a D pin on an input port, or a D pin on a weak output such as wplatch's Q. The check also divides each D net's extracted capacitance by its D pins, and that wire must not exceed the 5 fF that the bound was found with (``d_bound.wire`` in ``rules/characterise.yaml``). On the routed bank of 2026-12-20 it found no violator at any corner and at most 4.10 fF on one D pin (``written[6]``).
+The generator drives the D pin of every data latch from its own inv_1, one pin under inv_1's D-pin bound of 2. The mode group puts all its D pins on one inv_4, and its size is ``GROUP`` in ``block/bank.py``. The generator reads inv_4's bound from ``rules/d_bound.yaml`` on every run and stops with a message when the group is past that bound, when it has fewer than two latches, or when the record holds no bound for inv_4, so the group is never sized on a guess. ``tests/test_block.py`` plants a record for each case in ``tests/cases/block/``.
+
+``make check`` runs ``python3 block/d_check.py`` on the routed bank (``make d-check`` runs it alone). The check writes the routed netlist without the tap and filler cells, extracts the routed wires with the kit's OpenRCX rules, and runs OpenSTA's max_fanout check with each corner's Liberty and ``set_max_fanout 0 [all_inputs]``. Because only wplatch's D has a ``fanout_load`` (1) and every output has a ``max_fanout`` (the bound, or 0 below inv_1's strength), a violator is a driver past its bound, a D pin on an input port, or a D pin on a weak output such as wplatch's Q. The check also divides each D net's extracted capacitance by its D pins, and that wire must not exceed the 5 fF that the bound was found with (``d_bound.wire`` in ``rules/characterise.yaml``). On the routed bank of the Figures section it found no violator at any corner, with the Liberty of that working tree (``max_fanout`` 8 on inv_4 and 5 on buf_2). The largest wire was 1.75 fF on one D pin (``written[3]``), and the mode group's net carries 2.89 fF over its four pins, 0.72 fF on each.
 
 The planted netlists in ``tests/cases/block/`` each fail it: ``d_past_bound.v`` puts three D pins on one inv_1, ``d_from_port.v`` feeds a D pin from an input port and ``d_from_q.v`` from another latch's Q, while ``d_at_bound.v``, with two pins on one inv_1, passes (``tests/test_d_check.py``). The check fails on any line from OpenSTA that it does not understand, and on a Liberty file in which an input other than wplatch's D has a ``fanout_load`` other than 0 or an output has no ``max_fanout``.
 
@@ -155,4 +163,4 @@ What is not checked
 
 ``signoff``'s routed check judges DRC and LVS only. The block's timing, antennas and density are not checked there. The flow prints OpenROAD's antenna count but does not stop on it, and the block is not timed yet. The Liberty files exist, but the OpenSTA run on the routed bank is not written (``plan:block:timing``).
 
-The fault ``vddl_strap_block`` (``tests/faults/vddl_strap_block.patch``) drops a via stack from the first VDDL stripe onto a VDDH rail in ``block/power.tcl``, and ``signoff``'s faults check shows that the routed LVS then fails with VDDH and VDDL shorted.
+The fault ``vddl_strap_block`` (``tests/faults/vddl_strap_block.patch``) drops a via stack from the first VDDL stripe onto a VDDH rail in ``block/power.tcl``, and ``signoff``'s faults check shows that the routed LVS then fails with VDDH and VDDL shorted. The faults check was last run before the bank gained its mode group and buf_2 outputs, and has not been run on the bank of the Figures section.

@@ -23,6 +23,94 @@ A single inverter. It is the weakest driver allowed on the D pin of wplatch and 
 
 NMOS 0.75/0.45, PMOS 1.5/0.4. The cell is 3 sites (1.44 um) wide.
 
+inv_4
+-----
+
+A strong inverter, with four times the output current of inv_1. Use it where one net carries many wplatch D pins or a long wire.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - A
+     - input
+     - data
+   * - Y
+     - output
+     - ``!A``
+
+Each device is four fingers of inv_1's own (NMOS 3/0.45 in four fingers, PMOS 6/0.4 in four fingers), so each finger carries exactly inv_1's current. ``python3 -m urlac.sizing`` holds both devices to four times inv_1's on-current at the slow corner in one DC run, and writes the figures into ``rules/sizing.yaml`` (1,025.3 uA NMOS and 881.9 uA PMOS). The cell is 8 sites (3.84 um) wide, 25.80 um2, with A and Y on the gate row at x = 0.48 and 1.92 um.
+
+buf_2
+-----
+
+A non-inverting buffer, with twice the output current of inv_1 on its output. Use it to drive an output port or a long net from a weak output, such as wplatch's Q.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - A
+     - input
+     - data
+   * - Y
+     - output
+     - ``A``
+
+The input stage has inv_1's sizes (NMOS 0.75/0.45, PMOS 1.5/0.4), so A loads its driver about as inv_1's A does (4.22 against 4.05 fF at the typical corner, the difference being the wiring of the extracted cell). It drives the output stage (NMOS 1.5/0.45 and PMOS 3/0.4, two fingers each) at a fanout of two. The sizing holds the output stage to twice inv_1's on-current at the slow corner (512.6 uA NMOS and 441.0 uA PMOS). The cell is 7 sites (3.36 um) wide, 22.58 um2. A is contacted below the NMOS row at y = 2.52 um, because the inner node runs through the space where inv_1 contacts its gate, and Y sits at y = 3.36 um.
+
+Drivers beside the kit's
+------------------------
+
+``make drivers`` runs ``benches/drivers.py``, which times inv_1, inv_4 and buf_2 beside the kit's thin-oxide ``sg13g2_inv_1``, ``sg13g2_inv_4`` and ``sg13g2_buf_2``, each cell at its own supply. The library's cells are simulated on the netlists that ``signoff extract`` writes, with the hv models at the typical corner (tt, 25 °C, VDDH 3.3 V, VDDL 1.2 V). The kit's cells are simulated on the kit's SPICE netlist with the lv models at 1.2 V, tt and 25 °C. A is driven by a straight ramp of 0.15 ns from 20 to 80 % into 10 fF, and each delay runs from 50 % of the input swing to 50 % of the output swing. Rise and fall name the output edge for a delay and the input edge for a capacitance. The capacitance is the charge that an ideal 0.05 ns ramp delivers into A, over its swing, as in the Liberty files, and the areas are read from the LEF views. The run of ``make drivers`` on 2026-12-21 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Supply (V)
+     - Area (um²)
+     - Delay rise / fall (ps)
+     - A capacitance rise / fall (fF)
+   * - inv_1
+     - 3.3
+     - 9.68
+     - 110 / 95
+     - 4.06 / 4.06
+   * - ``sg13g2_inv_1``
+     - 1.2
+     - 5.44
+     - 97 / 92
+     - 3.75 / 3.75
+   * - inv_4
+     - 3.3
+     - 25.80
+     - 60 / 45
+     - 15.98 / 15.98
+   * - ``sg13g2_inv_4``
+     - 1.2
+     - 10.89
+     - 54 / 54
+     - 12.66 / 12.66
+   * - buf_2
+     - 3.3
+     - 22.58
+     - 136 / 149
+     - 4.22 / 4.22
+   * - ``sg13g2_buf_2``
+     - 1.2
+     - 9.07
+     - 118 / 121
+     - 3.30 / 3.30
+
+At 3.3 V the thick-oxide cells come within 23 % of the delays that the thin-oxide cells reach at 1.2 V, and inv_4 falls faster than ``sg13g2_inv_4``, because their gates, though more than three times as long, see 2.75 times the voltage. They cost 1.8 to 2.5 times the kit's area and load their driver with 8 to 28 % more capacitance.
+
+The kit's figures come from this testbench and not from the kit's Liberty, which gives ``sg13g2_inv_1`` 9 % and 7 % less delay at this point and 2.9 fF on A. That capacitance is close to the 3.0 fF that flows into A during the 0.05 ns input ramp alone, before the output has settled.
+
 tap
 ---
 
@@ -118,7 +206,7 @@ On two cores the wplatch part of the script takes 96 s for 10 write-margin runs 
 
 The output inverter is deliberately slow (0.8 and 0.9 um gates). The loop from CLK through Q and inv_1 back to D sets the long end of the toggle window, and with the 0.4 and 0.45 um gates of inv_1 the window at the typical corner shrank to 0.05 ns (``tests/cases/sizing/fast_output_stage.yaml``). Q is therefore a weak output, and you should buffer it before a long wire.
 
-You must drive D from inv_1 or a stronger cell, and one driver may write only a bounded number of D pins, because every open latch on the net sinks its storage PMOS current into it. The D-pin bound is the most D pins that a driver writes within a 5 ns clock pulse at the slow corner and at both cold write points, with 5 fF of wire on each pin (``doc/liberty.rst``, run of 2026-12-20):
+You must drive D from inv_1 or a stronger cell, and one driver may write only a bounded number of D pins, because every open latch on the net sinks its storage PMOS current into it. The D-pin bound is the most D pins that a driver writes within a 5 ns clock pulse at the slow corner and at both cold write points, with 5 fF of wire on each pin (``doc/liberty.rst``, runs of 2026-12-20 for inv_1 and lcbso_4 and 2026-12-21 for inv_4 and buf_2, which gave inv_1 and lcbso_4 again):
 
 .. list-table::
    :header-rows: 1
@@ -131,8 +219,16 @@ You must drive D from inv_1 or a stronger cell, and one driver may write only a 
      - 2
      - ss, -40 °C (3 pins leave D at 0.119 V and write nothing)
      - 2.44 ns
+   * - inv_4
+     - 8 (the most tried writes)
+     - none of the points
+     - 2.44 ns
+   * - buf_2
+     - 5
+     - ss, -40 °C (6 pins leave D at 0.119 V and write nothing)
+     - 3.29 ns
    * - lcbso_4
-     - 8 (every count tried writes)
+     - 8 (the most tried writes)
      - none of the points
      - 2.44 ns
    * - wplatch Q, tiehl HI and LO

@@ -83,7 +83,7 @@ A second review of the plan raised four cases by reading it, with nothing simula
    * - 4
      - buf_2 cells in the toggle loop add delay that the specified loop lacks, and can open a window that the inv_1 loop does not have.
      - Holds, by the reasoning in the README: added feedback delay moves the long end of the window out and leaves the short end alone.
-     - Every figure that a specification row reads uses exactly one inv_1 in the feedback; a buf_2 loop is a separate figure that gates nothing. The toggle bench's deck holds the latch and one extracted inv_1 and nothing else (``tests/test_toggle.py``). No buf_2 loop is reported, because buf_2 is not drawn yet.
+     - Every figure that a specification row reads uses exactly one inv_1 in the feedback; a buf_2 loop is a separate figure that gates nothing. The toggle bench's deck holds the latch and one extracted inv_1 and nothing else (``tests/test_toggle.py``). No buf_2 loop is reported, though buf_2 is now drawn.
 
 Review after the first landings
 -------------------------------
@@ -98,10 +98,14 @@ The review of the work after the first landings read the plan and the four issue
      - Failing case
      - Fix
      - Covered by
+   * - 9
+     - The transient bound can't hold if the characteriser keeps its cost per arc. The planner gave 740 transients a corner for three cells, and with pglatch and dffwp the bisection steps of their 16 constraint tables a corner alone come to 2,592 over three corners, about 6,100 for the library.
+     - The bound stays at 2,500. One analysis holds one copy of the cell and one table point, with both output edges allowed, and the characteriser makes fewer analyses per table. The planned count of all nine cells is written down, and a total that does not fit stands in the pending list.
+     - Each analysis of a setup, hold or pulse-width search holds both tables of its kind, and each point starts from a bracket drawn through the points found before it (``doc/liberty.rst``, Rebuilding), so a pair of tables plans 46 analyses against 216 before. The plan of the nine cells and the D-pin bound's search is 2,484, with pglatch, lcbcvsl_4 and dffwp counted from the tables listed for them in ``rules/characterise.yaml``. ``tests/test_characterise.py`` passes a plan just inside the bound (2,499) and refuses one just past it (2,502), counts each undrawn cell from its tables, and holds wplatch's jobs to the same description. ``tests/test_search.py`` finds limits inside, below and above a bracket, fails past the last widening either way, stops at a passing floor, starts each bracket on the line or plane of its neighbours in both directions, shares each analysis between both tables on a stand-in session, and fails a search past its planned analyses, a trial outside the deck's reach, a missing measure, an ngspice error, a stopped ngspice and a hung one. The run of 2026-12-21 used 866 of the 918 analyses planned for the six drawn cells.
    * - 10
      - "The most D pins one driver can write" has no time limit. At sf, -40 °C, 3.795/1.02 V one inv_1 writes 3 pins in 4 to 5 ns and never 4, and at ss, 125 °C 8 pins still write, so a bound of 3 passes STA but misses the 5 ns high phase of 100 MHz at ss, -40 °C (schematic probes).
      - The bound is the most pins written within a 5 ns pulse at the slow corner and at both cold points, and Liberty's setup and pulse width are taken at the bound.
-     - ``python3 -m urlac.characterise.bound`` writes both values into 1, 2 and more pins, each with 5 fF of wire, on the extracted cells and takes the least over the three points. On the run of 2026-12-20 inv_1 writes 6 pins at slow, 3 at sf and 2 at ss, -40 °C, so its bound is 2, and ``rules/d_bound.yaml`` holds it; ``make check`` searches again and ``signoff``'s rebuilt check holds the record to the new search. ``tests/test_d_bound.py`` stops the search at the first pin count that fails, takes the least of two unequal points in both orders, and fails on a missing netlist, a netlist with other ports, a missing Q or an unparsed result. ``benches/d_bound_second.py``, written apart from the search, writes 2 pins and not 3 within 5 ns at ss, -40 °C, and 2 pins with a pulse 30 ps above the search's 2.44 ns and not 30 ps below it. ``tests/test_setup_inv_1.py`` and ``tests/test_pulse_inv_1.py`` simulate setup and the pulse width at the bound again (finding 4).
+     - ``python3 -m urlac.characterise.bound`` writes both values into 1, 2 and more pins, each with 5 fF of wire, on the extracted cells and takes the least over the three points. On the run of 2026-12-20 inv_1 writes 6 pins at slow, 3 at sf and 2 at ss, -40 °C, so its bound is 2, and ``rules/d_bound.yaml`` holds it; ``make check`` searches again and ``signoff``'s rebuilt check holds the record to the new search. ``tests/test_d_bound.py`` finds every bound from 1 to 7 pins by bisection with the count one pin past it tried, takes the least of two unequal points in both orders, and fails on a missing netlist, a netlist with other ports, a missing Q or an unparsed result. ``benches/d_bound_second.py``, written apart from the search, writes 2 pins and not 3 within 5 ns at ss, -40 °C, and 2 pins with a pulse 30 ps above the search's 2.44 ns and not 30 ps below it. ``tests/test_setup_inv_1.py`` and ``tests/test_pulse_inv_1.py`` simulate setup and the pulse width at the bound again (finding 4).
    * - 11
      - The setup table can't be indexed at 0.05 or 2.5 ns of slew at D while inv_1 drives it: over input slews of 0.05 to 2.5 ns inv_1 gives D slews of only 0.15 to 0.57 ns at typ.
      - The setup table's D axis gets its own index, the D-pin slews that inv_1 at its bound makes at the grid's three input slews, for each corner and edge.
@@ -109,7 +113,7 @@ The review of the work after the first landings read the plan and the four issue
    * - 12
      - With ``default_fanout_load 1`` in every Liberty file, an inv_1 at its bound that also drives one inv_1 input is flagged, and a D pin fed from a bank input port or from another wplatch's Q is never checked, because only a net whose driver has a limit is checked.
      - ``default_fanout_load 0``, ``fanout_load 1`` on wplatch's D, ``max_fanout`` on every output (0 for outputs weaker than inv_1), and ``set_max_fanout 0 [all_inputs]`` in the check.
-     - Each Liberty file now carries these, except that every input states its own ``fanout_load`` (1 on D, 0 elsewhere) in place of a library default of 0: OpenSTA warns on a ``default_fanout_load`` of 0.0, ``signoff``'s liberty check counts that warning as a complaint, and OpenSTA reads the pins' own values the same way. ``tests/test_characterise.py`` checks them on every pin. ``make check`` runs ``block/d_check.py``: OpenSTA's max_fanout check on the routed bank at each corner, and each D net's wire per D pin against the 5 fF the bound was found with. The routed bank passes (at most 4.10 fF per D pin). ``tests/test_d_check.py`` fails the planted banks ``d_past_bound.v`` (three pins on one inv_1), ``d_from_port.v`` and ``d_from_q.v``, passes ``d_at_bound.v``, and fails a Liberty without the attributes, a missing netlist or Liberty, an sta line it does not understand, and SPEF cases just past the wire and garbled.
+     - Each Liberty file now carries these, except that every input states its own ``fanout_load`` (1 on D, 0 elsewhere) in place of a library default of 0: OpenSTA warns on a ``default_fanout_load`` of 0.0, ``signoff``'s liberty check counts that warning as a complaint, and OpenSTA reads the pins' own values the same way. ``tests/test_characterise.py`` checks them on every pin. ``make check`` runs ``block/d_check.py``: OpenSTA's max_fanout check on the routed bank at each corner, and each D net's wire per D pin against the 5 fF the bound was found with. The routed bank passes (at most 4.10 fF per D pin, and 1.75 fF since the bank took inv_4 and buf_2, 2026-12-21). ``tests/test_d_check.py`` fails the planted banks ``d_past_bound.v`` (three pins on one inv_1), ``d_from_port.v`` and ``d_from_q.v``, passes ``d_at_bound.v``, and fails a Liberty without the attributes, a missing netlist or Liberty, an sta line it does not understand, and SPEF cases just past the wire and garbled.
    * - 13
      - wplatch's windows run from under 0.4 ns (ff, schematic) to about 2 ns (slow, extracted, low VDDL), so one fixed pulse grid fine enough for every window costs hours a corner, and a figure set by one grid point moves with the grid.
      - A coarse scan finds one pulse that toggles, each window edge is bisected to 10 ps, fmax is the highest listed rate such that it and every lower listed rate have a window of at least 20 ps, searched from 100 MHz upward, the clock edge is stated (0.15 ns from 20 to 80 %), and the bench bounds its own runs.

@@ -27,7 +27,7 @@ The library has one Liberty file for each sign-off corner, characterised with ng
      - 3.6 V
      - 1.32 V
 
-The files hold inv_1, tiehl, wplatch and lcbso_4. The tap and filler cells have no signal pins and no Liberty group. The other cells of the specification are not drawn yet and stand in ``signoff/pending``.
+The files hold inv_1, inv_4, buf_2, tiehl, wplatch and lcbso_4. The tap and filler cells have no signal pins and no Liberty group. The other cells of the specification are not drawn yet and stand in ``signoff/pending``.
 
 Supplies
 --------
@@ -47,7 +47,7 @@ Delays are taken at 50 % of each pin's own swing, and slews between 20 % and 80 
      - Index
    * - delay, slew and internal energy of each arc
      - 5 by 5
-     - input slew 0.05, 0.15, 0.4, 1.0 and 2.5 ns, by load (inv_1 0.002 to 0.25 pF, wplatch 0.001 to 0.06 pF, lcbso_4 0.008 to 1.0 pF)
+     - input slew 0.05, 0.15, 0.4, 1.0 and 2.5 ns, by load (inv_1 0.002 to 0.25 pF, inv_4 and lcbso_4 0.008 to 1.0 pF, buf_2 0.004 to 0.5 pF, wplatch 0.001 to 0.06 pF)
    * - internal energy of an input that leaves the output still
      - 5
      - input slew
@@ -61,7 +61,7 @@ Delays are taken at 50 % of each pin's own swing, and slews between 20 % and 80 
      - one value for each settled state
      -
 
-The internal energy of an output edge is the energy that VDDH and VDDL deliver from the input edge until the output has settled, less the load's CV² on a rising output. Pin capacitance is the charge that an ideal 0.05 ns ramp delivers into the pin, over its swing. Leakage is the supply power of each settled state at its DC operating point. ``max_capacitance`` of an output is the load at which its slowest edge, over every input slew, reaches the 2.5 ns ``max_transition`` at the slow corner, and the same value stands in all three files.
+The internal energy of an output edge is the energy that VDDH and VDDL deliver from the input edge until the output has settled, less the load's CV² on a rising output. Pin capacitance is the charge that an ideal 0.05 ns ramp delivers into the pin, over its swing, at the lightest load of the pin's own arc. Leakage is the supply power of each settled state at its DC operating point. ``max_capacitance`` of an output is the load at which its slowest edge, over every input slew, reaches the 2.5 ns ``max_transition`` at the slow corner, and the same value stands in all three files.
 
 wplatch
 -------
@@ -86,7 +86,9 @@ The setup tables are indexed by the slew at D, as ``constrained_pin_transition``
    * - D falling
      - 0.132, 0.195, 0.539
      - 0.190, 0.234, 0.610
-     - 0.103, 0.173, 0.507 Hold is taken with a ramp on D, because a strong driver disturbs the held value soonest. Each constraint is the least passing value of a bisection: the new value must end past 90 % of its swing on Q for setup and pulse width, and for hold the old value on Q must not move by more than 10 % of VDDH.
+     - 0.103, 0.173, 0.507
+
+Hold is taken with a ramp on D, because a strong driver disturbs the held value soonest. Each constraint is the least passing value of a search to 25 ps (next section): the new value must end past 90 % of its swing on Q for setup and pulse width, and for hold the old value on Q must not move by more than 10 % of VDDH.
 
 At the second slew and load of each table (input slew 0.15 ns, wplatch load 0.01 pF; constraints at 0.4 ns on both pins, and setup at the D slew that a 0.4 ns input slew gives), the files give:
 
@@ -107,14 +109,14 @@ At the second slew and load of each table (input slew 0.15 ns, wplatch load 0.01
      - 0.39 / 1.53
    * - setup, D rising / falling (ns)
      - 0.74 / 1.07
-     - 1.45 / 1.84
-     - 0.43 / 0.69
+     - 1.47 / 1.84
+     - 0.43 / 0.68
    * - hold, D rising / falling (ns)
      - -0.47 / -0.91
-     - -0.87 / -1.29
-     - -0.26 / -0.66
+     - -0.85 / -1.29
+     - -0.26 / -0.68
    * - minimum CLK pulse (ns)
-     - 1.12
+     - 1.11
      - 1.85
      - 0.74
    * - D rise / fall capacitance (fF)
@@ -134,14 +136,14 @@ At the second slew and load of each table (input slew 0.15 ns, wplatch load 0.01
      - 0.047
      - 0.047
 
-Q falls much later than it rises, because the storage PMOS (0.3/2.0 um) slowly raises SB after a write of 0, and the weak output NMOS (0.3/0.9 um) then pulls Q down. At the same point, the kit's thin-oxide ``sg13g2_dlhq_1`` at 1.2 V and 25 °C gives 0.23 ns from GATE to Q on both edges, with 2.3 fF on D and 368.5 pW of leakage, in 30.84 um² against wplatch's 58.06 um². inv_1 gives 0.109 ns rise and 0.093 ns fall into 0.01 pF at typ, with 4.1 fF on A and a ``max_capacitance`` of 0.225 pF, against 0.088 and 0.085 ns for the kit's ``sg13g2_inv_1``.
+Q falls much later than it rises, because the storage PMOS (0.3/2.0 um) slowly raises SB after a write of 0, and the weak output NMOS (0.3/0.9 um) then pulls Q down. At the same point, the kit's thin-oxide ``sg13g2_dlhq_1`` at 1.2 V and 25 °C gives 0.23 ns from GATE to Q on both edges, with 2.3 fF on D and 368.5 pW of leakage, in 30.84 um² against wplatch's 58.06 um². These kit figures are read from the kit's own Liberty file. The drivers are compared with the kit's in one bench in ``doc/cells.rst`` (section "Drivers beside the kit's").
 
-The table above was read from the files written by ``make characterise`` on 2026-12-20. With one latch on inv_1, before the bound, setup was 0.83 ns for a falling D and the pulse 0.96 ns at typ, so the second latch on D costs 0.24 and 0.16 ns.
+The table above was read from the files written by ``python3 -m urlac.characterise`` on 2026-12-21, the run described under Rebuilding. With one latch on inv_1, before the bound, setup was 0.83 ns for a falling D and the pulse 0.96 ns at typ, so the second latch on D costs 0.24 and 0.16 ns.
 
 D-pin bound
 -----------
 
-Every open latch on a D net sinks its storage PMOS current into the driver while a 0 is written, so D stalls above 0 V and one driver can write only a few D pins. The D-pin bound of a driver is the most wplatch D pins it writes, first a 0 and then a 1, with a clock pulse of 5 ns, the high phase of the specification's 100 MHz. It is searched at the slow corner and at both cold write points of ``rules/sizing_search.yaml`` (sf and ss at -40 °C, VDDH 3.795 V, VDDL 1.02 V), and the bound is the least over the three. Each D pin carries 5 fF of wire, more than the 4.10 fF of the worst D net in the routed bank. D settles before the clock opens, the clock edges take 0.15 ns from 20 to 80 %, and a write must leave every Q past 10 % or 90 % of VDDH 15 ns after the clock closes. ``python3 -m urlac.characterise.bound`` tries 1, 2 and more pins up to 8 on the extracted cells and writes ``rules/d_bound.yaml``. The run of 2026-12-20 (98 transients in 145 s on four workers) gave:
+Every open latch on a D net sinks its storage PMOS current into the driver while a 0 is written, so D stalls above 0 V and one driver can write only a few D pins. The D-pin bound of a driver is the most wplatch D pins it writes, first a 0 and then a 1, with a clock pulse of 5 ns, the high phase of the specification's 100 MHz. It is searched at the slow corner and at both cold write points of ``rules/sizing_search.yaml`` (sf and ss at -40 °C, VDDH 3.795 V, VDDL 1.02 V), and the bound is the least over the three. Each D pin carries 5 fF of wire, more than the 1.75 fF per pin of the worst D net in the routed bank (``block/d_check.py`` on the bank with inv_4 and buf_2, 2026-12-21). D settles before the clock opens, the clock edges take 0.15 ns from 20 to 80 %, and a write must leave every Q past 10 % or 90 % of VDDH 15 ns after the clock closes. ``python3 -m urlac.characterise.bound`` bisects the pin count on the extracted cells between none, which needs no run, and 9, one past the most it tries, so a bound under 8 is always found beside a count one pin larger that fails. It writes ``rules/d_bound.yaml``. The run of 2026-12-21 (151 transients in 239 s on four workers) gave:
 
 .. list-table::
    :header-rows: 1
@@ -156,17 +158,64 @@ Every open latch on a D net sinks its storage PMOS current into the driver while
      - 3
      - 2
      - 2
+   * - inv_4
+     - 8 (the most tried)
+     - 8
+     - 8
+     - 8
+   * - buf_2
+     - 8 (the most tried)
+     - 6
+     - 5
+     - 5
    * - lcbso_4
-     - 8 (every count tried)
+     - 8 (the most tried)
      - 8
      - 8
      - 8
 
-One pin past its bound, inv_1 leaves D at 0.119 V at the end of the pulse at ss, -40 °C (3 pins), 0.165 V at sf, -40 °C (4 pins) and 0.243 V at slow (7 pins), and no latch is written. lcbso_4 wrote all 8 pins at every point, so 8 is a floor of its bound rather than a measured limit.
+One pin past its bound, inv_1 leaves D at 0.119 V at the end of the pulse at ss, -40 °C (3 pins), 0.165 V at sf, -40 °C (4 pins) and 0.243 V at slow (7 pins), and no latch is written. buf_2 leaves D at 0.119 V at ss, -40 °C (6 pins) and 0.152 V at sf, -40 °C (7 pins). inv_4 and lcbso_4 wrote all 8 pins at every point, so 8 is a floor of their bound rather than a measured limit.
 
-The cold points are not Liberty corners, so the clock pulse that the bound needs there is given here. At its bound of 2 pins inv_1 writes both values with a pulse of 2.44 ns at ss, -40 °C, 1.95 ns at sf, -40 °C and 1.61 ns at slow (0.15 ns edges, found to 10 ps). lcbso_4 at 8 pins needs 2.44, 1.95 and 1.39 ns. If your part must write at the cold points with a driver at its bound, give the clock a high phase of at least 2.44 ns.
+The cold points are not Liberty corners, so the clock pulse that the bound needs there is given here. At its bound of 2 pins inv_1 writes both values with a pulse of 2.44 ns at ss, -40 °C, 1.95 ns at sf, -40 °C and 1.61 ns at slow (0.15 ns edges, found to 10 ps). inv_4 and lcbso_4 at 8 pins need the same 2.44 and 1.95 ns at the cold points, and 1.61 and 1.39 ns at slow. buf_2 at its bound of 5 pins needs 3.29, 2.76 and 1.83 ns. If your part must write at the cold points with a driver at its bound, give the clock a high phase of at least 2.44 ns, or 3.29 ns behind buf_2.
 
-Each Liberty file gives wplatch's D a ``fanout_load`` of 1 and every other input its own ``fanout_load`` of 0, and every output a ``max_fanout``: the bound for inv_1's Y and lcbso_4's Y, and 0 for wplatch's Q and tiehl's HI and LO, which are weaker than inv_1 and must drive no D pin. Your STA tool's max_fanout check then counts exactly the D pins of each net against the bound of its driver. Add ``set_max_fanout 0 [all_inputs]`` to your constraints, so that a D pin fed straight from an input of your block is flagged as well. OpenSTA counts an output port as no fanout load, so a latch's Q on an output port passes. The files state no ``default_fanout_load``, because OpenSTA warns on a default of 0.0 and ``signoff``'s liberty check counts that warning as a complaint. Every input states its own value instead, so no tool falls back on a default.
+Each Liberty file gives wplatch's D a ``fanout_load`` of 1 and every other input its own ``fanout_load`` of 0, and every output a ``max_fanout``: the bound for the Y of inv_1, inv_4, buf_2 and lcbso_4, and 0 for wplatch's Q and tiehl's HI and LO, which are weaker than inv_1 and must drive no D pin. Your STA tool's max_fanout check then counts exactly the D pins of each net against the bound of its driver. Add ``set_max_fanout 0 [all_inputs]`` to your constraints, so that a D pin fed straight from an input of your block is flagged as well. OpenSTA counts an output port as no fanout load, so a latch's Q on an output port passes. The files state no ``default_fanout_load``, because OpenSTA warns on a default of 0.0 and ``signoff``'s liberty check counts that warning as a complaint. Every input states its own value instead, so no tool falls back on a default.
+
+inv_4 and buf_2
+---------------
+
+Each has one arc, A to Y (``combinational``), negative unate with the function ``!A`` for inv_4 and positive unate with the function ``A`` for buf_2. buf_2's fall delay is longer than its rise delay, because Y falls only after the input stage's PMOS has raised the inner node, and that is the slower edge of an inverter of inv_1's sizes. inv_4's ``max_capacitance`` is 0.904 pF and buf_2's 0.473 pF, four and twice inv_1's 0.225 pF within 0.3 % and 5 %.
+
+At the second slew and load of each table (input slew 0.15 ns, 0.03 pF for inv_4 and 0.016 pF for buf_2), the files give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - inv_4 A to Y rise / fall (ns)
+     - 0.094 / 0.079
+     - 0.121 / 0.108
+     - 0.077 / 0.061
+   * - inv_4 A capacitance (fF)
+     - 16.0
+     - 15.3
+     - 16.8
+   * - buf_2 A to Y rise / fall (ns)
+     - 0.151 / 0.164
+     - 0.211 / 0.222
+     - 0.117 / 0.131
+   * - buf_2 A capacitance (fF)
+     - 4.2
+     - 4.0
+     - 4.4
+   * - mean leakage of inv_4 / buf_2 (pW)
+     - 1.97 / 1.48
+     - 224 / 168
+     - 5.96 / 4.47
+
+The table above was read from the files of the run described under Rebuilding.
 
 lcbso_4
 -------
@@ -213,16 +262,62 @@ Verilog models
 Rebuilding
 ----------
 
-``make lib`` characterises the extracted cells at the three corners, copies the Liberty files into ``lib/`` and writes the models' ``specify`` blocks from them. It does not read the committed files first, so it also serves a cell that has no entry in them yet. Run it after you change a cell, its sizing or the grids, and commit ``lib/`` and ``cells/*.v``. The characteriser reads each driver's D-pin bound from the committed ``rules/d_bound.yaml``, so after a change to wplatch, inv_1 or lcbso_4 you first run ``python3 -m urlac.characterise.bound --out rules/d_bound.yaml --runs build/bound --jobs 4`` and then ``make lib``. ``make check`` searches the bound again into ``build/rules`` (``make bound``) and characterises again into ``build/lib`` and ``signoff``'s rebuilt check holds the committed files to it (figures within 1 % or 0.5 ps, and the models and the bound's record exactly).
+``make lib`` characterises the extracted cells at the three corners, copies the Liberty files into ``lib/`` and writes the models' ``specify`` blocks from them. It does not read the committed files first, so it also serves a cell that has no entry in them yet. Run it after you change a cell, its sizing or the grids, and commit ``lib/`` and ``cells/*.v``. The characteriser reads each driver's D-pin bound from the committed ``rules/d_bound.yaml``, so after a change to wplatch or a driver you first run ``python3 -m urlac.characterise.bound --out rules/d_bound.yaml --runs build/bound --jobs 4`` and then ``make lib``. ``make check`` searches the bound again into ``build/rules`` (``make bound``) and characterises again into ``build/lib`` and ``signoff``'s rebuilt check holds the committed files to it (figures within 1 % or 0.5 ps, and the models and the bound's record exactly).
 
-Each table is one ngspice process with one thread, which loops over the table's points with ``alterparam`` in its own folder under ``build/char/``. The 63 processes run in a fixed order on as many workers as the machine has cores. A setup, hold or pulse-width search starts each row from a wide bracket with 8 bisection steps, and each later point from a bracket of 0.4 ns either side of its neighbour with 5 steps. A bracket that does not hold the limit is widened up to twice each way, and a search that still fails stops the run. The grids plan at most 2,307 transients over the three corners and the D-pin bound's search at most 108, 2,415 together, under the library's bound of 2,500 that ``tests/test_characterise.py`` holds. A run used 1,587 and the search 98 (``python3 -m urlac.characterise`` on six workers and the search on four, 2026-12-20). lcbso_4 adds 78 of the 1,587, 25 for its arc and one for its CLK charge at each corner, and the D slews of inv_1 at its bound add 3 a corner. The search plans 8 pin counts and a 10-step pulse search for each driver at each of its three points.
+Each table is one ngspice process with one thread, in its own folder under ``build/char/``. The 57 processes run in a fixed order on as many workers as the machine has cores. A table of arcs loops over its points with ``alterparam``, and each analysis holds both output edges of its point. A setup, hold or pulse-width search holds both tables of its kind in each analysis: the latch closes on D rising (or is written with 1) at one trial time, is opened again to settle the other value, and closes on D falling (or is written with 0) at a second trial time. The characteriser drives this process one analysis at a time over a pseudo-terminal and judges Q itself, so the search is plain Python (``urlac/characterise/search.py``).
 
-On two cores the D-pin bound's search took 207 s and the characterisation of all three corners 352 s, 559 s together against the plan's budget of 15 minutes (stages bound and characterise of ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 293a574 beside a copy of shared/, 2026-12-20). Before the bound, with one latch on inv_1, the characterisation took 337 s (the same on a clone of commit ea0fce7). lcbso_4's three arc tables are the longest processes, and a timed run of every process on six cores put 159 of the 663 CPU seconds in lcbso_4's and 497 in wplatch's. In the run on commit 293a574 ``make check`` took 1,743 s, of which the sizing took 84 s, ``signoff run`` 757 s and the unit tests 328 s, over their line of 3 minutes.
+Each search finds the least passing value to 25 ps. Point 0.0 of a table is bisected 8 times from the wide bracket in ``rules/characterise.yaml``. A point on the first row or column starts 0.4 ns either side of its neighbour, or of the line through its two neighbours by slew, and takes 5 steps. An inner point starts 0.1 ns either side of the plane through its three neighbours and takes 3 steps. The bisection starts in the middle of the bracket, and an end is tried only when every trial fell on one side of it. A bracket that misses the limit is widened by doubling, up to twice each way. These extra trials come from a spare of 6 analyses for each pair of tables, and a search that needs more, or a trial outside the times the deck can hold, stops the run. A pair of tables therefore plans 8 + 4 × 5 + 4 × 3 + 6 = 46 analyses, against 216 for the two tables of the earlier search, which ran each edge on its own.
+
+The library's bound of 2,500 transients counts every characterised cell of the specification, the cells not drawn yet by the tables listed for them under ``planned`` in ``rules/characterise.yaml``, and the D-pin bound's search. One analysis holds one copy of the cell and one table point, and each step of a search is one analysis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Tables at each corner
+     - Analyses at each corner
+     - At three corners
+   * - inv_1, inv_4, buf_2, lcbso_4
+     - one arc each, with the input's charge read at its first point
+     - 25 each
+     - 300
+   * - tiehl
+     - leakage only, at operating points
+     - 0
+     - 0
+   * - wplatch
+     - 2 arcs, 3 inputs that leave Q still, D's slews, 3 pairs of constraint tables
+     - 206
+     - 618
+   * - pglatch (not drawn yet)
+     - 2 arcs, 3 inputs that leave Q still, 3 pairs of constraint tables
+     - 203
+     - 609
+   * - lcbcvsl_4 (not drawn yet)
+     - one arc
+     - 25
+     - 75
+   * - dffwp (not drawn yet)
+     - one arc, 4 inputs that leave Q still, 4 pairs of constraint tables (setup, hold, and the high and low pulse widths)
+     - 229
+     - 687
+   * - D-pin bound's search
+     - inv_1, inv_4, buf_2, lcbso_4 and lcbcvsl_4 at the slow corner and both cold points, each with 4 pin counts and 9 pulse steps
+     -
+     - 195
+   * - Total
+     -
+     -
+     - 2,484
+
+``python3 -m urlac.characterise`` refuses to run when the total passes 2,500, and ``tests/test_characterise.py`` passes a plan just inside it (2,499) and refuses one just past it (2,502). The run of 2026-12-21 (``python3 -m urlac.characterise`` on five workers, 169 s) used 866 of the 918 analyses planned for the drawn cells, and the pairs of constraint tables took 30 to 45 of their 46. The D-pin bound's search ran 151 of its 156 for the four drawn drivers (239 s on four workers). The earlier search used 1,587 analyses for inv_1, tiehl, wplatch and lcbso_4 alone. Its values and this run's differ by at most 25 ps in the setup, hold and pulse tables, except at three points of the hold tables of D falling with 2.5 ns on D (28 ps at typ, 31 and 41 ps at fast, the new values lower). Both searches report a passing trial within 25 ps of the limit, so their decks, whose timing differs, disagree there by up to 16 ps. The cause was not looked into. Every other table is the same, and the capacitances agree to the fifth digit.
+
+Before this search, on two cores the D-pin bound's search took 207 s and the characterisation of all three corners 352 s, 559 s together against the plan's budget of 15 minutes (stages bound and characterise of ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 293a574 beside a copy of shared/, 2026-12-20).
 
 Checks
 ------
 
-``signoff``'s logic, liberty and arcs checks pass for inv_1, tiehl, wplatch and lcbso_4 at all three corners. OpenSTA and Yosys read the files without a warning. ``signoff`` simulates delays, slews, hold, capacitance, energy and leakage again with its own ramps. It does not compare setup and the minimum pulse width, which are declared under ``[models] differs`` in ``signoff/urlac.toml`` because they are taken with inv_1 at its bound on D.
+``signoff``'s logic, liberty and arcs checks pass for inv_1, inv_4, buf_2, tiehl, wplatch and lcbso_4 at all three corners. OpenSTA and Yosys read the files without a warning. ``signoff`` simulates delays, slews, hold, capacitance, energy and leakage again with its own ramps. It does not compare setup and the minimum pulse width, which are declared under ``[models] differs`` in ``signoff/urlac.toml`` because they are taken with inv_1 at its bound on D.
 
 The figures that ``signoff`` does not simulate again are each compared at one point with a second simulation, written apart from the characteriser in ``benches/`` and run by the unit tests on the extracted cells. The runs of 2026-12-20 (``python3 -m pytest tests``, and each bench run alone for the rows of the D-pin bound) gave:
 

@@ -86,9 +86,9 @@ library (urlac_fast_1p32V_3p60V_m40C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_transition : 2.5;
-      capacitance : 0.00425911;
-      rise_capacitance : 0.00425911;
-      fall_capacitance : 0.00425836;
+      capacitance : 0.00425903;
+      rise_capacitance : 0.00425903;
+      fall_capacitance : 0.00425825;
       fanout_load : 0;
     }
     pin (Y) {
@@ -152,6 +152,204 @@ library (urlac_fast_1p32V_3p60V_m40C) {
             "0.0692417, 0.0587432, 0.0421427, 0.0216803, 0.00578213", \
             "0.212958, 0.197713, 0.168505, 0.119257, 0.0653081", \
             "0.576591, 0.55665, 0.514532, 0.426523, 0.295032");
+        }
+      }
+    }
+  }
+
+  cell (inv_4) {
+    area : 25.8048;
+    cell_leakage_power : 5.9572;
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDL) {
+      voltage_name : VDDL;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 0.111505;
+    }
+    leakage_power () {
+      when : "A";
+      value : 11.8029;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_transition : 2.5;
+      capacitance : 0.0168035;
+      rise_capacitance : 0.0168035;
+      fall_capacitance : 0.0168018;
+      fanout_load : 0;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_capacitance : 0.903773;
+      max_fanout : 8;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.0290679, 0.0489506, 0.105511, 0.26691, 0.829362", \
+            "0.0478207, 0.0773781, 0.139591, 0.298619, 0.859993", \
+            "0.0806214, 0.12563, 0.214303, 0.385375, 0.94055", \
+            "0.140216, 0.207995, 0.339241, 0.574427, 1.14722", \
+            "0.262075, 0.363254, 0.561104, 0.907225, 1.65962");
+        }
+        rise_transition (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.0213532, 0.0412627, 0.119014, 0.346518, 1.14015", \
+            "0.0370555, 0.0611684, 0.12631, 0.346719, 1.13915", \
+            "0.0669866, 0.102223, 0.175527, 0.363739, 1.13949", \
+            "0.121479, 0.176798, 0.279497, 0.478232, 1.16056", \
+            "0.232053, 0.318295, 0.479333, 0.750621, 1.40778");
+        }
+        cell_fall (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.0246863, 0.0460413, 0.104112, 0.270009, 0.849392", \
+            "0.0294444, 0.0608535, 0.127962, 0.29145, 0.869056", \
+            "0.0287837, 0.0746364, 0.168901, 0.352328, 0.923071", \
+            "0.0100522, 0.076648, 0.211262, 0.462429, 1.0672", \
+            "-0.0604101, 0.035343, 0.231098, 0.588314, 1.3955");
+        }
+        fall_transition (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.0205685, 0.0395875, 0.112719, 0.330087, 1.08984", \
+            "0.037993, 0.0626289, 0.123476, 0.330178, 1.08928", \
+            "0.0716923, 0.10832, 0.18181, 0.356096, 1.08857", \
+            "0.135227, 0.193058, 0.298708, 0.496004, 1.12691", \
+            "0.266133, 0.358485, 0.52499, 0.802432, 1.44746");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.166609, 0.162553, 0.16541, 0.17112, 0.1721", \
+            "0.251524, 0.230053, 0.20299, 0.1881, 0.1786", \
+            "0.484898, 0.445011, 0.37644, 0.29767, 0.2294", \
+            "1.06124, 1.00367, 0.88476, 0.70547, 0.4733", \
+            "2.51704, 2.44184, 2.26811, 1.95458, 1.4134");
+        }
+        fall_power (energy_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("-0.0452452, -0.0477003, -0.04675, -0.0453339, -0.0445461", \
+            "0.0379522, 0.0166695, -0.0085797, -0.0265927, -0.0375335", \
+            "0.270707, 0.230363, 0.159792, 0.0814805, 0.0134529", \
+            "0.84696, 0.789095, 0.666432, 0.480655, 0.251565", \
+            "2.30288, 2.22767, 2.05169, 1.72382, 1.17102");
+        }
+      }
+    }
+  }
+
+  cell (buf_2) {
+    area : 22.5792;
+    cell_leakage_power : 4.46816;
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDL) {
+      voltage_name : VDDL;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 5.92982;
+    }
+    leakage_power () {
+      when : "A";
+      value : 3.0065;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_transition : 2.5;
+      capacitance : 0.00442333;
+      rise_capacitance : 0.00442333;
+      fall_capacitance : 0.00442331;
+      fanout_load : 0;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_capacitance : 0.473409;
+      max_fanout : 5;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_2 ("0.004, 0.016, 0.05, 0.16, 0.5");
+          values ("0.0742167, 0.0963924, 0.152101, 0.329821, 0.875968", \
+            "0.0944754, 0.116979, 0.172135, 0.349571, 0.895829", \
+            "0.118695, 0.143427, 0.198744, 0.374862, 0.921269", \
+            "0.137287, 0.166611, 0.225421, 0.403374, 0.948744", \
+            "0.122803, 0.159485, 0.226938, 0.411738, 0.971279");
+        }
+        rise_transition (delay_5x5) {
+          index_2 ("0.004, 0.016, 0.05, 0.16, 0.5");
+          values ("0.020583, 0.0450976, 0.12004, 0.370349, 1.14199", \
+            "0.0233104, 0.0469633, 0.120346, 0.37037, 1.1414", \
+            "0.0296503, 0.0525535, 0.122647, 0.369579, 1.1406", \
+            "0.0407064, 0.0646761, 0.131619, 0.374766, 1.14191", \
+            "0.0594156, 0.087045, 0.15226, 0.395968, 1.15788");
+        }
+        cell_fall (delay_5x5) {
+          index_2 ("0.004, 0.016, 0.05, 0.16, 0.5");
+          values ("0.0755544, 0.0996413, 0.157452, 0.340043, 0.903075", \
+            "0.106746, 0.131183, 0.188497, 0.370614, 0.933597", \
+            "0.161127, 0.187827, 0.245986, 0.427016, 0.989351", \
+            "0.252789, 0.283822, 0.347005, 0.530278, 1.09122", \
+            "0.421367, 0.459087, 0.531822, 0.725511, 1.30104");
+        }
+        fall_transition (delay_5x5) {
+          index_2 ("0.004, 0.016, 0.05, 0.16, 0.5");
+          values ("0.020419, 0.0440622, 0.114356, 0.352401, 1.09091", \
+            "0.0233218, 0.0462197, 0.11485, 0.352451, 1.09073", \
+            "0.0304156, 0.0532391, 0.118171, 0.352477, 1.09082", \
+            "0.0427781, 0.0677555, 0.130533, 0.357526, 1.09026", \
+            "0.0634037, 0.092667, 0.1567, 0.383934, 1.10581");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_2 ("0.004, 0.016, 0.05, 0.16, 0.5");
+          values ("0.071401, 0.07009, 0.071725, 0.07521, 0.0762", \
+            "0.096625, 0.091585, 0.089582, 0.09115, 0.09255", \
+            "0.169526, 0.158954, 0.150586, 0.14559, 0.14678", \
+            "0.347387, 0.328182, 0.310361, 0.29553, 0.28662", \
+            "0.781754, 0.751206, 0.71818, 0.68536, 0.65923");
+        }
+        fall_power (energy_5x5) {
+          index_2 ("0.004, 0.016, 0.05, 0.16, 0.5");
+          values ("0.128998, 0.127897, 0.128881, 0.129916, 0.130383", \
+            "0.154398, 0.149546, 0.147484, 0.147362, 0.147596", \
+            "0.227659, 0.217049, 0.208524, 0.203776, 0.202229", \
+            "0.405571, 0.386999, 0.368321, 0.352988, 0.345445", \
+            "0.838349, 0.81052, 0.776121, 0.740485, 0.717181");
         }
       }
     }
@@ -239,24 +437,24 @@ library (urlac_fast_1p32V_3p60V_m40C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_transition : 2.5;
-      capacitance : 0.0215049;
-      rise_capacitance : 0.0193123;
-      fall_capacitance : 0.0215049;
+      capacitance : 0.0215048;
+      rise_capacitance : 0.0193121;
+      fall_capacitance : 0.0215048;
       fanout_load : 1;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (constraint_3x3) {
           index_2 ("0.306053, 0.319501, 0.475978");
-          values ("0.27449, 0.25312, 0.17417", \
-            "0.45222, 0.43085, 0.3519", \
-            "1.42984, 1.40059, 1.32336");
+          values ("0.274467, 0.253067, 0.174167", \
+            "0.449467, 0.428067, 0.349167", \
+            "1.41417, 1.40797, 1.32857");
         }
         fall_constraint (constraint_3x3) {
           index_2 ("0.102524, 0.17335, 0.507245");
-          values ("0.57184, 0.60956, 0.93335", \
-            "0.67339, 0.68608, 1.03484", \
-            "1.51152, 1.52455, 1.94843");
+          values ("0.571767, 0.609467, 0.933167", \
+            "0.671767, 0.684467, 1.05847", \
+            "1.49707, 1.53507, 1.93417");
         }
       }
       timing () {
@@ -264,13 +462,13 @@ library (urlac_fast_1p32V_3p60V_m40C) {
         timing_type : hold_falling;
         rise_constraint (constraint_3x3) {
           values ("-0.179688, -0.0796875, 0.695312", \
-            "-0.355469, -0.255469, 0.519531", \
-            "-1.22188, -1.12188, -0.396875");
+            "-0.354688, -0.254688, 0.520312", \
+            "-1.20469, -1.12969, -0.379688");
         }
         fall_constraint (constraint_3x3) {
-          values ("-0.378906, -0.603906, -2.00391", \
-            "-0.4375, -0.6625, -2.0625", \
-            "-0.847656, -1.12266, -2.72266");
+          values ("-0.378906, -0.603906, -2.02891", \
+            "-0.428906, -0.678906, -2.10391", \
+            "-0.828906, -1.10391, -2.75391");
         }
       }
       internal_power () {
@@ -298,7 +496,7 @@ library (urlac_fast_1p32V_3p60V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (constraint_3x3) {
           values ("0.514844, 0.649922, 2.135", \
-            "0.604336, 0.738105, 2.42667", \
+            "0.600249, 0.736164, 2.42667", \
             "2.135, 2.42667, 4.17667");
         }
       }
@@ -471,9 +669,9 @@ library (urlac_fast_1p32V_3p60V_m40C) {
       related_power_pin : VDDL;
       related_ground_pin : VSS;
       max_transition : 2.5;
-      capacitance : 0.116416;
-      rise_capacitance : 0.116395;
-      fall_capacitance : 0.116416;
+      capacitance : 0.116414;
+      rise_capacitance : 0.116392;
+      fall_capacitance : 0.116414;
       fanout_load : 0;
     }
     pin (Y) {

@@ -86,9 +86,9 @@ library (urlac_slow_1p08V_3p00V_125C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_transition : 2.5;
-      capacitance : 0.0038796;
-      rise_capacitance : 0.0038796;
-      fall_capacitance : 0.00387923;
+      capacitance : 0.0038795;
+      rise_capacitance : 0.0038795;
+      fall_capacitance : 0.00387913;
       fanout_load : 0;
     }
     pin (Y) {
@@ -152,6 +152,204 @@ library (urlac_slow_1p08V_3p00V_125C) {
             "0.00735137, 0.00417816, 0.000777764, -0.00186019, -0.00331478", \
             "0.0386647, 0.0325898, 0.0232143, 0.0120309, 0.00353922", \
             "0.120011, 0.110997, 0.0940092, 0.0661126, 0.0365003");
+        }
+      }
+    }
+  }
+
+  cell (inv_4) {
+    area : 25.8048;
+    cell_leakage_power : 223.715;
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDL) {
+      voltage_name : VDDL;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 81.8351;
+    }
+    leakage_power () {
+      when : "A";
+      value : 365.594;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_transition : 2.5;
+      capacitance : 0.0152855;
+      rise_capacitance : 0.0152855;
+      fall_capacitance : 0.0152842;
+      fanout_load : 0;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_capacitance : 0.903773;
+      max_fanout : 8;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.0475156, 0.0891758, 0.218148, 0.582215, 1.84982", \
+            "0.0692321, 0.121304, 0.249018, 0.61326, 1.88091", \
+            "0.102742, 0.177038, 0.33249, 0.693678, 1.95988", \
+            "0.156004, 0.263483, 0.481597, 0.895158, 2.15428", \
+            "0.247244, 0.406095, 0.72155, 1.30192, 2.65857");
+        }
+        rise_transition (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.035359, 0.0910621, 0.275482, 0.802598, 2.63374", \
+            "0.0556324, 0.102972, 0.275682, 0.800974, 2.63403", \
+            "0.0905755, 0.151972, 0.303924, 0.802465, 2.63424", \
+            "0.15561, 0.240738, 0.42423, 0.859324, 2.63435", \
+            "0.281844, 0.411868, 0.66277, 1.15808, 2.71387");
+        }
+        cell_fall (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.0433239, 0.0783011, 0.186597, 0.492199, 1.55827", \
+            "0.0600702, 0.107681, 0.216212, 0.521924, 1.58735", \
+            "0.0793502, 0.150411, 0.293737, 0.5987, 1.66205", \
+            "0.0980016, 0.202265, 0.410607, 0.790473, 1.84675", \
+            "0.103503, 0.257749, 0.563921, 1.11658, 2.32849");
+        }
+        fall_transition (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.0278986, 0.0709721, 0.216639, 0.632719, 2.07833", \
+            "0.0492807, 0.0859657, 0.216978, 0.632234, 2.07857", \
+            "0.0868756, 0.140222, 0.255393, 0.633115, 2.07807", \
+            "0.155289, 0.235561, 0.3911, 0.71576, 2.07796", \
+            "0.287644, 0.415711, 0.648824, 1.06055, 2.21371");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.09607, 0.10054, 0.10546, 0.1095, 0.10729", \
+            "0.108646, 0.105154, 0.10559, 0.109, 0.10708", \
+            "0.155286, 0.141571, 0.12512, 0.11755, 0.10991", \
+            "0.280159, 0.253844, 0.2121, 0.16796, 0.13251", \
+            "0.604786, 0.564586, 0.48687, 0.37901, 0.25119");
+        }
+        fall_power (energy_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("-0.0371297, -0.0327476, -0.028743, -0.0268774, -0.0261158", \
+            "-0.0249763, -0.0273917, -0.0273047, -0.0264779, -0.0260072", \
+            "0.022428, 0.00968543, -0.00517545, -0.0154096, -0.021716", \
+            "0.148758, 0.125166, 0.0850861, 0.0422168, 0.0057489", \
+            "0.475177, 0.44072, 0.369099, 0.263571, 0.137783");
+        }
+      }
+    }
+  }
+
+  cell (buf_2) {
+    area : 22.5792;
+    cell_leakage_power : 168.197;
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDL) {
+      voltage_name : VDDL;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 203.411;
+    }
+    leakage_power () {
+      when : "A";
+      value : 132.982;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_transition : 2.5;
+      capacitance : 0.0040442;
+      rise_capacitance : 0.00404383;
+      fall_capacitance : 0.0040442;
+      fanout_load : 0;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_capacitance : 0.473409;
+      max_fanout : 5;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_2 ("0.004, 0.016, 0.05, 0.16, 0.5");
+          values ("0.131267, 0.181564, 0.30762, 0.708599, 1.9404", \
+            "0.161641, 0.211325, 0.337148, 0.737925, 1.9702", \
+            "0.214404, 0.266485, 0.39236, 0.79296, 2.02503", \
+            "0.282359, 0.340337, 0.468203, 0.867697, 2.10017", \
+            "0.364343, 0.43274, 0.570709, 0.976753, 2.21043");
+        }
+        rise_transition (delay_5x5) {
+          index_2 ("0.004, 0.016, 0.05, 0.16, 0.5");
+          values ("0.043805, 0.102129, 0.277108, 0.857336, 2.63667", \
+            "0.0443812, 0.102463, 0.27744, 0.856909, 2.63667", \
+            "0.0523659, 0.107816, 0.278352, 0.857274, 2.63636", \
+            "0.0655334, 0.120624, 0.283815, 0.856279, 2.63649", \
+            "0.0886595, 0.147107, 0.304264, 0.866521, 2.63859");
+        }
+        cell_fall (delay_5x5) {
+          index_2 ("0.004, 0.016, 0.05, 0.16, 0.5");
+          values ("0.142724, 0.190585, 0.299688, 0.636238, 1.67246", \
+            "0.174727, 0.222175, 0.331198, 0.667754, 1.70403", \
+            "0.237708, 0.287489, 0.397579, 0.733733, 1.76995", \
+            "0.336191, 0.391426, 0.504474, 0.84132, 1.87704", \
+            "0.498558, 0.564149, 0.689645, 1.03426, 2.0717");
+        }
+        fall_transition (delay_5x5) {
+          index_2 ("0.004, 0.016, 0.05, 0.16, 0.5");
+          values ("0.0422051, 0.0885274, 0.222324, 0.675706, 2.08168", \
+            "0.0426279, 0.0889365, 0.222427, 0.67573, 2.08221", \
+            "0.0500612, 0.0951299, 0.224966, 0.675765, 2.08194", \
+            "0.0635567, 0.108656, 0.23217, 0.677329, 2.08196", \
+            "0.0879595, 0.138359, 0.25768, 0.690453, 2.08538");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_2 ("0.004, 0.016, 0.05, 0.16, 0.5");
+          values ("0.0427472, 0.044105, 0.04594, 0.04792, 0.04733", \
+            "0.0449729, 0.045359, 0.046895, 0.04892, 0.04871", \
+            "0.0585962, 0.056749, 0.056564, 0.05815, 0.05816", \
+            "0.096272, 0.091387, 0.088211, 0.08636, 0.08736", \
+            "0.193428, 0.183656, 0.175179, 0.16965, 0.16708");
+        }
+        fall_power (energy_5x5) {
+          index_2 ("0.004, 0.016, 0.05, 0.16, 0.5");
+          values ("0.0800745, 0.080722, 0.0820292, 0.0828472, 0.0832834", \
+            "0.0818862, 0.0818299, 0.0829786, 0.0839725, 0.0845325", \
+            "0.0953076, 0.0930952, 0.0927225, 0.0932872, 0.0938237", \
+            "0.132351, 0.127089, 0.123681, 0.122409, 0.122414", \
+            "0.22866, 0.218819, 0.210073, 0.203983, 0.201654");
         }
       }
     }
@@ -240,7 +438,7 @@ library (urlac_slow_1p08V_3p00V_125C) {
       related_ground_pin : VSS;
       max_transition : 2.5;
       capacitance : 0.019704;
-      rise_capacitance : 0.0173088;
+      rise_capacitance : 0.0173085;
       fall_capacitance : 0.019704;
       fanout_load : 1;
       timing () {
@@ -248,15 +446,15 @@ library (urlac_slow_1p08V_3p00V_125C) {
         timing_type : setup_falling;
         rise_constraint (constraint_3x3) {
           index_2 ("0.488762, 0.502388, 0.867821");
-          values ("1.2789, 1.27468, 1.17474", \
-            "1.45664, 1.45241, 1.37747", \
-            "2.75156, 2.74734, 2.6724");
+          values ("1.27887, 1.27467, 1.17467", \
+            "1.45387, 1.47467, 1.37467", \
+            "2.75387, 2.74965, 2.67471");
         }
         fall_constraint (constraint_3x3) {
           index_2 ("0.189747, 0.234279, 0.610466");
-          values ("1.66735, 1.66178, 2.01273", \
-            "1.81969, 1.83912, 2.1899", \
-            "2.8861, 2.90553, 3.25647");
+          values ("1.66727, 1.66177, 2.01267", \
+            "1.81737, 1.83677, 2.18757", \
+            "2.89237, 2.88677, 3.23767");
         }
       }
       timing () {
@@ -264,13 +462,13 @@ library (urlac_slow_1p08V_3p00V_125C) {
         timing_type : hold_falling;
         rise_constraint (constraint_3x3) {
           values ("-0.671875, -0.646875, -0.196875", \
-            "-0.894531, -0.869531, -0.419531", \
-            "-2.3875, -2.3375, -1.9375");
+            "-0.896875, -0.846875, -0.421875", \
+            "-2.37187, -2.34687, -1.94687");
         }
         fall_constraint (constraint_3x3) {
-          values ("-0.835938, -1.08594, -2.63594", \
-            "-1.0375, -1.2875, -2.8375", \
-            "-1.88125, -2.13125, -3.73125");
+          values ("-0.835938, -1.08594, -2.66094", \
+            "-1.03594, -1.28594, -2.86094", \
+            "-1.88594, -2.13594, -3.73594");
         }
       }
       internal_power () {
@@ -297,9 +495,9 @@ library (urlac_slow_1p08V_3p00V_125C) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (constraint_3x3) {
-          values ("1.50586, 1.68086, 2.835", \
-            "1.67908, 1.85408, 3.00167", \
-            "2.7691, 2.96029, 4.17667");
+          values ("1.52891, 1.67891, 2.82891", \
+            "1.70391, 1.85391, 3.00391", \
+            "2.77344, 2.97344, 4.17667");
         }
       }
       internal_power () {
@@ -471,9 +669,9 @@ library (urlac_slow_1p08V_3p00V_125C) {
       related_power_pin : VDDL;
       related_ground_pin : VSS;
       max_transition : 2.5;
-      capacitance : 0.10206;
-      rise_capacitance : 0.101999;
-      fall_capacitance : 0.10206;
+      capacitance : 0.102061;
+      rise_capacitance : 0.101997;
+      fall_capacitance : 0.102061;
       fanout_load : 0;
     }
     pin (Y) {

@@ -86,9 +86,9 @@ library (urlac_typ_1p20V_3p30V_25C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_transition : 2.5;
-      capacitance : 0.00405397;
-      rise_capacitance : 0.00405397;
-      fall_capacitance : 0.00405358;
+      capacitance : 0.00405388;
+      rise_capacitance : 0.00405388;
+      fall_capacitance : 0.00405345;
       fanout_load : 0;
     }
     pin (Y) {
@@ -152,6 +152,204 @@ library (urlac_typ_1p20V_3p30V_25C) {
             "0.0267133, 0.0204479, 0.0120354, 0.00361065, -0.001909", \
             "0.0957667, 0.0856685, 0.0680255, 0.0426901, 0.0195777", \
             "0.272035, 0.258151, 0.230181, 0.177647, 0.111224");
+        }
+      }
+    }
+  }
+
+  cell (inv_4) {
+    area : 25.8048;
+    cell_leakage_power : 1.97449;
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDL) {
+      voltage_name : VDDL;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 1.1605;
+    }
+    leakage_power () {
+      when : "A";
+      value : 2.78847;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_transition : 2.5;
+      capacitance : 0.0159845;
+      rise_capacitance : 0.0159845;
+      fall_capacitance : 0.0159825;
+      fanout_load : 0;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_capacitance : 0.903773;
+      max_fanout : 8;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.0362214, 0.063197, 0.145937, 0.3797, 1.19376", \
+            "0.0560346, 0.0941513, 0.178833, 0.411866, 1.22549", \
+            "0.090314, 0.145953, 0.260311, 0.495965, 1.3063", \
+            "0.150206, 0.232619, 0.395489, 0.700482, 1.50913", \
+            "0.26709, 0.389829, 0.630956, 1.0628, 2.03985");
+        }
+        rise_transition (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.0260567, 0.0578572, 0.174773, 0.509152, 1.67171", \
+            "0.0433968, 0.0762302, 0.176817, 0.508716, 1.67094", \
+            "0.0752995, 0.119513, 0.219795, 0.5139, 1.67125", \
+            "0.133103, 0.199746, 0.330515, 0.607296, 1.6728", \
+            "0.247448, 0.351146, 0.544338, 0.894731, 1.85335");
+        }
+        cell_fall (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.0318354, 0.0574249, 0.133034, 0.34733, 1.09419", \
+            "0.0404261, 0.0785973, 0.159243, 0.372164, 1.11857", \
+            "0.0463114, 0.101971, 0.216483, 0.439788, 1.18213", \
+            "0.0391813, 0.120387, 0.283908, 0.588476, 1.34374", \
+            "-0.00935881, 0.109315, 0.348088, 0.782183, 1.75662");
+        }
+        fall_transition (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.0232731, 0.0493111, 0.147942, 0.432778, 1.42479", \
+            "0.0416701, 0.0711772, 0.15296, 0.432583, 1.4242", \
+            "0.0762206, 0.118854, 0.207614, 0.444632, 1.42414", \
+            "0.140292, 0.206275, 0.329815, 0.568548, 1.43469", \
+            "0.267525, 0.373573, 0.564427, 0.890266, 1.68808");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.123689, 0.1256, 0.13162, 0.13682, 0.1346", \
+            "0.15996, 0.149126, 0.14032, 0.13993, 0.1353", \
+            "0.26892, 0.243685, 0.20609, 0.17416, 0.1488", \
+            "0.545477, 0.504451, 0.42962, 0.33012, 0.2294", \
+            "1.25075, 1.19359, 1.07112, 0.87533, 0.588");
+        }
+        fall_power (energy_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("-0.0445283, -0.0419934, -0.0379827, -0.03565, -0.0346064", \
+            "-0.00915878, -0.0189225, -0.0269251, -0.030916, -0.03297", \
+            "0.100169, 0.0756849, 0.0395077, 0.0070736, -0.0167091", \
+            "0.377617, 0.338948, 0.264296, 0.167897, 0.0693033", \
+            "1.0841, 1.03122, 0.913996, 0.716824, 0.436175");
+        }
+      }
+    }
+  }
+
+  cell (buf_2) {
+    area : 22.5792;
+    cell_leakage_power : 1.48414;
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDL) {
+      voltage_name : VDDL;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 1.69023;
+    }
+    leakage_power () {
+      when : "A";
+      value : 1.27806;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_transition : 2.5;
+      capacitance : 0.004219;
+      rise_capacitance : 0.0042187;
+      fall_capacitance : 0.004219;
+      fanout_load : 0;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_capacitance : 0.473409;
+      max_fanout : 5;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_2 ("0.004, 0.016, 0.05, 0.16, 0.5");
+          values ("0.0942854, 0.126503, 0.207452, 0.464907, 1.25602", \
+            "0.119294, 0.151415, 0.231792, 0.48901, 1.28037", \
+            "0.152875, 0.187335, 0.267765, 0.524275, 1.31565", \
+            "0.187997, 0.227437, 0.310886, 0.567471, 1.35853", \
+            "0.204339, 0.251983, 0.344747, 0.610029, 1.40792");
+        }
+        rise_transition (delay_5x5) {
+          index_2 ("0.004, 0.016, 0.05, 0.16, 0.5");
+          values ("0.0286846, 0.065259, 0.175981, 0.542496, 1.67273", \
+            "0.0308243, 0.0663474, 0.176219, 0.542612, 1.67275", \
+            "0.0373998, 0.071864, 0.177902, 0.543003, 1.67302", \
+            "0.0489353, 0.084157, 0.185351, 0.544371, 1.67335", \
+            "0.0690753, 0.107445, 0.205909, 0.564203, 1.68093");
+        }
+        cell_fall (delay_5x5) {
+          index_2 ("0.004, 0.016, 0.05, 0.16, 0.5");
+          values ("0.0986923, 0.131135, 0.206644, 0.442352, 1.16815", \
+            "0.1315, 0.16374, 0.238941, 0.474489, 1.20014", \
+            "0.189202, 0.224074, 0.300286, 0.535182, 1.26086", \
+            "0.28589, 0.325759, 0.406433, 0.641557, 1.36647", \
+            "0.458113, 0.506102, 0.598287, 0.844719, 1.57525");
+        }
+        fall_transition (delay_5x5) {
+          index_2 ("0.004, 0.016, 0.05, 0.16, 0.5");
+          values ("0.02785, 0.0591549, 0.150863, 0.46186, 1.42697", \
+            "0.0298396, 0.0602652, 0.151166, 0.461836, 1.42676", \
+            "0.0368651, 0.0670439, 0.154153, 0.462005, 1.42716", \
+            "0.0496056, 0.0813378, 0.163819, 0.464343, 1.42689", \
+            "0.0715183, 0.10796, 0.190492, 0.486186, 1.4329");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_2 ("0.004, 0.016, 0.05, 0.16, 0.5");
+          values ("0.0538619, 0.054593, 0.056856, 0.0591, 0.05886", \
+            "0.063278, 0.061787, 0.062569, 0.06472, 0.06475", \
+            "0.096142, 0.091245, 0.088433, 0.08851, 0.08872", \
+            "0.180372, 0.170345, 0.162036, 0.15638, 0.15495", \
+            "0.390705, 0.372457, 0.35525, 0.3408, 0.3303");
+        }
+        fall_power (energy_5x5) {
+          index_2 ("0.004, 0.016, 0.05, 0.16, 0.5");
+          values ("0.100953, 0.101124, 0.102496, 0.103466, 0.103871", \
+            "0.110135, 0.108367, 0.108629, 0.109468, 0.109941", \
+            "0.142906, 0.137588, 0.134624, 0.133882, 0.133945", \
+            "0.226953, 0.216479, 0.207772, 0.202318, 0.200386", \
+            "0.436537, 0.419014, 0.40083, 0.38515, 0.376848");
         }
       }
     }
@@ -239,24 +437,24 @@ library (urlac_typ_1p20V_3p30V_25C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_transition : 2.5;
-      capacitance : 0.0204393;
-      rise_capacitance : 0.0179458;
-      fall_capacitance : 0.0204393;
+      capacitance : 0.0204392;
+      rise_capacitance : 0.0179456;
+      fall_capacitance : 0.0204392;
       fanout_load : 1;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (constraint_3x3) {
           index_2 ("0.403405, 0.419797, 0.668321");
-          values ("0.5418, 0.53942, 0.43784", \
-            "0.74494, 0.74255, 0.64099", \
-            "1.96824, 1.96602, 1.86407");
+          values ("0.541767, 0.539367, 0.437767", \
+            "0.741767, 0.739367, 0.637767", \
+            "1.97107, 1.96887, 1.86647");
         }
         fall_constraint (constraint_3x3) {
           index_2 ("0.132133, 0.19502, 0.539004");
-          values ("0.90187, 0.92126, 1.27878", \
-            "1.05419, 1.0736, 1.43127", \
-            "2.06988, 2.08923, 2.44689");
+          values ("0.901867, 0.921267, 1.27877", \
+            "1.05177, 1.07127, 1.42877", \
+            "2.07687, 2.09627, 2.45377");
         }
       }
       timing () {
@@ -264,13 +462,13 @@ library (urlac_typ_1p20V_3p30V_25C) {
         timing_type : hold_falling;
         rise_constraint (constraint_3x3) {
           values ("-0.320312, -0.245312, 0.379688", \
-            "-0.519531, -0.469531, 0.155469", \
-            "-1.8, -1.725, -1.15");
+            "-0.520312, -0.470313, 0.179688", \
+            "-1.79531, -1.72031, -1.14531");
         }
         fall_constraint (constraint_3x3) {
           values ("-0.53125, -0.78125, -2.28125", \
-            "-0.660156, -0.910156, -2.41016", \
-            "-1.35312, -1.60312, -3.20312");
+            "-0.65625, -0.90625, -2.40625", \
+            "-1.33125, -1.60625, -3.23125");
         }
       }
       internal_power () {
@@ -298,7 +496,7 @@ library (urlac_typ_1p20V_3p30V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (constraint_3x3) {
           values ("0.814453, 0.989453, 2.135", \
-            "0.955273, 1.122, 2.42667", \
+            "0.964453, 1.11445, 2.42667", \
             "2.135, 2.42667, 4.17667");
         }
       }
@@ -471,9 +669,9 @@ library (urlac_typ_1p20V_3p30V_25C) {
       related_power_pin : VDDL;
       related_ground_pin : VSS;
       max_transition : 2.5;
-      capacitance : 0.108041;
-      rise_capacitance : 0.108;
-      fall_capacitance : 0.108041;
+      capacitance : 0.108042;
+      rise_capacitance : 0.107996;
+      fall_capacitance : 0.108042;
       fanout_load : 0;
     }
     pin (Y) {

@@ -94,12 +94,95 @@ def test_width_below_one_fails(tmp_path, width, fails):
 
 def test_bank_latches_each_inverted_bit_and_holds_its_identity(tmp_path):
     binary = tmp_path / "bank_tb"
-    sources = [CASES / "bank_tb.v", ROOT / "block" / "bank.v", *(ROOT / "cells" / f"{cell}.v" for cell in ("inv_1", "tiehl", "wplatch", "lcbso_4"))]
+    models = ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "lcbso_4")
+    sources = [CASES / "bank_tb.v", ROOT / "block" / "bank.v", *(ROOT / "cells" / f"{cell}.v" for cell in models)]
     subprocess.run(["iverilog", "-o", str(binary), *map(str, sources)], check=True)
     output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
     print(output)
     assert "bank_tb: 0 errors" in output
     assert f"bank_tb: id {bank.IDENTITY:0{bank.IDENTITY_BITS}b}" in output
+
+
+# Mode group and output buffers
+
+def instances(text):
+    """[(cell, name, {port: net})] of a generated netlist."""
+    found = re.findall(r"^  (\w+) (\w+) \((.*)\);$", text, re.MULTILINE)
+    return [(cell, name, dict(re.findall(r"\.(\w+)\(([^)]*)\)", connections))) for cell, name, connections in found]
+
+
+def test_mode_group_hangs_on_one_inv_4_and_every_output_is_buffered():
+    found = instances(bank.netlist(build.CELLS))
+    outputs = {net: (cell, ports) for cell, _, ports in found for pin, net in ports.items() if pin in ("Y", "Q")}
+
+    # Count the D pins on each driver's net
+    pins = {}
+    for cell, name, ports in found:
+        if cell == "wplatch":
+            driver = outputs[ports["D"]][0]
+            pins.setdefault((driver, ports["D"]), []).append(name)
+    print(pins)
+    assert pins.pop(("inv_4", "mode_written")) == [f"mode_latch_{bit}" for bit in range(bank.GROUP)]
+    assert sorted(pins) == sorted(("inv_1", f"written[{bit}]") for bit in range(bank.WIDTH))
+    assert all(len(names) == 1 for names in pins.values())
+
+    # Trace every output bit back through its buf_2 to a latch's Q
+    bits = [f"q[{bit}]" for bit in range(bank.WIDTH)] + [f"mode_q[{bit}]" for bit in range(bank.GROUP)]
+    for bit in bits:
+        cell, ports = outputs[bit]
+        assert cell == "buf_2", f"{bit} is driven by {cell}"
+        assert outputs[ports["A"]][0] == "wplatch", f"{bit}'s buf_2 is fed by {outputs[ports['A']][0]}"
+    assert len([cell for cell, _, _ in found if cell == "buf_2"]) == len(bits)
+
+
+def test_planted_records_sit_at_and_below_the_group():
+    assert bank.d_pin_bound("inv_4", CASES / "d_bound_at_group.yaml") == bank.GROUP
+    assert bank.d_pin_bound("inv_4", CASES / "d_bound_below_group.yaml") < bank.GROUP
+
+
+def test_group_at_its_bound_passes(tmp_path):
+    status, out = generate(tmp_path, "--bound", str(CASES / "d_bound_at_group.yaml"))
+    assert status == 0
+    text = out.read_text()
+    assert len(re.findall(r"\(\.D\(mode_written\)", text)) == bank.GROUP
+    assert f"output [{bank.GROUP - 1}:0] mode_q;" in text
+
+
+# Each case: (planted record, group, message)
+GROUPS = [
+    ("d_bound_below_group.yaml", bank.GROUP, "a mode group of {group} latches is past inv_4's D-pin bound of 3 in {record}"),
+    ("d_bound_without_inv_4.yaml", bank.GROUP, "{record} has no entry for inv_4, so the bank can't size its group"),
+    ("d_bound_at_group.yaml", 1, "a mode group needs 2 latches or more, not 1"),
+    ("none.yaml", bank.GROUP, "the D-pin bound {record} can't be read"),
+]
+
+
+@pytest.mark.parametrize("name, group, message", GROUPS)
+def test_mode_group_outside_its_bound_fails(tmp_path, capsys, name, group, message):
+    record = CASES / name
+    status, out = generate(tmp_path, "--bound", str(record), "--group", str(group))
+    assert status == 1
+    assert message.format(group=group, record=record) in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("cell", ["inv_4", "buf_2"])
+def test_latch_helper_without_a_latch_fails(tmp_path, capsys, cell):
+    status, out = generate(tmp_path, "--cells", "inv_1", cell, "tap")
+    assert status == 1
+    assert f"{cell} serves the latches, so the bank needs a latch cell" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_list_without_inv_4_and_buf_2_builds_the_plain_bank(tmp_path):
+    # Give a record that can't be read, because the bound is needed only for the mode group
+    cells = [cell for cell in build.CELLS if cell not in ("inv_4", "buf_2")]
+    status, out = generate(tmp_path, "--cells", *cells, "--bound", str(tmp_path / "none.yaml"))
+    assert status == 0
+    text = out.read_text()
+    assert "module bank (clk, d, q, id, clk_h);" in text
+    assert "mode" not in text and "buf_2" not in text
+    assert "  wplatch latch_0 (.D(written[0]), .CLK(clk), .Q(q[0]));" in text
 
 
 # GDS stream

@@ -7,7 +7,8 @@ import pytest
 import yaml
 
 from urlac import rules as rule_table
-from urlac.layout import build, inv_1, lef
+from urlac import sizing
+from urlac.layout import build, lef
 from urlac.layout.draw import Cell, LayoutError, Pin
 
 
@@ -71,7 +72,8 @@ def test_lef_refuses_a_slanted_shape():
 def test_lef_antenna_areas(drawn, rules):
     cell, layout = drawn["inv_1"]
     text = lef.write(cell, layout, "urlac_hv")
-    nmos, pmos = inv_1.NMOS, inv_1.PMOS
+    devices = sizing.devices(sizing.SIZING, "inv_1")
+    nmos, pmos = ({"width": devices[name]["w"], "length": devices[name]["l"]} for name in ("MN", "MP"))
 
     # A drives both gates
     gate_area = nmos["width"] * nmos["length"] + pmos["width"] * pmos["length"]
@@ -82,6 +84,17 @@ def test_lef_antenna_areas(drawn, rules):
     end, centre = drain + rules["Cnt.a"] / 2 + rules["Cnt.c"], (source + drain) / 2
     area = sum((end - centre - device["length"] / 2) * device["width"] for device in (nmos, pmos))
     assert f"ANTENNADIFFAREA {area:.4f} ;" in text
+
+
+@pytest.mark.parametrize("name, on_a", [("inv_4", ("MN", "MP")), ("buf_2", ("MN1", "MP1"))])
+def test_lef_gate_area_of_a_follows_the_sizing(drawn, name, on_a):
+    cell, layout = drawn[name]
+    text = lef.write(cell, layout, "urlac_hv")
+    devices = sizing.devices(sizing.SIZING, name)
+    gate_area = sum(devices[device]["w"] * devices[device]["l"] for device in on_a)
+    print(f"{name}: A drives {gate_area:.4f} um2 of gate")
+    pin_a = text[text.index("  PIN A"):text.index("  END A")]
+    assert f"ANTENNAGATEAREA {gate_area:.4f} ;" in pin_a
 
 
 def test_short_gate_is_refused(rules):

@@ -25,17 +25,56 @@ def test_committed_grids_stay_within_the_bound():
     assert budget(most) <= BUDGET
 
 
-def test_grids_just_inside_the_bound_pass():
-    most = planned(grids.load(CASES / "grids_inside_budget.yaml"), BOUNDS)
-    assert BUDGET - 6 < most <= BUDGET
+def planned_with(tmp_path, changes):
+    """The plan of the committed grids with text changed, the planned cells' tables most often."""
+    text = (ROOT / "rules" / "characterise.yaml").read_text()
+    for old, new in changes:
+        assert old in text, old
+        text = text.replace(old, new)
+    path = tmp_path / "grids.yaml"
+    path.write_text(text)
+    return planned(grids.load(path), BOUNDS)
+
+
+# Fifteen transients more: one more input table of dffwp at each corner
+INSIDE = [("dffwp: {arcs: 1, still: 4,", "dffwp: {arcs: 1, still: 5,")]
+
+# Eighteen more: two more drivers in the bound's search and four fewer input tables
+PAST = [("lcbcvsl_4: {arcs: 1, still: 0, pairs: 0, drivers: 1}", "lcbcvsl_4: {arcs: 1, still: 0, pairs: 0, drivers: 3}"),
+        ("dffwp: {arcs: 1, still: 4,", "dffwp: {arcs: 1, still: 0,")]
+
+
+def test_grids_just_inside_the_bound_pass(tmp_path):
+    most = planned_with(tmp_path, INSIDE)
+    print(f"{most} transients planned")
+    assert BUDGET - 3 < most <= BUDGET
     budget(most)
 
 
-def test_grids_just_past_the_bound_fail():
-    most = planned(grids.load(CASES / "grids_over_budget.yaml"), BOUNDS)
-    assert BUDGET < most <= BUDGET + 6
+def test_grids_just_past_the_bound_fail(tmp_path):
+    most = planned_with(tmp_path, PAST)
+    print(f"{most} transients planned")
+    assert BUDGET < most <= BUDGET + 3
     with pytest.raises(CharacteriseError, match="more than the 2500 allowed"):
         budget(most)
+
+
+def test_the_plan_counts_each_cell_not_drawn_yet():
+    per_pair = decks.pair_plan(GRIDS["search"])
+    each = {"pglatch": 2 * 25 + 3 * 5 + 3 * per_pair, "lcbcvsl_4": 25, "dffwp": 25 + 4 * 5 + 4 * per_pair}
+    assert decks.estimate(GRIDS) == 3 * sum(each.values())
+
+
+def test_the_plan_of_a_drawn_cell_matches_its_description():
+    # wplatch as the planned cells are described: 2 arcs, 3 input tables, 3 table pairs and its D slews
+    jobs = [job for job in decks.plan(GRIDS, BOUNDS) if job.cell == "wplatch"]
+    per_pair = decks.pair_plan(GRIDS["search"])
+    assert decks.transients(jobs) == 3 * (2 * 25 + 3 * 5 + 3 * per_pair + 3)
+
+
+def test_a_table_pair_plans_its_steps_and_spares():
+    given = GRIDS["search"]
+    assert decks.pair_plan(given) == given["first_steps"] + 4 * 5 + 4 * 3 + given["spare"]
 
 
 def test_every_job_has_its_own_folder_name():
@@ -60,12 +99,20 @@ def broken(tmp_path, old, new):
     ("corners: [typ_1p20V_3p30V_25C,", "corners: [nokit_typ,", "corner nokit_typ is not in urlac.limits.toml"),
     ("slow_1p08V_3p00V_125C: 18,", "", "has no time for corner slow_1p08V_3p00V_125C"),
     ("max_transition_corner: slow_1p08V_3p00V_125C", "max_transition_corner: slowest", "not one of the corners"),
-    ("  steps: 5", "  steps: five", "search.steps is 'five'"),
+    ("  spare: 6", "  spare: six", "search.spare is 'six'"),
+    ("  spare: 6", "  spare: -1", "search.spare is -1"),
+    ("  inner_half: 0.1", "  inner_half: 0.15", "search.inner_half must be"),
+    ("  resolution: 0.025", "  resolution: 0", "search.resolution is 0"),
+    ("reach: {setup: [-2.0, 8.0],", "reach: {setup: [-0.4, 8.0],", "search.reach.setup must be [low, high] around"),
+    ("reach: {setup: [-2.0, 8.0], hold: [-6.0, 3.0], ", "reach: {setup: [-2.0, 8.0], ", "search.reach.hold must be"),
+    ("  pglatch: {arcs: 2,", "  inv_1: {arcs: 2,", "planned.inv_1 is a characterised cell"),
+    ("dffwp: {arcs: 1, still: 4,", "dffwp: {arcs: 1, still: four,", "planned.dffwp.still is 'four'"),
+    ("dffwp: {arcs: 1, still: 4, pairs: 4, drivers: 0}", "dffwp: {arcs: 1, still: 4, pairs: 4}", "planned.dffwp must give"),
     ("hold: [-1.0, 2.0]", "hold: [2.0, -1.0]", "search.first.hold must be"),
     ("  tiehl: {}\n", "", "cells in the grids lacks tiehl"),
     ("  corner: slow_1p08V_3p00V_125C\n  pulse", "  corner: nokit_slow\n  pulse", "d_bound.corner is 'nokit_slow'"),
-    ("drivers: [inv_1, lcbso_4]", "drivers: [inv_1, wplatch]", "d_bound.drivers must list drivers"),
-    ("drivers: [inv_1, lcbso_4]", "drivers: [inv_1, inv_1]", "d_bound.drivers must list drivers"),
+    ("drivers: [inv_1, inv_4, buf_2, lcbso_4]", "drivers: [inv_1, wplatch]", "d_bound.drivers must list drivers"),
+    ("drivers: [inv_1, inv_4, buf_2, lcbso_4]", "drivers: [inv_1, inv_1]", "d_bound.drivers must list drivers"),
     ("  most: 8", "  most: 0", "d_bound.most is 0"),
     ("  wire: 0.005", "  wire: -0.005", "d_bound.wire is -0.005"),
     ("  pulse: 5.0", "", "d_bound.pulse is None"),
@@ -200,10 +247,11 @@ def made_up(grid):
                 found[("leakage", key)] = 1e-12 * len(key)
                 for pin, level in outputs.items():
                     found[("level", f"{key}.{pin}")] = level * job.corner.vddh
-        elif job.kind == "constraint":
-            for i in range(3):
-                for j in range(3):
-                    found[(job.meta["kind"], f"{i}.{j}")] = 0.1 * (i + j + 1)
+        elif job.kind == "search":
+            for way in ("rise", "fall"):
+                for i in range(3):
+                    for j in range(3):
+                        found[(job.meta["kind"], way, f"{i}.{j}")] = 0.1 * (i + j + 1)
         else:
             for window in job.meta["windows"]:
                 for i in range(5):
@@ -225,7 +273,7 @@ def test_liberty_is_written_for_every_corner(tmp_path):
     library = read(written[0])
     maps = {entry[0]: float(entry[1]) for entry in library.attributes["voltage_map"]}
     assert maps == {"VDDH": 3.3, "VDDL": 1.2, "VSS": 0.0}
-    for cell in ("inv_1", "tiehl", "wplatch", "lcbso_4"):
+    for cell in ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "lcbso_4"):
         group = library.one("cell", cell)
         assert {pin.names[0] for pin in group.all("pg_pin")} == {"VDDH", "VDDL", "VSS"}
         for pin in group.all("pin"):
@@ -236,13 +284,18 @@ def test_liberty_is_written_for_every_corner(tmp_path):
     kinds = {timing.attributes["timing_type"] for timing in latch.one("pin", "D").all("timing")}
     assert kinds == {"setup_falling", "hold_falling"}
     assert "default_fanout_load" not in library.attributes
-    loads = {(cell, pin.names[0]): pin.attributes["fanout_load"] for cell in ("inv_1", "wplatch", "lcbso_4")
+    loads = {(cell, pin.names[0]): pin.attributes["fanout_load"] for cell in ("inv_1", "inv_4", "buf_2", "wplatch", "lcbso_4")
              for pin in library.one("cell", cell).all("pin") if pin.attributes["direction"] == "input"}
-    assert loads == {("inv_1", "A"): "0", ("wplatch", "D"): "1", ("wplatch", "CLK"): "0", ("lcbso_4", "CLK"): "0"}
-    fanouts = {(cell, pin.names[0]): pin.attributes.get("max_fanout") for cell in ("inv_1", "tiehl", "wplatch", "lcbso_4")
+    assert loads == {("inv_1", "A"): "0", ("inv_4", "A"): "0", ("buf_2", "A"): "0", ("wplatch", "D"): "1", ("wplatch", "CLK"): "0",
+                     ("lcbso_4", "CLK"): "0"}
+    fanouts = {(cell, pin.names[0]): pin.attributes.get("max_fanout") for cell in ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "lcbso_4")
                for pin in library.one("cell", cell).all("pin") if pin.attributes["direction"] == "output"}
-    assert fanouts == {("inv_1", "Y"): str(BOUNDS["inv_1"]), ("tiehl", "HI"): "0", ("tiehl", "LO"): "0", ("wplatch", "Q"): "0",
-                       ("lcbso_4", "Y"): str(BOUNDS["lcbso_4"])}
+    assert fanouts == {("inv_1", "Y"): str(BOUNDS["inv_1"]), ("inv_4", "Y"): str(BOUNDS["inv_4"]), ("buf_2", "Y"): str(BOUNDS["buf_2"]),
+                       ("tiehl", "HI"): "0", ("tiehl", "LO"): "0", ("wplatch", "Q"): "0", ("lcbso_4", "Y"): str(BOUNDS["lcbso_4"])}
+    for cell, function, sense in (("inv_4", "!A", "negative_unate"), ("buf_2", "A", "positive_unate")):
+        output = library.one("cell", cell).one("pin", "Y")
+        assert output.attributes["function"] == function
+        assert output.one("timing").attributes["timing_sense"] == sense
     setup = next(timing for timing in latch.one("pin", "D").all("timing") if timing.attributes["timing_type"] == "setup_falling")
     assert setup.one("rise_constraint").attributes["index_2"] == ["0.1, 0.2, 0.3"]
     buffer = library.one("cell", "lcbso_4")
@@ -260,8 +313,8 @@ def test_a_missing_corner_fails(tmp_path):
 
 def test_a_missing_result_fails(tmp_path):
     values = made_up(GRIDS)
-    del values["typ_1p20V_3p30V_25C"]["wplatch.hold.fall"][("hold", "2.1")]
-    with pytest.raises(CharacteriseError, match="hold 2.1 of wplatch.hold.fall is missing at corner typ_1p20V_3p30V_25C"):
+    del values["typ_1p20V_3p30V_25C"]["wplatch.hold"][("hold", "fall", "2.1")]
+    with pytest.raises(CharacteriseError, match="hold fall 2.1 of wplatch.hold is missing at corner typ_1p20V_3p30V_25C"):
         write(GRIDS, values, tmp_path, BOUNDS)
 
 
@@ -367,7 +420,7 @@ def test_d_pin_slews_that_do_not_rise_fail():
 
 @pytest.mark.parametrize("kind, copies", [("setup", 2), ("pulse", 2), ("hold", 1)])
 def test_setup_and_pulse_decks_drive_the_bound(kind, copies):
-    job = next(job for job in decks.plan(GRIDS, {"inv_1": 2, "lcbso_4": 8}) if job.name == f"wplatch.{kind}.fall")
+    job = next(job for job in decks.plan(GRIDS, dict(BOUNDS, inv_1=2)) if job.name == f"wplatch.{kind}")
     latches = re.findall(r"(?m)^X\d+ d clk \S+ vddh vddl vss wplatch$", job.deck)
     print(f"{kind}: {len(latches)} latches on D")
     assert len(latches) == copies

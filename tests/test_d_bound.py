@@ -31,17 +31,19 @@ def writes_up_to(limit, tried=None):
 
 # Search over pin counts
 
-def test_one_pin_past_the_bound_ends_the_search():
+@pytest.mark.parametrize("limit", range(1, 8))
+def test_the_bound_and_one_pin_past_it_are_both_tried(limit):
     tried = []
-    assert bound.most_pins(writes_up_to(2, tried), 8) == 2
-    print(f"tried {tried}")
-    assert tried == [1, 2, 3]
+    assert bound.most_pins(writes_up_to(limit, tried), 8) == limit
+    print(f"bound {limit}: tried {tried}")
+    assert limit in tried and limit + 1 in tried
+    assert len(tried) <= bound.count_steps(8)
 
 
 def test_a_driver_that_writes_every_count_gets_the_cap():
     tried = []
     assert bound.most_pins(writes_up_to(20, tried), 8) == 8
-    assert tried == list(range(1, 9))
+    assert 8 in tried and 9 not in tried
 
 
 def test_a_driver_that_writes_no_pin_gets_zero():
@@ -72,7 +74,7 @@ def test_bisection_ends_within_the_resolution(threshold):
 def test_bisection_plans_enough_steps():
     calls = []
     bound.least_pulse(lambda width: calls.append(width) or width >= 4.999, bound.SHORTEST, 5.0, bound.RESOLUTION)
-    assert len(calls) <= 1 + bound.bisections(GRIDS["d_bound"])
+    assert len(calls) <= bound.bisections(GRIDS["d_bound"])
 
 
 # Judging a run
@@ -156,8 +158,9 @@ def test_the_record_holds_the_bound_at_its_point():
                 assert point["past"]["pins"] == point["pins"] + 1
 
 
-def test_the_planned_search_fits_the_characterisation():
-    assert bound.planned(GRIDS) == 2 * 3 * (8 + 1 + bound.bisections(GRIDS["d_bound"]))
+def test_the_planned_search_counts_the_planned_drivers_too():
+    drivers = len(GRIDS["d_bound"]["drivers"]) + 1
+    assert bound.planned(GRIDS) == drivers * 3 * (bound.count_steps(8) + bound.bisections(GRIDS["d_bound"]))
 
 
 # The bound on the extracted cells, simulated again

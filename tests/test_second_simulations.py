@@ -258,3 +258,8 @@ def test_transition_of_a_straight_ramp():
     value = np.clip((time - 1e-9) / 5e-9, 0, 1) * 3.0
     assert bench.transition(time, value, 3.0, True) == pytest.approx(3e-9)
     assert bench.transition(time, 3.0 - value, 3.0, False) == pytest.approx(3e-9)
+
+
+def test_a_result_printed_twice_fails():
+    with pytest.raises(bench.BenchError, match="printed charge twice"):
+        bench.results("RESULT charge 1e-15\nRESULT charge 2e-15\n", ["charge"])

@@ -115,7 +115,7 @@ def test_missing_edge_fails():
 # Liberty input
 
 def test_liberty_point_is_read():
-    assert setup_inv_1.stated(SLOW_LIBERTY) == {"rise": 1.45241, "fall": 1.83912}
+    assert setup_inv_1.stated(SLOW_LIBERTY) == {"rise": 1.47467, "fall": 1.83677}
 
 
 def test_missing_setup_table_fails(tmp_path):
@@ -128,7 +128,7 @@ def test_missing_setup_table_fails(tmp_path):
 def test_short_setup_table_fails(tmp_path):
     text = SLOW_LIBERTY.read_text()
     start = text.index("setup_falling")
-    row = '\n            "2.75156, 2.74734, 2.6724");'
+    row = '\n            "2.75387, 2.74965, 2.67471");'
     path = tmp_path / "case.lib"
     path.write_text(text[:start] + text[start:].replace(', \\' + row, ");", 1))
     with pytest.raises(BenchError, match="2 by 3, not 3 by 3"):
@@ -144,6 +144,6 @@ def test_setup_table_at_other_slews_fails(tmp_path):
 
 def test_garbled_setup_value_fails(tmp_path):
     path = tmp_path / "case.lib"
-    path.write_text(SLOW_LIBERTY.read_text().replace("1.45241,", "1.45x41,"))
+    path.write_text(SLOW_LIBERTY.read_text().replace("1.47467,", "1.47x67,"))
     with pytest.raises(BenchError, match="rise_constraint"):
         setup_inv_1.stated(path)

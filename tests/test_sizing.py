@@ -238,17 +238,82 @@ def test_rejected_sizings(tmp_path, capsys, case):
 
 
 def test_committed_sizing_matches_the_schematic():
-    committed = yaml.safe_load(sizing.SIZING.read_text())["wplatch"]["devices"]
-    text = (ROOT / "cells" / "wplatch.spice").read_text()
-    for line in text.splitlines():
-        words = line.split()
-        if not words or not words[0].startswith("XM"):
-            continue
-        given = dict(word.split("=") for word in words[6:])
-        size = committed[words[0][1:]]
-        assert float(given["w"].rstrip("u")) == pytest.approx(size["w"]), words[0]
-        assert float(given["l"].rstrip("u")) == pytest.approx(size["l"]), words[0]
-        assert int(given["ng"]) == size.get("fingers", 1), words[0]
+    committed = yaml.safe_load(sizing.SIZING.read_text())
+    cells = [cell for cell, entry in committed.items() if isinstance(entry, dict) and "devices" in entry]
+    assert {"inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "lcbso_4"} <= set(cells)
+    for cell in cells:
+        devices = committed[cell]["devices"]
+        print(f"{cell}: {', '.join(devices)}")
+        drawn = []
+        for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+            words = line.split()
+            if not words or not words[0].startswith("XM"):
+                continue
+            given = dict(word.split("=") for word in words[6:])
+            size = devices[words[0][1:]]
+            drawn.append(words[0][1:])
+            assert float(given["w"].rstrip("u")) == pytest.approx(size["w"]), f"{cell} {words[0]}"
+            assert float(given["l"].rstrip("u")) == pytest.approx(size["l"]), f"{cell} {words[0]}"
+            assert int(given["ng"]) == size.get("fingers", 1), f"{cell} {words[0]}"
+        assert sorted(drawn) == sorted(devices), cell
+
+
+# Drive of inv_4 and buf_2
+
+def test_sized_drivers_carry_their_drive(rules, tmp_path):
+    fixed = sizing.load_fixed()
+    figures = sizing.drives(fixed, sizing.fixed_topologies(fixed, rules), tmp_path)
+    committed = yaml.safe_load(sizing.SIZING.read_text())
+    for cell, devices in (("inv_4", ("MN", "MP")), ("buf_2", ("MN2", "MP2"))):
+        for name in devices:
+            figure = figures[cell][name]
+            print(f"{cell} {name}: {figure['carried']:.1f} uA carried, {figure['wanted']:.1f} uA wanted")
+            assert figure["carried"] >= figure["wanted"] * (1 - sizing.DRIVE_TOLERANCE)
+            assert committed[cell]["drive_ua"][name] == {"wanted": round(figure["wanted"], 1), "carried": round(figure["carried"], 1)}
+
+    # Each output finger is one of inv_1's devices, so the drive is met to within the model's rounding
+    assert figures["inv_4"]["MN"]["carried"] == pytest.approx(figures["inv_4"]["MN"]["wanted"], rel=1e-3)
+    assert figures["buf_2"]["MP2"]["carried"] == pytest.approx(figures["buf_2"]["MP2"]["wanted"], rel=1e-3)
+
+
+@pytest.mark.parametrize("share, holds", [(1 - sizing.DRIVE_TOLERANCE, True), (1 - 1.01 * sizing.DRIVE_TOLERANCE, False)])
+def test_drive_tolerance(monkeypatch, rules, tmp_path, share, holds):
+    # inv_1's devices carry 1000 uA each, and every drive device share times its drive
+    monkeypatch.setattr(sizing, "drive_currents", lambda corner, probes, folder: [
+        1000.0 * size["fingers"] * (share if size["fingers"] > 1 else 1) for _, size in probes])
+    fixed = sizing.load_fixed()
+    topologies = sizing.fixed_topologies(fixed, rules)
+    if holds:
+        assert sizing.drives(fixed, topologies, tmp_path)["inv_4"]["MN"]["wanted"] == 4000
+    else:
+        with pytest.raises(SizingError, match=r"inv_4 MN carries 3999.6 uA at slow_1p08V_3p00V_125C, under the 4000.0 uA wanted \(4 x inv_1 MN\)"):
+            sizing.drives(fixed, topologies, tmp_path)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda s: s.pop("inv_4"), "inv_4 is missing"),
+    (lambda s: s["buf_2"]["drive"].pop("strength"), "buf_2.drive.strength is missing"),
+    (lambda s: s["inv_4"]["drive"].update(strength=0), "inv_4.drive.strength is 0, not above 0"),
+    (lambda s: s["inv_4"]["drive"].update(devices=["MN3"]), "not a list of inv_4's devices"),
+    (lambda s: s["inv_4"]["drive"].update(corner="warm"), "corner warm is not in urlac.limits.toml"),
+    (lambda s: s["inv_4"]["drive"].update(reference="inv_9"), "inv_4.drive.reference is 'inv_9', none of"),
+])
+def test_fixed_cell_refusals(tmp_path, change, says):
+    search = copy.deepcopy(SEARCH)
+    change(search)
+    with pytest.raises(SizingError, match=says):
+        sizing.load_fixed(write(tmp_path, search))
+
+
+def test_fixed_cell_against_its_schematic(rules, tmp_path):
+    fixed = sizing.load_fixed()
+    fixed["buf_2"]["devices"].pop("MP2")
+    with pytest.raises(SizingError, match=r"the search sizes buf_2's \['MN1', 'MN2', 'MP1'\] but buf_2.spice holds"):
+        sizing.fixed_topologies(fixed, rules)
+    fixed = sizing.load_fixed()
+    fixed["inv_4"]["devices"]["MN"]["w"] = 6.8
+    with pytest.raises(SizingError, match="inv_4: MN has 1.7 um fingers, wider than its 1.6 um band"):
+        sizing.fixed_topologies(fixed, rules)
 
 
 def test_layout_refuses_a_missing_or_garbled_sizing(rules, tmp_path):

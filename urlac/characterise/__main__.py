@@ -18,8 +18,8 @@ def budget(most):
 
 
 def planned(grid, bounds):
-    """The most transients of the characterisation and of the D-pin bound's search together."""
-    return decks.transients(decks.plan(grid, bounds)) + bound.planned(grid)
+    """The most transients of the library: the drawn cells' jobs, the cells not drawn yet, and the D-pin bound's search."""
+    return decks.transients(decks.plan(grid, bounds)) + decks.estimate(grid) + bound.planned(grid)
 
 
 def write(grid, values, out, bounds):
@@ -42,7 +42,7 @@ def write(grid, values, out, bounds):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="characterise inv_1, tiehl and wplatch at every corner and write Liberty")
+    parser = argparse.ArgumentParser(description="characterise the drawn cells at every corner and write Liberty")
     parser.add_argument("--out", required=True, help="folder for urlac_CORNER.lib")
     parser.add_argument("--runs", required=True, help="folder for the ngspice runs")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
@@ -57,9 +57,10 @@ def main(argv=None):
         jobs = decks.plan(grid, bounds)
         most = decks.transients(jobs)
         searched = bound.planned(grid)
+        later = decks.estimate(grid)
         print(f"characterise: {len(jobs)} ngspice runs on {args.jobs} workers, at most {most} transients, "
-              f"and at most {searched} in the D-pin bound's search")
-        budget(most + searched)
+              f"at most {searched} in the D-pin bound's search and {later} planned for {', '.join(grid['planned'])}")
+        budget(most + searched + later)
 
         # Run every job, then gather its results by corner
         outcomes = run.run_all(jobs, args.runs, args.jobs)

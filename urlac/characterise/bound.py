@@ -58,15 +58,21 @@ def bisections(given):
     return math.ceil(math.log2((given["pulse"] - SHORTEST) / RESOLUTION))
 
 
+def count_steps(most):
+    """Trials of the bisection over pin counts from none to most."""
+    return math.ceil(math.log2(most + 1))
+
+
 def planned(grid):
-    """The most transients of the search: every pin count, then the shortest pulse and each bisection step."""
+    """The most transients of the search, for its drivers and the planned cells' drivers: the pin counts, then the pulse."""
     given = grid["d_bound"]
-    return len(given["drivers"]) * len(points(grid)) * (given["most"] + 1 + bisections(given))
+    drivers = len(given["drivers"]) + sum(counts["drivers"] for counts in grid.get("planned", {}).values())
+    return drivers * len(points(grid)) * (count_steps(given["most"]) + bisections(given))
 
 
 def deck(driver, corner, pins, width, wire, netlists=EXTRACTED):
     """Write 0 then 1 into pins latches that start holding 1, each with the clock pulse width ns at half swing."""
-    pin, supply = grids.DRIVERS[driver]
+    pin, supply, inverts = grids.DRIVERS[driver]
     high = corner.vddh if supply == "vddh" else corner.vddl
     width = width * 1e-9
     for name, order in ((driver, [pin, "Y", "VDDH", "VDDL", "VSS"]), ("wplatch", ["D", "CLK", "Q", "VDDH", "VDDL", "VSS"])):
@@ -74,9 +80,9 @@ def deck(driver, corner, pins, width, wire, netlists=EXTRACTED):
             raise CharacteriseError(f"the extracted {name} has ports {' '.join(found)}, not {' '.join(order)}")
 
     # Move the input, let D settle with the latches closed, then open them for the pulse
-    inputs, clocks, writes = ["0 0"], ["0 0"], []
+    inputs, clocks, writes = [f"0 {0 if inverts else high:g}"], ["0 0"], []
     start = LEAD
-    for value, (before, after) in ((0, (0, high)), (1, (high, 0))):
+    for value, (before, after) in ((0, (0, high)), (1, (high, 0))) if inverts else ((0, (high, 0)), (1, (0, high))):
         opens = start + EDGE + SETTLE_D
         closes = opens + EDGE / 2 + width + EDGE / 2
         check = closes + SETTLE
@@ -118,11 +124,15 @@ def simulate(trial, corner, wire, folder, netlists=EXTRACTED):
 
 
 def most_pins(writes, most):
-    """The most pins written, trying 1, 2 and so on; the first failure ends the search, and most is the cap."""
-    for pins in range(1, most + 1):
-        if not writes(pins):
-            return pins - 1
-    return most
+    """The most pins written, by bisection between none and one past the cap, which is never tried."""
+    low, high = 0, most + 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if writes(middle):
+            low = middle
+        else:
+            high = middle
+    return low
 
 
 def least(found):
@@ -134,9 +144,7 @@ def least(found):
 
 
 def least_pulse(writes, shortest, longest, resolution):
-    """The shortest passing pulse, in ns, by bisection; the longest must pass."""
-    if writes(shortest):
-        return shortest
+    """The shortest passing pulse, in ns, by bisection from shortest to longest; the longest has passed."""
     low, high = shortest, longest
     while high - low > resolution:
         middle = round((low + high) / 2, 6)

@@ -1,5 +1,6 @@
 # Characterisation decks
 
+import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -176,10 +177,12 @@ def at_bound(pins, wire, vddh=None, old=None):
     return lines, start
 
 
-def constraint_job(grids, corner, kind, edge, pins=1):
-    """A search at each point of a 3 by 3 setup, hold or pulse-width table of wplatch.
+def pair_job(grids, corner, kind, pins=1):
+    """A search at each point of a 3 by 3 setup, hold or pulse-width table of wplatch, both edges in one analysis.
 
-    Setup and pulse width are taken with inv_1 driving D at its D-pin bound, hold with a ramp on D.
+    Each analysis writes a 1 (the rise table) and then a 0 (the fall table), each at its own
+    trial value, xr and xf. Setup and pulse width are taken with inv_1 driving D at its
+    D-pin bound, hold with a ramp on D.
     """
     cell = "wplatch"
     search = grids["search"]
@@ -189,64 +192,102 @@ def constraint_job(grids, corner, kind, edge, pins=1):
     longest = max(slews) * 1e-9 / span
     settle = grids["cells"][cell]["settle"][corner.name] * 1e-9
     vddh, vddl = corner.vddh, corner.vddl
-    first = search["first"][kind]
-    reach = (max(first[1], -first[0]) + 2 ** (search["widen"] + 2) * search["window"]) * 1e-9
-    new = 1 if edge == "rise" else 0
-    old = 1 - new
+    low, high = (end * 1e-9 for end in search["reach"][kind])
     mid = grids["thresholds"]["input"] * vddh
-    # Start each row from the first bracket, and each later point from its neighbour in the row;
-    # a pulse is no shorter than half its two edges, and 10 ps more keeps its PWL in order
-    points = [{"key": f"{i}.{j}", "related": seconds(related * 1e-9), "constrained": seconds(constrained * 1e-9),
-               "first": j == 0, "steps": search["first_steps"] if j == 0 else search["steps"],
-               "least": f"{(related + constrained) / span / 2 + 0.01:.6g}" if kind == "pulse" else None}
-              for i, related in enumerate(slews) for j, constrained in enumerate(slews)]
+
+    def edge(at, trial, slew, before, after):
+        return (f"'{seconds(at)}+{trial}*1e-9-{slew}*{half}' {before:g} "
+                f"'{seconds(at)}+{trial}*1e-9+{slew}*{half}' {after:g}")
+
+    def clock(at, before, after, slew="rslew"):
+        return f"'{seconds(at)}-{slew}*{half}' {before:g} '{seconds(at)}+{slew}*{half}' {after:g}"
+
     netlists = [EXTRACTED / f"{cell}.spice", EXTRACTED / "inv_1.spice"]
     instances = ["X1 d clk q vddh vddl vss wplatch"]
-    start, seen = {}, False
-    measures = []
+    start = {}
     if kind == "setup":
-        # Close the latch at clock, with D arriving x earlier through inv_1
-        clock = LEAD + reach + longest
-        end = clock + longest / 2 + settle
-        a_old, a_new = (1 - old) * vddh, (1 - new) * vddh
-        sources = [{"pin": "CLK", "value": f"pwl(0 {vddl:g} '{seconds(clock)}-rslew*{half}' {vddl:g} '{seconds(clock)}+rslew*{half}' 0)"},
-                   {"pin": "A", "value": f"pwl(0 {a_old:g} '{seconds(clock)}-x*1e-9-cslew*{half}' {a_old:g} '{seconds(clock)}-x*1e-9+cslew*{half}' {a_new:g})"}]
+        # Close the latch at each clock, D arriving through inv_1 xr and then xf earlier;
+        # reopen it in between with D high, so that Q holds 1 before D falls
+        first = LEAD + high + longest
+        check1 = first + longest / 2 + settle
+        second = check1 + QUICK_EDGE + settle + high + longest
+        end = second + longest / 2 + settle
+        sources = [{"pin": "CLK", "value": f"pwl(0 {vddl:g} {clock(first, vddl, 0)} {seconds(check1)} 0 "
+                                           f"{seconds(check1 + QUICK_EDGE)} {vddl:g} {clock(second, vddl, 0)})"},
+                   {"pin": "A", "value": f"pwl(0 {vddh:g} {edge(first, '-xr', 'cslew', vddh, 0)} {edge(second, '-xf', 'cslew', 0, vddh)})"}]
         instances.append("XD a d vddh vddl vss inv_1")
         instances += at_bound(pins, grids["d_bound"]["wire"])[0]
-        measures = [f"meas tran arrival when v(d)={mid:.6g} {edge}=1", f"meas tran qend find v(q) at={seconds(end - MARGIN)}",
-                    f"let seenv = ({seconds(clock)} - arrival) * 1e9"]
-        seen = True
+        measures = [f"meas tran arrival_rise when v(d)={mid:.6g} rise=1", f"meas tran arrival_fall when v(d)={mid:.6g} fall=1",
+                    f"meas tran q_rise find v(q) at={seconds(check1 - MARGIN)}", f"meas tran q_fall find v(q) at={seconds(end - MARGIN)}"]
+        results = ["arrival_rise", "arrival_fall", "q_rise", "q_fall"]
     elif kind == "hold":
-        # Close the latch at clock, and move D x later from a ramp
-        clock = LEAD + longest + max(0.0, -first[0] * 1e-9) + reach
-        end = clock + reach + longest + settle
-        sources = [{"pin": "CLK", "value": f"pwl(0 {vddl:g} '{seconds(clock)}-rslew*{half}' {vddl:g} '{seconds(clock)}+rslew*{half}' 0)"},
-                   {"pin": "D", "value": f"pwl(0 {old * vddh:g} '{seconds(clock)}+x*1e-9-cslew*{half}' {old * vddh:g} '{seconds(clock)}+x*1e-9+cslew*{half}' {new * vddh:g})"}]
-        extreme = "max" if old == 0 else "min"
-        measures = [f"meas tran qend find v(q) at={seconds(end - MARGIN)}", f"meas tran qworst {extreme} v(q) from={seconds(clock)} to={seconds(end - MARGIN)}"]
+        # Close the latch at each clock and move D from a ramp xr and then xf later;
+        # reopen it in between with D high, so that Q holds 1 before the second close
+        first = LEAD + longest - low
+        check1 = first + high + longest + settle
+        second = check1 + QUICK_EDGE + settle + longest - low
+        end = second + high + longest + settle
+        sources = [{"pin": "CLK", "value": f"pwl(0 {vddl:g} {clock(first, vddl, 0)} {seconds(check1)} 0 "
+                                           f"{seconds(check1 + QUICK_EDGE)} {vddl:g} {clock(second, vddl, 0)})"},
+                   {"pin": "D", "value": f"pwl(0 0 {edge(first, 'xr', 'cslew', 0, vddh)} {edge(second, 'xf', 'cslew', vddh, 0)})"}]
+        measures = [f"meas tran worst_rise max v(q) from={seconds(first)} to={seconds(check1 - MARGIN)}",
+                    f"meas tran q_rise find v(q) at={seconds(check1 - MARGIN)}",
+                    f"meas tran worst_fall min v(q) from={seconds(second)} to={seconds(end - MARGIN)}",
+                    f"meas tran q_fall find v(q) at={seconds(end - MARGIN)}"]
+        results = ["worst_rise", "q_rise", "worst_fall", "q_fall"]
     else:
-        # Open the latch for x with D already at the new value through inv_1
-        clock = LEAD + longest
-        end = clock + reach + longest + settle
-        sources = [{"pin": "CLK", "value": f"pwl(0 0 '{seconds(clock)}-cslew*{half}' 0 '{seconds(clock)}+cslew*{half}' {vddl:g} "
-                                           f"'{seconds(clock)}+x*1e-9-rslew*{half}' {vddl:g} '{seconds(clock)}+x*1e-9+rslew*{half}' 0)"},
-                   {"pin": "A", "value": f"{(1 - new) * vddh:g}"}]
+        # Open the latches holding 0 for xr with D high through inv_1; then write 1 into all of
+        # them with a long pulse, drop D, and open them for xf
+        first = LEAD + longest
+        check1 = first + high + longest + settle
+        reset = check1 + QUICK_EDGE + grids["d_bound"]["pulse"] * 1e-9
+        drop = reset + QUICK_EDGE + SETTLE_D
+        second = drop + QUICK_EDGE + settle + longest / 2
+        end = second + high + longest + settle
+        sources = [{"pin": "CLK", "value": f"pwl(0 0 {clock(first, 0, vddl, 'cslew')} {edge(first, 'xr', 'rslew', vddl, 0)} "
+                                           f"{seconds(check1)} 0 {seconds(check1 + QUICK_EDGE)} {vddl:g} {seconds(reset)} {vddl:g} "
+                                           f"{seconds(reset + QUICK_EDGE)} 0 {clock(second, 0, vddl, 'cslew')} {edge(second, 'xf', 'rslew', vddl, 0)})"},
+                   {"pin": "A", "value": f"pwl(0 0 {seconds(drop)} 0 {seconds(drop + QUICK_EDGE)} {vddh:g})"}]
         instances.append("XD a d vddh vddl vss inv_1")
-        copies, start = at_bound(pins, grids["d_bound"]["wire"], vddh, old)
+        copies, start = at_bound(pins, grids["d_bound"]["wire"], vddh, 0)
         instances += copies
-        measures = [f"meas tran qend find v(q) at={seconds(end - MARGIN)}"]
-    if kind == "hold":
-        okay = f"(qworst lt {0.1 * vddh:.6g}) and (qend lt {0.1 * vddh:.6g})" if old == 0 else f"(qworst gt {0.9 * vddh:.6g}) and (qend gt {0.9 * vddh:.6g})"
-    else:
-        okay = f"qend gt {0.9 * vddh:.6g}" if new == 1 else f"qend lt {0.1 * vddh:.6g}"
+        measures = [f"meas tran q_rise find v(q) at={seconds(check1 - MARGIN)}", f"meas tran q_fall find v(q) at={seconds(end - MARGIN)}"]
+        results = ["q_rise", "q_fall"]
+
+    # Start each row from the first bracket, and each later point from its neighbours
+    points = [{"point": (i, j), "key": f"{i}.{j}", "related": seconds(related * 1e-9), "constrained": seconds(constrained * 1e-9),
+               "floor": (related + constrained) / span / 2 + 0.01 if kind == "pulse" else None}
+              for i, related in enumerate(slews) for j, constrained in enumerate(slews)]
     load = grids["cells"][cell]["load"][0] * 1e-12
-    deck = environment.get_template("constraint.cir.j2").render(
-        **common(corner, cell, f"{cell} {kind} of D {edge} at {corner.name}", netlists),
-        sources=sources, instances=instances, load=seconds(load), start=start, points=points, first=first,
-        window=search["window"], widen=search["widen"], kind=kind, measures=measures, okay=okay, seen=seen,
-        step=step(min(slews)), end=seconds(end), longest=LONGEST_STEP)
-    most = sum(2 * (search["widen"] + 1) + point["steps"] for point in points)
-    return Job(f"{cell}.{kind}.{edge}", corner, cell, "constraint", deck, most, {"kind": kind, "edge": edge})
+    deck = environment.get_template("pair.cir.j2").render(
+        **common(corner, cell, f"{cell} {kind} of D rising and falling at {corner.name}", netlists),
+        sources=sources, instances=instances, load=seconds(load), start=start, first=points[0],
+        reach=search["reach"][kind])
+    analysis = "\n".join(["reset", f"tran {step(min(slews))} {seconds(end)} 0 {LONGEST_STEP}", *measures,
+                           *(f"echo RESULT {name} = $&{name}" for name in results)])
+    return Job(f"{cell}.{kind}", corner, cell, "search", deck, pair_plan(search),
+               {"kind": kind, "points": points, "analysis": analysis, "results": results, "vddh": vddh,
+                "clocks": {"rise": first, "fall": second}, "search": search, "slews": slews})
+
+
+def pair_plan(given):
+    """The most analyses of one 3 by 3 table pair: each point's bisection steps, and the spares for ends and widenings."""
+    edge = round(math.log2(2 * given["edge_half"] / given["resolution"]))
+    inner = round(math.log2(2 * given["inner_half"] / given["resolution"]))
+    return given["first_steps"] + 4 * edge + 4 * inner + given["spare"]
+
+
+def judge(job, values):
+    """{edge: (passed, reported value or None)} of one analysis of a search job."""
+    kind, vddh = job.meta["kind"], job.meta["vddh"]
+    if kind == "hold":
+        return {"rise": (values["worst_rise"] < 0.1 * vddh and values["q_rise"] < 0.1 * vddh, None),
+                "fall": (values["worst_fall"] > 0.9 * vddh and values["q_fall"] > 0.9 * vddh, None)}
+    found = {"rise": [values["q_rise"] > 0.9 * vddh, None], "fall": [values["q_fall"] < 0.1 * vddh, None]}
+    if kind == "setup":
+        for way in ("rise", "fall"):
+            found[way][1] = (job.meta["clocks"][way] - values[f"arrival_{way}"]) * 1e9
+    return {way: tuple(entry) for way, entry in found.items()}
 
 
 def slew_job(grids, corner, pins):
@@ -275,8 +316,10 @@ def slew_job(grids, corner, pins):
 
 def leakage_states(cell):
     """[(when, {input: level}, stored value or None, {output: level})] of each settled state of a cell."""
-    if cell == "inv_1":
+    if cell in ("inv_1", "inv_4"):
         return [("!A", {"A": 0}, None, {"Y": 1}), ("A", {"A": 1}, None, {"Y": 0})]
+    if cell == "buf_2":
+        return [("!A", {"A": 0}, None, {"Y": 0}), ("A", {"A": 1}, None, {"Y": 1})]
     if cell == "tiehl":
         return [("1", {}, None, {"HI": 1, "LO": 0})]
     if cell == "lcbso_4":
@@ -300,38 +343,44 @@ def leakage_job(grids, corner, cell):
     return Job(f"{cell}.leakage", corner, cell, "leakage", deck, 0, {"states": found})
 
 
+# Each driver's arc: its input pin, and the sense of Y
+DRIVEN = {"inv_1": ("A", "negative"), "inv_4": ("A", "negative"), "buf_2": ("A", "positive"), "lcbso_4": ("CLK", "negative")}
+
+
 def plan(grids, bounds):
     """Every job of every corner, longest first, in a fixed order; bounds gives each driver's D-pin bound."""
     pins = bounds["inv_1"]
     jobs = []
     for corner in grids["corners"]:
         vddh, vddl = corner.vddh, corner.vddl
-        first_slew = [grids["slew"][0]]
         light = [grids["cells"]["wplatch"]["load"][0]]
         for kind in ("setup", "hold", "pulse"):
-            for edge in ("rise", "fall"):
-                jobs.append(constraint_job(grids, corner, kind, edge, 1 if kind == "hold" else pins))
+            jobs.append(pair_job(grids, corner, kind, 1 if kind == "hold" else pins))
         jobs.append(slew_job(grids, corner, pins))
         jobs.append(clock_job(grids, corner))
-        jobs.append(edges_job(grids, corner, "wplatch", "D", "D", {"CLK": vddl}, "Q", "positive", grid_points(grids, "wplatch")))
-        jobs.append(edges_job(grids, corner, "inv_1", "A", "A", {}, "Y", "negative", grid_points(grids, "inv_1")))
-        jobs.append(edges_job(grids, corner, "lcbso_4", "CLK", "CLK", {}, "Y", "negative", grid_points(grids, "lcbso_4")))
 
-        # Input pins: energy where the output holds, and charge at the first slew
+        # Arcs; each input's charge is read at the first slew and load of its arc
+        jobs.append(edges_job(grids, corner, "wplatch", "D", "D", {"CLK": vddl}, "Q", "positive", grid_points(grids, "wplatch"), charge=True))
+        for cell, (pin, sense) in DRIVEN.items():
+            jobs.append(edges_job(grids, corner, cell, pin, pin, {}, "Y", sense, grid_points(grids, cell), charge=True))
+
+        # Inputs that leave the output still: energy, and charge at the first slew
         jobs.append(edges_job(grids, corner, "wplatch", "D.closed", "D", {"CLK": 0}, "Q", None,
                               grid_points(grids, "wplatch", light), {"s": 0, "sb": f"{vddh:g}"}, charge=True))
-        jobs.append(edges_job(grids, corner, "wplatch", "D.open", "D", {"CLK": vddl}, "Q", None,
-                              grid_points(grids, "wplatch", light, first_slew), charge=True))
         for level in (0, 1):
             jobs.append(edges_job(grids, corner, "wplatch", f"CLK.D{level}", "CLK", {"D": level * vddh}, "Q", None,
                                   grid_points(grids, "wplatch", light), {"s": f"{level * vddh:g}", "sb": f"{(1 - level) * vddh:g}"}, charge=True))
-        jobs.append(edges_job(grids, corner, "inv_1", "A.charge", "A", {}, "Y", None,
-                              grid_points(grids, "inv_1", [grids["cells"]["inv_1"]["load"][0]], first_slew), charge=True))
-        jobs.append(edges_job(grids, corner, "lcbso_4", "CLK.charge", "CLK", {}, "Y", None,
-                              grid_points(grids, "lcbso_4", [grids["cells"]["lcbso_4"]["load"][0]], first_slew), charge=True))
-        for cell in ("inv_1", "tiehl", "wplatch", "lcbso_4"):
+        for cell in ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "lcbso_4"):
             jobs.append(leakage_job(grids, corner, cell))
     return jobs
+
+
+def estimate(grids):
+    """The most analyses of the cells not drawn yet, at every corner, counted as the drawn cells' jobs are."""
+    slews, per_pair = len(grids["slew"]), pair_plan(grids["search"])
+    each = sum(counts["arcs"] * slews * slews + counts["still"] * slews + counts["pairs"] * per_pair
+               for counts in grids["planned"].values())
+    return each * len(grids["corners"])
 
 
 def transients(jobs):

@@ -11,11 +11,12 @@ from urlac.rules import read_yaml
 ROOT = Path(__file__).resolve().parent.parent.parent
 GRIDS = ROOT / "rules" / "characterise.yaml"
 LIMITS = ROOT / "signoff" / "urlac.limits.toml"
-CELLS = ("inv_1", "tiehl", "wplatch", "lcbso_4")
+CELLS = ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "lcbso_4")
 KINDS = ("setup", "hold", "pulse")
+PLANNED = ("arcs", "still", "pairs", "drivers")
 
-# Each driver that may write wplatch D pins: its input and the supply that input swings to
-DRIVERS = {"inv_1": ("A", "vddh"), "lcbso_4": ("CLK", "vddl")}
+# Each driver that may write wplatch D pins: its input, the supply that input swings to, and whether it inverts
+DRIVERS = {"inv_1": ("A", "vddh", True), "inv_4": ("A", "vddh", True), "buf_2": ("A", "vddh", False), "lcbso_4": ("CLK", "vddl", True)}
 
 
 @dataclass(frozen=True)
@@ -132,12 +133,38 @@ def load(path=GRIDS, limits=LIMITS):
         if not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(end, (int, float)) for end in pair) or pair[0] >= pair[1]:
             raise CharacteriseError(f"search.first.{kind} must be [low, high] with high above low, and is {pair!r}")
         grids["search"]["first"][kind] = [float(end) for end in pair]
-    grids["search"]["window"] = positive("search.window", search.get("window"))
-    for key in ("first_steps", "steps", "widen"):
+    grids["search"]["reach"] = {}
+    reach = search.get("reach")
+    for kind in KINDS:
+        pair = reach.get(kind) if isinstance(reach, dict) else None
+        if not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(end, (int, float)) for end in pair) \
+                or not pair[0] <= first[kind][0] < first[kind][1] <= pair[1]:
+            raise CharacteriseError(f"search.reach.{kind} must be [low, high] around search.first.{kind}, and is {pair!r}")
+        grids["search"]["reach"][kind] = [float(end) for end in pair]
+    for key in ("edge_half", "inner_half", "resolution"):
+        grids["search"][key] = positive(f"search.{key}", search.get(key))
+    for key in ("edge_half", "inner_half"):
+        steps = math.log2(2 * grids["search"][key] / grids["search"]["resolution"])
+        if steps < 1 or abs(steps - round(steps)) > 1e-9:
+            raise CharacteriseError(f"search.{key} must be the resolution times a power of 2, and is {grids['search'][key]:g}")
+    for key in ("first_steps", "widen", "spare"):
         value = search.get(key)
-        if isinstance(value, bool) or not isinstance(value, int) or value < (0 if key == "widen" else 1):
+        if isinstance(value, bool) or not isinstance(value, int) or value < (1 if key == "first_steps" else 0):
             raise CharacteriseError(f"search.{key} is {value!r}, not a whole number of steps")
         grids["search"][key] = value
+
+    # Read the tables of the cells not drawn yet
+    planned = section(table, "planned")
+    grids["planned"] = {}
+    for name, counts in planned.items():
+        if name in CELLS:
+            raise CharacteriseError(f"planned.{name} is a characterised cell, so its tables are counted from its jobs")
+        if not isinstance(counts, dict) or sorted(counts) != sorted(PLANNED):
+            raise CharacteriseError(f"planned.{name} must give {', '.join(PLANNED)}, and holds {counts!r}")
+        for key, value in counts.items():
+            if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+                raise CharacteriseError(f"planned.{name}.{key} is {value!r}, not a whole number")
+        grids["planned"][name] = dict(counts)
 
     # Read the D-pin bound's pulse, wire and drivers
     bound = section(table, "d_bound")

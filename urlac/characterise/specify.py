@@ -13,6 +13,7 @@ ROOT = grid_file.ROOT
 LIBS = ROOT / "lib"
 CELLS = ROOT / "cells"
 POINT = (1, 1)
+SINGLE = {"inv_1": "A", "inv_4": "A", "buf_2": "A", "lcbso_4": "CLK"}
 BLOCK = re.compile(r"\n  // Delays and limits from .*?endspecify\n", re.S)
 
 
@@ -42,9 +43,10 @@ def block(libraries, cell, names):
     lines = [f"  // Delays and limits from {names}, min:typ:max over the corners at the second slew and load of each table,",
              "  // written by python3 -m urlac.characterise.specify",
              "  specify"]
-    if cell == "inv_1":
-        lines.append(f"    (A => Y) = ({triple(values(libraries, cell, 'Y', 'A', 'combinational', 'cell_rise'))}, "
-                     f"{triple(values(libraries, cell, 'Y', 'A', 'combinational', 'cell_fall'))});")
+    if cell in SINGLE:
+        pin = SINGLE[cell]
+        lines.append(f"    ({pin} => Y) = ({triple(values(libraries, cell, 'Y', pin, 'combinational', 'cell_rise'))}, "
+                     f"{triple(values(libraries, cell, 'Y', pin, 'combinational', 'cell_fall'))});")
     elif cell == "wplatch":
         lines.append(f"    (D => Q) = ({triple(values(libraries, cell, 'Q', 'D', 'combinational', 'cell_rise'))}, "
                      f"{triple(values(libraries, cell, 'Q', 'D', 'combinational', 'cell_fall'))});")
@@ -54,9 +56,6 @@ def block(libraries, cell, names):
         hold = [max(pair) for pair in zip(*(values(libraries, cell, "D", "CLK", "hold_falling", f"{edge}_constraint") for edge in ("rise", "fall")))]
         lines.append(f"    $setuphold(negedge CLK, D, {triple(setup)}, {triple(hold)});")
         lines.append(f"    $width(posedge CLK, {triple(values(libraries, cell, 'CLK', 'CLK', 'min_pulse_width', 'rise_constraint'))});")
-    elif cell == "lcbso_4":
-        lines.append(f"    (CLK => Y) = ({triple(values(libraries, cell, 'Y', 'CLK', 'combinational', 'cell_rise'))}, "
-                     f"{triple(values(libraries, cell, 'Y', 'CLK', 'combinational', 'cell_fall'))});")
     else:
         return ""
     return "\n".join(["", *lines, "  endspecify", ""])

@@ -101,8 +101,9 @@ def pin_energy(results, job, pin):
             for edge in ("rise", "fall")}
 
 
-def constraint(results, job, count):
-    return np.array([[results.get(job, job.split(".")[1], f"{i}.{j}") for j in range(count)] for i in range(count)])
+def constraint(results, job, edge, count):
+    """A 3 by 3 constraint table of one edge from its table pair's search."""
+    return np.array([[results.get(job, job.split(".")[1], edge, f"{i}.{j}") for j in range(count)] for i in range(count)])
 
 
 def d_slews(results, count, vddh):
@@ -134,6 +135,8 @@ def leakage(results, cell):
 
 
 ARCS = {"inv_1.A": {"fall": "A_rise", "rise": "A_fall"},
+        "inv_4.A": {"fall": "A_rise", "rise": "A_fall"},
+        "buf_2.A": {"rise": "A_rise", "fall": "A_fall"},
         "lcbso_4.CLK": {"fall": "CLK_rise", "rise": "CLK_fall"},
         "wplatch.D": {"rise": "D_rise", "fall": "D_fall"},
         "wplatch.CLK": {"rise": "CLK_rise_Q_rise", "fall": "CLK_rise_Q_fall"}}
@@ -142,7 +145,7 @@ ARCS = {"inv_1.A": {"fall": "A_rise", "rise": "A_fall"},
 def max_capacitances(slowest, grids):
     """{cell: the load at which its slowest output edge, over every arc, edge and input slew, reaches max_transition}."""
     found = {}
-    for cell in ("inv_1", "wplatch", "lcbso_4"):
+    for cell in ("inv_1", "inv_4", "buf_2", "wplatch", "lcbso_4"):
         slews = [monotonic(f"{cell} {job} {edge}_transition", slowest.grid(job, "slew", window, 5, 5) * 1e9)
                  for job, windows in ARCS.items() if job.startswith(f"{cell}.") for edge, window in windows.items()]
         found[cell] = crossing(grids["cells"][cell]["load"], np.maximum.reduce(slews), grids["max_transition"])
@@ -152,7 +155,8 @@ def max_capacitances(slowest, grids):
 def cells(results, grids, limits, bounds):
     """Every cell's Liberty data at one corner, with each output's max_capacitance from limits and max_fanout from bounds."""
     vddh, vddl = results.corner.vddh, results.corner.vddl
-    found = {"inv_1": inverting(results, grids, limits, "inv_1", "A", "VDDH", bounds["inv_1"])}
+    found = {cell: driver(results, grids, limits, cell, "A", "VDDH", bounds[cell], sense)
+             for cell, sense in (("inv_1", "negative"), ("inv_4", "negative"), ("buf_2", "positive"))}
 
     # tiehl
     found["tiehl"] = {
@@ -164,7 +168,7 @@ def cells(results, grids, limits, bounds):
     # wplatch: D capacitance is the worst of both clock states, as inv_1 must drive it while the latch is open
     data = arc(results, grids, "wplatch", "wplatch.D", ARCS["wplatch.D"], "positive_unate", "combinational")
     clock = arc(results, grids, "wplatch", "wplatch.CLK", ARCS["wplatch.CLK"], "non_unate", "rising_edge")
-    pulse = np.maximum(constraint(results, "wplatch.pulse.rise", 3), constraint(results, "wplatch.pulse.fall", 3))
+    pulse = np.maximum(constraint(results, "wplatch.pulse", "rise", 3), constraint(results, "wplatch.pulse", "fall", 3))
     slews = d_slews(results, 3, vddh)
     found["wplatch"] = {
         "area": area("wplatch"), "load": grids["cells"]["wplatch"]["load"],
@@ -172,12 +176,12 @@ def cells(results, grids, limits, bounds):
         "latch": {"enable": "CLK", "data_in": "D"},
         "inputs": {
             "D": {"power": "VDDH", "fanout_load": 1,
-                  "rise": max(charge(results, job, "D_rise", vddh) for job in ("wplatch.D.closed", "wplatch.D.open")),
-                  "fall": max(charge(results, job, "D_fall", vddh) for job in ("wplatch.D.closed", "wplatch.D.open")),
+                  "rise": max(charge(results, job, "D_rise", vddh) for job in ("wplatch.D.closed", "wplatch.D")),
+                  "fall": max(charge(results, job, "D_fall", vddh) for job in ("wplatch.D.closed", "wplatch.D")),
                   "power_when": {"!CLK": pin_energy(results, "wplatch.D.closed", "D")},
-                  "constraints": {"setup_falling": {edge: {"values": constraint(results, f"wplatch.setup.{edge}", 3), "index_2": slews[edge]}
+                  "constraints": {"setup_falling": {edge: {"values": constraint(results, "wplatch.setup", edge, 3), "index_2": slews[edge]}
                                                     for edge in ("rise", "fall")},
-                                  "hold_falling": {edge: {"values": constraint(results, f"wplatch.hold.{edge}", 3)} for edge in ("rise", "fall")}}},
+                                  "hold_falling": {edge: {"values": constraint(results, "wplatch.hold", edge, 3)} for edge in ("rise", "fall")}}},
             "CLK": {"power": "VDDL", "clock": True, "fanout_load": 0,
                     "rise": max(charge(results, f"wplatch.CLK.D{level}", "CLK_rise", vddl) for level in (0, 1)),
                     "fall": max(charge(results, f"wplatch.CLK.D{level}", "CLK_fall", vddl) for level in (0, 1)),
@@ -189,19 +193,19 @@ def cells(results, grids, limits, bounds):
     }
 
     # lcbso_4: CLK at VDDL swing in, Y at VDDH swing out
-    found["lcbso_4"] = inverting(results, grids, limits, "lcbso_4", "CLK", "VDDL", bounds["lcbso_4"])
+    found["lcbso_4"] = driver(results, grids, limits, "lcbso_4", "CLK", "VDDL", bounds["lcbso_4"], "negative")
     return found
 
 
-def inverting(results, grids, limits, cell, pin, power, fanout):
-    """A cell whose output Y is the inverse of one input pin, with that pin swinging to power."""
+def driver(results, grids, limits, cell, pin, power, fanout, sense):
+    """A cell whose output Y follows one input pin, or its inverse, with that pin swinging to power."""
     swing = results.corner.vddl if power == "VDDL" else results.corner.vddh
     job = f"{cell}.{pin}"
     return {
         "area": area(cell), "load": grids["cells"][cell]["load"],
         "leakage": leakage(results, cell),
-        "inputs": {pin: {"power": power, "fanout_load": 0, "rise": charge(results, f"{job}.charge", f"{pin}_rise", swing),
-                         "fall": charge(results, f"{job}.charge", f"{pin}_fall", swing)}},
-        "outputs": {"Y": {"power": "VDDH", "function": f"!{pin}", "max_capacitance": limits[cell], "max_fanout": fanout,
-                          "arcs": {pin: arc(results, grids, cell, job, ARCS[job], "negative_unate", "combinational")}}},
+        "inputs": {pin: {"power": power, "fanout_load": 0, "rise": charge(results, job, f"{pin}_rise", swing),
+                         "fall": charge(results, job, f"{pin}_fall", swing)}},
+        "outputs": {"Y": {"power": "VDDH", "function": pin if sense == "positive" else f"!{pin}", "max_capacitance": limits[cell],
+                          "max_fanout": fanout, "arcs": {pin: arc(results, grids, cell, job, ARCS[job], f"{sense}_unate", "combinational")}}},
     }

@@ -1,12 +1,38 @@
 # inv_1 layout
 
-from .draw import Cell
-
-NMOS = {"width": 0.75, "length": 0.45}
-PMOS = {"width": 1.50, "length": 0.40}
+from .. import sizing
+from .draw import Cell, LayoutError
 
 
-def draw(rules):
+def devices_of(cell, path, names):
+    """A cell's devices from the sizing, with a fault of the sizing or a missing device as a LayoutError."""
+    try:
+        devices = sizing.devices(path, cell)
+    except sizing.SizingError as error:
+        raise LayoutError(f"{cell}: {error}") from None
+    if missing := [name for name in names if name not in devices]:
+        raise LayoutError(f"{cell}: the sizing has no {', '.join(missing)}")
+    return devices
+
+
+def finger(devices, cell, *names):
+    """Finger width and length of devices drawn on one strip."""
+    sizes = {(round(devices[name]["w"] / devices[name]["fingers"], 6), devices[name]["l"]) for name in names}
+    if len(sizes) > 1:
+        raise LayoutError(f"{cell}: {' and '.join(names)} share a strip, so their fingers must be equal")
+    width, length = sizes.pop()
+    return {"width": width, "length": length}
+
+
+def single(devices, cell, *names):
+    """Finger width and length of devices drawn as one finger each on one strip."""
+    if several := [name for name in names if devices[name]["fingers"] != 1]:
+        raise LayoutError(f"{cell}: {' and '.join(several)} is drawn as one finger, and the sizing gives more")
+    return finger(devices, cell, *names)
+
+
+def draw(rules, sized=sizing.SIZING):
+    devices = devices_of("inv_1", sized, ("MN", "MP"))
     cell = Cell("inv_1", rules, sites=3)
     cell.frame()
     t = cell.t
@@ -14,8 +40,8 @@ def draw(rules):
     # Place the two fingers on shared columns
     source, drain = cell.columns(2)
     gate_row = t["gate_row_vddh"]
-    nmos = cell.transistors("nmos", [source, drain], **NMOS, reach=gate_row)
-    pmos = cell.transistors("vddh_pmos", [source, drain], **PMOS, reach=gate_row)
+    nmos = cell.transistors("nmos", [source, drain], **single(devices, "inv_1", "MN"), reach=gate_row)
+    pmos = cell.transistors("vddh_pmos", [source, drain], **single(devices, "inv_1", "MP"), reach=gate_row)
 
     # Tie the sources to the rails
     cell.strap(nmos.columns[0], 0)

@@ -1,12 +1,12 @@
 # tiehl layout
 
+from .. import sizing
 from .draw import Cell
-
-NMOS = {"width": 0.75, "length": 0.45}
-PMOS = {"width": 0.75, "length": 0.40}
+from .inv_1 import devices_of, single
 
 
-def draw(rules):
+def draw(rules, sized=sizing.SIZING):
+    devices = devices_of("tiehl", sized, ("MP1", "MN1", "MP2"))
     cell = Cell("tiehl", rules, sites=5)
     cell.frame()
     t = cell.t
@@ -14,8 +14,8 @@ def draw(rules):
 
     # Place MP1 (diode on n1) and MP2 (HI) on one strip, MN1 (LO) under MP1
     n1, source, high = cell.columns(3)
-    pmos = cell.transistors("vddh_pmos", [n1, source, high], **PMOS, reach=gate_row)
-    nmos = cell.transistors("nmos", [n1, source], **NMOS, reach=gate_row)
+    pmos = cell.transistors("vddh_pmos", [n1, source, high], **single(devices, "tiehl", "MP1", "MP2"), reach=gate_row)
+    nmos = cell.transistors("nmos", [n1, source], **single(devices, "tiehl", "MN1"), reach=gate_row)
 
     # Tie the sources to the rails
     cell.strap(pmos.columns[1], cell.height)

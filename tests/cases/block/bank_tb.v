@@ -4,17 +4,21 @@ module bank_tb;
   reg clk;
   reg [15:0] d;
   reg [15:0] held;
+  reg mode;
+  reg [3:0] mode_held;
   wire [15:0] q;
+  wire [3:0] mode_q;
   wire [1:0] id;
   wire clk_h;
   integer errors = 0;
   integer step;
 
-  bank dut (.clk(clk), .d(d), .q(q), .id(id), .clk_h(clk_h));
+  bank dut (.clk(clk), .d(d), .q(q), .mode(mode), .mode_q(mode_q), .id(id), .clk_h(clk_h));
 
   initial begin
     // Pass alternating, inverted and walking patterns while clk is high
     clk = 1;
+    mode = 0;
     for (step = 0; step < 18; step = step + 1) begin
       if (step == 0) d = 16'haa55;
       else if (step == 1) d = ~16'haa55;
@@ -26,8 +30,19 @@ module bank_tb;
       end
     end
 
-    // Close the latches and change d: q must hold
+    // Write both values into the mode group: every mode_q is ~mode
+    for (step = 0; step < 3; step = step + 1) begin
+      mode = step[0];
+      #1;
+      if (mode_q !== {4{~mode}}) begin
+        $display("bank_tb: transparent, mode %b gives mode_q %b", mode, mode_q);
+        errors = errors + 1;
+      end
+    end
+
+    // Close the latches and change d and mode: q and mode_q must hold
     held = q;
+    mode_held = mode_q;
     if (clk_h !== 1'b0) begin
       $display("bank_tb: clk high gives clk_h %b", clk_h);
       errors = errors + 1;
@@ -39,11 +54,25 @@ module bank_tb;
       errors = errors + 1;
     end
     d = ~d;
+    mode = ~mode;
     #1;
     if (q !== held) begin
       $display("bank_tb: closed, q moved from %h to %h", held, q);
       errors = errors + 1;
     end
+    if (mode_q !== mode_held) begin
+      $display("bank_tb: closed, mode_q moved from %b to %b", mode_held, mode_q);
+      errors = errors + 1;
+    end
+
+    // Open the latches again: the new mode must reach mode_q
+    clk = 1;
+    #1;
+    if (mode_q !== {4{~mode}} || q !== ~d) begin
+      $display("bank_tb: reopened, mode %b gives mode_q %b and d %h gives q %h", mode, mode_q, d, q);
+      errors = errors + 1;
+    end
+    $display("bank_tb: mode_q %b after mode %b", mode_q, mode);
     $display("bank_tb: id %b", id);
     $display("bank_tb: %0d errors", errors);
     $finish;

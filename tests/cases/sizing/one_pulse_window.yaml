@@ -35,3 +35,29 @@ wplatch:
 
   # Clock pulses scanned at each window corner: flat top in ns, with 50 ps edges
   pulse: {first: 0.20, last: 2.00, step: 0.05, edge: 0.05, gap: 5.0}
+
+# Cells of fixed sizes, as committed
+inv_1:
+  devices:
+    MN: {w: 0.75, l: 0.45}
+    MP: {w: 1.5, l: 0.4}
+
+inv_4:
+  devices:
+    MN: {w: 3.0, l: 0.45, fingers: 4}
+    MP: {w: 6.0, l: 0.4, fingers: 4}
+  drive: {reference: inv_1, strength: 4, corner: slow_1p08V_3p00V_125C, devices: [MN, MP]}
+
+buf_2:
+  devices:
+    MN1: {w: 0.75, l: 0.45}
+    MP1: {w: 1.5, l: 0.4}
+    MN2: {w: 1.5, l: 0.45, fingers: 2}
+    MP2: {w: 3.0, l: 0.4, fingers: 2}
+  drive: {reference: inv_1, strength: 2, corner: slow_1p08V_3p00V_125C, devices: [MN2, MP2]}
+
+tiehl:
+  devices:
+    MP1: {w: 0.75, l: 0.4}
+    MN1: {w: 0.75, l: 0.45}
+    MP2: {w: 0.75, l: 0.4}

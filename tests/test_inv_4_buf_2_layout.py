@@ -1,0 +1,61 @@
+# inv_4 and buf_2 layout tests
+
+import pytest
+import yaml
+
+from urlac import sizing
+from urlac.layout import buf_2, inv_1, inv_4, tiehl
+from urlac.layout.draw import LayoutError
+
+SCRIPTS = {"inv_1": inv_1, "inv_4": inv_4, "buf_2": buf_2, "tiehl": tiehl}
+
+
+def sized(tmp_path, change):
+    """A copy of the committed sizing with one change."""
+    table = yaml.safe_load(sizing.SIZING.read_text())
+    change(table)
+    path = tmp_path / "sizing.yaml"
+    path.write_text(yaml.safe_dump(table, sort_keys=False))
+    return path
+
+
+def gates(cell):
+    """Gate count of each band, from the gate poly over Activ."""
+    found = cell.region("GatPoly") & cell.region("Activ")
+    middle = cell.t["gate_row_vddh"] * 1000
+    return (sum(1 for gate in found.each() if gate.bbox().top < middle),
+            sum(1 for gate in found.each() if gate.bbox().bottom > middle))
+
+
+@pytest.mark.parametrize("name, sites, nmos, pmos", [("inv_4", 8, 4, 4), ("buf_2", 7, 3, 3)])
+def test_committed_sizing_draws(rules, name, sites, nmos, pmos):
+    cell = SCRIPTS[name].draw(rules)
+    print(f"{name}: {cell.sites} sites, {cell.width:g} by {cell.height:g} um, {gates(cell)} gates")
+    assert cell.sites == sites
+    assert gates(cell) == (nmos, pmos)
+    assert [pin.name for pin in cell.pins if pin.use == "SIGNAL"] == ["A", "Y"]
+
+
+@pytest.mark.parametrize("name", sorted(SCRIPTS))
+def test_layout_refuses_a_missing_or_garbled_sizing(rules, tmp_path, name):
+    script = SCRIPTS[name]
+    with pytest.raises(LayoutError, match=f"{name}: the sizing .* can't be read"):
+        script.draw(rules, tmp_path / "absent.yaml")
+    with pytest.raises(LayoutError, match=f"{name}: {name} is missing or not a table"):
+        script.draw(rules, sized(tmp_path, lambda table: table.pop(name)))
+    device = next(iter(yaml.safe_load(sizing.SIZING.read_text())[name]["devices"]))
+    with pytest.raises(LayoutError, match=f"{name}: {name}.devices.{device}.w is 'wide', not a number"):
+        script.draw(rules, sized(tmp_path, lambda table: table[name]["devices"][device].update(w="wide")))
+
+
+@pytest.mark.parametrize("name, change, says", [
+    ("inv_4", lambda devices: devices.pop("MP"), "inv_4: the sizing has no MP"),
+    ("inv_4", lambda devices: devices["MN"].update(w=2.25, fingers=3), "MN and MP share their columns"),
+    ("buf_2", lambda devices: devices["MN2"].update(w=2.0), "MN1 and MN2 share a strip, so their fingers must be equal"),
+    ("buf_2", lambda devices: devices["MP1"].update(w=3.0, fingers=2), "MP1 is drawn as one finger"),
+    ("inv_1", lambda devices: devices["MN"].update(w=1.5, fingers=2), "MN is drawn as one finger"),
+    ("inv_4", lambda devices: devices["MN"].update(w=6.8), "a 1.7 um finger is wider than the nmos band"),
+])
+def test_layout_refuses_a_sizing_it_can_not_draw(rules, tmp_path, name, change, says):
+    with pytest.raises(LayoutError, match=says):
+        SCRIPTS[name].draw(rules, sized(tmp_path, lambda table: change(table[name]["devices"])))
