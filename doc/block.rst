@@ -80,7 +80,7 @@ Signals route on Metal2 to Metal5, with the pins on Metal3 and Metal4 at the die
 Figures
 -------
 
-The run is ``taskset -c 0,1 make block`` on the working tree of 2026-12-21, which is commit e517dfb with inv_4 and buf_2 drawn, their D-pin bounds in ``rules/d_bound.yaml`` and the bank's mode group and buf_2 outputs, followed by ``signoff run signoff/urlac.toml --only routed``. The stage took 11 s after the 3 s of ``make views``. ``make check``, the whole of ``signoff run`` and its rebuilt and faults checks were not run on this tree, so the committed ``block/bank.v`` was only compared with ``build/block/bank.v`` by ``cmp``, which found them equal.
+The run is ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit a2d0d83, which put inv_4 and buf_2 into the bank (2026-12-21), and which calls ``make check``. The whole of ``make check`` took 2,167 s there, of which ``make block`` took 7 s. ``signoff``'s routed check and its faults check, which plants ``vddl_strap_block`` in this bank, both passed in that run.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ The run is ``taskset -c 0,1 make block`` on the working tree of 2026-12-21, whic
    * - Antenna violations (OpenROAD's ``check_antennas``)
      - 0
    * - Flow wall time on two cores
-     - 8.7 s (OpenROAD), 11 s for ``make block`` with the netlist and the GDS
+     - 6.1 s (OpenROAD), 7 s for ``make block`` with the netlist and the GDS
    * - ``signoff`` routed
      - DRC: no violation. LVS: 309 devices match.
 
@@ -154,7 +154,7 @@ D pins
 
 The generator drives the D pin of every data latch from its own inv_1, one pin under inv_1's D-pin bound of 2. The mode group puts all its D pins on one inv_4, and its size is ``GROUP`` in ``block/bank.py``. The generator reads inv_4's bound from ``rules/d_bound.yaml`` on every run and stops with a message when the group is past that bound, when it has fewer than two latches, or when the record holds no bound for inv_4, so the group is never sized on a guess. ``tests/test_block.py`` plants a record for each case in ``tests/cases/block/``.
 
-``make check`` runs ``python3 block/d_check.py`` on the routed bank (``make d-check`` runs it alone). The check writes the routed netlist without the tap and filler cells, extracts the routed wires with the kit's OpenRCX rules, and runs OpenSTA's max_fanout check with each corner's Liberty and ``set_max_fanout 0 [all_inputs]``. Because only wplatch's D has a ``fanout_load`` (1) and every output has a ``max_fanout`` (the bound, or 0 below inv_1's strength), a violator is a driver past its bound, a D pin on an input port, or a D pin on a weak output such as wplatch's Q. The check also divides each D net's extracted capacitance by its D pins, and that wire must not exceed the 5 fF that the bound was found with (``d_bound.wire`` in ``rules/characterise.yaml``). On the routed bank of the Figures section it found no violator at any corner, with the Liberty of that working tree (``max_fanout`` 8 on inv_4 and 5 on buf_2). The largest wire was 1.75 fF on one D pin (``written[3]``), and the mode group's net carries 2.89 fF over its four pins, 0.72 fF on each.
+``make check`` runs ``python3 block/d_check.py`` on the routed bank (``make d-check`` runs it alone). The check writes the routed netlist without the tap and filler cells, extracts the routed wires with the kit's OpenRCX rules, and runs OpenSTA's max_fanout check with each corner's Liberty and ``set_max_fanout 0 [all_inputs]``. Because only wplatch's D has a ``fanout_load`` (1) and every output has a ``max_fanout`` (the bound, or 0 below inv_1's strength), a violator is a driver past its bound, a D pin on an input port, or a D pin on a weak output such as wplatch's Q. The check also divides each D net's extracted capacitance by its D pins, and that wire must not exceed the 5 fF that the bound was found with (``d_bound.wire`` in ``rules/characterise.yaml``). On the routed bank of the Figures section it found no violator at any corner, with the committed Liberty (``max_fanout`` 8 on inv_4 and 5 on buf_2). The largest wire was 1.75 fF on one D pin (``written[3]``), and the mode group's net carries 2.89 fF over its four pins, 0.72 fF on each.
 
 The planted netlists in ``tests/cases/block/`` each fail it: ``d_past_bound.v`` puts three D pins on one inv_1, ``d_from_port.v`` feeds a D pin from an input port and ``d_from_q.v`` from another latch's Q, while ``d_at_bound.v``, with two pins on one inv_1, passes (``tests/test_d_check.py``). The check fails on any line from OpenSTA that it does not understand, and on a Liberty file in which an input other than wplatch's D has a ``fanout_load`` other than 0 or an output has no ``max_fanout``.
 
@@ -163,4 +163,4 @@ What is not checked
 
 ``signoff``'s routed check judges DRC and LVS only. The block's timing, antennas and density are not checked there. The flow prints OpenROAD's antenna count but does not stop on it, and the block is not timed yet. The Liberty files exist, but the OpenSTA run on the routed bank is not written (``plan:block:timing``).
 
-The fault ``vddl_strap_block`` (``tests/faults/vddl_strap_block.patch``) drops a via stack from the first VDDL stripe onto a VDDH rail in ``block/power.tcl``, and ``signoff``'s faults check shows that the routed LVS then fails with VDDH and VDDL shorted. The faults check was last run before the bank gained its mode group and buf_2 outputs, and has not been run on the bank of the Figures section.
+The fault ``vddl_strap_block`` (``tests/faults/vddl_strap_block.patch``) drops a via stack from the first VDDL stripe onto a VDDH rail in ``block/power.tcl``, and ``signoff``'s faults check shows that the routed LVS then fails with VDDH and VDDL shorted. The faults check passed on the bank of the Figures section.

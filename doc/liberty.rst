@@ -312,14 +312,14 @@ The library's bound of 2,500 transients counts every characterised cell of the s
 
 ``python3 -m urlac.characterise`` refuses to run when the total passes 2,500, and ``tests/test_characterise.py`` passes a plan just inside it (2,499) and refuses one just past it (2,502). The run of 2026-12-21 (``python3 -m urlac.characterise`` on five workers, 169 s) used 866 of the 918 analyses planned for the drawn cells, and the pairs of constraint tables took 30 to 45 of their 46. The D-pin bound's search ran 151 of its 156 for the four drawn drivers (239 s on four workers). The earlier search used 1,587 analyses for inv_1, tiehl, wplatch and lcbso_4 alone. Its values and this run's differ by at most 25 ps in the setup, hold and pulse tables, except at three points of the hold tables of D falling with 2.5 ns on D (28 ps at typ, 31 and 41 ps at fast, the new values lower). Both searches report a passing trial within 25 ps of the limit, so their decks, whose timing differs, disagree there by up to 16 ps. The cause was not looked into. Every other table is the same, and the capacitances agree to the fifth digit.
 
-Before this search, on two cores the D-pin bound's search took 207 s and the characterisation of all three corners 352 s, 559 s together against the plan's budget of 15 minutes (stages bound and characterise of ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 293a574 beside a copy of shared/, 2026-12-20).
+On two cores the D-pin bound's search took 383 s for its four drivers and the characterisation of the six drawn cells at all three corners 385 s, 768 s together against the line of 15 minutes (stages bound and characterise of ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit a2d0d83 beside a copy of shared/, 2026-12-21). The Makefile prints the line beside the characterisation's time. The same stages took 307 s and 416 s with the earlier search, for two drivers and four cells (commit 121ceef). In the run on commit a2d0d83 ``make check`` took 2,167 s, of which the sizing took 126 s, ``signoff run`` 875 s and the unit tests 371 s, over their line of 3 minutes.
 
 Checks
 ------
 
 ``signoff``'s logic, liberty and arcs checks pass for inv_1, inv_4, buf_2, tiehl, wplatch and lcbso_4 at all three corners. OpenSTA and Yosys read the files without a warning. ``signoff`` simulates delays, slews, hold, capacitance, energy and leakage again with its own ramps. It does not compare setup and the minimum pulse width, which are declared under ``[models] differs`` in ``signoff/urlac.toml`` because they are taken with inv_1 at its bound on D.
 
-The figures that ``signoff`` does not simulate again are each compared at one point with a second simulation, written apart from the characteriser in ``benches/`` and run by the unit tests on the extracted cells. The runs of 2026-12-20 (``python3 -m pytest tests``, and each bench run alone for the rows of the D-pin bound) gave:
+The figures that ``signoff`` does not simulate again are each compared at one point with a second simulation, written apart from the characteriser in ``benches/`` and run by the unit tests on the extracted cells. The runs of 2026-12-20 (``python3 -m pytest tests``, and each bench run alone for the rows of the D-pin bound) gave the figures below, and the setup and pulse-width rows were run again on 2026-12-21 against the Liberty of the paired search (``tests/test_setup_inv_1.py`` and ``tests/test_pulse_inv_1.py``):
 
 .. list-table::
    :header-rows: 1
@@ -331,12 +331,12 @@ The figures that ``signoff`` does not simulate again are each compared at one po
      - Bound
    * - wplatch setup, D rising / falling, inv_1 at its bound on D (``tests/test_setup_inv_1.py``)
      - slow, 0.4 ns on CLK and on inv_1's input
-     - 1.452 / 1.839 ns
+     - 1.475 / 1.837 ns
      - 1.454 / 1.824 ns
      - 5 %
    * - wplatch minimum CLK pulse, inv_1 at its bound on D, the longer of the two writes (``tests/test_pulse_inv_1.py``)
      - typ, 0.4 ns on both edges
-     - 1.122 ns
+     - 1.114 ns
      - 1.103 ns (writing 0; 0.957 ns writing 1)
      - 5 %
    * - setup D index, each value, rising and falling (``tests/test_d_slew.py``)
