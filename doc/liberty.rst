@@ -266,7 +266,7 @@ Rebuilding
 
 Each table is one ngspice process with one thread, in its own folder under ``build/char/``. The 57 processes run in a fixed order on as many workers as the machine has cores. A table of arcs loops over its points with ``alterparam``, and each analysis holds both output edges of its point. A setup, hold or pulse-width search holds both tables of its kind in each analysis: the latch closes on D rising (or is written with 1) at one trial time, is opened again to settle the other value, and closes on D falling (or is written with 0) at a second trial time. The characteriser drives this process one analysis at a time over a pseudo-terminal and judges Q itself, so the search is plain Python (``urlac/characterise/search.py``).
 
-Each search finds the least passing value to 25 ps. Point 0.0 of a table is bisected 8 times from the wide bracket in ``rules/characterise.yaml``. A point on the first row or column starts 0.4 ns either side of its neighbour, or of the line through its two neighbours by slew, and takes 5 steps. An inner point starts 0.1 ns either side of the plane through its three neighbours and takes 3 steps. The bisection starts in the middle of the bracket, and an end is tried only when every trial fell on one side of it. A bracket that misses the limit is widened by doubling, up to twice each way. These extra trials come from a spare of 6 analyses for each pair of tables, and a search that needs more, or a trial outside the times the deck can hold, stops the run. A pair of tables therefore plans 8 + 4 × 5 + 4 × 3 + 6 = 46 analyses, against 216 for the two tables of the earlier search, which ran each edge on its own.
+Each search finds the least passing value to 25 ps. Point 0.0 of a table is bisected 8 times from the wide bracket in ``rules/characterise.yaml``, to 25.4 ps for setup, 23 ps for the pulse width and 12 ps for hold. A point on the first row or column starts 0.4 ns either side of its neighbour, or of the line through its two neighbours by slew, and takes 5 steps. An inner point starts 0.1 ns either side of the plane through its three neighbours and takes 3 steps. The bisection starts in the middle of the bracket, and an end is tried only when every trial fell on one side of it. A bracket that misses the limit is widened by doubling, up to twice each way. These extra trials come from a spare of 6 analyses for each pair of tables, and a search that needs more, or a trial outside the times the deck can hold, stops the run. A pair of tables therefore plans 8 + 4 × 5 + 4 × 3 + 6 = 46 analyses, against 216 for the two tables of the earlier search, which ran each edge on its own.
 
 The library's bound of 2,500 transients counts every characterised cell of the specification, the cells not drawn yet by the tables listed for them under ``planned`` in ``rules/characterise.yaml``, and the D-pin bound's search. One analysis holds one copy of the cell and one table point, and each step of a search is one analysis.
 

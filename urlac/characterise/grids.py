@@ -146,7 +146,7 @@ def load(path=GRIDS, limits=LIMITS):
     for key in ("edge_half", "inner_half"):
         steps = math.log2(2 * grids["search"][key] / grids["search"]["resolution"])
         if steps < 1 or abs(steps - round(steps)) > 1e-9:
-            raise CharacteriseError(f"search.{key} must be the resolution times a power of 2, and is {grids['search'][key]:g}")
+            raise CharacteriseError(f"search.{key} must be half the resolution times a power of 2, at least 2, and is {grids['search'][key]:g}")
     for key in ("first_steps", "widen", "spare"):
         value = search.get(key)
         if isinstance(value, bool) or not isinstance(value, int) or value < (1 if key == "first_steps" else 0):
