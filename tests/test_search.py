@@ -225,3 +225,14 @@ def test_a_session_that_hangs_fails_after_its_patience(tmp_path):
     with Session(RC, tmp_path / "run", patience=1) as session:
         with pytest.raises(CharacteriseError, match="no answer in 1 s"):
             session.send("shell sleep 5")
+
+
+@pytest.mark.parametrize("half, count", [(0.025, 1), (0.1, 3), (0.4, 5)])
+def test_a_bracket_half_gives_its_bisection_steps(half, count):
+    assert search.steps(half, 0.025) == count
+
+
+@pytest.mark.parametrize("half", [0.0125, 0.15])
+def test_a_bracket_half_off_the_powers_of_2_fails(half):
+    with pytest.raises(CharacteriseError, match="not half the resolution"):
+        search.steps(half, 0.025)

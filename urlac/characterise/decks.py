@@ -1,6 +1,5 @@
 # Characterisation decks
 
-import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -8,7 +7,7 @@ from pathlib import Path
 
 import jinja2
 
-from urlac.characterise import CharacteriseError
+from urlac.characterise import CharacteriseError, search
 from urlac.characterise.grids import ROOT
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -272,8 +271,7 @@ def pair_job(grids, corner, kind, pins=1):
 
 def pair_plan(given):
     """The most analyses of one 3 by 3 table pair: each point's bisection steps, and the spares for ends and widenings."""
-    edge = round(math.log2(2 * given["edge_half"] / given["resolution"]))
-    inner = round(math.log2(2 * given["inner_half"] / given["resolution"]))
+    edge, inner = (search.steps(given[key], given["resolution"]) for key in ("edge_half", "inner_half"))
     return given["first_steps"] + 4 * edge + 4 * inner + given["spare"]
 
 

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from urlac.characterise import CharacteriseError
+from urlac.characterise.search import steps as search_steps
 from urlac.rules import read_yaml
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -144,9 +145,11 @@ def load(path=GRIDS, limits=LIMITS):
     for key in ("edge_half", "inner_half", "resolution"):
         grids["search"][key] = positive(f"search.{key}", search.get(key))
     for key in ("edge_half", "inner_half"):
-        steps = math.log2(2 * grids["search"][key] / grids["search"]["resolution"])
-        if steps < 1 or abs(steps - round(steps)) > 1e-9:
-            raise CharacteriseError(f"search.{key} must be half the resolution times a power of 2, at least 2, and is {grids['search'][key]:g}")
+        try:
+            search_steps(grids["search"][key], grids["search"]["resolution"])
+        except CharacteriseError:
+            raise CharacteriseError(f"search.{key} must be half the resolution times a power of 2, at least 2, "
+                                    f"and is {grids['search'][key]:g}") from None
     for key in ("first_steps", "widen", "spare"):
         value = search.get(key)
         if isinstance(value, bool) or not isinstance(value, int) or value < (1 if key == "first_steps" else 0):

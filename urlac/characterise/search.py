@@ -21,6 +21,14 @@ class Bracket:
         return (self.high - self.low) / 2 ** self.steps
 
 
+def steps(half, resolution):
+    """Bisection steps that bring a bracket of half either side down to the resolution; refuse a half off its powers of 2."""
+    count = math.log2(2 * half / resolution)
+    if count < 1 or abs(count - round(count)) > 1e-9:
+        raise CharacteriseError(f"a bracket half of {half:g} ns is not half the resolution of {resolution:g} ns times a power of 2, at least 2")
+    return round(count)
+
+
 def bracket(point, found, slews, given, kind):
     """The starting bracket of point (i, j) of a kind's 3 by 3 table, from the least passing values found so far.
 
@@ -42,8 +50,7 @@ def bracket(point, found, slews, given, kind):
     else:
         guess = found[i][j - 1] + found[i - 1][j] - found[i - 1][j - 1]
         half = given["inner_half"]
-    steps = round(math.log2(2 * half / given["resolution"]))
-    return Bracket(guess - half, guess + half, steps)
+    return Bracket(guess - half, guess + half, steps(half, given["resolution"]))
 
 
 def line(last, before, slews):

@@ -4,7 +4,7 @@ import math
 
 from .. import sizing
 from .draw import Cell, LayoutError
-from .inv_1 import devices_of, finger, single
+from .sized import devices_of, finger, single
 
 
 def draw(rules, sized=sizing.SIZING):

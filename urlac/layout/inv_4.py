@@ -2,7 +2,7 @@
 
 from .. import sizing
 from .draw import Cell, LayoutError
-from .inv_1 import devices_of, finger
+from .sized import devices_of, finger
 
 
 def draw(rules, sized=sizing.SIZING):

@@ -3,6 +3,7 @@
 from .. import sizing
 from . import tap
 from .draw import Cell, LayoutError, snap_down
+from .sized import devices_of, finger
 
 # Metal1 tracks between the NMOS and VDDH PMOS bands, and the CLKB bus on Metal2 above the VDDL track
 LOW_TRACK, MIDDLE_TRACK, HIGH_TRACK = 3.95, 4.29, 4.63
@@ -15,11 +16,6 @@ SINGLE = ("MP2", "MP3")
 DEVICES = ("MN1", "MP1", "MN2", "MN3", "MP2", "MP3", "MN4", "MP4")
 
 
-def finger(devices, name):
-    size = devices[name]
-    return {"width": round(size["w"] / size["fingers"], 6), "length": size["l"]}
-
-
 def alternate(row, first_is_drain):
     """(drains, sources) of a strip whose columns alternate, starting with a drain or a source."""
     drains = [column for n, column in enumerate(row.columns) if (n % 2 == 0) == first_is_drain]
@@ -29,12 +25,7 @@ def alternate(row, first_is_drain):
 
 def draw(rules, sized=sizing.SIZING):
     r, t = rules.rules, rules.template
-    try:
-        devices = sizing.devices(sized, "lcbso_4")
-    except sizing.SizingError as error:
-        raise LayoutError(f"lcbso_4: {error}") from None
-    if missing := [name for name in DEVICES if name not in devices]:
-        raise LayoutError(f"lcbso_4: the sizing has no {', '.join(missing)}")
+    devices = devices_of("lcbso_4", sized, DEVICES)
     if odd := sorted(name for name, size in devices.items() if name.startswith("MN") and abs(size["l"] - r["Gat.a3"]) > 1e-9):
         raise LayoutError(f"lcbso_4: every NMOS is drawn at {r['Gat.a3']:g} um on one pitch, and {', '.join(odd)} is not")
     if several := [name for name in SINGLE if devices[name]["fingers"] != 1]:
@@ -72,31 +63,31 @@ def draw(rules, sized=sizing.SIZING):
 
     # Place the NMOS strips: MN3 (drain first), MN2 (drain last), MN1, then MN4
     first = t["side_clearance"] + edge
-    mn3 = cell.transistors("nmos", columns(first, devices["MN3"]["fingers"] + 1), **finger(devices, "MN3"), reach=lower_row)
+    mn3 = cell.transistors("nmos", columns(first, devices["MN3"]["fingers"] + 1), **finger(devices, "lcbso_4", "MN3"), reach=lower_row)
     count = devices["MN2"]["fingers"] + 1
     least = first + mp3_pitch + mp2_pitch + gap
     start = max(mn3.columns[-1].x + gap, least - (count - 1) * pitch)
-    mn2 = cell.transistors("nmos", columns(start, count), **finger(devices, "MN2"), reach=lower_row)
-    mn1 = cell.transistors("nmos", columns(mn2.columns[-1].x + gap, devices["MN1"]["fingers"] + 1), **finger(devices, "MN1"), reach=lower_row)
-    mn4 = cell.transistors("nmos", columns(mn1.columns[-1].x + gap, devices["MN4"]["fingers"] + 1), **finger(devices, "MN4"), reach=lower_row)
+    mn2 = cell.transistors("nmos", columns(start, count), **finger(devices, "lcbso_4", "MN2"), reach=lower_row)
+    mn1 = cell.transistors("nmos", columns(mn2.columns[-1].x + gap, devices["MN1"]["fingers"] + 1), **finger(devices, "lcbso_4", "MN1"), reach=lower_row)
+    mn4 = cell.transistors("nmos", columns(mn1.columns[-1].x + gap, devices["MN4"]["fingers"] + 1), **finger(devices, "lcbso_4", "MN4"), reach=lower_row)
     xb_nmos, mn3_sources = alternate(mn3, True)
     x_nmos, mn2_sources = alternate(mn2, (count - 1) % 2 == 0)
     clkb_nmos, mn1_sources = alternate(mn1, False)
     y_nmos, mn4_sources = alternate(mn4, False)
 
     # Put MP3 over MN3's first drain and MP2 over MN2's last, one finger each
-    mp3 = cell.transistors("vddh_pmos", columns(mn3.columns[0].x, 2, mp3_pitch), **finger(devices, "MP3"), reach=MIDDLE_TRACK)
-    mp2 = cell.transistors("vddh_pmos", columns(mn2.columns[-1].x - mp2_pitch, 2, mp2_pitch), **finger(devices, "MP2"), reach=HIGH_TRACK)
+    mp3 = cell.transistors("vddh_pmos", columns(mn3.columns[0].x, 2, mp3_pitch), **finger(devices, "lcbso_4", "MP3"), reach=MIDDLE_TRACK)
+    mp2 = cell.transistors("vddh_pmos", columns(mn2.columns[-1].x - mp2_pitch, 2, mp2_pitch), **finger(devices, "lcbso_4", "MP2"), reach=HIGH_TRACK)
 
     # Put MP4 over MN4 with its drains over MN4's drains, and MP1 under MN4 between its gates
     mp4_count = devices["MP4"]["fingers"] + 1
     if mp4_count > len(mn4.columns) - 1:
         raise LayoutError("lcbso_4: MP4 has more fingers than MN4 has room for above it")
-    mp4 = cell.transistors("vddh_pmos", [column.x for column in mn4.columns[1:1 + mp4_count]], **finger(devices, "MP4"), reach=HIGH_TRACK)
+    mp4 = cell.transistors("vddh_pmos", [column.x for column in mn4.columns[1:1 + mp4_count]], **finger(devices, "lcbso_4", "MP4"), reach=HIGH_TRACK)
     mp1_count = devices["MP1"]["fingers"] + 1
     if mp1_count > len(mn4.gates):
         raise LayoutError("lcbso_4: MP1 has more fingers than MN4 has gates above it")
-    mp1 = cell.transistors("vddl_pmos", [gate for gate, _ in mn4.gates[:mp1_count]], **finger(devices, "MP1"), reach=lower_row)
+    mp1 = cell.transistors("vddl_pmos", [gate for gate, _ in mn4.gates[:mp1_count]], **finger(devices, "lcbso_4", "MP1"), reach=lower_row)
     y_pmos, mp4_sources = alternate(mp4, True)
     clkb_pmos, mp1_sources = alternate(mp1, False)
 

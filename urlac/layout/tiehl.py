@@ -2,7 +2,7 @@
 
 from .. import sizing
 from .draw import Cell
-from .inv_1 import devices_of, single
+from .sized import devices_of, single
 
 
 def draw(rules, sized=sizing.SIZING):

@@ -4,23 +4,12 @@ import math
 
 from .. import sizing
 from .draw import Cell, LayoutError
-
-
-def finger(devices, *names):
-    """Finger width and length of devices drawn on one strip."""
-    sizes = {(round(devices[name]["w"] / devices[name]["fingers"], 6), devices[name]["l"]) for name in names}
-    if len(sizes) > 1:
-        raise LayoutError(f"wplatch: {' and '.join(names)} share a strip, so their fingers must be equal")
-    width, length = sizes.pop()
-    return {"width": width, "length": length}
+from .sized import devices_of, finger
 
 
 def draw(rules, sized=sizing.SIZING):
     r, t = rules.rules, rules.template
-    try:
-        devices = sizing.devices(sized)
-    except sizing.SizingError as error:
-        raise LayoutError(f"wplatch: {error}") from None
+    devices = devices_of("wplatch", sized, ())
     cell = Cell("wplatch", rules, sites=1)
     edge = r["Cnt.a"] / 2 + r["Cnt.c"]
     half, pad = r["Cnt.a"] / 2, r["Cnt.a"] / 2 + r["Cnt.d"]
@@ -40,16 +29,16 @@ def draw(rules, sized=sizing.SIZING):
         return round(math.ceil(round(x / pitch_x, 6)) * pitch_x, 6)
 
     # Place the NMOS strips side by side
-    stack_size, storage_size, output_size = finger(devices, "MN5", "MN4"), finger(devices, "MN1", "MN2"), finger(devices, "MN6")
+    stack_size, storage_size, output_size = finger(devices, "wplatch", "MN5", "MN4"), finger(devices, "wplatch", "MN1", "MN2"), finger(devices, "wplatch", "MN6")
     pmos_gate_low = round(t["vddh_pmos"][0] - r["Gat.c"], 6)
     stack = cell.transistors("nmos", columns(t["side_clearance"] + edge, 3, stack_size["length"]), **stack_size, reach=lower_row)
     storage = cell.transistors("nmos", columns(after(stack), 3, storage_size["length"]), **storage_size, reach=pmos_gate_low)
-    passing = cell.transistors("nmos", columns(after(storage), 3, devices["MN3"]["l"]), **finger(devices, "MN3"), reach=lower_row)
+    passing = cell.transistors("nmos", columns(after(storage), 3, devices["MN3"]["l"]), **finger(devices, "wplatch", "MN3"), reach=lower_row)
     output = columns(after(passing), 2, max(devices["MN6"]["l"], devices["MP6"]["l"]))
     nmos_out = cell.transistors("nmos", output, **output_size, reach=upper_row)
 
     # Put MP1 and MP2 over MN1 and MN2, right edges of MP1 and MN1 aligned
-    pmos_size = finger(devices, "MP1", "MP2")
+    pmos_size = finger(devices, "wplatch", "MP1", "MP2")
     pitch = cell.pitch(pmos_size["length"])
     first_gate = storage.gates[0][0] + (storage_size["length"] - pmos_size["length"]) / 2
     pmos = cell.transistors("vddh_pmos", columns(first_gate - pitch / 2, 3, pmos_size["length"]), **pmos_size)
@@ -57,7 +46,7 @@ def draw(rules, sized=sizing.SIZING):
         raise LayoutError("wplatch: MN2's gate does not lie under MP2's")
     if pmos.active[0] < t["side_clearance"] - 1e-9:
         raise LayoutError("wplatch: the storage PMOS strip reaches past the left edge")
-    pmos_out = cell.transistors("vddh_pmos", output, **finger(devices, "MP6"), reach=upper_row)
+    pmos_out = cell.transistors("vddh_pmos", output, **finger(devices, "wplatch", "MP6"), reach=upper_row)
 
     cell.fit()
     cell.frame()
