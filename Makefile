@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 STAMP := build/.installed
 BLOCK := build/block
 
-.PHONY: all cells views sizing extracted bound characterise lib block d-check test toggle toggle-kit toggle-picture signoff check clean
+.PHONY: all cells views sizing extracted bound characterise lib block d-check test toggle toggle-kit toggle-picture drivers latches signoff check clean
 
 all: cells
 
@@ -34,7 +34,7 @@ sizing: $(STAMP)
 
 # Extract the characterised cells, for the characteriser and the benches that the tests run
 extracted: views
-	@start=$$(date +%s); signoff extract signoff/urlac.toml inv_1 inv_4 buf_2 tiehl wplatch lcbso_4 > build/extract.log 2>&1 || { tail -n 20 build/extract.log; exit 1; }; \
+	@start=$$(date +%s); signoff extract signoff/urlac.toml inv_1 inv_4 buf_2 tiehl wplatch pglatch lcbso_4 > build/extract.log 2>&1 || { tail -n 20 build/extract.log; exit 1; }; \
 	echo "stage extracted: $$(( $$(date +%s) - start )) s"
 
 # Find the D-pin bound of each driver again into build/rules, which signoff compares with rules/d_bound.yaml
@@ -83,12 +83,13 @@ toggle_at = mkdir -p build/toggle; status=0; pids=; \
 	for corner in $(2); do grep -v '^toggle:' build/toggle/$(1)_$$corner.log | sed "s/^/$$corner: /"; done; \
 	exit $$status
 
-# Toggle wplatch at the three sign-off corners, as signoff run does; the tests read the records
-# in build/toggle/wplatch
+# Toggle wplatch and pglatch at the three sign-off corners, as signoff run does; the tests read
+# the records in build/toggle/wplatch and build/toggle/pglatch
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C fast_1p32V_3p60V_m40C
 
 toggle: $(STAMP)
 	@$(call toggle_at,wplatch,$(CORNERS))
+	@$(call toggle_at,pglatch,$(CORNERS))
 
 # Toggle the kit's sg13g2_dlhq_1 at its 1.2 V corners, as context for doc/use_cases.rst
 toggle-kit: $(STAMP)
@@ -103,6 +104,11 @@ toggle-picture: $(STAMP)
 # Time inv_1, inv_4 and buf_2 beside the kit's thin-oxide drivers at the typical corner, for doc/cells.rst
 drivers: $(STAMP)
 	$(PYTHON) benches/drivers.py
+
+# Set wplatch and pglatch beside the kit's sg13g2_dlhq_1 for doc/use_cases.rst, from the committed Liberty
+# and the toggle records that signoff run (or make toggle) and make toggle-kit write
+latches: $(STAMP)
+	$(PYTHON) benches/latches.py
 
 test: $(STAMP)
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests || exit $$?; \

@@ -50,17 +50,22 @@ def deck(where, edge, offsets, folder=bench.EXTRACTED, bound=None):
 def trial(where, edge, offsets, folder, netlists=bench.EXTRACTED):
     """(setup in ns, passed) for each offset: setup runs from D's 50 % crossing to CLK's."""
     bench.simulate(deck(where, edge, offsets, netlists), folder)
-    names = ["v(clk)"] + [f"v({node}{index})" for index in range(len(offsets)) for node in ("d", "q")]
+    return outcomes(where, edge, len(offsets), folder, where.vddl)
+
+
+def outcomes(where, edge, count, folder, clock_level):
+    """(setup in ns, passed) of each copy of a run whose clock falls from clock_level."""
+    names = ["v(clk)"] + [f"v({node}{index})" for index in range(count) for node in ("d", "q")]
     found = bench.waves(Path(folder) / "waves.txt", names)
     time = found["time"]
-    clock = bench.crossing(time, found["v(clk)"], where.vddl / 2, False)
-    outcomes = []
-    for index in range(len(offsets)):
+    clock = bench.crossing(time, found["v(clk)"], clock_level / 2, False)
+    found_outcomes = []
+    for index in range(count):
         arrival = bench.crossing(time, found[f"v(d{index})"], where.vddh / 2, edge == "rise")
         final = found[f"v(q{index})"][-1]
         passed = final >= 0.9 * where.vddh if edge == "rise" else final <= 0.1 * where.vddh
-        outcomes.append(((clock - arrival) * 1e9, bool(passed)))
-    return outcomes
+        found_outcomes.append(((clock - arrival) * 1e9, bool(passed)))
+    return found_outcomes
 
 
 def search(attempt, bracket=BRACKET, copies=COPIES, resolution=RESOLUTION, log=None):

@@ -70,6 +70,8 @@ class Latch:
 LATCHES = {
     "wplatch": Latch("wplatch", ("wplatch", "inv_1"), "XL d clk q vddh vddl 0 wplatch", "XF q d vddh vddl 0 inv_1",
                      {"xl.s": "low", "xl.sb": "high", "q": "low", "d": "high"}, "vddl"),
+    "pglatch": Latch("pglatch", ("pglatch", "inv_1"), "XL d clk q vddh vddl 0 pglatch", "XF q d vddh vddl 0 inv_1",
+                     {"xl.x": "low", "xl.xb": "high", "q": "low", "d": "high"}, "vddh"),
     "dlhq_1": Latch("dlhq_1", (), "XL q d clk vddh 0 sg13g2_dlhq_1", "XF d q vddh 0 sg13g2_inv_1",
                     {"xl.qint": "low", "xl.qint_b": "high", "q": "low", "d": "high"}, "vddh", kit=True),
 }

@@ -1,7 +1,7 @@
 Register bank
 =============
 
-The register bank is a small block that you place and route from the library's own LEF on the kit's technology LEF. It shows that the cells of the ``urlac_hv`` row abut, take their three supplies and route in a real block, and ``signoff`` judges its GDS with the kit's DRC and LVS at every landing (check ``routed``). The bank uses every row cell drawn so far. Today that is 16 data bits, each driven by inv_1 into a wplatch that the 1.2 V clock input ``clk`` opens, a mode group of four wplatch latches on the same clock whose D pins all hang on one inv_4 driven from the input ``mode``, a two-bit identity word held by tiehl through inv_1, and lcbso_4, which turns ``clk`` into the inverted VDDH-swing clock ``clk_h`` for the I/O domain. Every latch drives its output port through a buf_2 of its own, because wplatch's Q is a weak output (Cells, section wplatch). The flow adds the taps and the fillers. Each cell drawn later gets its place in the bank in ``block/bank.py`` (pglatch will take a VDDH-swing clock of its own, and so on), and the generator refuses a drawn cell that has no place yet.
+The register bank is a small block that you place and route from the library's own LEF on the kit's technology LEF. It shows that the cells of the ``urlac_hv`` row abut, take their three supplies and route in a real block, and ``signoff`` judges its GDS with the kit's DRC and LVS at every landing (check ``routed``). The bank uses every row cell drawn so far. Today that is 16 data bits, each driven by inv_1 into a wplatch that the 1.2 V clock input ``clk`` opens, a mode group of four wplatch latches on the same clock whose D pins all hang on one inv_4 driven from the input ``mode``, a two-bit identity word held by tiehl through inv_1, lcbso_4, which turns ``clk`` into the inverted VDDH-swing clock ``clk_h`` for the I/O domain, and four reference bits, each driven by inv_1 from ``pg_d`` into a pglatch that its own VDDH-swing clock input ``clk_pg`` opens. Every latch drives its output port through a buf_2 of its own, because the Q of wplatch and of pglatch is a weak output (Cells, section wplatch). The flow adds the taps and the fillers. Each cell drawn later gets its place in the bank in ``block/bank.py``, and the generator refuses a drawn cell that has no place yet.
 
 Ports
 -----

@@ -259,6 +259,96 @@ The cell is 18 sites (8.64 um) wide, 58.06 um2, and every device lies under its 
 ``benches/wplatch_write.py`` writes both values into the netlist that ``signoff extract`` writes, at both cold write-margin points, with inv_1 on D and CLK held at VDDL for 20 ns. The extracted cell writes both (``tests/test_wplatch_write.py``), and a copy of it with the design review's 0.3/0.6 um storage PMOS writes neither. The static current of each settled state (``benches/static_wplatch.sp``, row ``wplatch_static_current``) is leakage alone: 8 pA at the typical corner, 6.2 nA at the slow corner and 1.8 pA at the fast corner, against a limit of 1 uA.
 
 
+pglatch
+-------
+
+The reference pass-gate latch is transparent while CLK is high, and CLK swings between VSS and VDDH. It is the latch against which wplatch is judged, as the paper's Table 1 judges its write-port latch against a production pass-gate latch ("Dual Supply Voltage Clocking for 5GHz 130nm Integer Execution Core", section "Dual-Vcc Latch and Local Clock Buffer"). It makes its own clock complement, so you drive only CLK, but that clock must swing to VDDH. A 1.2 V clock leaves MP1 on while CLK is high, so the clock inverter draws current and CLKB sits between the rails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - D
+     - input
+     - data, swinging to VDDH
+   * - CLK
+     - input
+     - clock, swinging to VDDH; transparent while high
+   * - Q
+     - output
+     - ``D`` while CLK is high, held while CLK is low
+
+The cell has 12 transistors. MN1 and MP1 make CLKB. The pass gate, MN2 on CLK and MP2 on CLKB, carries D onto X while CLK is high. MN3 and MP3 drive XB from X. The clocked feedback (MP4 and MP5 from VDDH, MN5 and MN4 to VSS) drives XB back onto X only while CLK is low, so no write fights a keeper, and MN6 and MP6 drive Q from XB. The paper's production latch has 11 transistors, and the paper does not give its circuit. This one keeps the feedback fully clocked and keeps Q's load off the storage node, which costs one device more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Nets (drain, gate, source)
+     - W/L (um)
+   * - MN1, MP1
+     - CLKB, CLK, VSS and CLKB, CLK, VDDH
+     - 0.75/0.45 and 1.5/0.4
+   * - MN2, MP2
+     - D, CLK, X and D, CLKB, X
+     - 0.6/0.45 and 1.2/0.4
+   * - MN3, MP3
+     - XB, X, VSS and XB, X, VDDH
+     - 0.75/0.45 and 1.5/0.4
+   * - MP4, MP5
+     - n1, XB, VDDH and X, CLK, n1
+     - 0.3/0.4
+   * - MN5, MN4
+     - X, CLKB, n2 and n2, XB, VSS
+     - 0.3/0.45
+   * - MP6, MN6
+     - Q, XB, VDDH and Q, XB, VSS
+     - 0.6/0.8 and 0.3/0.9
+
+Both inverters take inv_1's sizes, and the feedback takes the least devices. The output stage is wplatch's, so that Q drives its load as wplatch's Q does and the two latches differ only in how D is written and held. The pass gate is sized by ``python3 -m urlac.sizing`` on the schematic. It tries MN2 at 0.4, 0.5, 0.6 and 0.75 um with MP2 twice as wide, rejects a width at which D of the open latch takes more charge than wplatch's D at its worse edge at any corner, and keeps the one with the least worst delay from inv_1's input to Q at the slow corner, with inv_1 on D and Q driving one inv_1. The run of 2026-12-21 (``python3 -m urlac.sizing``, also run by ``make check`` into ``build/rules``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - MN2 (um)
+     - D of the open latch, typical corner (fF)
+     - Delay through inv_1 to Q, slow corner, rise / fall (ps)
+   * - 0.4
+     - 8.1
+     - 519 / 440
+   * - 0.5
+     - 8.8
+     - 515 / 436
+   * - 0.6 (kept)
+     - 9.5
+     - 514 / 436
+   * - 0.75
+     - 10.5
+     - 515 / 439
+
+No width comes near wplatch's D, which takes 17.6 fF rising and 19.4 fF falling on its schematic at the typical corner, so the limit of D capacitance holds with room to spare. A wider pass gate loads inv_1 more than it speeds the write, and the delays lie within 5 ps of each other, so the choice matters little. The pass gate is not ratioed, so D has ``fanout_load`` 0 and no D-pin bound applies to it. Liberty gives D 9.4 fF at the typical corner, less than half of wplatch's 20.4 fF, and CLK 7.0 fF at VDDH swing.
+
+Q is as weak as wplatch's Q and has ``max_fanout`` 0. Buffer it before a long wire. The constraints on D are taken with a ramp on D (``doc/liberty.rst``). pglatch writes within its own clock ramps, so its minimum pulse width at every table point is the shortest pulse that its two ramps allow.
+
+The toggle rate of the extracted cell is in ``doc/use_cases.rst``, beside wplatch's and the kit's ``sg13g2_dlhq_1``.
+
+The cell is 16 sites (7.68 um) wide, 51.61 um2. The clock inverter and the X inverter share three columns on the left. MN2 and MP5 share a straight CLK gate, MN5 and MP2 share a CLKB gate, and X is one column shared by the pass strips and the feedback strips. The series gates of the feedback (MP4 with MP5, MN5 with MN4) stand a contacted pitch apart, because the kit's deck keeps 3.3 V gates on one strip 0.25 um apart (Gat.b1), a rule that the rule table does not hold yet. With it the cell could lose about one site. The cell uses no Metal2 but the VDDL track.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal1 pad (um)
+   * - D
+     - 4.67 to 4.93 by 4.025 to 4.375
+   * - CLK
+     - 1.79 to 2.05 by 1.505 to 1.855
+   * - Q
+     - 7.065 to 7.33 by 4.025 to 4.375
+
+
 lcbso_4
 -------
 

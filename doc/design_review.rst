@@ -101,7 +101,7 @@ The review of the work after the first landings read the plan and the four issue
    * - 9
      - The transient bound can't hold if the characteriser keeps its cost per arc. The planner gave 740 transients a corner for three cells, and with pglatch and dffwp the bisection steps of their 16 constraint tables a corner alone come to 2,592 over three corners, about 6,100 for the library.
      - The bound stays at 2,500. One analysis holds one copy of the cell and one table point, with both output edges allowed, and the characteriser makes fewer analyses per table. The planned count of all nine cells is written down, and a total that does not fit stands in the pending list.
-     - Each analysis of a setup, hold or pulse-width search holds both tables of its kind, and each point starts from a bracket drawn through the points found before it (``doc/liberty.rst``, Rebuilding), so a pair of tables plans 46 analyses against 216 before. The plan of the nine cells and the D-pin bound's search is 2,484, with pglatch, lcbcvsl_4 and dffwp counted from the tables listed for them in ``rules/characterise.yaml``. ``tests/test_characterise.py`` passes a plan just inside the bound (2,499) and refuses one just past it (2,502), counts each undrawn cell from its tables, and holds wplatch's jobs to the same description. ``tests/test_search.py`` finds limits inside, below and above a bracket, fails past the last widening either way, stops at a passing floor, starts each bracket on the line or plane of its neighbours in both directions, shares each analysis between both tables on a stand-in session, and fails a search past its planned analyses, a trial outside the deck's reach, a missing measure, an ngspice error, a stopped ngspice and a hung one. The run of 2026-12-21 used 866 of the 918 analyses planned for the six drawn cells.
+     - Each analysis of a setup, hold or pulse-width search holds both tables of its kind, and each point starts from a bracket drawn through the points found before it (``doc/liberty.rst``, Rebuilding), so a pair of tables plans 46 analyses against 216 before. The plan of the nine cells and the D-pin bound's search is 2,484, with pglatch counted from its own jobs since it was drawn, and lcbcvsl_4 and dffwp from the tables listed for them in ``rules/characterise.yaml``. The three pairs of a latch at one corner share one count of 138, because pglatch's setup and hold need up to 55 analyses where both slews are slowest while its pulse width needs 9. ``tests/test_characterise.py`` passes a plan just inside the bound (2,499) and refuses one just past it (2,502), counts each undrawn cell from its tables, and holds wplatch's and pglatch's jobs to the same description. ``tests/test_search.py`` finds limits inside, below and above a bracket, fails past the last widening either way, stops at a passing floor, tries a floor inside the bracket first, starts each bracket on the line or plane of its neighbours in both directions, shares each analysis between both tables on a stand-in session, lets a pair take what the pairs before it left and fails one past the shared count, and fails a search past its planned analyses, a trial outside the deck's reach, a missing measure, an ngspice error, a stopped ngspice and a hung one. The run of 2026-12-21 used 866 of the 918 analyses planned for the six drawn cells.
    * - 10
      - "The most D pins one driver can write" has no time limit. At sf, -40 °C, 3.795/1.02 V one inv_1 writes 3 pins in 4 to 5 ns and never 4, and at ss, 125 °C 8 pins still write, so a bound of 3 passes STA but misses the 5 ns high phase of 100 MHz at ss, -40 °C (schematic probes).
      - The bound is the most pins written within a 5 ns pulse at the slow corner and at both cold points, and Liberty's setup and pulse width are taken at the bound.
@@ -117,4 +117,4 @@ The review of the work after the first landings read the plan and the four issue
    * - 13
      - wplatch's windows run from under 0.4 ns (ff, schematic) to about 2 ns (slow, extracted, low VDDL), so one fixed pulse grid fine enough for every window costs hours a corner, and a figure set by one grid point moves with the grid.
      - A coarse scan finds one pulse that toggles, each window edge is bisected to 10 ps, fmax is the highest listed rate such that it and every lower listed rate have a window of at least 20 ps, searched from 100 MHz upward, the clock edge is stated (0.15 ns from 20 to 80 %), and the bench bounds its own runs.
-     - ``benches/toggle.py`` scans in 80 ps steps and bisects each edge in three steps, with at most 600 runs a corner (435, 420 and 489 in the ``make toggle`` run on commit 7c22b62, 2026-12-21, ``doc/use_cases.rst``). It climbs from 100 MHz and each rate's scan starts at the centre of the window below, so no rate under fmax goes untried. ``tests/test_toggle.py`` checks the bisection, the 20 ps rule, a table with a hole under its top window, the climb stopping at the first gap, and the bound just inside and just past it on a made-up latch. At fmax at every corner, ``tests/test_toggle_simulation.py`` finds every lower listed rate with a window in the record, no toggle 10 ps outside either edge and a toggle at the centre, and ``benches/toggle_second.py`` toggles at the centre and at none of the coarse pulses of the next listed rate. A window still goes unseen where it is narrower than the coarse step: the fast corner's 50 ps window at 1000 MHz lies between two coarse pulses, so the record holds no window there, and that case stays as a listed miss.
+     - ``benches/toggle.py`` scans in 80 ps steps and bisects each edge in three steps, with at most 600 runs a corner (435, 420 and 489 in the ``make toggle`` run on commit 7c22b62, 2026-12-21, ``doc/use_cases.rst``). It climbs from 100 MHz and each rate's scan starts at the centre of the window below, so no rate under fmax goes untried. ``tests/test_toggle.py`` checks the bisection, the 20 ps rule, a table with a hole under its top window, the climb stopping at the first gap, and the bound just inside and just past it on a made-up latch. At fmax at every corner, ``tests/test_toggle_simulation.py`` finds every lower listed rate with a window in the record, no toggle 10 ps outside either edge and a toggle at the centre, and ``benches/toggle_second.py`` toggles at the centre and at none of the coarse pulses of the next listed rate. A window still goes unseen where it is narrower than the coarse step: the fast corner's 50 ps window at 1000 MHz lies between two coarse pulses, so the record holds no window there, and that case stays as a listed miss. pglatch, whose sketch toggled at 0.06 to 0.18 ns (ff), runs in the same bench as ``toggle_pglatch`` (120, 161 and 498 runs in the ``signoff run`` of 2026-12-21). Its windows start at the bench's shortest pulse of 0.26 ns, and at fast it has none, which ``signoff/pending`` records against ``pglatch_toggle_rate``. ``tests/test_toggle_simulation.py`` runs its checks on pglatch's records too, and at fast holds the record and the second simulation to no toggle at 100 MHz. The pulses 10 ps under its windows can't be made, so those two cases stay as listed misses.

@@ -138,6 +138,61 @@ At the second slew and load of each table (input slew 0.15 ns, wplatch load 0.01
 
 Q falls much later than it rises, because the storage PMOS (0.3/2.0 um) slowly raises SB after a write of 0, and the weak output NMOS (0.3/0.9 um) then pulls Q down. At the same point, the kit's thin-oxide ``sg13g2_dlhq_1`` at 1.2 V and 25 °C gives 0.23 ns from GATE to Q on both edges, with 2.3 fF on D and 368.5 pW of leakage, in 30.84 um² against wplatch's 58.06 um². These kit figures are read from the kit's own Liberty file. The drivers are compared with the kit's in one bench in ``doc/cells.rst`` (section "Drivers beside the kit's").
 
+pglatch
+-------
+
+pglatch has the same arcs and constraints as wplatch, and every pin of it is related to VDDH, CLK included. Its D is not ratioed, because the clocked feedback is off while the pass gate is open. Setup, hold and the minimum pulse width are therefore all taken with a ramp on D, the setup tables are indexed by the grid's own slews, and D has ``fanout_load`` 0. D's capacitance is the worse of the open and closed latch at each edge, as for wplatch.
+
+pglatch writes within its own clock ramps. At every point of the minimum pulse width tables the search passes at its floor, the shortest pulse that the two ramps allow (half the sum of their 0 to 100 % times, plus 10 ps), so the tables hold that floor at all three corners.
+
+At the second slew and load of each table (input slew 0.15 ns, load 0.01 pF, and constraints at 0.4 ns on both pins), the files give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - CLK to Q rise / fall (ns)
+     - 0.28 / 0.24
+     - 0.42 / 0.36
+     - 0.20 / 0.16
+   * - D to Q rise / fall (ns)
+     - 0.25 / 0.24
+     - 0.37 / 0.35
+     - 0.18 / 0.17
+   * - setup, D rising / falling (ns)
+     - 0.11 / 0.23
+     - 0.13 / 0.26
+     - 0.08 / 0.21
+   * - hold, D rising / falling (ns)
+     - -0.09 / -0.20
+     - -0.10 / -0.24
+     - -0.07 / -0.19
+   * - minimum CLK pulse (ns)
+     - 0.68
+     - 0.68
+     - 0.68
+   * - D capacitance (fF)
+     - 9.4
+     - 9.2
+     - 9.7
+   * - CLK capacitance, at VDDH swing (fF)
+     - 7.0
+     - 6.8
+     - 7.3
+   * - mean leakage (pW)
+     - 1.4
+     - 166
+     - 4.8
+   * - Q ``max_capacitance`` (pF)
+     - 0.048
+     - 0.048
+     - 0.048
+
+With both slews at 2.5 ns, setup grows to 1.23 ns (typ) for D falling and hold falls to -1.18 ns. A slow D is then still near mid-rail when a slow clock turns the pass gate's NMOS off, and the pass gate's PMOS turns off as CLKB rises, so X stalls near the inverter's trip point until the feedback decides it. The table values come from the run of ``make lib`` of 2026-12-21.
+
 The table above was read from the files written by ``python3 -m urlac.characterise`` on 2026-12-21, the run described under Rebuilding. With one latch on inv_1, before the bound, setup was 0.83 ns for a falling D and the pulse 0.96 ns at typ, so the second latch on D costs 0.24 and 0.16 ns.
 
 D-pin bound
@@ -257,16 +312,16 @@ The slow fall transition is long because Y reaches 20 % of VDDH only when the CV
 Verilog models
 --------------
 
-``cells/inv_1.v``, ``cells/wplatch.v`` and ``cells/lcbso_4.v`` carry a ``specify`` block written from the committed Liberty files by ``python3 -m urlac.characterise.specify``. Each delay, setup, hold and width is given as min:typ:max over the three corners at the second slew and load of its table, with the typical corner in the middle. The setup and hold of ``$setuphold`` are the larger of the D-rising and D-falling values.
+``cells/inv_1.v``, ``cells/inv_4.v``, ``cells/buf_2.v``, ``cells/wplatch.v``, ``cells/pglatch.v`` and ``cells/lcbso_4.v`` carry a ``specify`` block written from the committed Liberty files by ``python3 -m urlac.characterise.specify``. Each delay, setup, hold and width is given as min:typ:max over the three corners at the second slew and load of its table, with the typical corner in the middle. The setup and hold of ``$setuphold`` are the larger of the D-rising and D-falling values.
 
 Rebuilding
 ----------
 
 ``make lib`` characterises the extracted cells at the three corners, copies the Liberty files into ``lib/`` and writes the models' ``specify`` blocks from them. It does not read the committed files first, so it also serves a cell that has no entry in them yet. Run it after you change a cell, its sizing or the grids, and commit ``lib/`` and ``cells/*.v``. The characteriser reads each driver's D-pin bound from the committed ``rules/d_bound.yaml``, so after a change to wplatch or a driver you first run ``python3 -m urlac.characterise.bound --out rules/d_bound.yaml --runs build/bound --jobs 4`` and then ``make lib``. ``make check`` searches the bound again into ``build/rules`` (``make bound``) and characterises again into ``build/lib`` and ``signoff``'s rebuilt check holds the committed files to it (figures within 1 % or 0.5 ps, and the models and the bound's record exactly).
 
-Each table is one ngspice process with one thread, in its own folder under ``build/char/``. The 57 processes run in a fixed order on as many workers as the machine has cores. A table of arcs loops over its points with ``alterparam``, and each analysis holds both output edges of its point. A setup, hold or pulse-width search holds both tables of its kind in each analysis: the latch closes on D rising (or is written with 1) at one trial time, is opened again to settle the other value, and closes on D falling (or is written with 0) at a second trial time. The characteriser drives this process one analysis at a time over a pseudo-terminal and judges Q itself, so the search is plain Python (``urlac/characterise/search.py``).
+Each table is one ngspice process with one thread, in its own folder under ``build/char/``. The 72 jobs run in a fixed order on as many workers as the machine has cores, and the constraint job of a latch runs its three searches one after another, each in a process of its own. A table of arcs loops over its points with ``alterparam``, and each analysis holds both output edges of its point. A setup, hold or pulse-width search holds both tables of its kind in each analysis: the latch closes on D rising (or is written with 1) at one trial time, is opened again to settle the other value, and closes on D falling (or is written with 0) at a second trial time. The characteriser drives this process one analysis at a time over a pseudo-terminal and judges Q itself, so the search is plain Python (``urlac/characterise/search.py``).
 
-Each search finds the least passing value to 25 ps. Point 0.0 of a table is bisected 8 times from the wide bracket in ``rules/characterise.yaml``, to 25.4 ps for setup, 23 ps for the pulse width and 12 ps for hold. A point on the first row or column starts 0.4 ns either side of its neighbour, or of the line through its two neighbours by slew, and takes 5 steps. An inner point starts 0.1 ns either side of the plane through its three neighbours and takes 3 steps. The bisection starts in the middle of the bracket, and an end is tried only when every trial fell on one side of it. A bracket that misses the limit is widened by doubling, up to twice each way. These extra trials come from a spare of 6 analyses for each pair of tables, and a search that needs more, or a trial outside the times the deck can hold, stops the run. A pair of tables therefore plans 8 + 4 × 5 + 4 × 3 + 6 = 46 analyses, against 216 for the two tables of the earlier search, which ran each edge on its own.
+Each search finds the least passing value to 25 ps. Point 0.0 of a table is bisected 8 times from the wide bracket in ``rules/characterise.yaml``, to 25.4 ps for setup, 23 ps for the pulse width and 12 ps for hold. A point on the first row or column starts 0.4 ns either side of its neighbour, or of the line through its two neighbours by slew, and takes 5 steps. An inner point starts 0.1 ns either side of the plane through its three neighbours and takes 3 steps. The bisection starts in the middle of the bracket, and an end is tried only when every trial fell on one side of it. A bracket that misses the limit is widened by doubling, up to three times each way. These extra trials come from a spare of 6 analyses for each pair of tables, so a pair of tables plans 8 + 4 × 5 + 4 × 3 + 6 = 46 analyses, against 216 for the two tables of the earlier search, which ran each edge on its own. The three pairs of a latch at one corner run one after another in one job and share its count of 138, so a pair that needs more than 46 takes what the pairs before it left. pglatch's setup and hold need up to 55 where both slews are 2.5 ns, because the plane through the three neighbours misses that point by about 1 ns, and its pulse width needs 9, because a floor that lies inside a bracket is tried first and passes at every point. A search that needs more than its job's count, or a trial outside the times the deck can hold, stops the run.
 
 The library's bound of 2,500 transients counts every characterised cell of the specification, the cells not drawn yet by the tables listed for them under ``planned`` in ``rules/characterise.yaml``, and the D-pin bound's search. One analysis holds one copy of the cell and one table point, and each step of a search is one analysis.
 
@@ -289,7 +344,7 @@ The library's bound of 2,500 transients counts every characterised cell of the s
      - 2 arcs, 3 inputs that leave Q still, D's slews, 3 pairs of constraint tables
      - 206
      - 618
-   * - pglatch (not drawn yet)
+   * - pglatch
      - 2 arcs, 3 inputs that leave Q still, 3 pairs of constraint tables
      - 203
      - 609
@@ -317,7 +372,7 @@ On two cores the D-pin bound's search took 383 s for its four drivers and the ch
 Checks
 ------
 
-``signoff``'s logic, liberty and arcs checks pass for inv_1, inv_4, buf_2, tiehl, wplatch and lcbso_4 at all three corners. OpenSTA and Yosys read the files without a warning. ``signoff`` simulates delays, slews, hold, capacitance, energy and leakage again with its own ramps. It does not compare setup and the minimum pulse width, which are declared under ``[models] differs`` in ``signoff/urlac.toml`` because they are taken with inv_1 at its bound on D.
+``signoff``'s logic, liberty and arcs checks pass for inv_1, inv_4, buf_2, tiehl, wplatch, pglatch and lcbso_4 at all three corners. OpenSTA and Yosys read the files without a warning. ``signoff`` simulates delays, slews, hold, capacitance, energy and leakage again with its own ramps. It does not compare setup and the minimum pulse width, which are declared under ``[models] differs`` in ``signoff/urlac.toml`` because wplatch's are taken with inv_1 at its bound on D. That table holds for the whole library, so pglatch's ramp-driven setup and pulse width are left out with them. This stands in ``signoff/pending`` as a row of the tool's, and ``tests/test_constraints_pglatch.py`` simulates them again in its place.
 
 The figures that ``signoff`` does not simulate again are each compared at one point with a second simulation, written apart from the characteriser in ``benches/`` and run by the unit tests on the extracted cells. The runs of 2026-12-20 (``python3 -m pytest tests``, and each bench run alone for the rows of the D-pin bound) gave the figures below, and the setup and pulse-width rows were run again on 2026-12-21 against the Liberty of the paired search (``tests/test_setup_inv_1.py`` and ``tests/test_pulse_inv_1.py``):
 
@@ -339,6 +394,16 @@ The figures that ``signoff`` does not simulate again are each compared at one po
      - 1.114 ns
      - 1.103 ns (writing 0; 0.957 ns writing 1)
      - 5 %
+   * - pglatch setup, D rising / falling, ramp on D (``tests/test_constraints_pglatch.py``)
+     - slow, 0.4 ns on CLK and on D
+     - 0.134 / 0.259 ns
+     - passes at 0.128 / 0.243 ns, fails at 0.126 / 0.241 ns
+     - Liberty 10 ps under to 35 ps over the least passing setup
+   * - pglatch minimum CLK pulse
+     - slow, 0.4 ns on both edges
+     - 0.677 ns
+     - the ramps' floor, (0.4 + 0.4) / 0.6 / 2 + 0.01 = 0.677 ns by hand, and a pulse that long writes both values
+     - 1 ps
    * - setup D index, each value, rising and falling (``tests/test_d_slew.py``)
      - every corner, input slews 0.05, 0.4 and 2.5 ns
      - the table above

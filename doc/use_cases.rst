@@ -152,9 +152,91 @@ The kit latch as context
 
 The thin-oxide loop is shorter than the shortest pulse that this bench's clock can make. Even the 260 ps pulse toggles Q and toggles it back within the same pulse, 0.18 ns later at typ and 0.12 ns later at fast, so no pulse with 0.15 ns edges toggles the kit latch once per cycle at those corners. Only at the slow corner is its loop long enough, and there every listed rate from 100 to 1250 MHz, the top of the list, toggles with pulses of 0.26 to 0.33 ns. wplatch's windows at 100 MHz start at 0.48 to 1.36 ns, because its write is ratioed and its clock NMOS see only VDDL, but its longer loop is what gives it a window with these edges at every corner.
 
+The pass-gate latch
+~~~~~~~~~~~~~~~~~~~
+
+pglatch is the reference against which wplatch is judged (``doc/cells.rst``). It runs in the same bench as the ``[[bench]]`` ``toggle_pglatch``, with one extracted inv_1 from Q to D, the same 0.15 ns clock edges and the same rates, but its clock swings to VDDH. ``signoff`` judges ``pglatch_toggle_rate`` (at least 100 MHz) from it at every corner. pglatch has no VDDL input, so the lowest-VDDL search does not apply to it and the bench prints no ``vddl_min_v``.
+
+.. list-table:: Toggle rate of the extracted pglatch (``signoff run signoff/urlac.toml``, bench ``toggle_pglatch``, 2026-12-21)
+   :header-rows: 1
+
+   * - Corner
+     - fmax (MHz)
+     - Window at fmax (ns)
+     - First rate without a window (MHz)
+     - Window at 100 MHz (ns)
+     - Runs
+   * - typ_1p20V_3p30V_25C
+     - 1250, the top of the list
+     - 0.26 to 0.37
+     - none
+     - 0.26 to 0.37
+     - 120
+   * - slow_1p08V_3p00V_125C
+     - 1000
+     - 0.26 to 0.56
+     - 1250
+     - 0.26 to 0.58
+     - 161
+   * - fast_1p32V_3p60V_m40C
+     - none
+     - none
+     - 100
+     - none
+     - 498
+
+Every window starts at 0.26 ns, the shortest pulse that the bench's clock can make, so the write itself needs less and the figure is the bench's floor. ``pglatch_toggle_rate`` is met at typ and slow and missed at fast, so it stands in ``signoff/pending`` with these values. At fast the loop from Q through inv_1 and the pass gate back to X closes in 0.31 ns: with a 0.26 ns pulse at 100 MHz, Q flips at 10.81 ns and flips back at 11.13 ns, within the same pulse. The pass gate opens as soon as CLK passes the NMOS threshold on its rising ramp and closes only near the end of its falling ramp, so it is open for longer than the half-swing width. The kit's thin-oxide latch fails the same way at typ and fast. wplatch is slower through its ratioed write, and its loop is long enough at every corner. With sharper edges the pass-gate latch does toggle at fast: with 100 ps ramps (0.06 ns from 20 to 80 %) every listed rate up to 1250 MHz has a window of 0.11 to 0.26 ns (``python3 benches/toggle.py pglatch --corner fast_1p32V_3p60V_m40C --edge-ps 100``, 121 runs, 2026-12-21). That study gates nothing, because the specification's bench has 0.15 ns edges.
+
+Three latches side by side
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make latches`` (``benches/latches.py``) sets wplatch, pglatch and the kit's ``sg13g2_dlhq_1`` side by side. Transistors are counted in each schematic, areas are read from each LEF, and the timing and capacitance come from each cell's Liberty at an input slew of 0.15 ns and a load of 0.01 pF, the worse edge of each. fmax is read from the toggle records of the runs in the tables above. The kit's figures are at 1.2 V, from the kit's own Liberty and its schematic netlist with no parasitics.
+
+.. list-table:: The three latches (``make latches`` on the committed Liberty and the toggle records of 2026-12-21)
+   :header-rows: 1
+
+   * - Cell
+     - Transistors
+     - Area (um2)
+     - Worst D to Q, typ / slow (ns)
+     - Setup, typ (ns)
+     - CLK swing (V)
+     - CLK / D capacitance, typ (fF)
+     - fmax, typ / slow / fast (MHz)
+   * - wplatch
+     - 9
+     - 58.06
+     - 2.224 / 3.615 (fall)
+     - 0.950 (D falling)
+     - 1.2
+     - 7.23 / 20.44
+     - 320 / 200 / 500
+   * - pglatch
+     - 12
+     - 51.61
+     - 0.410 / 0.635 (rise)
+     - 0.088 (D falling)
+     - 3.3
+     - 7.01 / 9.38
+     - 1250 / 1000 / none
+   * - sg13g2_dlhq_1 at 1.2 V
+     - 18
+     - 30.84
+     - 0.252 / 0.376 (rise)
+     - 0.128 (D rising)
+     - 1.2
+     - 2.28 / 2.28
+     - none / 1250 / none
+
+The windows at fmax are those of the tables above. wplatch's setup for D rising is read at a D slew of 0.40 ns, the first point of its own index, because inv_1 at its bound makes no faster edge at D.
+
+As context only, the paper's Table 1 ("Dual Supply Voltage Clocking for 5GHz 130nm Integer Execution Core", section "Dual-Vcc Latch and Local Clock Buffer") gives its write-port latch 9 transistors, 38 ps from D to its output and 43 ps of setup, against 11 transistors, 37 ps and 20 ps for a production pass-gate latch, at 1.2 V and 0.8 V in a 130 nm process, with both latches sized to equal input capacitance and fanout load.
+
+At this supply ratio the write-port latch does not come near the paper's 2 % of the pass-gate latch. Its worst D to Q is 5.4 times pglatch's at typ, its setup is 11 times longer, and D loads its driver with twice the capacitance, because a clock NMOS with 1.2 V on its gate writes against a storage PMOS with 3.3 V on its gate, and Q falls only when that long PMOS has raised SB. It saves three transistors and 3.3 V on the clock: with about the same clock capacitance, its clock pin takes 7.23 fF × (1.2 V)² = 10 fJ a cycle against pglatch's 7.01 fF × (3.3 V)² = 76 fJ (by hand from the two Liberty capacitances), and the clock needs no level converter. It also toggles at every corner, while pglatch's loop is too fast for this bench at fast. The paper's latches were sized to equal D capacitance. pglatch's sizing keeps its D at or under wplatch's, and its fastest pass gate takes less than half (``doc/cells.rst``), so the two are not at equal input capacitance here.
+
 Tests of the bench
 ~~~~~~~~~~~~~~~~~~
 
 ``tests/test_toggle.py`` checks the cycle rules on drawn waveforms (a Q that reaches only 89 % of VDDH in one cycle, or crosses twice, fails it), the search on a made-up latch, and the command line. On the made-up latch the edges are bisected to 10 ps, a window found from a starting pulse off the coarse grid reaches the shortest and the longest pulse, a table of windows with a hole under its top window gives the rate under the hole and one with no hole gives the top, fmax and the lowest VDDL are picked in either order of two unequal candidates, the climb stops at the first rate without a window and runs no faster rate, each climbing scan starts at the centre of the window below, and the run bound holds just inside and fails just past. The command line prints the first rate without a window beside fmax and the isolated window on its own line, and it fails and prints no figure on a missing netlist, an ngspice run that ends early and an unparsed result. ``tests/test_toggle_picture.py`` draws the picture from cut-down records in ``tests/cases/toggle/``, and a missing record, a garbled one and one whose fmax jumps the gap at typ each fail and draw nothing.
 
-``tests/test_toggle_simulation.py`` reads the records of the last run. At every corner every listed rate up to fmax holds a window at least 20 ps wide, and the next listed rate is the first without one. At fmax it simulates a pulse 10 ps outside each edge (no toggle) and one at the centre (toggle). It also runs ``benches/toggle_second.py``, a second simulation written apart from the bench with a PWL clock, a 20 ps longest step and its own reading of Q. At every corner it toggles at the centre of the window at fmax and at none of the coarse pulses of the next listed rate. At the slow corner, where the lowest VDDL meets its row exactly, it toggles at the centre of the window at 1.02 V and at none of the 120 pulses that the bench tried at 1.00 V.
+``tests/test_toggle_simulation.py`` reads the records of the last run, of wplatch and of pglatch. At every corner every listed rate up to fmax holds a window at least 20 ps wide, and the next listed rate is the first without one. At fmax it simulates a pulse 10 ps outside each edge (no toggle) and one at the centre (toggle). It also runs ``benches/toggle_second.py``, a second simulation written apart from the bench with a PWL clock, a 20 ps longest step and its own reading of Q. At every corner it toggles at the centre of the window at fmax and at none of the coarse pulses of the next listed rate. Where a record has no window at 100 MHz (pglatch at fast), the test holds the record to every coarse pulse tried there failing, and the second simulation toggles at none of the first, middle and last of them. pglatch's windows start at the bench's shortest pulse, so no pulse 10 ps under them can be run, and those two cases (typ and slow) stand as listed misses. At the slow corner, where the lowest VDDL meets its row exactly, it toggles at the centre of the window at 1.02 V and at none of the 120 pulses that the bench tried at 1.00 V.

@@ -641,6 +641,256 @@ library (urlac_fast_1p32V_3p60V_m40C) {
     }
   }
 
+  cell (pglatch) {
+    area : 51.6096;
+    cell_leakage_power : 4.79255;
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDL) {
+      voltage_name : VDDL;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    leakage_power () {
+      when : "!CLK&!D&!Q";
+      value : 6.01101;
+    }
+    leakage_power () {
+      when : "!CLK&!D&Q";
+      value : 5.3957;
+    }
+    leakage_power () {
+      when : "!CLK&D&!Q";
+      value : 3.66625;
+    }
+    leakage_power () {
+      when : "!CLK&D&Q";
+      value : 3.00771;
+    }
+    leakage_power () {
+      when : "CLK&!D&!Q";
+      value : 4.75964;
+    }
+    leakage_power () {
+      when : "CLK&D&Q";
+      value : 5.91499;
+    }
+    latch (IQ, IQN) {
+      enable : "CLK";
+      data_in : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_transition : 2.5;
+      capacitance : 0.00965722;
+      rise_capacitance : 0.00965683;
+      fall_capacitance : 0.00965722;
+      fanout_load : 0;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          values ("0.0331667, 0.0831667, 0.0581667", \
+            "0.00816667, 0.0831667, 0.0331667", \
+            "-0.141833, 0.00816667, 0.108167");
+        }
+        fall_constraint (constraint_3x3) {
+          values ("0.0585667, 0.108567, 0.308567", \
+            "0.00856667, 0.208567, 0.508567", \
+            "-0.416433, -0.166433, 1.10857");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          values ("-0.015625, -0.040625, -0.015625", \
+            "0.009375, -0.065625, 0.009375", \
+            "0.159375, 0.009375, -0.065625");
+        }
+        fall_constraint (constraint_3x3) {
+          values ("-0.0390625, -0.0890625, -0.289062", \
+            "0.0109375, -0.189063, -0.414062", \
+            "0.435937, 0.185937, -1.06406");
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (energy_5) {
+          values ("-0.0134778, -0.0134738, -0.0134716, -0.0134734, -0.0134773");
+        }
+        fall_power (energy_5) {
+          values ("0.0134813, 0.0134766, 0.0134744, 0.0134748, 0.0134776");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_transition : 2.5;
+      capacitance : 0.00728564;
+      rise_capacitance : 0.00728564;
+      fall_capacitance : 0.00728525;
+      fanout_load : 0;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (constraint_3x3) {
+          values ("0.0933333, 0.385, 2.135", \
+            "0.385, 0.676667, 2.42667", \
+            "2.135, 2.42667, 4.17667");
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (energy_5) {
+          values ("-0.00603596, 0.0133573, 0.0703253, 0.213305, 0.576273");
+        }
+        fall_power (energy_5) {
+          values ("0.0769066, 0.0973427, 0.154834, 0.298092, 0.661132");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (energy_5) {
+          values ("-0.011507, 0.00788174, 0.0650663, 0.208075, 0.570917");
+        }
+        fall_power (energy_5) {
+          values ("0.0834787, 0.10461, 0.162492, 0.305964, 0.669065");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_capacitance : 0.0484527;
+      max_fanout : 0;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.123206, 0.157959, 0.269607, 0.502061, 1.0399", \
+            "0.141141, 0.175199, 0.286823, 0.519902, 1.05814", \
+            "0.162498, 0.19692, 0.30858, 0.541883, 1.08094", \
+            "0.179826, 0.217255, 0.331873, 0.567273, 1.10681", \
+            "0.164272, 0.208834, 0.330856, 0.578423, 1.13077");
+        }
+        rise_transition (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.0427231, 0.0846059, 0.234191, 0.556035, 1.30377", \
+            "0.0440685, 0.085167, 0.234149, 0.556544, 1.30467", \
+            "0.0485457, 0.0879353, 0.235371, 0.556437, 1.30476", \
+            "0.0586309, 0.096431, 0.24218, 0.558737, 1.3049", \
+            "0.0755598, 0.11512, 0.259374, 0.583484, 1.31959");
+        }
+        cell_fall (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.118294, 0.146645, 0.235808, 0.421338, 0.85146", \
+            "0.145521, 0.173669, 0.263025, 0.449072, 0.879525", \
+            "0.199162, 0.22841, 0.318393, 0.504666, 0.935728", \
+            "0.289614, 0.323607, 0.418599, 0.607508, 1.03869", \
+            "0.453547, 0.49572, 0.60248, 0.805174, 1.25206");
+        }
+        fall_transition (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.0307624, 0.0626896, 0.177639, 0.426035, 1.00592", \
+            "0.0318012, 0.063205, 0.177556, 0.426524, 1.00452", \
+            "0.0369724, 0.0668705, 0.178731, 0.426552, 1.00549", \
+            "0.0490908, 0.0787198, 0.187398, 0.429428, 1.00644", \
+            "0.0677535, 0.101687, 0.209798, 0.457273, 1.02378");
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.0160991, 0.0175334, 0.019153, 0.019935, 0.020151", \
+            "0.0351838, 0.0361579, 0.037751, 0.038826, 0.0392", \
+            "0.091541, 0.091929, 0.092941, 0.09399, 0.094715", \
+            "0.234119, 0.233698, 0.233763, 0.234126, 0.23477", \
+            "0.598676, 0.597419, 0.595739, 0.595191, 0.59458");
+        }
+        fall_power (energy_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.119823, 0.121159, 0.122609, 0.123183, 0.123429", \
+            "0.136481, 0.137524, 0.139037, 0.139813, 0.140189", \
+            "0.192056, 0.192541, 0.193703, 0.194628, 0.19518", \
+            "0.334856, 0.334551, 0.33473, 0.335322, 0.335909", \
+            "0.699431, 0.698213, 0.696565, 0.695978, 0.696076");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.148423, 0.18331, 0.29516, 0.52779, 1.06562", \
+            "0.167525, 0.202366, 0.314332, 0.546846, 1.0847", \
+            "0.182698, 0.217504, 0.329268, 0.561914, 1.09995", \
+            "0.183974, 0.218676, 0.330527, 0.562578, 1.10064", \
+            "0.139473, 0.173994, 0.285733, 0.518394, 1.05639");
+        }
+        rise_transition (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.0427002, 0.0846347, 0.234171, 0.556536, 1.30401", \
+            "0.0426682, 0.0845797, 0.234454, 0.556332, 1.30371", \
+            "0.0427005, 0.0846358, 0.234238, 0.555631, 1.30469", \
+            "0.0428026, 0.0846547, 0.234341, 0.554363, 1.30423", \
+            "0.0429447, 0.0846989, 0.234276, 0.556227, 1.30242");
+        }
+        cell_fall (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.128349, 0.15677, 0.246043, 0.431748, 0.861699", \
+            "0.1335, 0.161881, 0.251257, 0.436828, 0.867197", \
+            "0.109437, 0.137651, 0.227049, 0.412638, 0.843377", \
+            "-0.00228682, 0.0257696, 0.115297, 0.301242, 0.73147", \
+            "-0.378425, -0.350543, -0.261375, -0.0752694, 0.35547");
+        }
+        fall_transition (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.0307502, 0.062664, 0.177644, 0.426585, 1.0061", \
+            "0.0307888, 0.0627391, 0.177607, 0.425959, 1.00582", \
+            "0.0311967, 0.0629118, 0.177262, 0.425598, 1.00568", \
+            "0.0318762, 0.0633755, 0.177669, 0.424988, 1.0038", \
+            "0.0328655, 0.0639649, 0.177784, 0.42475, 1.00314");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.0146294, 0.0161198, 0.017819, 0.018674, 0.018895", \
+            "0.0348756, 0.0363501, 0.038053, 0.03886, 0.039137", \
+            "0.093003, 0.094452, 0.096087, 0.096932, 0.097254", \
+            "0.238265, 0.239646, 0.241411, 0.241927, 0.24235", \
+            "0.60674, 0.608017, 0.609613, 0.610578, 0.61057");
+        }
+        fall_power (energy_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.101914, 0.103306, 0.104835, 0.105493, 0.105849", \
+            "0.128826, 0.130149, 0.1317, 0.132403, 0.132785", \
+            "0.20676, 0.207941, 0.20952, 0.210337, 0.210782", \
+            "0.390683, 0.391624, 0.393142, 0.394116, 0.394684", \
+            "0.826069, 0.826774, 0.828131, 0.829041, 0.829853");
+        }
+      }
+    }
+  }
+
   cell (lcbso_4) {
     area : 193.536;
     cell_leakage_power : 7.27086;

@@ -641,6 +641,256 @@ library (urlac_slow_1p08V_3p00V_125C) {
     }
   }
 
+  cell (pglatch) {
+    area : 51.6096;
+    cell_leakage_power : 165.601;
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDL) {
+      voltage_name : VDDL;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    leakage_power () {
+      when : "!CLK&!D&!Q";
+      value : 144.136;
+    }
+    leakage_power () {
+      when : "!CLK&!D&Q";
+      value : 219.465;
+    }
+    leakage_power () {
+      when : "!CLK&D&!Q";
+      value : 122.845;
+    }
+    leakage_power () {
+      when : "!CLK&D&Q";
+      value : 126.347;
+    }
+    leakage_power () {
+      when : "CLK&!D&!Q";
+      value : 193.639;
+    }
+    leakage_power () {
+      when : "CLK&D&Q";
+      value : 187.172;
+    }
+    latch (IQ, IQN) {
+      enable : "CLK";
+      data_in : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_transition : 2.5;
+      capacitance : 0.00919363;
+      rise_capacitance : 0.00919363;
+      fall_capacitance : 0.00918943;
+      fanout_load : 0;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          values ("0.0585667, 0.133567, 0.283567", \
+            "0.0335667, 0.133567, 0.283567", \
+            "-0.0414333, 0.0835667, 0.433567");
+        }
+        fall_constraint (constraint_3x3) {
+          values ("0.0839667, 0.158967, 0.308967", \
+            "0.108967, 0.258967, 0.483967", \
+            "-0.141033, 0.0589667, 1.28397");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          values ("-0.0273438, -0.102344, -0.227344", \
+            "-0.00234375, -0.102344, -0.227344", \
+            "0.0726562, -0.0523438, -0.402344");
+        }
+        fall_constraint (constraint_3x3) {
+          values ("-0.0625, -0.1375, -0.2875", \
+            "-0.0625, -0.2375, -0.4375", \
+            "0.1875, -0.0125, -1.2125");
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (energy_5) {
+          values ("-0.0100375, -0.0100375, -0.0100351, -0.0100353, -0.0100388");
+        }
+        fall_power (energy_5) {
+          values ("0.0100469, 0.010046, 0.010043, 0.0100429, 0.0100451");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_transition : 2.5;
+      capacitance : 0.00676803;
+      rise_capacitance : 0.00676803;
+      fall_capacitance : 0.00676803;
+      fanout_load : 0;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (constraint_3x3) {
+          values ("0.0933333, 0.385, 2.135", \
+            "0.385, 0.676667, 2.42667", \
+            "2.135, 2.42667, 4.17667");
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (energy_5) {
+          values ("-0.00434577, -0.00213387, 0.00889787, 0.0397473, 0.120656");
+        }
+        fall_power (energy_5) {
+          values ("0.0487418, 0.0512544, 0.0623511, 0.0929677, 0.173463");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (energy_5) {
+          values ("-0.00764384, -0.00565804, 0.00526241, 0.03611, 0.11703");
+        }
+        fall_power (energy_5) {
+          values ("0.0528513, 0.0556722, 0.0671741, 0.0979646, 0.178502");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_capacitance : 0.0484527;
+      max_fanout : 0;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.262513, 0.344346, 0.607641, 1.15912, 2.43983", \
+            "0.289141, 0.370495, 0.634528, 1.18597, 2.46721", \
+            "0.346764, 0.427608, 0.692016, 1.24537, 2.52736", \
+            "0.419727, 0.502114, 0.767602, 1.32244, 2.60558", \
+            "0.508157, 0.598977, 0.873889, 1.434, 2.71941");
+        }
+        rise_transition (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.100136, 0.199849, 0.554063, 1.31312, 3.07938", \
+            "0.100189, 0.199857, 0.554936, 1.31411, 3.07941", \
+            "0.103487, 0.201267, 0.553839, 1.31401, 3.07899", \
+            "0.113941, 0.207539, 0.555862, 1.31328, 3.07942", \
+            "0.137536, 0.227984, 0.572576, 1.31984, 3.08107");
+        }
+        cell_fall (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.252127, 0.316678, 0.520362, 0.945755, 1.9335", \
+            "0.280394, 0.344922, 0.548942, 0.974692, 1.96259", \
+            "0.345402, 0.41077, 0.615769, 1.04252, 2.03108", \
+            "0.44785, 0.515281, 0.722666, 1.15122, 2.14081", \
+            "0.616517, 0.693624, 0.911334, 1.34525, 2.33771");
+        }
+        fall_transition (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.0747025, 0.149352, 0.418069, 0.99971, 2.3471", \
+            "0.0749392, 0.149433, 0.418086, 0.999763, 2.34755", \
+            "0.0784292, 0.151687, 0.418223, 0.999657, 2.34755", \
+            "0.0875501, 0.158494, 0.421337, 0.999816, 2.34723", \
+            "0.113351, 0.182372, 0.43773, 1.00727, 2.34997");
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.0068301, 0.0077721, 0.0085848, 0.008847, 0.008957", \
+            "0.0097873, 0.0106589, 0.011526, 0.011841, 0.011979", \
+            "0.020941, 0.0216075, 0.022533, 0.023039, 0.023288", \
+            "0.051774, 0.0521429, 0.052837, 0.05345, 0.053863", \
+            "0.132503, 0.132426, 0.132727, 0.133033, 0.133582");
+        }
+        fall_power (energy_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.0794581, 0.0803267, 0.0811848, 0.0815002, 0.0816219", \
+            "0.0813667, 0.082193, 0.0830765, 0.0834245, 0.0835638", \
+            "0.0904892, 0.091186, 0.0921598, 0.0926534, 0.0928813", \
+            "0.119456, 0.119877, 0.120737, 0.121363, 0.121712", \
+            "0.199126, 0.199111, 0.199481, 0.200006, 0.20044");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.3079, 0.389696, 0.65389, 1.20555, 2.48673", \
+            "0.340254, 0.422048, 0.68606, 1.23789, 2.519", \
+            "0.388839, 0.470558, 0.734822, 1.28652, 2.56764", \
+            "0.439689, 0.521427, 0.785189, 1.33736, 2.61884", \
+            "0.488948, 0.570532, 0.83455, 1.38644, 2.66832");
+        }
+        rise_transition (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.10019, 0.199779, 0.554072, 1.31343, 3.07931", \
+            "0.100188, 0.199937, 0.554392, 1.31341, 3.07939", \
+            "0.100075, 0.199746, 0.554801, 1.31311, 3.07891", \
+            "0.100209, 0.199932, 0.553907, 1.31358, 3.07897", \
+            "0.100246, 0.199878, 0.554, 1.31107, 3.079");
+        }
+        cell_fall (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.270351, 0.335004, 0.539055, 0.965058, 1.95248", \
+            "0.295079, 0.359731, 0.563847, 0.989945, 1.97752", \
+            "0.316815, 0.381438, 0.585872, 1.01223, 1.9999", \
+            "0.290464, 0.355216, 0.559967, 0.985897, 1.97432", \
+            "0.099575, 0.16449, 0.37012, 0.797075, 1.78543");
+        }
+        fall_transition (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.0747947, 0.14943, 0.418053, 0.999258, 2.34687", \
+            "0.0748081, 0.149432, 0.417994, 0.999053, 2.34755", \
+            "0.0749031, 0.149549, 0.417859, 0.998644, 2.34745", \
+            "0.076114, 0.150139, 0.417424, 0.998055, 2.34675", \
+            "0.0780621, 0.151541, 0.418013, 0.996352, 2.34666");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.0090551, 0.0099901, 0.010886, 0.011205, 0.011353", \
+            "0.0112211, 0.0121545, 0.013045, 0.013371, 0.01352", \
+            "0.0224742, 0.023398, 0.024297, 0.02462, 0.024773", \
+            "0.053559, 0.0544823, 0.055305, 0.055691, 0.055868", \
+            "0.135059, 0.135951, 0.136883, 0.137056, 0.137379");
+        }
+        fall_power (energy_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.0678435, 0.0687314, 0.0696666, 0.0700787, 0.0702539", \
+            "0.0702082, 0.0710796, 0.0720166, 0.0724342, 0.0726142", \
+            "0.0844241, 0.0852727, 0.0862374, 0.0866879, 0.0868853", \
+            "0.124496, 0.125287, 0.126299, 0.126822, 0.127058", \
+            "0.226207, 0.226866, 0.227892, 0.228521, 0.228836");
+        }
+      }
+    }
+  }
+
   cell (lcbso_4) {
     area : 193.536;
     cell_leakage_power : 895.999;

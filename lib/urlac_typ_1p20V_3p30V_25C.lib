@@ -641,6 +641,256 @@ library (urlac_typ_1p20V_3p30V_25C) {
     }
   }
 
+  cell (pglatch) {
+    area : 51.6096;
+    cell_leakage_power : 1.40805;
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDL) {
+      voltage_name : VDDL;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    leakage_power () {
+      when : "!CLK&!D&!Q";
+      value : 1.42568;
+    }
+    leakage_power () {
+      when : "!CLK&!D&Q";
+      value : 1.95324;
+    }
+    leakage_power () {
+      when : "!CLK&D&!Q";
+      value : 1.2208;
+    }
+    leakage_power () {
+      when : "!CLK&D&Q";
+      value : 1.1344;
+    }
+    leakage_power () {
+      when : "CLK&!D&!Q";
+      value : 1.29528;
+    }
+    leakage_power () {
+      when : "CLK&D&Q";
+      value : 1.4189;
+    }
+    latch (IQ, IQN) {
+      enable : "CLK";
+      data_in : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_transition : 2.5;
+      capacitance : 0.00938433;
+      rise_capacitance : 0.00938433;
+      fall_capacitance : 0.00938209;
+      fanout_load : 0;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          values ("0.0331667, 0.108167, 0.133167", \
+            "0.00816667, 0.108167, 0.133167", \
+            "-0.116833, 0.0331667, 0.258167");
+        }
+        fall_constraint (constraint_3x3) {
+          values ("0.0585667, 0.133567, 0.308567", \
+            "0.0585667, 0.233567, 0.508567", \
+            "-0.266433, -0.0664333, 1.23357");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          values ("-0.015625, -0.065625, -0.090625", \
+            "0.009375, -0.090625, -0.090625", \
+            "0.134375, -0.015625, -0.215625");
+        }
+        fall_constraint (constraint_3x3) {
+          values ("-0.0507812, -0.100781, -0.300781", \
+            "-0.0257812, -0.200781, -0.425781", \
+            "0.299219, 0.0992187, -1.17578");
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (energy_5) {
+          values ("-0.0116882, -0.0116854, -0.0116833, -0.0116841, -0.0116878");
+        }
+        fall_power (energy_5) {
+          values ("0.0116911, 0.0116879, 0.0116853, 0.0116854, 0.011688");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_transition : 2.5;
+      capacitance : 0.00700673;
+      rise_capacitance : 0.00700673;
+      fall_capacitance : 0.00700636;
+      fanout_load : 0;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (constraint_3x3) {
+          values ("0.0933333, 0.385, 2.135", \
+            "0.385, 0.676667, 2.42667", \
+            "2.135, 2.42667, 4.17667");
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (energy_5) {
+          values ("-0.00595185, 0.00179616, 0.0281098, 0.0965628, 0.27231");
+        }
+        fall_power (energy_5) {
+          values ("0.0605871, 0.0689483, 0.0955074, 0.163929, 0.339465");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (energy_5) {
+          values ("-0.0102185, -0.00267875, 0.0237338, 0.0922579, 0.268039");
+        }
+        fall_power (energy_5) {
+          values ("0.0657419, 0.0746725, 0.101536, 0.170128, 0.345678");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_capacitance : 0.0484527;
+      max_fanout : 0;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.171316, 0.222633, 0.387336, 0.731095, 1.52734", \
+            "0.194482, 0.245045, 0.410022, 0.754613, 1.55136", \
+            "0.22763, 0.27819, 0.443567, 0.788813, 1.58653", \
+            "0.261963, 0.315221, 0.48268, 0.828646, 1.62765", \
+            "0.278996, 0.340173, 0.516768, 0.874603, 1.67828");
+        }
+        rise_transition (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.0623101, 0.124355, 0.345529, 0.819608, 1.91979", \
+            "0.0628085, 0.124425, 0.345463, 0.81936, 1.91961", \
+            "0.0670467, 0.126855, 0.345847, 0.818924, 1.91964", \
+            "0.0774597, 0.134527, 0.349442, 0.819338, 1.91936", \
+            "0.0974871, 0.153812, 0.369034, 0.836574, 1.92525");
+        }
+        cell_fall (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.1656, 0.206887, 0.336591, 0.607308, 1.23449", \
+            "0.193726, 0.234847, 0.36496, 0.636009, 1.26341", \
+            "0.251503, 0.293413, 0.424688, 0.696701, 1.32431", \
+            "0.350461, 0.39587, 0.529778, 0.802615, 1.43148", \
+            "0.52286, 0.578428, 0.724654, 1.00944, 1.64312");
+        }
+        fall_transition (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.0460295, 0.0929632, 0.261921, 0.627953, 1.47703", \
+            "0.046475, 0.0931366, 0.261837, 0.628056, 1.47674", \
+            "0.0504374, 0.0961803, 0.262774, 0.628279, 1.47592", \
+            "0.0618575, 0.105332, 0.26697, 0.628708, 1.47695", \
+            "0.0842807, 0.12958, 0.289354, 0.646835, 1.48215");
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.0100938, 0.0113031, 0.012475, 0.012972, 0.013042", \
+            "0.0185616, 0.0195599, 0.020821, 0.021514, 0.021669", \
+            "0.0446128, 0.0452381, 0.046341, 0.047213, 0.047584", \
+            "0.112678, 0.112789, 0.113461, 0.114007, 0.114748", \
+            "0.288287, 0.28778, 0.287514, 0.287753, 0.288003");
+        }
+        fall_power (energy_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.097026, 0.0981458, 0.0992756, 0.0996938, 0.099863", \
+            "0.103238, 0.104246, 0.105461, 0.105993, 0.106227", \
+            "0.127024, 0.127715, 0.128914, 0.129639, 0.130016", \
+            "0.194257, 0.194472, 0.195252, 0.196006, 0.196525", \
+            "0.369447, 0.369006, 0.368793, 0.369135, 0.369598");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.203451, 0.254806, 0.419574, 0.763877, 1.56032", \
+            "0.229195, 0.280519, 0.445513, 0.789663, 1.58606", \
+            "0.255423, 0.306744, 0.471667, 0.815807, 1.61216", \
+            "0.273263, 0.324486, 0.48933, 0.83279, 1.63032", \
+            "0.258721, 0.309794, 0.474691, 0.818695, 1.61549");
+        }
+        rise_transition (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.0623243, 0.124286, 0.345394, 0.819595, 1.91975", \
+            "0.0623515, 0.124303, 0.34549, 0.820054, 1.91967", \
+            "0.0623745, 0.124354, 0.344811, 0.81937, 1.91953", \
+            "0.0624165, 0.124347, 0.344603, 0.818057, 1.91983", \
+            "0.0625284, 0.124423, 0.345312, 0.81794, 1.91904");
+        }
+        cell_fall (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.178803, 0.220157, 0.350087, 0.62098, 1.24807", \
+            "0.193378, 0.234701, 0.364733, 0.635766, 1.26298", \
+            "0.18868, 0.229919, 0.36, 0.631331, 1.25867", \
+            "0.116089, 0.157345, 0.287808, 0.55868, 1.18653", \
+            "-0.17439, -0.133281, -0.00276484, 0.268812, 0.897102");
+        }
+        fall_transition (delay_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.0460179, 0.0929734, 0.261889, 0.628289, 1.47662", \
+            "0.0461427, 0.0929808, 0.261921, 0.628186, 1.47695", \
+            "0.0464524, 0.0930859, 0.261675, 0.628192, 1.47639", \
+            "0.047326, 0.0937773, 0.261955, 0.625089, 1.47567", \
+            "0.0486404, 0.0945442, 0.261887, 0.626232, 1.47444");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.0106472, 0.0118615, 0.013103, 0.013679, 0.013793", \
+            "0.0186214, 0.0198275, 0.021073, 0.021666, 0.021765", \
+            "0.0453329, 0.0465183, 0.047741, 0.048415, 0.048477", \
+            "0.114468, 0.115642, 0.116861, 0.11724, 0.117615", \
+            "0.291983, 0.293091, 0.29434, 0.295009, 0.294948");
+        }
+        fall_power (energy_5x5) {
+          index_2 ("0.001, 0.003, 0.01, 0.025, 0.06");
+          values ("0.0820403, 0.0831965, 0.0844053, 0.0849253, 0.0851857", \
+            "0.0918593, 0.0929754, 0.0941953, 0.0947366, 0.0950097", \
+            "0.127521, 0.128577, 0.129839, 0.130443, 0.130751", \
+            "0.216055, 0.216966, 0.218279, 0.218988, 0.219379", \
+            "0.4321, 0.432831, 0.434026, 0.434891, 0.435383");
+        }
+      }
+    }
+  }
+
   cell (lcbso_4) {
     area : 193.536;
     cell_leakage_power : 11.5275;

@@ -61,15 +61,16 @@ def test_grids_just_past_the_bound_fail(tmp_path):
 
 def test_the_plan_counts_each_cell_not_drawn_yet():
     per_pair = decks.pair_plan(GRIDS["search"])
-    each = {"pglatch": 2 * 25 + 3 * 5 + 3 * per_pair, "lcbcvsl_4": 25, "dffwp": 25 + 4 * 5 + 4 * per_pair}
+    each = {"lcbcvsl_4": 25, "dffwp": 25 + 4 * 5 + 4 * per_pair}
     assert decks.estimate(GRIDS) == 3 * sum(each.values())
 
 
-def test_the_plan_of_a_drawn_cell_matches_its_description():
-    # wplatch as the planned cells are described: 2 arcs, 3 input tables, 3 table pairs and its D slews
-    jobs = [job for job in decks.plan(GRIDS, BOUNDS) if job.cell == "wplatch"]
+@pytest.mark.parametrize("cell, slews", [("wplatch", 3), ("pglatch", 0)])
+def test_the_plan_of_a_drawn_cell_matches_its_description(cell, slews):
+    # The latches as the planned cells are described: 2 arcs, 3 input tables, 3 table pairs, and wplatch's D slews
+    jobs = [job for job in decks.plan(GRIDS, BOUNDS) if job.cell == cell]
     per_pair = decks.pair_plan(GRIDS["search"])
-    assert decks.transients(jobs) == 3 * (2 * 25 + 3 * 5 + 3 * per_pair + 3)
+    assert decks.transients(jobs) == 3 * (2 * 25 + 3 * 5 + 3 * per_pair + slews)
 
 
 def test_a_table_pair_plans_its_steps_and_spares():
@@ -105,7 +106,8 @@ def broken(tmp_path, old, new):
     ("  resolution: 0.025", "  resolution: 0", "search.resolution is 0"),
     ("reach: {setup: [-2.0, 8.0],", "reach: {setup: [-0.4, 8.0],", "search.reach.setup must be [low, high] around"),
     ("reach: {setup: [-2.0, 8.0], hold: [-6.0, 3.0], ", "reach: {setup: [-2.0, 8.0], ", "search.reach.hold must be"),
-    ("  pglatch: {arcs: 2,", "  inv_1: {arcs: 2,", "planned.inv_1 is a characterised cell"),
+    ("  lcbcvsl_4: {arcs: 1,", "  inv_1: {arcs: 1,", "planned.inv_1 is a characterised cell"),
+    ("  lcbcvsl_4: {arcs: 1,", "  pglatch: {arcs: 1,", "planned.pglatch is a characterised cell"),
     ("dffwp: {arcs: 1, still: 4,", "dffwp: {arcs: 1, still: four,", "planned.dffwp.still is 'four'"),
     ("dffwp: {arcs: 1, still: 4, pairs: 4, drivers: 0}", "dffwp: {arcs: 1, still: 4, pairs: 4}", "planned.dffwp must give"),
     ("hold: [-1.0, 2.0]", "hold: [2.0, -1.0]", "search.first.hold must be"),
@@ -247,11 +249,12 @@ def made_up(grid):
                 found[("leakage", key)] = 1e-12 * len(key)
                 for pin, level in outputs.items():
                     found[("level", f"{key}.{pin}")] = level * job.corner.vddh
-        elif job.kind == "search":
-            for way in ("rise", "fall"):
-                for i in range(3):
-                    for j in range(3):
-                        found[(job.meta["kind"], way, f"{i}.{j}")] = 0.1 * (i + j + 1)
+        elif job.kind == "searches":
+            for pair in job.meta["pairs"]:
+                for way in ("rise", "fall"):
+                    for i in range(3):
+                        for j in range(3):
+                            found[(pair.meta["kind"], way, f"{i}.{j}")] = 0.1 * (i + j + 1)
         else:
             for window in job.meta["windows"]:
                 for i in range(5):
@@ -273,31 +276,37 @@ def test_liberty_is_written_for_every_corner(tmp_path):
     library = read(written[0])
     maps = {entry[0]: float(entry[1]) for entry in library.attributes["voltage_map"]}
     assert maps == {"VDDH": 3.3, "VDDL": 1.2, "VSS": 0.0}
-    for cell in ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "lcbso_4"):
+    for cell in ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "pglatch", "lcbso_4"):
         group = library.one("cell", cell)
         assert {pin.names[0] for pin in group.all("pg_pin")} == {"VDDH", "VDDL", "VSS"}
         for pin in group.all("pin"):
-            expected = "VDDL" if pin.names[0] == "CLK" else "VDDH"
+            expected = "VDDL" if pin.names[0] == "CLK" and cell != "pglatch" else "VDDH"
             assert pin.attributes["related_power_pin"] == expected, f"{cell} {pin.names[0]}"
-    latch = library.one("cell", "wplatch")
-    assert latch.one("pin", "D").table is not None
-    kinds = {timing.attributes["timing_type"] for timing in latch.one("pin", "D").all("timing")}
-    assert kinds == {"setup_falling", "hold_falling"}
+    for cell in ("wplatch", "pglatch"):
+        latch = library.one("cell", cell)
+        kinds = {timing.attributes["timing_type"] for timing in latch.one("pin", "D").all("timing")}
+        assert kinds == {"setup_falling", "hold_falling"}
+        assert latch.one("pin", "CLK").attributes["clock"] == "true"
     assert "default_fanout_load" not in library.attributes
-    loads = {(cell, pin.names[0]): pin.attributes["fanout_load"] for cell in ("inv_1", "inv_4", "buf_2", "wplatch", "lcbso_4")
+    cells = ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "pglatch", "lcbso_4")
+    loads = {(cell, pin.names[0]): pin.attributes["fanout_load"] for cell in cells
              for pin in library.one("cell", cell).all("pin") if pin.attributes["direction"] == "input"}
     assert loads == {("inv_1", "A"): "0", ("inv_4", "A"): "0", ("buf_2", "A"): "0", ("wplatch", "D"): "1", ("wplatch", "CLK"): "0",
-                     ("lcbso_4", "CLK"): "0"}
-    fanouts = {(cell, pin.names[0]): pin.attributes.get("max_fanout") for cell in ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "lcbso_4")
+                     ("pglatch", "D"): "0", ("pglatch", "CLK"): "0", ("lcbso_4", "CLK"): "0"}
+    fanouts = {(cell, pin.names[0]): pin.attributes.get("max_fanout") for cell in cells
                for pin in library.one("cell", cell).all("pin") if pin.attributes["direction"] == "output"}
     assert fanouts == {("inv_1", "Y"): str(BOUNDS["inv_1"]), ("inv_4", "Y"): str(BOUNDS["inv_4"]), ("buf_2", "Y"): str(BOUNDS["buf_2"]),
-                       ("tiehl", "HI"): "0", ("tiehl", "LO"): "0", ("wplatch", "Q"): "0", ("lcbso_4", "Y"): str(BOUNDS["lcbso_4"])}
+                       ("tiehl", "HI"): "0", ("tiehl", "LO"): "0", ("wplatch", "Q"): "0", ("pglatch", "Q"): "0",
+                       ("lcbso_4", "Y"): str(BOUNDS["lcbso_4"])}
     for cell, function, sense in (("inv_4", "!A", "negative_unate"), ("buf_2", "A", "positive_unate")):
         output = library.one("cell", cell).one("pin", "Y")
         assert output.attributes["function"] == function
         assert output.one("timing").attributes["timing_sense"] == sense
-    setup = next(timing for timing in latch.one("pin", "D").all("timing") if timing.attributes["timing_type"] == "setup_falling")
-    assert setup.one("rise_constraint").attributes["index_2"] == ["0.1, 0.2, 0.3"]
+    # wplatch's setup carries D's own slews as its index, and pglatch's the grid's
+    for cell, index in (("wplatch", ["0.1, 0.2, 0.3"]), ("pglatch", None)):
+        setup = next(timing for timing in library.one("cell", cell).one("pin", "D").all("timing")
+                     if timing.attributes["timing_type"] == "setup_falling")
+        assert setup.one("rise_constraint").attributes.get("index_2") == index, cell
     buffer = library.one("cell", "lcbso_4")
     assert buffer.one("pin", "Y").attributes["function"] == "!CLK"
     assert buffer.one("pin", "Y").one("timing").attributes["timing_sense"] == "negative_unate"
@@ -313,8 +322,8 @@ def test_a_missing_corner_fails(tmp_path):
 
 def test_a_missing_result_fails(tmp_path):
     values = made_up(GRIDS)
-    del values["typ_1p20V_3p30V_25C"]["wplatch.hold"][("hold", "fall", "2.1")]
-    with pytest.raises(CharacteriseError, match="hold fall 2.1 of wplatch.hold is missing at corner typ_1p20V_3p30V_25C"):
+    del values["typ_1p20V_3p30V_25C"]["pglatch.constraints"][("hold", "fall", "2.1")]
+    with pytest.raises(CharacteriseError, match="hold fall 2.1 of pglatch.constraints is missing at corner typ_1p20V_3p30V_25C"):
         write(GRIDS, values, tmp_path, BOUNDS)
 
 
@@ -420,10 +429,22 @@ def test_d_pin_slews_that_do_not_rise_fail():
 
 @pytest.mark.parametrize("kind, copies", [("setup", 2), ("pulse", 2), ("hold", 1)])
 def test_setup_and_pulse_decks_drive_the_bound(kind, copies):
-    job = next(job for job in decks.plan(GRIDS, dict(BOUNDS, inv_1=2)) if job.name == f"wplatch.{kind}")
+    constraints = next(job for job in decks.plan(GRIDS, dict(BOUNDS, inv_1=2)) if job.name == "wplatch.constraints")
+    job = next(pair for pair in constraints.meta["pairs"] if pair.meta["kind"] == kind)
     latches = re.findall(r"(?m)^X\d+ d clk \S+ vddh vddl vss wplatch$", job.deck)
     print(f"{kind}: {len(latches)} latches on D")
     assert len(latches) == copies
     assert ("Cwire d 0 1e-14" in job.deck) == (kind != "hold")
     if kind == "pulse":
         assert ".ic v(x2.s)=" in job.deck
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold", "pulse"])
+def test_pglatch_decks_ramp_d_and_swing_clk_to_vddh(kind):
+    constraints = next(job for job in decks.plan(GRIDS, BOUNDS) if job.name == "pglatch.constraints")
+    job = next(pair for pair in constraints.meta["pairs"] if pair.meta["kind"] == kind)
+    clock = next(line for line in job.deck.splitlines() if line.startswith("VCLK "))
+    print(f"{kind}: {clock}")
+    assert "inv_1" not in job.deck and re.search(r"(?m)^VD d 0 pwl\(", job.deck)
+    assert " 3.3 " in clock and " 1.2 " not in clock
+    assert (".ic v(x1.x)=0" in job.deck and ".ic v(x1.xb)=3.3" in job.deck) == (kind == "pulse")

@@ -41,9 +41,11 @@ def test_undrawn_cells_are_pending():
 
 
 def test_drawn_cells_are_not_pending():
-    for key in rows():
+    # A drawn cell stands only where signoff itself can't judge it, with the project's own check named
+    for key, reason in rows().items():
         item = key.split(":", 2)[2] if key.count(":") >= 2 else ""
-        assert item.split("/")[0] not in build.CELLS, f"{key} names a drawn cell"
+        if item.split("/")[0] in build.CELLS:
+            assert reason.startswith("tool:") and "tests/" in reason, f"{key} names a drawn cell"
 
 
 def test_every_spec_row_has_a_bench_or_a_row():

@@ -65,6 +65,20 @@ def test_a_passing_floor_is_the_result():
     assert found == 0.9 and tried[-1] == 0.9
 
 
+def test_a_floor_inside_the_bracket_is_tried_first():
+    found, tried = searched(Bracket(0.8, 1.2, 4), 0.2, floor=0.9)
+    assert tried == [0.9]
+    found, tried = searched(Bracket(0.8, 1.2, 4), 1.0, floor=0.9)
+    print(f"floor failed: {[round(value, 4) for value in tried]}")
+    assert tried[0] == 0.9 and 0.9 not in tried[1:]
+    assert 1.0 <= found <= 1.0 + 0.025
+
+
+def test_a_floor_under_the_bracket_is_not_tried():
+    found, tried = searched(Bracket(0.8, 1.2, 4), 1.0, floor=0.7)
+    assert 0.7 not in tried and 1.0 <= found <= 1.0 + 0.025
+
+
 def test_a_failing_floor_leaves_the_search_above_it():
     found, _ = searched(Bracket(0.8, 1.2, 4), 0.93, floor=0.9)
     assert 0.93 <= found <= 0.93 + 0.025
@@ -119,6 +133,7 @@ class Stand:
         self.limits, self.transients, self.trials = limits, 0, []
 
     def __call__(self, deck, folder):
+        self.transients = 0
         return self
 
     def __enter__(self):
@@ -170,6 +185,30 @@ def test_a_search_past_its_planned_analyses_fails(stand, tmp_path):
     job.transients = 20
     with pytest.raises(CharacteriseError, match="needs more than the 20 analyses planned"):
         run.searched(job, tmp_path)
+
+
+def pooled(pairs, transients):
+    """A latch's constraint job over the given table pairs, sharing one count."""
+    first = pairs[0]
+    return decks.Job("wplatch.constraints", first.corner, "wplatch", "searches", "", transients, {"pairs": pairs})
+
+
+def test_table_pairs_take_what_the_pairs_before_them_left(stand, tmp_path):
+    session = stand({"rise": 1.9, "fall": 2.3})
+    need = run.searched(pulse_job(), tmp_path).transients
+    pairs = [pulse_job() for _ in range(3)]
+    for pair in pairs:
+        pair.transients = need - 1
+    print(f"each pair needs {need} analyses and plans {need - 1}")
+    outcome = run.run(pooled(pairs, 3 * need), tmp_path)
+    assert outcome.transients == 3 * need and session.transients == need
+
+
+def test_table_pairs_past_their_shared_count_fail(stand, tmp_path):
+    stand({"rise": 1.9, "fall": 2.3})
+    need = run.searched(pulse_job(), tmp_path).transients
+    with pytest.raises(CharacteriseError, match=rf"needs more than the {need - 1} analyses left of the {3 * need - 1} planned for wplatch.constraints"):
+        run.run(pooled([pulse_job() for _ in range(3)], 3 * need - 1), tmp_path)
 
 
 def test_a_trial_outside_the_reach_fails(stand, tmp_path):

@@ -240,7 +240,7 @@ def test_rejected_sizings(tmp_path, capsys, case):
 def test_committed_sizing_matches_the_schematic():
     committed = yaml.safe_load(sizing.SIZING.read_text())
     cells = [cell for cell, entry in committed.items() if isinstance(entry, dict) and "devices" in entry]
-    assert {"inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "lcbso_4"} <= set(cells)
+    assert {"inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "pglatch", "lcbso_4"} <= set(cells)
     for cell in cells:
         devices = committed[cell]["devices"]
         print(f"{cell}: {', '.join(devices)}")

@@ -10,8 +10,6 @@ from scipy.optimize import minimize
 
 from . import rules as rule_table
 from . import sizing
-from .characterise import CharacteriseError
-from .characterise.grids import LIMITS, corners
 from .sizing import SizingError, number, table
 
 CELL = "lcbso_4"
@@ -36,15 +34,7 @@ Z1, Z2 = 0.34, 0.38
 def points(found):
     """Every listed sign-off corner of the limits file and every cold point of wplatch, by name."""
     cold = table("wplatch.cold_points", (found.get("wplatch") or {}).get("cold_points"), ())
-    listed = table(CELL, found.get(CELL), ("corners",))["corners"]
-    if not isinstance(listed, list) or not listed or not all(isinstance(name, str) for name in listed):
-        raise SizingError(f"{CELL}.corners is {listed!r}, not a list of corner names")
-    try:
-        stated = corners(listed, LIMITS)
-    except CharacteriseError as error:
-        raise SizingError(f"{CELL}.corners: {error}") from None
-    known = {corner.name: {"process": corner.process, "temp": corner.temp, "vddh": corner.vddh, "vddl": corner.vddl}
-             for corner in stated}
+    known = sizing.sign_off_points(f"{CELL}.corners", table(CELL, found.get(CELL), ("corners",))["corners"])
     return known | {name: sizing.point(f"wplatch.cold_points.{name}", value) for name, value in cold.items()}
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import jinja2
 
 from urlac.characterise import CharacteriseError, search
-from urlac.characterise.grids import ROOT
+from urlac.characterise.grids import KINDS, ROOT
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -20,6 +20,9 @@ MARGIN = 0.05e-9
 QUICK_EDGE = 0.05e-9
 SETTLE_D = 0.5e-9
 LOAD_COPY = 1e-15
+
+# Storage nodes of each latch, S then its complement, and the supply that its CLK swings to
+LATCHES = {"wplatch": {"storage": ("s", "sb"), "clock": "vddl"}, "pglatch": {"storage": ("x", "xb"), "clock": "vddh"}}
 
 environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                  keep_trailing_newline=True)
@@ -66,9 +69,16 @@ def common(corner, cell, title, netlists):
             "netlists": [str(path) for path in netlists]}
 
 
-def levels(corner, pin):
-    """(low, high) of an input: CLK swings to VDDL, every other pin to VDDH."""
-    return (0.0, corner.vddl) if pin == "CLK" else (0.0, corner.vddh)
+def levels(corner, pin, cell=None):
+    """(low, high) of an input: CLK swings to VDDL but on a latch clocked at VDDH, every other pin to VDDH."""
+    clocked_high = cell in LATCHES and LATCHES[cell]["clock"] == "vddh"
+    return (0.0, corner.vddl) if pin == "CLK" and not clocked_high else (0.0, corner.vddh)
+
+
+def stored(cell, value, vddh):
+    """Start voltages of a latch's storage nodes holding value."""
+    node, complement = LATCHES[cell]["storage"]
+    return {node: f"{value * vddh:g}", complement: f"{(1 - value) * vddh:g}"}
 
 
 def ramp(low, high, times, half, edge, marks, slew="slew"):
@@ -112,7 +122,7 @@ def edges_job(grids, corner, cell, name, pin, held, out, sense, points, start=No
     first = LEAD + edge
     second = first + 2 * edge + settle
     end = second + edge + settle
-    low, high = levels(corner, pin)
+    low, high = levels(corner, pin, cell)
     order = ports(cell)
     vddh = corner.vddh
     windows = []
@@ -136,9 +146,9 @@ def edges_job(grids, corner, cell, name, pin, held, out, sense, points, start=No
                {"windows": windows, "pin": pin, "out": out, "vddh": vddh, "swing": high - low})
 
 
-def clock_job(grids, corner):
-    """CLK to Q of wplatch: CLK rises with D high, falls, D falls, and CLK rises again."""
-    cell, span = "wplatch", grids["thresholds"]["slew_upper"] - grids["thresholds"]["slew_lower"]
+def clock_job(grids, corner, cell="wplatch"):
+    """CLK to Q of a latch: CLK rises with D high, falls, D falls, and CLK rises again."""
+    span = grids["thresholds"]["slew_upper"] - grids["thresholds"]["slew_lower"]
     points = grid_points(grids, cell)
     edge = max(grids["slew"]) * 1e-9 / span / 2
     settle = grids["cells"][cell]["settle"][corner.name] * 1e-9
@@ -147,7 +157,7 @@ def clock_job(grids, corner):
     data = fall1 + edge + SETTLE_D
     rise2 = data + SETTLE_D + edge
     end = rise2 + edge + settle
-    vddh, vddl = corner.vddh, corner.vddl
+    vddh, top = corner.vddh, levels(corner, "CLK", cell)[1]
     lower, upper = (grids["thresholds"][key] * vddh for key in ("slew_lower", "slew_upper"))
     windows = [
         {"name": "CLK_rise_Q_rise", "at": seconds(rise1), "start": seconds(rise1 - edge - MARGIN), "stop": seconds(fall1 - edge - MARGIN),
@@ -157,14 +167,14 @@ def clock_job(grids, corner):
         {"name": "CLK_rise_Q_fall", "at": seconds(rise2), "start": seconds(rise2 - edge - MARGIN), "stop": seconds(end - MARGIN),
          "out": "fall", "slew_from": f"{upper:.6g}", "slew_to": f"{lower:.6g}", "charge": None}]
     half = 0.5 / span
-    sources = [{"pin": "CLK", "pwl": ramp(0, vddl, [rise1, fall1, rise2], half, edge, boundaries(windows))},
+    sources = [{"pin": "CLK", "pwl": ramp(0, top, [rise1, fall1, rise2], half, edge, boundaries(windows))},
                {"pin": "D", "pwl": ramp(vddh, 0, [data], 0.5, QUICK_EDGE / 2, boundaries(windows), seconds(QUICK_EDGE))}]
     order = ports(cell)
     deck = environment.get_template("edges.cir.j2").render(
         **common(corner, cell, f"{cell} CLK to Q at {corner.name}", [EXTRACTED / f"{cell}.spice"]),
         sources=sources, ports=" ".join(port.lower() for port in order), out="Q", out_mid=f"{grids['thresholds']['output'] * vddh:.6g}",
-        points=points, windows=windows, start={"s": 0, "sb": f"{vddh:g}"}, end=seconds(end), longest=LONGEST_STEP)
-    return Job(f"{cell}.CLK", corner, cell, "edges", deck, len(points), {"windows": windows, "pin": "CLK", "out": "Q", "vddh": vddh, "swing": vddl})
+        points=points, windows=windows, start=stored(cell, 0, vddh), end=seconds(end), longest=LONGEST_STEP)
+    return Job(f"{cell}.CLK", corner, cell, "edges", deck, len(points), {"windows": windows, "pin": "CLK", "out": "Q", "vddh": vddh, "swing": top})
 
 
 def at_bound(pins, wire, vddh=None, old=None):
@@ -176,23 +186,23 @@ def at_bound(pins, wire, vddh=None, old=None):
     return lines, start
 
 
-def pair_job(grids, corner, kind, pins=1):
-    """A search at each point of a 3 by 3 setup, hold or pulse-width table of wplatch, both edges in one analysis.
+def pair_job(grids, corner, kind, pins=1, cell="wplatch"):
+    """A search at each point of a 3 by 3 setup, hold or pulse-width table of a latch, both edges in one analysis.
 
     Each analysis writes a 1 (the rise table) and then a 0 (the fall table), each at its own
-    trial value, xr and xf. Setup and pulse width are taken with inv_1 driving D at its
-    D-pin bound, hold with a ramp on D.
+    trial value, xr and xf. wplatch's setup and pulse width are taken with inv_1 driving D at
+    its D-pin bound, and every other search with a ramp on D.
     """
-    cell = "wplatch"
     search = grids["search"]
     span = grids["thresholds"]["slew_upper"] - grids["thresholds"]["slew_lower"]
     half = f"{0.5 / span:.6g}"
     slews = grids["constraint_slew"]
     longest = max(slews) * 1e-9 / span
     settle = grids["cells"][cell]["settle"][corner.name] * 1e-9
-    vddh, vddl = corner.vddh, corner.vddl
+    vddh, top = corner.vddh, levels(corner, "CLK", cell)[1]
     low, high = (end * 1e-9 for end in search["reach"][kind])
     mid = grids["thresholds"]["input"] * vddh
+    driven = cell == "wplatch" and kind != "hold"
 
     def edge(at, trial, slew, before, after):
         return (f"'{seconds(at)}+{trial}*1e-9-{slew}*{half}' {before:g} "
@@ -201,21 +211,24 @@ def pair_job(grids, corner, kind, pins=1):
     def clock(at, before, after, slew="rslew"):
         return f"'{seconds(at)}-{slew}*{half}' {before:g} '{seconds(at)}+{slew}*{half}' {after:g}"
 
-    netlists = [EXTRACTED / f"{cell}.spice", EXTRACTED / "inv_1.spice"]
-    instances = ["X1 d clk q vddh vddl vss wplatch"]
+    netlists = [EXTRACTED / f"{cell}.spice"] + ([EXTRACTED / "inv_1.spice"] if driven else [])
+    instances = [f"X1 d clk q vddh vddl vss {cell}"]
     start = {}
     if kind == "setup":
-        # Close the latch at each clock, D arriving through inv_1 xr and then xf earlier;
-        # reopen it in between with D high, so that Q holds 1 before D falls
+        # Close the latch at each clock, D arriving xr and then xf earlier (through inv_1 on
+        # wplatch); reopen it in between with D high, so that Q holds 1 before D falls
         first = LEAD + high + longest
         check1 = first + longest / 2 + settle
         second = check1 + QUICK_EDGE + settle + high + longest
         end = second + longest / 2 + settle
-        sources = [{"pin": "CLK", "value": f"pwl(0 {vddl:g} {clock(first, vddl, 0)} {seconds(check1)} 0 "
-                                           f"{seconds(check1 + QUICK_EDGE)} {vddl:g} {clock(second, vddl, 0)})"},
-                   {"pin": "A", "value": f"pwl(0 {vddh:g} {edge(first, '-xr', 'cslew', vddh, 0)} {edge(second, '-xf', 'cslew', 0, vddh)})"}]
-        instances.append("XD a d vddh vddl vss inv_1")
-        instances += at_bound(pins, grids["d_bound"]["wire"])[0]
+        sources = [{"pin": "CLK", "value": f"pwl(0 {top:g} {clock(first, top, 0)} {seconds(check1)} 0 "
+                                           f"{seconds(check1 + QUICK_EDGE)} {top:g} {clock(second, top, 0)})"}]
+        if driven:
+            sources.append({"pin": "A", "value": f"pwl(0 {vddh:g} {edge(first, '-xr', 'cslew', vddh, 0)} {edge(second, '-xf', 'cslew', 0, vddh)})"})
+            instances.append("XD a d vddh vddl vss inv_1")
+            instances += at_bound(pins, grids["d_bound"]["wire"])[0]
+        else:
+            sources.append({"pin": "D", "value": f"pwl(0 0 {edge(first, '-xr', 'cslew', 0, vddh)} {edge(second, '-xf', 'cslew', vddh, 0)})"})
         measures = [f"meas tran arrival_rise when v(d)={mid:.6g} rise=1", f"meas tran arrival_fall when v(d)={mid:.6g} fall=1",
                     f"meas tran q_rise find v(q) at={seconds(check1 - MARGIN)}", f"meas tran q_fall find v(q) at={seconds(end - MARGIN)}"]
         results = ["arrival_rise", "arrival_fall", "q_rise", "q_fall"]
@@ -226,8 +239,8 @@ def pair_job(grids, corner, kind, pins=1):
         check1 = first + high + longest + settle
         second = check1 + QUICK_EDGE + settle + longest - low
         end = second + high + longest + settle
-        sources = [{"pin": "CLK", "value": f"pwl(0 {vddl:g} {clock(first, vddl, 0)} {seconds(check1)} 0 "
-                                           f"{seconds(check1 + QUICK_EDGE)} {vddl:g} {clock(second, vddl, 0)})"},
+        sources = [{"pin": "CLK", "value": f"pwl(0 {top:g} {clock(first, top, 0)} {seconds(check1)} 0 "
+                                           f"{seconds(check1 + QUICK_EDGE)} {top:g} {clock(second, top, 0)})"},
                    {"pin": "D", "value": f"pwl(0 0 {edge(first, 'xr', 'cslew', 0, vddh)} {edge(second, 'xf', 'cslew', vddh, 0)})"}]
         measures = [f"meas tran worst_rise max v(q) from={seconds(first)} to={seconds(check1 - MARGIN)}",
                     f"meas tran q_rise find v(q) at={seconds(check1 - MARGIN)}",
@@ -235,21 +248,25 @@ def pair_job(grids, corner, kind, pins=1):
                     f"meas tran q_fall find v(q) at={seconds(end - MARGIN)}"]
         results = ["worst_rise", "q_rise", "worst_fall", "q_fall"]
     else:
-        # Open the latches holding 0 for xr with D high through inv_1; then write 1 into all of
-        # them with a long pulse, drop D, and open them for xf
+        # Open the latches holding 0 for xr with D high (through inv_1 on wplatch); then write 1
+        # into all of them with a long pulse, drop D, and open them for xf
         first = LEAD + longest
         check1 = first + high + longest + settle
         reset = check1 + QUICK_EDGE + grids["d_bound"]["pulse"] * 1e-9
         drop = reset + QUICK_EDGE + SETTLE_D
         second = drop + QUICK_EDGE + settle + longest / 2
         end = second + high + longest + settle
-        sources = [{"pin": "CLK", "value": f"pwl(0 0 {clock(first, 0, vddl, 'cslew')} {edge(first, 'xr', 'rslew', vddl, 0)} "
-                                           f"{seconds(check1)} 0 {seconds(check1 + QUICK_EDGE)} {vddl:g} {seconds(reset)} {vddl:g} "
-                                           f"{seconds(reset + QUICK_EDGE)} 0 {clock(second, 0, vddl, 'cslew')} {edge(second, 'xf', 'rslew', vddl, 0)})"},
-                   {"pin": "A", "value": f"pwl(0 0 {seconds(drop)} 0 {seconds(drop + QUICK_EDGE)} {vddh:g})"}]
-        instances.append("XD a d vddh vddl vss inv_1")
-        copies, start = at_bound(pins, grids["d_bound"]["wire"], vddh, 0)
-        instances += copies
+        sources = [{"pin": "CLK", "value": f"pwl(0 0 {clock(first, 0, top, 'cslew')} {edge(first, 'xr', 'rslew', top, 0)} "
+                                           f"{seconds(check1)} 0 {seconds(check1 + QUICK_EDGE)} {top:g} {seconds(reset)} {top:g} "
+                                           f"{seconds(reset + QUICK_EDGE)} 0 {clock(second, 0, top, 'cslew')} {edge(second, 'xf', 'rslew', top, 0)})"}]
+        if driven:
+            sources.append({"pin": "A", "value": f"pwl(0 0 {seconds(drop)} 0 {seconds(drop + QUICK_EDGE)} {vddh:g})"})
+            instances.append("XD a d vddh vddl vss inv_1")
+            copies, start = at_bound(pins, grids["d_bound"]["wire"], vddh, 0)
+            instances += copies
+        else:
+            sources.append({"pin": "D", "value": f"pwl(0 {vddh:g} {seconds(drop)} {vddh:g} {seconds(drop + QUICK_EDGE)} 0)"})
+            start = {f"x1.{node}": volts for node, volts in stored(cell, 0, vddh).items()}
         measures = [f"meas tran q_rise find v(q) at={seconds(check1 - MARGIN)}", f"meas tran q_fall find v(q) at={seconds(end - MARGIN)}"]
         results = ["q_rise", "q_fall"]
 
@@ -267,6 +284,17 @@ def pair_job(grids, corner, kind, pins=1):
     return Job(f"{cell}.{kind}", corner, cell, "search", deck, pair_plan(search),
                {"kind": kind, "points": points, "analysis": analysis, "results": results, "vddh": vddh,
                 "clocks": {"rise": first, "fall": second}, "search": search, "slews": slews})
+
+
+def constraints_job(grids, corner, cell, pins):
+    """The setup, hold and pulse-width searches of a latch at one corner, run one after another on one count.
+
+    A table pair that needs more analyses than its own plan takes them from what the pairs
+    before it left: pglatch's setup and hold need more where both slews are slowest, and its
+    pulse width lies at the floor that the clock ramps set, so its search ends at once.
+    """
+    pairs = [pair_job(grids, corner, kind, pins if cell == "wplatch" and kind != "hold" else 1, cell) for kind in KINDS]
+    return Job(f"{cell}.constraints", corner, cell, "searches", "", sum(pair.transients for pair in pairs), {"pairs": pairs})
 
 
 def pair_plan(given):
@@ -330,9 +358,9 @@ def leakage_job(grids, corner, cell):
     """The supply power of each settled state, one copy of the cell for each."""
     order = ports(cell)
     found = []
-    for index, (key, inputs, stored, outputs) in enumerate(leakage_states(cell), 1):
-        start = {} if stored is None else {"s": stored * corner.vddh, "sb": (1 - stored) * corner.vddh}
-        volts = {pin: (corner.vddl if pin == "CLK" else corner.vddh) * level for pin, level in inputs.items()}
+    for index, (key, inputs, value, outputs) in enumerate(leakage_states(cell), 1):
+        start = {} if value is None else stored(cell, value, corner.vddh)
+        volts = {pin: levels(corner, pin, cell)[1] * level for pin, level in inputs.items()}
         nets = {port: "0" if port == "VSS" else f"{port.lower()}{index}" for port in order}
         found.append({"index": index, "key": key, "inputs": volts, "start": start, "outputs": list(outputs),
                       "ports": " ".join(nets[port] for port in order)})
@@ -350,25 +378,29 @@ def plan(grids, bounds):
     pins = bounds["inv_1"]
     jobs = []
     for corner in grids["corners"]:
-        vddh, vddl = corner.vddh, corner.vddl
-        light = [grids["cells"]["wplatch"]["load"][0]]
-        for kind in ("setup", "hold", "pulse"):
-            jobs.append(pair_job(grids, corner, kind, 1 if kind == "hold" else pins))
+        vddh = corner.vddh
+        for cell in LATCHES:
+            jobs.append(constraints_job(grids, corner, cell, pins))
         jobs.append(slew_job(grids, corner, pins))
-        jobs.append(clock_job(grids, corner))
+        for cell in LATCHES:
+            jobs.append(clock_job(grids, corner, cell))
 
         # Arcs; each input's charge is read at the first slew and load of its arc
-        jobs.append(edges_job(grids, corner, "wplatch", "D", "D", {"CLK": vddl}, "Q", "positive", grid_points(grids, "wplatch"), charge=True))
+        for cell in LATCHES:
+            jobs.append(edges_job(grids, corner, cell, "D", "D", {"CLK": levels(corner, "CLK", cell)[1]}, "Q", "positive",
+                                  grid_points(grids, cell), charge=True))
         for cell, (pin, sense) in DRIVEN.items():
             jobs.append(edges_job(grids, corner, cell, pin, pin, {}, "Y", sense, grid_points(grids, cell), charge=True))
 
         # Inputs that leave the output still: energy, and charge at the first slew
-        jobs.append(edges_job(grids, corner, "wplatch", "D.closed", "D", {"CLK": 0}, "Q", None,
-                              grid_points(grids, "wplatch", light), {"s": 0, "sb": f"{vddh:g}"}, charge=True))
-        for level in (0, 1):
-            jobs.append(edges_job(grids, corner, "wplatch", f"CLK.D{level}", "CLK", {"D": level * vddh}, "Q", None,
-                                  grid_points(grids, "wplatch", light), {"s": f"{level * vddh:g}", "sb": f"{(1 - level) * vddh:g}"}, charge=True))
-        for cell in ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "lcbso_4"):
+        for cell in LATCHES:
+            light = [grids["cells"][cell]["load"][0]]
+            jobs.append(edges_job(grids, corner, cell, "D.closed", "D", {"CLK": 0}, "Q", None,
+                                  grid_points(grids, cell, light), stored(cell, 0, vddh), charge=True))
+            for level in (0, 1):
+                jobs.append(edges_job(grids, corner, cell, f"CLK.D{level}", "CLK", {"D": level * vddh}, "Q", None,
+                                      grid_points(grids, cell, light), stored(cell, level, vddh), charge=True))
+        for cell in ("inv_1", "inv_4", "buf_2", "tiehl", *LATCHES, "lcbso_4"):
             jobs.append(leakage_job(grids, corner, cell))
     return jobs
 

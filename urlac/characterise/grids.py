@@ -12,7 +12,7 @@ from urlac.rules import read_yaml
 ROOT = Path(__file__).resolve().parent.parent.parent
 GRIDS = ROOT / "rules" / "characterise.yaml"
 LIMITS = ROOT / "signoff" / "urlac.limits.toml"
-CELLS = ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "lcbso_4")
+CELLS = ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "pglatch", "lcbso_4")
 KINDS = ("setup", "hold", "pulse")
 PLANNED = ("arcs", "still", "pairs", "drivers")
 

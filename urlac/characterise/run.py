@@ -45,6 +45,8 @@ def parse(text, where):
 
 def run(job, folder):
     """Run one job's deck in its own folder, and read its results."""
+    if job.kind == "searches":
+        return constraints(job, folder)
     if job.kind == "search":
         return searched(job, folder)
     output = ngspice.run(job.deck, folder, CharacteriseError)
@@ -56,9 +58,22 @@ def run(job, folder):
     return Outcome(job, values, count, Path(folder))
 
 
-def searched(job, folder):
-    """Search every point of a table pair in one ngspice session, both edges in each analysis."""
+def constraints(job, folder):
+    """Run a latch's table-pair searches one after another, each taking what the ones before it left of the job's count."""
+    values, count = {}, 0
+    for pair in job.meta["pairs"]:
+        outcome = searched(pair, Path(folder) / pair.meta["kind"], job.transients - count, job)
+        values.update(outcome.values)
+        count += outcome.transients
+    return Outcome(job, values, count, Path(folder))
+
+
+def searched(job, folder, limit=None, whole=None):
+    """Search every point of a table pair in one ngspice session, both edges in each analysis.
+
+    limit is the most analyses it may run, by default its own plan; whole is the job whose count it shares."""
     given, slews = job.meta["search"], job.meta["slews"]
+    limit = job.transients if limit is None else limit
     reach = given["reach"][job.meta["kind"]]
     where = f"{job.name} at {job.corner.name} ({Path(folder) / 'ngspice.log'})"
     found = {way: [[None] * len(slews) for _ in slews] for way in ("rise", "fall")}
@@ -74,8 +89,10 @@ def searched(job, folder):
 
             # Run both trials in one analysis until both searches end
             while any(entry["result"] is None for entry in searches.values()):
-                if session.transients >= job.transients:
-                    raise CharacteriseError(f"{where} needs more than the {job.transients} analyses planned, at point {point['key']}")
+                if session.transients >= limit:
+                    planned = f"the {limit} analyses left of the {whole.transients} planned for {whole.name}" if whole \
+                        else f"the {limit} analyses planned"
+                    raise CharacteriseError(f"{where} needs more than {planned}, at point {point['key']}")
                 trial = {way: entry["trial"] if entry["result"] is None else entry["result"] for way, entry in searches.items()}
                 for way, value in trial.items():
                     if not reach[0] <= value <= reach[1]:

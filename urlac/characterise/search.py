@@ -67,15 +67,19 @@ def least(start, widen, floor=None):
     The bracket's ends are not tried first: the bisection starts in its middle, and an end is
     tried only when every trial fell on one side of it. A bracket that does not hold the limit
     is widened by doubling, up to widen times, and then bisected to the bracket's resolution.
-    A floor is the least value allowed, and it passes as the result when it passes.
+    A floor is the least value allowed, and it passes as the result when it passes. Where
+    it cuts into the bracket it is tried first, because a latch that writes within its own
+    clock ramps needs no search.
     """
     low, high, resolution = start.low, start.high, start.resolution
     steps = start.steps
-    if floor is not None and low < floor:
-        low = floor
-        if high <= floor:
-            high, steps = floor, 0
     passed = failed = None
+    if floor is not None and low < floor:
+        if (yield floor):
+            return floor
+        low = failed = floor
+        if high <= floor:
+            high, steps = floor + resolution, 0
     lo, hi = low, high
 
     # Bisect the bracket

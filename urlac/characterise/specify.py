@@ -47,7 +47,7 @@ def block(libraries, cell, names):
         pin = SINGLE[cell]
         lines.append(f"    ({pin} => Y) = ({triple(values(libraries, cell, 'Y', pin, 'combinational', 'cell_rise'))}, "
                      f"{triple(values(libraries, cell, 'Y', pin, 'combinational', 'cell_fall'))});")
-    elif cell == "wplatch":
+    elif cell in ("wplatch", "pglatch"):
         lines.append(f"    (D => Q) = ({triple(values(libraries, cell, 'Q', 'D', 'combinational', 'cell_rise'))}, "
                      f"{triple(values(libraries, cell, 'Q', 'D', 'combinational', 'cell_fall'))});")
         lines.append(f"    (posedge CLK => (Q +: D)) = ({triple(values(libraries, cell, 'Q', 'CLK', 'rising_edge', 'cell_rise'))}, "

@@ -101,9 +101,9 @@ def pin_energy(results, job, pin):
             for edge in ("rise", "fall")}
 
 
-def constraint(results, job, edge, count):
+def constraint(results, cell, kind, edge, count):
     """A 3 by 3 constraint table of one edge from its table pair's search."""
-    return np.array([[results.get(job, job.split(".")[1], edge, f"{i}.{j}") for j in range(count)] for i in range(count)])
+    return np.array([[results.get(f"{cell}.constraints", kind, edge, f"{i}.{j}") for j in range(count)] for i in range(count)])
 
 
 def d_slews(results, count, vddh):
@@ -139,13 +139,15 @@ ARCS = {"inv_1.A": {"fall": "A_rise", "rise": "A_fall"},
         "buf_2.A": {"rise": "A_rise", "fall": "A_fall"},
         "lcbso_4.CLK": {"fall": "CLK_rise", "rise": "CLK_fall"},
         "wplatch.D": {"rise": "D_rise", "fall": "D_fall"},
-        "wplatch.CLK": {"rise": "CLK_rise_Q_rise", "fall": "CLK_rise_Q_fall"}}
+        "wplatch.CLK": {"rise": "CLK_rise_Q_rise", "fall": "CLK_rise_Q_fall"},
+        "pglatch.D": {"rise": "D_rise", "fall": "D_fall"},
+        "pglatch.CLK": {"rise": "CLK_rise_Q_rise", "fall": "CLK_rise_Q_fall"}}
 
 
 def max_capacitances(slowest, grids):
     """{cell: the load at which its slowest output edge, over every arc, edge and input slew, reaches max_transition}."""
     found = {}
-    for cell in ("inv_1", "inv_4", "buf_2", "wplatch", "lcbso_4"):
+    for cell in ("inv_1", "inv_4", "buf_2", "wplatch", "pglatch", "lcbso_4"):
         slews = [monotonic(f"{cell} {job} {edge}_transition", slowest.grid(job, "slew", window, 5, 5) * 1e9)
                  for job, windows in ARCS.items() if job.startswith(f"{cell}.") for edge, window in windows.items()]
         found[cell] = crossing(grids["cells"][cell]["load"], np.maximum.reduce(slews), grids["max_transition"])
@@ -154,7 +156,7 @@ def max_capacitances(slowest, grids):
 
 def cells(results, grids, limits, bounds):
     """Every cell's Liberty data at one corner, with each output's max_capacitance from limits and max_fanout from bounds."""
-    vddh, vddl = results.corner.vddh, results.corner.vddl
+    vddh = results.corner.vddh
     found = {cell: driver(results, grids, limits, cell, "A", "VDDH", bounds[cell], sense)
              for cell, sense in (("inv_1", "negative"), ("inv_4", "negative"), ("buf_2", "positive"))}
 
@@ -165,36 +167,48 @@ def cells(results, grids, limits, bounds):
                     "LO": {"power": "VDDH", "function": "0", "max_fanout": 0, "arcs": {}}},
     }
 
-    # wplatch: D capacitance is the worst of both clock states, as inv_1 must drive it while the latch is open
-    data = arc(results, grids, "wplatch", "wplatch.D", ARCS["wplatch.D"], "positive_unate", "combinational")
-    clock = arc(results, grids, "wplatch", "wplatch.CLK", ARCS["wplatch.CLK"], "non_unate", "rising_edge")
-    pulse = np.maximum(constraint(results, "wplatch.pulse", "rise", 3), constraint(results, "wplatch.pulse", "fall", 3))
-    slews = d_slews(results, 3, vddh)
-    found["wplatch"] = {
-        "area": area("wplatch"), "load": grids["cells"]["wplatch"]["load"],
-        "leakage": leakage(results, "wplatch"),
-        "latch": {"enable": "CLK", "data_in": "D"},
-        "inputs": {
-            "D": {"power": "VDDH", "fanout_load": 1,
-                  "rise": max(charge(results, job, "D_rise", vddh) for job in ("wplatch.D.closed", "wplatch.D")),
-                  "fall": max(charge(results, job, "D_fall", vddh) for job in ("wplatch.D.closed", "wplatch.D")),
-                  "power_when": {"!CLK": pin_energy(results, "wplatch.D.closed", "D")},
-                  "constraints": {"setup_falling": {edge: {"values": constraint(results, "wplatch.setup", edge, 3), "index_2": slews[edge]}
-                                                    for edge in ("rise", "fall")},
-                                  "hold_falling": {edge: {"values": constraint(results, "wplatch.hold", edge, 3)} for edge in ("rise", "fall")}}},
-            "CLK": {"power": "VDDL", "clock": True, "fanout_load": 0,
-                    "rise": max(charge(results, f"wplatch.CLK.D{level}", "CLK_rise", vddl) for level in (0, 1)),
-                    "fall": max(charge(results, f"wplatch.CLK.D{level}", "CLK_fall", vddl) for level in (0, 1)),
-                    "power_when": {"!D&!Q": pin_energy(results, "wplatch.CLK.D0", "CLK"), "D&Q": pin_energy(results, "wplatch.CLK.D1", "CLK")},
-                    "pulse": pulse},
-        },
-        "outputs": {"Q": {"power": "VDDH", "function": "IQ", "max_capacitance": limits["wplatch"], "max_fanout": 0,
-                          "arcs": {"D": data, "CLK": clock}}},
-    }
+    # Latches: D capacitance is the worst of both clock states, as D's driver must drive it while the latch is open.
+    # wplatch's D is ratioed, so it counts toward a driver's D-pin bound, and its setup is indexed by D's own slews
+    # with inv_1 at its bound; pglatch's D is a plain pass input, and its CLK swings to VDDH.
+    found["wplatch"] = latch(results, grids, limits, "wplatch", "VDDL", 1, d_slews(results, 3, vddh))
+    found["pglatch"] = latch(results, grids, limits, "pglatch", "VDDH", 0, None)
 
     # lcbso_4: CLK at VDDL swing in, Y at VDDH swing out
     found["lcbso_4"] = driver(results, grids, limits, "lcbso_4", "CLK", "VDDL", bounds["lcbso_4"], "negative")
     return found
+
+
+def latch(results, grids, limits, cell, clock_power, fanout_load, slews):
+    """A latch transparent while CLK is high, with its CLK swinging to clock_power; slews indexes setup's D axis, or None."""
+    swing = results.corner.vddl if clock_power == "VDDL" else results.corner.vddh
+    vddh = results.corner.vddh
+    data = arc(results, grids, cell, f"{cell}.D", ARCS[f"{cell}.D"], "positive_unate", "combinational")
+    clock = arc(results, grids, cell, f"{cell}.CLK", ARCS[f"{cell}.CLK"], "non_unate", "rising_edge")
+    pulse = np.maximum(constraint(results, cell, "pulse", "rise", 3), constraint(results, cell, "pulse", "fall", 3))
+    setup = {edge: {"values": constraint(results, cell, "setup", edge, 3)} for edge in ("rise", "fall")}
+    if slews is not None:
+        for edge in setup:
+            setup[edge]["index_2"] = slews[edge]
+    return {
+        "area": area(cell), "load": grids["cells"][cell]["load"],
+        "leakage": leakage(results, cell),
+        "latch": {"enable": "CLK", "data_in": "D"},
+        "inputs": {
+            "D": {"power": "VDDH", "fanout_load": fanout_load,
+                  "rise": max(charge(results, job, "D_rise", vddh) for job in (f"{cell}.D.closed", f"{cell}.D")),
+                  "fall": max(charge(results, job, "D_fall", vddh) for job in (f"{cell}.D.closed", f"{cell}.D")),
+                  "power_when": {"!CLK": pin_energy(results, f"{cell}.D.closed", "D")},
+                  "constraints": {"setup_falling": setup,
+                                  "hold_falling": {edge: {"values": constraint(results, cell, "hold", edge, 3)} for edge in ("rise", "fall")}}},
+            "CLK": {"power": clock_power, "clock": True, "fanout_load": 0,
+                    "rise": max(charge(results, f"{cell}.CLK.D{level}", "CLK_rise", swing) for level in (0, 1)),
+                    "fall": max(charge(results, f"{cell}.CLK.D{level}", "CLK_fall", swing) for level in (0, 1)),
+                    "power_when": {"!D&!Q": pin_energy(results, f"{cell}.CLK.D0", "CLK"), "D&Q": pin_energy(results, f"{cell}.CLK.D1", "CLK")},
+                    "pulse": pulse},
+        },
+        "outputs": {"Q": {"power": "VDDH", "function": "IQ", "max_capacitance": limits[cell], "max_fanout": 0,
+                          "arcs": {"D": data, "CLK": clock}}},
+    }
 
 
 def driver(results, grids, limits, cell, pin, power, fanout, sense):

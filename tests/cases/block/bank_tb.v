@@ -6,14 +6,18 @@ module bank_tb;
   reg [15:0] held;
   reg mode;
   reg [3:0] mode_held;
+  reg clk_pg;
+  reg [3:0] pg_d;
+  reg [3:0] pg_held;
   wire [15:0] q;
   wire [3:0] mode_q;
   wire [1:0] id;
   wire clk_h;
+  wire [3:0] pg_q;
   integer errors = 0;
   integer step;
 
-  bank dut (.clk(clk), .d(d), .q(q), .mode(mode), .mode_q(mode_q), .id(id), .clk_h(clk_h));
+  bank dut (.clk(clk), .d(d), .q(q), .mode(mode), .mode_q(mode_q), .id(id), .clk_h(clk_h), .clk_pg(clk_pg), .pg_d(pg_d), .pg_q(pg_q));
 
   initial begin
     // Pass alternating, inverted and walking patterns while clk is high
@@ -39,6 +43,37 @@ module bank_tb;
         errors = errors + 1;
       end
     end
+
+    // Pass every reference pattern while clk_pg is high, with clk low
+    clk = 0;
+    clk_pg = 1;
+    for (step = 0; step < 6; step = step + 1) begin
+      pg_d = (step < 2) ? {2{step[0], ~step[0]}} : 4'd1 << (step - 2);
+      #1;
+      if (pg_q !== ~pg_d) begin
+        $display("bank_tb: clk_pg high, pg_d %b gives pg_q %b", pg_d, pg_q);
+        errors = errors + 1;
+      end
+    end
+
+    // Close the reference latches and change pg_d: pg_q must hold, then follow when reopened
+    pg_held = pg_q;
+    clk_pg = 0;
+    #1;
+    pg_d = ~pg_d;
+    #1;
+    if (pg_q !== pg_held) begin
+      $display("bank_tb: clk_pg low, pg_q moved from %b to %b", pg_held, pg_q);
+      errors = errors + 1;
+    end
+    clk_pg = 1;
+    #1;
+    if (pg_q !== ~pg_d) begin
+      $display("bank_tb: clk_pg reopened, pg_d %b gives pg_q %b", pg_d, pg_q);
+      errors = errors + 1;
+    end
+    clk = 1;
+    #1;
 
     // Close the latches and change d and mode: q and mode_q must hold
     held = q;

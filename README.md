@@ -15,12 +15,12 @@ Every layout is drawn by Python scripts on `klayout.db` from one rule table, `ru
 | buf_2 | buffer with twice inv_1's output current | drawn |
 | fill_1, fill_2, fill_4 | fillers | drawn |
 | wplatch | write-port latch, transparent while CLK is high; CLK swings to VDDL | drawn and sized |
-| pglatch | reference pass-gate latch | not drawn yet |
+| pglatch | reference pass-gate latch, transparent while CLK is high; CLK swings to VDDH | drawn and sized |
 | lcbso_4 | split-output level-converting clock buffer, drive 4; CLK swings to VDDL, Y = !CLK swings to VDDH | drawn and sized |
 | lcbcvsl_4 | conventional CVSL level-converting clock buffer, drive 4, with the same output sense | not drawn yet |
 | dffwp | positive-edge flip-flop on the 1.2 V clock | not drawn yet |
 
-Every cell not drawn yet stands in `signoff/pending`. Liberty for inv_1, inv_4, buf_2, tiehl, wplatch and lcbso_4 at the three sign-off corners is in `lib/`, and `doc/liberty.rst` describes it.
+Every cell not drawn yet stands in `signoff/pending`. Liberty for inv_1, inv_4, buf_2, tiehl, wplatch, pglatch and lcbso_4 at the three sign-off corners is in `lib/`, and `doc/liberty.rst` describes it.
 
 You must bring VDDL up before the clock runs and hold it while VDDH is up. With VDDL off, lcbso_4's output is held by leakage alone and floats to 1.37 V at the fast corner, where a VDDH clock inverter behind it conducts (`doc/cells.rst`).
 
@@ -58,7 +58,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. While items are
 | Path | Contents |
 |---|---|
 | `rules/template.yaml` | kit rules under the kit's names, and the row template |
-| `rules/sizing_search.yaml`, `rules/sizing.yaml` | the sizes of inv_1, inv_4, buf_2 and tiehl with the drive rule of inv_4 and buf_2, the sizing searches of wplatch and lcbso_4, and their result, written by `python3 -m urlac.sizing` and committed |
+| `rules/sizing_search.yaml`, `rules/sizing.yaml` | the sizes of inv_1, inv_4, buf_2 and tiehl with the drive rule of inv_4 and buf_2, the sizing searches of wplatch, pglatch and lcbso_4, and their result, written by `python3 -m urlac.sizing` and committed |
 | `benches/` | ngspice testbenches: the static-current and power-down decks and the toggle bench that `signoff` runs, the LCB bench, and the benches that the tests run on the extracted cells |
 | `urlac/layout/` | drawing primitives, the template check and one script per cell |
 | `build/gds/CELL.gds` | drawn layouts, written by `make cells` and never committed |
@@ -74,7 +74,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. While items are
 | `signoff/urlac.toml` | sign-off configuration; it includes the locked `signoff/urlac.limits.toml` |
 | `doc/cells.rst` | each cell's ports, sizes and the rules for using it |
 | `doc/liberty.rst` | the Liberty files: supplies, tables, definitions and the main figures |
-| `doc/use_cases.rst` | use case 1: wplatch's toggle rate and lowest VDDL on the extracted cell, beside the kit's `sg13g2_dlhq_1` |
+| `doc/use_cases.rst` | use case 1: wplatch's toggle rate and lowest VDDL on the extracted cell, and wplatch beside pglatch and the kit's `sg13g2_dlhq_1` |
 | `doc/design_review.rst` | the review findings with their fixes and the tests that cover them |
 
 A rule table that holds a value below the kit's, misses a key, is garbled or puts a value off the 0.005 um grid stops `make cells` with a message that names the key, and nothing is written.
