@@ -80,7 +80,7 @@ Signals route on Metal2 to Metal5, with the pins on Metal3 and Metal4 at the die
 Figures
 -------
 
-The run is ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit a2d0d83, which put inv_4 and buf_2 into the bank (2026-12-21), and which calls ``make check``. The whole of ``make check`` took 2,167 s there, of which ``make block`` took 7 s. ``signoff``'s routed check and its faults check, which plants ``vddl_strap_block`` in this bank, both passed in that run.
+The run is ``bash .ci/run`` on eight cores on a fresh clone of commit db30ead, which put pglatch into the bank (2026-12-21), and which calls ``make check``. ``make block`` took 12 s there. ``signoff``'s routed check and its faults check, which plants ``vddl_strap_block`` in this bank, both passed in that run.
 
 .. list-table::
    :header-rows: 1
@@ -88,25 +88,27 @@ The run is ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit a2d0d83, w
    * - Figure
      - Value
    * - Die
-     - 81.60 by 60.48 um (4,935 um2)
+     - 81.60 by 73.92 um (6,032 um2)
    * - Core
-     - 72.00 by 47.04 um in 7 rows (3,387 um2)
+     - 72.00 by 60.48 um in 9 rows (4,355 um2)
    * - Netlist cells
-     - 61 cells, 2,022.5 um2, 59.7 % of the core
+     - 73 cells, 2,357.9 um2, 54.1 % of the core
    * - Instances with taps and fillers
-     - 190
+     - 259
    * - Signal wire length
-     - 1,821.9 um
+     - 2,209.3 um
    * - Signal vias
-     - 298
+     - 355
    * - Router violations
      - 0
    * - Antenna violations (OpenROAD's ``check_antennas``)
      - 0
-   * - Flow wall time on two cores
-     - 6.1 s (OpenROAD), 7 s for ``make block`` with the netlist and the GDS
+   * - Flow wall time on eight cores
+     - 10.2 s (OpenROAD), 12 s for ``make block`` with the netlist and the GDS
    * - ``signoff`` routed
-     - DRC: no violation. LVS: 309 devices match.
+     - DRC: no violation. LVS: 381 devices match.
+
+Before pglatch was drawn, the bank had 61 cells in 7 rows (2,022.5 um2, 59.7 % of the core), 1,821.9 um of wire and 298 vias, and its routed LVS matched 309 devices, with ``make block`` taking 7 s on two cores (``taskset -c 0,1 bash .ci/run`` on commit a2d0d83).
 
 The wire length and via count are summed by ``block/figures.tcl`` from the stored wires of the signal nets. ``tests/test_block.py`` holds that sum to a hand count on a two-net DEF (21.44 um and three vias).
 
@@ -154,7 +156,7 @@ D pins
 
 The generator drives the D pin of every data latch from its own inv_1, one pin under inv_1's D-pin bound of 2. The mode group puts all its D pins on one inv_4, and its size is ``GROUP`` in ``block/bank.py``. The generator reads inv_4's bound from ``rules/d_bound.yaml`` on every run and stops with a message when the group is past that bound, when it has fewer than two latches, or when the record holds no bound for inv_4, so the group is never sized on a guess. ``tests/test_block.py`` plants a record for each case in ``tests/cases/block/``.
 
-``make check`` runs ``python3 block/d_check.py`` on the routed bank (``make d-check`` runs it alone). The check writes the routed netlist without the tap and filler cells, extracts the routed wires with the kit's OpenRCX rules, and runs OpenSTA's max_fanout check with each corner's Liberty and ``set_max_fanout 0 [all_inputs]``. Because only wplatch's D has a ``fanout_load`` (1) and every output has a ``max_fanout`` (the bound, or 0 below inv_1's strength), a violator is a driver past its bound, a D pin on an input port, or a D pin on a weak output such as wplatch's Q. The check also divides each D net's extracted capacitance by its D pins, and that wire must not exceed the 5 fF that the bound was found with (``d_bound.wire`` in ``rules/characterise.yaml``). On the routed bank of the Figures section it found no violator at any corner, with the committed Liberty (``max_fanout`` 8 on inv_4 and 5 on buf_2). The largest wire was 1.75 fF on one D pin (``written[3]``), and the mode group's net carries 2.89 fF over its four pins, 0.72 fF on each.
+``make check`` runs ``python3 block/d_check.py`` on the routed bank (``make d-check`` runs it alone). The check writes the routed netlist without the tap and filler cells, extracts the routed wires with the kit's OpenRCX rules, and runs OpenSTA's max_fanout check with each corner's Liberty and ``set_max_fanout 0 [all_inputs]``. Because only wplatch's D has a ``fanout_load`` (1) and every output has a ``max_fanout`` (the bound, or 0 below inv_1's strength), a violator is a driver past its bound, a D pin on an input port, or a D pin on a weak output such as wplatch's Q. The check also divides each D net's extracted capacitance by its D pins, and that wire must not exceed the 5 fF that the bound was found with (``d_bound.wire`` in ``rules/characterise.yaml``). On the routed bank of the Figures section it found no violator at any corner, with the committed Liberty (``max_fanout`` 8 on inv_4 and 5 on buf_2). The largest wire was 1.32 fF on one D pin (``written[0]``), and the mode group's net carries 4.83 fF over its four pins, 1.21 fF on each. pglatch's D pins are not counted, because its D is not ratioed and has a ``fanout_load`` of 0.
 
 The planted netlists in ``tests/cases/block/`` each fail it: ``d_past_bound.v`` puts three D pins on one inv_1, ``d_from_port.v`` feeds a D pin from an input port and ``d_from_q.v`` from another latch's Q, while ``d_at_bound.v``, with two pins on one inv_1, passes (``tests/test_d_check.py``). The check fails on any line from OpenSTA that it does not understand, and on a Liberty file in which an input other than wplatch's D has a ``fanout_load`` other than 0 or an output has no ``max_fanout``.
 

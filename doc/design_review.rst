@@ -101,7 +101,7 @@ The review of the work after the first landings read the plan and the four issue
    * - 9
      - The transient bound can't hold if the characteriser keeps its cost per arc. The planner gave 740 transients a corner for three cells, and with pglatch and dffwp the bisection steps of their 16 constraint tables a corner alone come to 2,592 over three corners, about 6,100 for the library.
      - The bound stays at 2,500. One analysis holds one copy of the cell and one table point, with both output edges allowed, and the characteriser makes fewer analyses per table. The planned count of all nine cells is written down, and a total that does not fit stands in the pending list.
-     - Each analysis of a setup, hold or pulse-width search holds both tables of its kind, and each point starts from a bracket drawn through the points found before it (``doc/liberty.rst``, Rebuilding), so a pair of tables plans 46 analyses against 216 before. The plan of the nine cells and the D-pin bound's search is 2,484, with pglatch counted from its own jobs since it was drawn, and lcbcvsl_4 and dffwp from the tables listed for them in ``rules/characterise.yaml``. The three pairs of a latch at one corner share one count of 138, because pglatch's setup and hold need up to 55 analyses where both slews are slowest while its pulse width needs 9. ``tests/test_characterise.py`` passes a plan just inside the bound (2,499) and refuses one just past it (2,502), counts each undrawn cell from its tables, and holds wplatch's and pglatch's jobs to the same description. ``tests/test_search.py`` finds limits inside, below and above a bracket, fails past the last widening either way, stops at a passing floor, tries a floor inside the bracket first, starts each bracket on the line or plane of its neighbours in both directions, shares each analysis between both tables on a stand-in session, lets a pair take what the pairs before it left and fails one past the shared count, and fails a search past its planned analyses, a trial outside the deck's reach, a missing measure, an ngspice error, a stopped ngspice and a hung one. The run of 2026-12-21 used 866 of the 918 analyses planned for the six drawn cells.
+     - Each analysis of a setup, hold or pulse-width search holds both tables of its kind, and each point starts from a bracket drawn through the points found before it (``doc/liberty.rst``, Rebuilding), so a pair of tables plans 46 analyses against 216 before. The plan of the nine cells and the D-pin bound's search is 2,484, with pglatch counted from its own jobs since it was drawn, and lcbcvsl_4 and dffwp from the tables listed for them in ``rules/characterise.yaml``. The three pairs of a latch at one corner share one count of 138, because pglatch's setup and hold need up to 58 analyses where both slews are slowest while its pulse width needs 18. ``tests/test_characterise.py`` passes a plan just inside the bound (2,499) and refuses one just past it (2,502), counts each undrawn cell from its tables, and holds wplatch's and pglatch's jobs to the same description. ``tests/test_search.py`` finds limits inside, below and above a bracket, fails past the last widening either way, stops at a passing floor, tries a floor inside the bracket first, starts each bracket on the line or plane of its neighbours in both directions, shares each analysis between both tables on a stand-in session, lets a pair take what the pairs before it left and fails one past the shared count, and fails a search past its planned analyses, a trial outside the deck's reach, a missing measure, an ngspice error, a stopped ngspice and a hung one. The run in ``make check`` on commit db30ead used 1,436 of the 1,527 analyses planned for the seven drawn cells.
    * - 10
      - "The most D pins one driver can write" has no time limit. At sf, -40 °C, 3.795/1.02 V one inv_1 writes 3 pins in 4 to 5 ns and never 4, and at ss, 125 °C 8 pins still write, so a bound of 3 passes STA but misses the 5 ns high phase of 100 MHz at ss, -40 °C (schematic probes).
      - The bound is the most pins written within a 5 ns pulse at the slow corner and at both cold points, and Liberty's setup and pulse width are taken at the bound.

@@ -321,7 +321,7 @@ Rebuilding
 
 Each table is one ngspice process with one thread, in its own folder under ``build/char/``. The 72 jobs run in a fixed order on as many workers as the machine has cores, and the constraint job of a latch runs its three searches one after another, each in a process of its own. A table of arcs loops over its points with ``alterparam``, and each analysis holds both output edges of its point. A setup, hold or pulse-width search holds both tables of its kind in each analysis: the latch closes on D rising (or is written with 1) at one trial time, is opened again to settle the other value, and closes on D falling (or is written with 0) at a second trial time. The characteriser drives this process one analysis at a time over a pseudo-terminal and judges Q itself, so the search is plain Python (``urlac/characterise/search.py``).
 
-Each search finds the least passing value to 25 ps. Point 0.0 of a table is bisected 8 times from the wide bracket in ``rules/characterise.yaml``, to 25.4 ps for setup, 23 ps for the pulse width and 12 ps for hold. A point on the first row or column starts 0.4 ns either side of its neighbour, or of the line through its two neighbours by slew, and takes 5 steps. An inner point starts 0.1 ns either side of the plane through its three neighbours and takes 3 steps. The bisection starts in the middle of the bracket, and an end is tried only when every trial fell on one side of it. A bracket that misses the limit is widened by doubling, up to three times each way. These extra trials come from a spare of 6 analyses for each pair of tables, so a pair of tables plans 8 + 4 × 5 + 4 × 3 + 6 = 46 analyses, against 216 for the two tables of the earlier search, which ran each edge on its own. The three pairs of a latch at one corner run one after another in one job and share its count of 138, so a pair that needs more than 46 takes what the pairs before it left. pglatch's setup and hold need up to 55 where both slews are 2.5 ns, because the plane through the three neighbours misses that point by about 1 ns, and its pulse width needs 9, because a floor that lies inside a bracket is tried first and passes at every point. A search that needs more than its job's count, or a trial outside the times the deck can hold, stops the run.
+Each search finds the least passing value to 25 ps. Point 0.0 of a table is bisected 8 times from the wide bracket in ``rules/characterise.yaml``, to 25.4 ps for setup, 23 ps for the pulse width and 12 ps for hold. A point on the first row or column starts 0.4 ns either side of its neighbour, or of the line through its two neighbours by slew, and takes 5 steps. An inner point starts 0.1 ns either side of the plane through its three neighbours and takes 3 steps. The bisection starts in the middle of the bracket, and an end is tried only when every trial fell on one side of it. A bracket that misses the limit is widened by doubling, up to three times each way. These extra trials come from a spare of 6 analyses for each pair of tables, so a pair of tables plans 8 + 4 × 5 + 4 × 3 + 6 = 46 analyses, against 216 for the two tables of the earlier search, which ran each edge on its own. The three pairs of a latch at one corner run one after another in one job and share its count of 138, so a pair that needs more than 46 takes what the pairs before it left. pglatch's setup and hold need up to 58 where both slews are 2.5 ns, because the plane through the three neighbours misses that point by about 1 ns. Its pulse width needs 18, because a floor that lies inside a bracket is tried first, and it passes at every point but the first, whose wide bracket lies above the floor. A search that needs more than its job's count, or a trial outside the times the deck can hold, stops the run.
 
 The library's bound of 2,500 transients counts every characterised cell of the specification, the cells not drawn yet by the tables listed for them under ``planned`` in ``rules/characterise.yaml``, and the D-pin bound's search. One analysis holds one copy of the cell and one table point, and each step of a search is one analysis.
 
@@ -365,7 +365,7 @@ The library's bound of 2,500 transients counts every characterised cell of the s
      -
      - 2,484
 
-``python3 -m urlac.characterise`` refuses to run when the total passes 2,500, and ``tests/test_characterise.py`` passes a plan just inside it (2,499) and refuses one just past it (2,502). The run of 2026-12-21 (``python3 -m urlac.characterise`` on five workers, 169 s) used 866 of the 918 analyses planned for the drawn cells, and the pairs of constraint tables took 30 to 45 of their 46. The D-pin bound's search ran 151 of its 156 for the four drawn drivers (239 s on four workers). The earlier search used 1,587 analyses for inv_1, tiehl, wplatch and lcbso_4 alone. Its values and this run's differ by at most 25 ps in the setup, hold and pulse tables, except at three points of the hold tables of D falling with 2.5 ns on D (28 ps at typ, 31 and 41 ps at fast, the new values lower). Both searches report a passing trial within 25 ps of the limit, so their decks, whose timing differs, disagree there by up to 16 ps. The cause was not looked into. Every other table is the same, and the capacitances agree to the fifth digit.
+``python3 -m urlac.characterise`` refuses to run when the total passes 2,500, and ``tests/test_characterise.py`` passes a plan just inside it (2,499) and refuses one just past it (2,502). The run in ``make check`` on commit db30ead (``python3 -m urlac.characterise`` on eight workers, 181 s, 2026-12-21) used 1,436 of the 1,527 analyses planned for the seven drawn cells. The constraint jobs took 113 to 119 of their 138 for wplatch and 128 to 130 for pglatch. Before pglatch was drawn, the run of 866 of 918 analyses for six cells (five workers, 169 s) had its pairs of constraint tables take 30 to 45 of their 46 each. The D-pin bound's search ran 151 of its 156 for the four drawn drivers (239 s on four workers). The earlier search used 1,587 analyses for inv_1, tiehl, wplatch and lcbso_4 alone. Its values and this run's differ by at most 25 ps in the setup, hold and pulse tables, except at three points of the hold tables of D falling with 2.5 ns on D (28 ps at typ, 31 and 41 ps at fast, the new values lower). Both searches report a passing trial within 25 ps of the limit, so their decks, whose timing differs, disagree there by up to 16 ps. The cause was not looked into. Every other table is the same, and the capacitances agree to the fifth digit.
 
 On two cores the D-pin bound's search took 383 s for its four drivers and the characterisation of the six drawn cells at all three corners 385 s, 768 s together against the line of 15 minutes (stages bound and characterise of ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit a2d0d83 beside a copy of shared/, 2026-12-21). The Makefile prints the line beside the characterisation's time. The same stages took 307 s and 416 s with the earlier search, for two drivers and four cells (commit 121ceef). In the run on commit a2d0d83 ``make check`` took 2,167 s, of which the sizing took 126 s, ``signoff run`` 875 s and the unit tests 371 s, over their line of 3 minutes.
 

@@ -291,7 +291,7 @@ def constraints_job(grids, corner, cell, pins):
 
     A table pair that needs more analyses than its own plan takes them from what the pairs
     before it left: pglatch's setup and hold need more where both slews are slowest, and its
-    pulse width lies at the floor that the clock ramps set, so its search ends at once.
+    pulse width lies at the floor that the clock ramps set, which each point tries first.
     """
     pairs = [pair_job(grids, corner, kind, pins if cell == "wplatch" and kind != "hold" else 1, cell) for kind in KINDS]
     return Job(f"{cell}.constraints", corner, cell, "searches", "", sum(pair.transients for pair in pairs), {"pairs": pairs})
