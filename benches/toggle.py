@@ -378,11 +378,13 @@ def measure(latch, where, simulate, bound=RUN_BOUND):
     # Find the write rate's window first, because the climb and the VDDL steps both start there
     nominal = search.rate(WRITE_RATE_MHZ, where.vddl)
 
-    # Climb the rates and then scan those above the first gap once, beside the VDDL steps
+    # Climb the rates and then scan those above the first gap once, beside the VDDL steps. A latch
+    # with no window at the lowest rate has no window to start those scans from, so they would be
+    # blind coarse scans of every rate for windows that no row reads, and they are not run.
     def climb():
         windows = search.upward(RATES_MHZ, where.vddl)
         fmax, gap = unbroken(windows), first_gap(windows)
-        above = [rate for rate in RATES_MHZ if gap is not None and rate > gap]
+        above = [rate for rate in RATES_MHZ if fmax and gap is not None and rate > gap]
         windows.update(search.beyond(above, where.vddl, centre(windows[fmax]) if fmax else None))
         return windows
 

@@ -202,7 +202,7 @@ The sizes come from ``python3 -m urlac.sizing``, which tries the storage PMOS le
    * - 2.5, 3.0
      - rejected: the typical window is 0.15 ns
 
-On two cores the wplatch part of the script takes 96 s for 10 write-margin runs and 6 toggle scans of 37 pulses, 222 transients in all (stage sizing of ``taskset -c 0,1 bash .ci/run`` on a fresh clone, 2026-12-20). With lcbso_4 the whole stage took 138 s (the same on a clone of commit ea0fce7).
+On two cores the wplatch part of the script takes 96 s for 10 write-margin runs and 6 toggle scans of 37 pulses, 222 transients in all (stage sizing of ``taskset -c 0,1 bash .ci/run`` on a fresh clone, 2026-12-20). With lcbso_4 the whole stage took 138 s (the same on a clone of commit ea0fce7), and with pglatch 182 s (clone of commit f47adec, before pglatch's runs were given a 5 ps time step in place of 2 ps, which halves their time and moves no figure but two capacitances by 0.01 fF).
 
 The output inverter is deliberately slow (0.8 and 0.9 um gates). The loop from CLK through Q and inv_1 back to D sets the long end of the toggle window, and with the 0.4 and 0.45 um gates of inv_1 the window at the typical corner shrank to 0.05 ns (``tests/cases/sizing/fast_output_stage.yaml``). Q is therefore a weak output, and you should buffer it before a long wire.
 

@@ -117,4 +117,4 @@ The review of the work after the first landings read the plan and the four issue
    * - 13
      - wplatch's windows run from under 0.4 ns (ff, schematic) to about 2 ns (slow, extracted, low VDDL), so one fixed pulse grid fine enough for every window costs hours a corner, and a figure set by one grid point moves with the grid.
      - A coarse scan finds one pulse that toggles, each window edge is bisected to 10 ps, fmax is the highest listed rate such that it and every lower listed rate have a window of at least 20 ps, searched from 100 MHz upward, the clock edge is stated (0.15 ns from 20 to 80 %), and the bench bounds its own runs.
-     - ``benches/toggle.py`` scans in 80 ps steps and bisects each edge in three steps, with at most 600 runs a corner (435, 420 and 489 in the ``make toggle`` run on commit 7c22b62, 2026-12-21, ``doc/use_cases.rst``). It climbs from 100 MHz and each rate's scan starts at the centre of the window below, so no rate under fmax goes untried. ``tests/test_toggle.py`` checks the bisection, the 20 ps rule, a table with a hole under its top window, the climb stopping at the first gap, and the bound just inside and just past it on a made-up latch. At fmax at every corner, ``tests/test_toggle_simulation.py`` finds every lower listed rate with a window in the record, no toggle 10 ps outside either edge and a toggle at the centre, and ``benches/toggle_second.py`` toggles at the centre and at none of the coarse pulses of the next listed rate. A window still goes unseen where it is narrower than the coarse step: the fast corner's 50 ps window at 1000 MHz lies between two coarse pulses, so the record holds no window there, and that case stays as a listed miss. pglatch, whose sketch toggled at 0.06 to 0.18 ns (ff), runs in the same bench as ``toggle_pglatch`` (120, 161 and 498 runs in the ``signoff run`` of 2026-12-21). Its windows start at the bench's shortest pulse of 0.26 ns, and at fast it has none, which ``signoff/pending`` records against ``pglatch_toggle_rate``. ``tests/test_toggle_simulation.py`` runs its checks on pglatch's records too, and at fast holds the record and the second simulation to no toggle at 100 MHz. The pulses 10 ps under its windows can't be made, so those two cases stay as listed misses.
+     - ``benches/toggle.py`` scans in 80 ps steps and bisects each edge in three steps, with at most 600 runs a corner (435, 420 and 489 in the ``make toggle`` run on commit 7c22b62, 2026-12-21, ``doc/use_cases.rst``). It climbs from 100 MHz and each rate's scan starts at the centre of the window below, so no rate under fmax goes untried. ``tests/test_toggle.py`` checks the bisection, the 20 ps rule, a table with a hole under its top window, the climb stopping at the first gap, and the bound just inside and just past it on a made-up latch. At fmax at every corner, ``tests/test_toggle_simulation.py`` finds every lower listed rate with a window in the record, no toggle 10 ps outside either edge and a toggle at the centre, and ``benches/toggle_second.py`` toggles at the centre and at none of the coarse pulses of the next listed rate. A window still goes unseen where it is narrower than the coarse step: the fast corner's 50 ps window at 1000 MHz lies between two coarse pulses, so the record holds no window there, and that case stays as a listed miss. pglatch, whose sketch toggled at 0.06 to 0.18 ns (ff), runs in the same bench as ``toggle_pglatch`` (120 and 161 runs at typ and slow in the ``signoff run`` of 2026-12-21, and 119 at fast, where the bench no longer scans the rates above a gap at 100 MHz). Its windows start at the bench's shortest pulse of 0.26 ns, and at fast it has none, which ``signoff/pending`` records against ``pglatch_toggle_rate``. ``tests/test_toggle_simulation.py`` runs its checks on pglatch's records too, and at fast holds the record and the second simulation to no toggle at 100 MHz. The pulses 10 ps under its windows can't be made, so those two cases stay as listed misses.

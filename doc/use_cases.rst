@@ -79,19 +79,19 @@ Pulse widths and the toggle bench
    * - fmax
      - the highest listed rate such that it and every lower listed rate have a window at least 20 ps wide, searched from 100 MHz upward; each rate's scan starts at the centre of the window of the rate below, and the first rate without a window ends the search
    * - Above the gap
-     - each listed rate above the first rate without a window is scanned once, starting at the centre of the window at fmax; a window found there is recorded and printed as isolated, and no row reads it
+     - each listed rate above the first rate without a window is scanned once, starting at the centre of the window at fmax; a window found there is recorded and printed as isolated, and no row reads it. A latch with no window at 100 MHz has no fmax to start from, and the rates above are not scanned
    * - Lowest VDDL
      - at 100 MHz, VDDL stepped down by 20 mV from the corner's nominal value; each step scans outward from the centre of the window one step up, and the lowest VDDL at which a pulse toggles is reported with its window
    * - Side by side
      - the window at 100 MHz first, then the climb through the faster rates in one thread and the VDDL steps in another, each ngspice run with one thread of its own
    * - Bound
-     - 600 ngspice runs a corner; the run of the table used 435 (typ), 420 (slow) and 489 (fast), and a latch that toggles nowhere takes 498, because each listed rate is scanned once
+     - 600 ngspice runs a corner; the run of the table used 435 (typ), 420 (slow) and 489 (fast), and a latch that toggles nowhere takes 119, the coarse scan at 100 MHz, where the bench up to commit f47adec took 498 because it scanned every listed rate once
 
 The 3-cycle run is the first part of the 20-cycle run, step for step, because the two decks differ only in their stop time. A pulse that fails in it would fail the same way in the long run, so only the pulses that pass it cost 20 cycles.
 
 The bench prints ``fmax_mhz`` with ``fmax_window_low_ns`` and ``fmax_window_high_ns``, the first rate without a window as ``no_window_mhz``, the window at 100 MHz, ``vddl_min_v`` with its window, and its run count beside the bound. Each isolated window is printed on a line of its own, with no figure name. The bench writes the whole search to ``build/toggle/wplatch/CORNER.json``: the window of every rate tried, the isolated windows, and every pulse tried with its result. ``make toggle`` runs the bench at the three corners outside ``signoff``.
 
-Under ``signoff`` the bench gave the figures and run counts of the table at every corner. On two cores the whole ``signoff run``, this bench included, took 912 s against its line of 25 minutes, and its spec group 856 s (``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 121ceef, 2026-12-21). The climb costs more runs than the search from the top did (304, 396 and 393), because it bisects the window edges at every rate up to fmax.
+Under ``signoff`` the bench gave the figures and run counts of the table at every corner. On two cores the whole ``signoff run``, this bench included, took 912 s against its line of 25 minutes, and its spec group 856 s (``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 121ceef, 2026-12-21). With pglatch's bench beside it, the same run on commit f47adec took 1,488 s and its spec group 1,399 s, of which pglatch at fast took 607 s for 498 runs before the scan above a gap at 100 MHz was dropped. The climb costs more runs than the search from the top did (304, 396 and 393), because it bisects the window edges at every rate up to fmax.
 
 Note that a window narrower than the 80 ps coarse step can lie between two coarse pulses and go unseen. At the fast corner 1000 MHz has a window of about 50 ps around 0.70 ns, which a scan whose pulses started at 250 ps found (0.68 to 0.73 ns). The present scan at 1000 MHz tries 560 ps first and then the coarse pulses, of which 660 and 740 ps both fail, so the record holds no window there. Because 625 MHz has none at fast, that window would be isolated and fmax would stay at 500 MHz. The climb and the lowest-VDDL search are less exposed, because each scan starts inside the window of the step before. ``tests/test_toggle_simulation.py`` keeps the fast corner's 1000 MHz window as a listed miss.
 
@@ -157,7 +157,7 @@ The pass-gate latch
 
 pglatch is the reference against which wplatch is judged (``doc/cells.rst``). It runs in the same bench as the ``[[bench]]`` ``toggle_pglatch``, with one extracted inv_1 from Q to D, the same 0.15 ns clock edges and the same rates, but its clock swings to VDDH. ``signoff`` judges ``pglatch_toggle_rate`` (at least 100 MHz) from it at every corner. pglatch has no VDDL input, so the lowest-VDDL search does not apply to it and the bench prints no ``vddl_min_v``.
 
-.. list-table:: Toggle rate of the extracted pglatch (``signoff run signoff/urlac.toml``, bench ``toggle_pglatch``, 2026-12-21)
+.. list-table:: Toggle rate of the extracted pglatch (bench ``toggle_pglatch`` in ``signoff run signoff/urlac.toml`` on commit db30ead at typ and slow, and ``python3 benches/toggle.py pglatch --corner fast_1p32V_3p60V_m40C`` at fast once the bench stopped scanning above a gap at 100 MHz, 2026-12-21)
    :header-rows: 1
 
    * - Corner
@@ -183,7 +183,7 @@ pglatch is the reference against which wplatch is judged (``doc/cells.rst``). It
      - none
      - 100
      - none
-     - 498
+     - 119
 
 Every window starts at 0.26 ns, the shortest pulse that the bench's clock can make, so the write itself needs less and the figure is the bench's floor. ``pglatch_toggle_rate`` is met at typ and slow and missed at fast, so it stands in ``signoff/pending`` with these values. At fast the loop from Q through inv_1 and the pass gate back to X closes in 0.31 ns: with a 0.26 ns pulse at 100 MHz, Q flips at 10.81 ns and flips back at 11.13 ns, within the same pulse. The pass gate opens as soon as CLK passes the NMOS threshold on its rising ramp and closes only near the end of its falling ramp, so it is open for longer than the half-swing width. The kit's thin-oxide latch fails the same way at typ and fast. wplatch is slower through its ratioed write, and its loop is long enough at every corner. With sharper edges the pass-gate latch does toggle at fast: with 100 ps ramps (0.06 ns from 20 to 80 %) every listed rate up to 1250 MHz has a window of 0.11 to 0.26 ns (``python3 benches/toggle.py pglatch --corner fast_1p32V_3p60V_m40C --edge-ps 100``, 121 runs, 2026-12-21). That study gates nothing, because the specification's bench has 0.15 ns edges.
 

@@ -305,11 +305,21 @@ def test_the_run_bound_holds(bound, fails):
         assert search.rate(100, 1.2) is None and search.runs == bound
 
 
-def test_a_fully_failing_search_fits_the_bound():
+def test_a_fully_failing_search_scans_the_lowest_rate_alone():
     planned = sum(len(toggle.coarse(rate)) for rate in toggle.RATES_MHZ)
     assert planned <= toggle.RUN_BOUND
     figures, record = toggle.measure(toggle.LATCHES["wplatch"], toggle.Where(TYP, "tt", 25.0, 3.3, 1.2), model(0, -1))
-    assert figures["fmax_mhz"] == 0 and "vddl_min_v" not in figures and record["runs"] == planned
+    print(f"{record['runs']} runs, {len(toggle.coarse(100))} coarse pulses at 100 MHz")
+    assert figures["fmax_mhz"] == 0 and "vddl_min_v" not in figures and record["runs"] == len(toggle.coarse(100))
+    assert set(record["windows_ps"]) == {"100"}
+
+
+def test_no_window_at_the_lowest_rate_leaves_the_rates_above_unscanned():
+    # A window at 625 MHz alone is not looked for, because no window at fmax gives its scan a start
+    simulate = model(900, 940, rates={625})
+    figures, record = toggle.measure(toggle.LATCHES["pglatch"], toggle.Where(TYP, "tt", 25.0, 3.3, 1.2), simulate)
+    assert figures["fmax_mhz"] == 0 and figures["no_window_mhz"] == 100
+    assert record["isolated_ps"] == {} and {clock.rate_mhz for clock in simulate.calls} == {100}
 
 
 # The command line

@@ -27,16 +27,21 @@ RECORDS = Path(os.environ.get("TOGGLE_RECORDS", ROOT / "build" / "toggle"))
 JOBS = 2
 
 
+class RecordError(Exception):
+    """A record that is missing, stale or of another latch; no listed miss accepts it."""
+
+
 def record(latch, name):
     """The bench's record of a latch at a corner, written by signoff run or make toggle after the last extraction."""
     path = RECORDS / latch / f"{name}.json"
-    assert path.is_file(), f"{path} is missing; signoff run signoff/urlac.toml or make toggle writes it"
+    if not path.is_file():
+        raise RecordError(f"{path} is missing; signoff run signoff/urlac.toml or make toggle writes it")
     netlists = [EXTRACTED / f"{cell}.spice" for cell in toggle.LATCHES[latch].netlists]
-    assert all(path.stat().st_mtime >= netlist.stat().st_mtime for netlist in netlists), \
-        f"{path} is older than the extracted netlists; run make toggle"
+    if not all(path.stat().st_mtime >= netlist.stat().st_mtime for netlist in netlists):
+        raise RecordError(f"{path} is older than the extracted netlists; run make toggle")
     found = json.loads(path.read_text())
-    assert (found.get("cell"), found.get("corner")) == (latch, name), \
-        f"{path} holds {found.get('cell')} at {found.get('corner')}"
+    if (found.get("cell"), found.get("corner")) != (latch, name):
+        raise RecordError(f"{path} holds {found.get('cell')} at {found.get('corner')}")
     return found
 
 
@@ -161,7 +166,15 @@ def test_a_narrow_window_at_1000_mhz_exists_at_fast(tmp_path):
     assert bench_simulator("wplatch", place(FAST), tmp_path)(toggle.Clock(1000, 700, found["vddl"]), lambda: next(runs))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the 80 ps coarse scan passes over the 50 ps window at 1000 MHz "
-                                       "at the fast corner (660 and 740 ps both fail), so the record holds no window there")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: the 80 ps coarse scan passes over the 50 ps window at 1000 MHz "
+                          "at the fast corner (660 and 740 ps both fail), so the record holds no window there")
 def test_the_record_holds_the_narrow_window_at_1000_mhz_at_fast():
     assert toggle.wide(record("wplatch", FAST)["windows_ps"].get("1000"))
+
+
+def test_a_missing_record_is_no_listed_miss(monkeypatch, tmp_path):
+    # The listed miss accepts only a failed assertion, never a record that is not there
+    monkeypatch.setattr(sys.modules[__name__], "RECORDS", tmp_path)
+    with pytest.raises(RecordError, match="is missing"):
+        test_the_record_holds_the_narrow_window_at_1000_mhz_at_fast()

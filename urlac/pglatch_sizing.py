@@ -98,7 +98,7 @@ def deck(search, topologies, sized, wplatch, corner):
     for index in range(len(sized)):
         measures += [f"meas tran delay_rise_{index} trig v(a{index}) val={mid} fall=1 targ v(p{index}) val={mid} rise=1",
                      f"meas tran delay_fall_{index} trig v(a{index}) val={mid} rise=1 targ v(p{index}) val={mid} fall=1"]
-    lines += [".control", f"tran 2p {end:g}n", *measures, ".endc", ".end"]
+    lines += [".control", f"tran 5p {end:g}n", *measures, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
