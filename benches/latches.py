@@ -41,14 +41,21 @@ class Latch:
     name: str
     cell: str
     clock: str
-    clock_supply: str
-    kit: bool = False
+
+    # Take the clock's supply and the kit's latch from the toggle bench, which runs the same three
+    @property
+    def clock_supply(self):
+        return toggle.LATCHES[self.name].clock_supply
+
+    @property
+    def kit(self):
+        return toggle.LATCHES[self.name].kit
 
 
 LATCHES = {
-    "wplatch": Latch("wplatch", "wplatch", "CLK", "vddl"),
-    "pglatch": Latch("pglatch", "pglatch", "CLK", "vddh"),
-    "dlhq_1": Latch("dlhq_1", "sg13g2_dlhq_1", "GATE", "vdd", kit=True),
+    "wplatch": Latch("wplatch", "wplatch", "CLK"),
+    "pglatch": Latch("pglatch", "pglatch", "CLK"),
+    "dlhq_1": Latch("dlhq_1", "sg13g2_dlhq_1", "GATE"),
 }
 
 

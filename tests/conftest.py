@@ -19,6 +19,33 @@ def rules():
     return rule_table.load()
 
 
+@pytest.fixture
+def resized(tmp_path):
+    """A function that writes a copy of the committed sizing with one change to its table, and gives its path."""
+    import yaml
+
+    from urlac import sizing
+
+    def write(change):
+        table = yaml.safe_load(sizing.SIZING.read_text())
+        change(table)
+        path = tmp_path / "sizing.yaml"
+        path.write_text(yaml.safe_dump(table, sort_keys=False))
+        return path
+    return write
+
+
+@pytest.fixture(scope="session")
+def gate_counts(rules):
+    """A function that counts a drawn cell's gates in the NMOS and the VDDH PMOS band, from the gate poly over Activ."""
+    def count(cell):
+        found = cell.region("GatPoly") & cell.region("Activ")
+        middle = rules.template["gate_row_vddh"] * 1000
+        return (sum(1 for gate in found.each() if gate.bbox().top < middle),
+                sum(1 for gate in found.each() if gate.bbox().bottom > middle))
+    return count
+
+
 @pytest.fixture(scope="session")
 def drawn(rules):
     from urlac.layout import build

@@ -10,42 +10,25 @@ from urlac.layout.draw import LayoutError
 SCRIPTS = {"inv_1": inv_1, "inv_4": inv_4, "buf_2": buf_2, "tiehl": tiehl}
 
 
-def sized(tmp_path, change):
-    """A copy of the committed sizing with one change."""
-    table = yaml.safe_load(sizing.SIZING.read_text())
-    change(table)
-    path = tmp_path / "sizing.yaml"
-    path.write_text(yaml.safe_dump(table, sort_keys=False))
-    return path
-
-
-def gates(cell):
-    """Gate count of each band, from the gate poly over Activ."""
-    found = cell.region("GatPoly") & cell.region("Activ")
-    middle = cell.t["gate_row_vddh"] * 1000
-    return (sum(1 for gate in found.each() if gate.bbox().top < middle),
-            sum(1 for gate in found.each() if gate.bbox().bottom > middle))
-
-
 @pytest.mark.parametrize("name, sites, nmos, pmos", [("inv_4", 8, 4, 4), ("buf_2", 7, 3, 3)])
-def test_committed_sizing_draws(rules, name, sites, nmos, pmos):
+def test_committed_sizing_draws(rules, gate_counts, name, sites, nmos, pmos):
     cell = SCRIPTS[name].draw(rules)
-    print(f"{name}: {cell.sites} sites, {cell.width:g} by {cell.height:g} um, {gates(cell)} gates")
+    print(f"{name}: {cell.sites} sites, {cell.width:g} by {cell.height:g} um, {gate_counts(cell)} gates")
     assert cell.sites == sites
-    assert gates(cell) == (nmos, pmos)
+    assert gate_counts(cell) == (nmos, pmos)
     assert [pin.name for pin in cell.pins if pin.use == "SIGNAL"] == ["A", "Y"]
 
 
 @pytest.mark.parametrize("name", sorted(SCRIPTS))
-def test_layout_refuses_a_missing_or_garbled_sizing(rules, tmp_path, name):
+def test_layout_refuses_a_missing_or_garbled_sizing(rules, tmp_path, resized, name):
     script = SCRIPTS[name]
     with pytest.raises(LayoutError, match=f"{name}: the sizing .* can't be read"):
         script.draw(rules, tmp_path / "absent.yaml")
     with pytest.raises(LayoutError, match=f"{name}: {name} is missing or not a table"):
-        script.draw(rules, sized(tmp_path, lambda table: table.pop(name)))
+        script.draw(rules, resized(lambda table: table.pop(name)))
     device = next(iter(yaml.safe_load(sizing.SIZING.read_text())[name]["devices"]))
     with pytest.raises(LayoutError, match=f"{name}: {name}.devices.{device}.w is 'wide', not a number"):
-        script.draw(rules, sized(tmp_path, lambda table: table[name]["devices"][device].update(w="wide")))
+        script.draw(rules, resized(lambda table: table[name]["devices"][device].update(w="wide")))
 
 
 @pytest.mark.parametrize("name, change, says", [
@@ -56,6 +39,6 @@ def test_layout_refuses_a_missing_or_garbled_sizing(rules, tmp_path, name):
     ("inv_1", lambda devices: devices["MN"].update(w=1.5, fingers=2), "MN is drawn as one finger"),
     ("inv_4", lambda devices: devices["MN"].update(w=6.8), "a 1.7 um finger is wider than the nmos band"),
 ])
-def test_layout_refuses_a_sizing_it_can_not_draw(rules, tmp_path, name, change, says):
+def test_layout_refuses_a_sizing_it_can_not_draw(rules, resized, name, change, says):
     with pytest.raises(LayoutError, match=says):
-        SCRIPTS[name].draw(rules, sized(tmp_path, lambda table: change(table[name]["devices"])))
+        SCRIPTS[name].draw(rules, resized(lambda table: change(table[name]["devices"])))

@@ -2,20 +2,9 @@
 
 import klayout.db as db
 import pytest
-import yaml
 
-from urlac import sizing
 from urlac.layout import lcbso_4, lef
 from urlac.layout.draw import LayoutError, nm
-
-
-def sized(tmp_path, change):
-    """A copy of the committed sizing with one change to lcbso_4's devices."""
-    table = yaml.safe_load(sizing.SIZING.read_text())
-    change(table["lcbso_4"]["devices"])
-    path = tmp_path / "sizing.yaml"
-    path.write_text(yaml.safe_dump(table, sort_keys=False))
-    return path
 
 
 def test_committed_sizing_draws(rules):
@@ -41,9 +30,9 @@ def test_both_wells_are_tied_inside(rules):
     (lambda devices: devices["MP1"].update(w=15.0, fingers=25), "MP1 has more fingers than MN4 has gates"),
     (lambda devices: devices.pop("MN4"), "the sizing has no MN4"),
 ])
-def test_sizing_the_row_cannot_draw_is_refused(rules, tmp_path, change, message):
+def test_sizing_the_row_cannot_draw_is_refused(rules, resized, change, message):
     with pytest.raises(LayoutError, match=message):
-        lcbso_4.draw(rules, sized(tmp_path, change))
+        lcbso_4.draw(rules, resized(lambda table: change(table["lcbso_4"]["devices"])))
 
 
 def test_missing_sizing_is_refused(rules, tmp_path):

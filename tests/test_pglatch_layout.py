@@ -1,9 +1,7 @@
 # pglatch layout tests
 
 import pytest
-import yaml
 
-from urlac import sizing
 from urlac.layout import lef, pglatch, template_check
 from urlac.layout.draw import LayoutError
 
@@ -11,58 +9,37 @@ from urlac.layout.draw import LayoutError
 PASS_WIDTHS = [0.4, 0.5, 0.6, 0.75]
 
 
-def sized(tmp_path, change):
-    """A copy of the committed sizing with one change to pglatch's devices."""
-    table = yaml.safe_load(sizing.SIZING.read_text())
-    change(table["pglatch"]["devices"])
-    path = tmp_path / "sizing.yaml"
-    path.write_text(yaml.safe_dump(table, sort_keys=False))
-    return path
-
-
-def gates(cell):
-    """Gate count of each band, from the gate poly over Activ."""
-    found = cell.region("GatPoly") & cell.region("Activ")
-    middle = cell.t["gate_row_vddh"] * 1000
-    return (sum(1 for gate in found.each() if gate.bbox().top < middle),
-            sum(1 for gate in found.each() if gate.bbox().bottom > middle))
-
-
-def test_committed_sizing_draws(rules):
+def test_committed_sizing_draws(rules, gate_counts):
     cell = pglatch.draw(rules)
-    print(f"pglatch: {cell.sites} sites, {cell.width:g} by {cell.height:g} um, {gates(cell)} gates")
+    print(f"pglatch: {cell.sites} sites, {cell.width:g} by {cell.height:g} um, {gate_counts(cell)} gates")
     assert cell.sites == 16
-    assert gates(cell) == (6, 6)
+    assert gate_counts(cell) == (6, 6)
     assert [pin.name for pin in cell.pins if pin.use == "SIGNAL"] == ["D", "CLK", "Q"]
 
 
 @pytest.mark.parametrize("width", PASS_WIDTHS)
-def test_every_pass_gate_width_draws(rules, tmp_path, width):
+def test_every_pass_gate_width_draws(rules, resized, gate_counts, width):
     def change(devices):
         devices["MN2"].update(w=width)
         devices["MP2"].update(w=2 * width)
 
-    cell = pglatch.draw(rules, sized(tmp_path, change))
+    cell = pglatch.draw(rules, resized(lambda table: change(table["pglatch"]["devices"])))
     faults = template_check.faults(cell)
     print(f"MN2 {width:g} um, MP2 {2 * width:g} um: {cell.sites} sites, {len(faults)} template faults")
     assert not faults
     assert cell.sites == 16
-    assert gates(cell) == (6, 6)
+    assert gate_counts(cell) == (6, 6)
     # Writing the LEF traces the nets, and refuses two labels on one net
     assert "MACRO pglatch" in lef.write(cell, cell.layout(), rules.template["site"])
 
 
-def test_layout_refuses_a_missing_or_garbled_sizing(rules, tmp_path):
+def test_layout_refuses_a_missing_or_garbled_sizing(rules, tmp_path, resized):
     with pytest.raises(LayoutError, match="pglatch: the sizing .* can't be read"):
         pglatch.draw(rules, tmp_path / "absent.yaml")
     with pytest.raises(LayoutError, match="pglatch: pglatch is missing or not a table"):
-        table = yaml.safe_load(sizing.SIZING.read_text())
-        table.pop("pglatch")
-        path = tmp_path / "without.yaml"
-        path.write_text(yaml.safe_dump(table, sort_keys=False))
-        pglatch.draw(rules, path)
+        pglatch.draw(rules, resized(lambda table: table.pop("pglatch")))
     with pytest.raises(LayoutError, match="pglatch: pglatch.devices.MN2.w is 'wide', not a number"):
-        pglatch.draw(rules, sized(tmp_path, lambda devices: devices["MN2"].update(w="wide")))
+        pglatch.draw(rules, resized(lambda table: table["pglatch"]["devices"]["MN2"].update(w="wide")))
 
 
 @pytest.mark.parametrize("change, says", [
@@ -73,6 +50,6 @@ def test_layout_refuses_a_missing_or_garbled_sizing(rules, tmp_path):
     (lambda devices: devices["MN3"].update(w=0.6), "MN1 and MN3 share a strip"),
     (lambda devices: devices["MN6"].update(w=0.4), "MN6 shares its VSS column with MN4"),
 ])
-def test_layout_refuses_a_sizing_it_can_not_draw(rules, tmp_path, change, says):
+def test_layout_refuses_a_sizing_it_can_not_draw(rules, resized, change, says):
     with pytest.raises(LayoutError, match=says):
-        pglatch.draw(rules, sized(tmp_path, change))
+        pglatch.draw(rules, resized(lambda table: change(table["pglatch"]["devices"])))

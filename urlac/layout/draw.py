@@ -169,6 +169,15 @@ class Cell:
         first = self.t["side_clearance"] + self.r["Cnt.c"] + self.r["Cnt.a"] / 2
         return [round(first + n * self.pitch(self.r["Gat.a3"]), 6) for n in range(count)]
 
+    def columns_from(self, start, count, length):
+        """Centres of contact columns from start, one contacted pitch across gates of that length apart."""
+        return [round(start + n * self.pitch(length), 6) for n in range(count)]
+
+    def run(self, x0, x1, y):
+        """A Metal1 track at y between two contact columns, as wide as a contact at both ends."""
+        half = self.r["Cnt.a"] / 2
+        self.box("Metal1", min(x0, x1) - half, y - self.r["M1.a"] / 2, max(x0, x1) + half, y + self.r["M1.a"] / 2)
+
     def contact_window(self, band, low, high):
         """Where contacts may sit on an Activ from low to high in this band, clear of the rails."""
         r, t = self.r, self.t

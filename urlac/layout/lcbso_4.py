@@ -40,9 +40,6 @@ def draw(rules, sized=sizing.SIZING):
     def columns(start, count, step=pitch):
         return [round(start + n * step, 6) for n in range(count)]
 
-    def run(x0, x1, y):
-        cell.box("Metal1", min(x0, x1) - half, y - r["M1.a"] / 2, max(x0, x1) + half, y + r["M1.a"] / 2)
-
     def bus_via(x, y):
         """A Via1 onto the horizontal Metal2 bus, with the bus's wide enclosure along x."""
         size = r["V1.a"] / 2
@@ -107,7 +104,7 @@ def draw(rules, sized=sizing.SIZING):
     for drains in (xb_nmos, x_nmos, y_nmos):
         for column in drains:
             cell.strap(column, LOW_TRACK + r["M1.a"] / 2)
-        run(drains[0].x, drains[-1].x, LOW_TRACK)
+        cell.run(drains[0].x, drains[-1].x, LOW_TRACK)
     for column in y_pmos:
         cell.strap(column, LOW_TRACK - r["M1.a"] / 2)
 
@@ -119,9 +116,9 @@ def draw(rules, sized=sizing.SIZING):
     # Snap each contact to the grid, since a gate of odd length has its centre half a grid step off
     x_gate, xb_gate = snap_down(mp3.gates[0][0]), snap_down(mp2.gates[0][0])
     cell.contact_on_poly(x_gate, MIDDLE_TRACK)
-    run(x_gate, x_nmos[-1].x, MIDDLE_TRACK)
+    cell.run(x_gate, x_nmos[-1].x, MIDDLE_TRACK)
     cell.contact_on_poly(xb_gate, HIGH_TRACK)
-    run(xb_nmos[0].x, xb_gate, HIGH_TRACK)
+    cell.run(xb_nmos[0].x, xb_gate, HIGH_TRACK)
 
     # Carry XB on poly from MP2's gate to MP4's gates, under the PMOS band
     poly_low = round(t["vddh_pmos"][0] - r["Gat.c"], 6)

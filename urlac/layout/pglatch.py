@@ -45,9 +45,6 @@ def draw(rules, sized=sizing.SIZING):
     # pass gates are set back as far so that each shares straight poly with a keeper gate.
     beside = edge + r["Gat.d"]
 
-    def columns(start, count, length):
-        return [round(start + n * cell.pitch(length), 6) for n in range(count)]
-
     def strip(band, size, span, contacted, gates):
         """An Activ strip from span[0] to span[1] with gates at the given centres, contacted only at some columns."""
         low, high = t[band]
@@ -72,9 +69,6 @@ def draw(rules, sized=sizing.SIZING):
     def bar(x0, x1, y):
         cell.box("GatPoly", min(x0, x1), y - pad, max(x0, x1), y + pad)
 
-    def run(x0, x1, y):
-        cell.box("Metal1", min(x0, x1) - half, y - r["M1.a"] / 2, max(x0, x1) + half, y + r["M1.a"] / 2)
-
     def pin_pad(x, y):
         """The Metal1 pad of the pin at (x, y), as drawn."""
         point = db.Region(db.Box(nm(x), nm(y), nm(x) + 1, nm(y) + 1))
@@ -88,7 +82,7 @@ def draw(rules, sized=sizing.SIZING):
         cell.box("Metal1", min(x, column.x) - half, box.bottom / 1000, max(x, column.x) + half, box.top / 1000)
 
     # Place the clock and X inverters on shared columns: CLKB drain, sources, XB drain
-    left = columns(t["side_clearance"] + edge, 3, max(size["length"] for size in inverters.values()))
+    left = cell.columns_from(t["side_clearance"] + edge, 3, max(size["length"] for size in inverters.values()))
     inverter = {band: cell.transistors(band, left, **size, reach=upper_row) for band, size in inverters.items()}
     clkb, xb = inverter["nmos"].columns[0], inverter["nmos"].columns[2]
 
@@ -126,7 +120,7 @@ def draw(rules, sized=sizing.SIZING):
     # Put the output inverter on MN4's VSS column
     if vss - edge < pass_p.active[2] + r["Act.b"] - 1e-9:
         raise LayoutError("pglatch: MP2's strip runs into MP6's")
-    out = columns(vss, 2, max(size["length"] for size in outputs.values()))
+    out = cell.columns_from(vss, 2, max(size["length"] for size in outputs.values()))
     output = {band: cell.transistors(band, out, **size, reach=upper_row) for band, size in outputs.items()}
 
     cell.fit()
@@ -156,12 +150,12 @@ def draw(rules, sized=sizing.SIZING):
     # Poly carries X under the XB strap, so the contact sits just right of it.
     x_contact = round(xb.x + half + r["M1.b"] + contact_half, 6)
     cell.contact_on_gate(inverter["nmos"].gates[1][0], x_contact, low_track)
-    run(x_contact, x_column, low_track)
+    cell.run(x_contact, x_column, low_track)
 
     # Feed XB to MP4 on the high track
     extend(keeper_p, 0, high_track)
     cell.contact_on_poly(keeper_p.gates[0][0], high_track)
-    run(xb.x, keeper_p.gates[0][0], high_track)
+    cell.run(xb.x, keeper_p.gates[0][0], high_track)
 
     # Join the CLK gates on poly at the lower gate row, with the pin right of the inverters' VSS strap
     extend(inverter["nmos"], 0, lower_row)
@@ -187,7 +181,7 @@ def draw(rules, sized=sizing.SIZING):
     bar(keeper_n.gates[1][0], output["nmos"].gates[0][0], xb_row)
     cell.contact_on_poly(keeper_n.gates[1][0], xb_row)
     cell.strap(xb, xb_row - r["M1.a"] / 2)
-    run(xb.x, keeper_n.gates[1][0], xb_row)
+    cell.run(xb.x, keeper_n.gates[1][0], xb_row)
 
     # Join D's two drains one Metal1 space above XB, under the X column
     # MP2's D strap comes down over the diffusion between MN5 and MN4, which has no contact.
@@ -197,7 +191,7 @@ def draw(rules, sized=sizing.SIZING):
     d_nmos = pass_n.columns[0]
     for column in (d_nmos, d_pmos):
         cell.strap(column, d_row - r["M1.a"] / 2)
-    run(d_nmos.x, d_pmos.x, d_row)
+    cell.run(d_nmos.x, d_pmos.x, d_row)
 
     pin_on("Q", "OUTPUT", output["nmos"].columns[1], upper_row)
     return cell

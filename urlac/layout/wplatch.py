@@ -16,14 +16,8 @@ def draw(rules, sized=sizing.SIZING):
     upper_row, lower_row = t["gate_row_vddh"], t["gate_row_vddl"]
     pitch_x = t["pin_pitch_x"]
 
-    def columns(start, count, length):
-        return [round(start + n * cell.pitch(length), 6) for n in range(count)]
-
     def after(row):
         return round(row.columns[-1].x + 2 * edge + r["Act.b"], 6)
-
-    def run(x0, x1, y):
-        cell.box("Metal1", min(x0, x1) - half, y - r["M1.a"] / 2, max(x0, x1) + half, y + r["M1.a"] / 2)
 
     def on_grid(x):
         return round(math.ceil(round(x / pitch_x, 6)) * pitch_x, 6)
@@ -31,17 +25,17 @@ def draw(rules, sized=sizing.SIZING):
     # Place the NMOS strips side by side
     stack_size, storage_size, output_size = finger(devices, "wplatch", "MN5", "MN4"), finger(devices, "wplatch", "MN1", "MN2"), finger(devices, "wplatch", "MN6")
     pmos_gate_low = round(t["vddh_pmos"][0] - r["Gat.c"], 6)
-    stack = cell.transistors("nmos", columns(t["side_clearance"] + edge, 3, stack_size["length"]), **stack_size, reach=lower_row)
-    storage = cell.transistors("nmos", columns(after(stack), 3, storage_size["length"]), **storage_size, reach=pmos_gate_low)
-    passing = cell.transistors("nmos", columns(after(storage), 3, devices["MN3"]["l"]), **finger(devices, "wplatch", "MN3"), reach=lower_row)
-    output = columns(after(passing), 2, max(devices["MN6"]["l"], devices["MP6"]["l"]))
+    stack = cell.transistors("nmos", cell.columns_from(t["side_clearance"] + edge, 3, stack_size["length"]), **stack_size, reach=lower_row)
+    storage = cell.transistors("nmos", cell.columns_from(after(stack), 3, storage_size["length"]), **storage_size, reach=pmos_gate_low)
+    passing = cell.transistors("nmos", cell.columns_from(after(storage), 3, devices["MN3"]["l"]), **finger(devices, "wplatch", "MN3"), reach=lower_row)
+    output = cell.columns_from(after(passing), 2, max(devices["MN6"]["l"], devices["MP6"]["l"]))
     nmos_out = cell.transistors("nmos", output, **output_size, reach=upper_row)
 
     # Put MP1 and MP2 over MN1 and MN2, right edges of MP1 and MN1 aligned
     pmos_size = finger(devices, "wplatch", "MP1", "MP2")
     pitch = cell.pitch(pmos_size["length"])
     first_gate = storage.gates[0][0] + (storage_size["length"] - pmos_size["length"]) / 2
-    pmos = cell.transistors("vddh_pmos", columns(first_gate - pitch / 2, 3, pmos_size["length"]), **pmos_size)
+    pmos = cell.transistors("vddh_pmos", cell.columns_from(first_gate - pitch / 2, 3, pmos_size["length"]), **pmos_size)
     if abs(storage.gates[1][0] - pmos.gates[1][0]) > (pmos_size["length"] - storage_size["length"]) / 2 + 1e-9:
         raise LayoutError("wplatch: MN2's gate does not lie under MP2's")
     if pmos.active[0] < t["side_clearance"] - 1e-9:
@@ -62,7 +56,7 @@ def draw(rules, sized=sizing.SIZING):
     sb_drains = [pmos.columns[0], stack.columns[2], storage.columns[0]]
     s_drains = [pmos.columns[2], storage.columns[2], passing.columns[0], passing.columns[2]]
     for group in (sb_drains, s_drains):
-        run(min(column.x for column in group), max(column.x for column in group), track)
+        cell.run(min(column.x for column in group), max(column.x for column in group), track)
         cell.strap(group[0], track - r["M1.a"] / 2)
         for column in group[1:]:
             cell.strap(column, track + r["M1.a"] / 2)
@@ -70,7 +64,7 @@ def draw(rules, sized=sizing.SIZING):
     # Feed S back to MN1 and MP1 at the upper gate row
     s_gate = storage.gates[0][0]
     cell.contact_on_poly(s_gate, upper_row)
-    run(s_gate, storage.columns[2].x, upper_row)
+    cell.run(s_gate, storage.columns[2].x, upper_row)
     cell.strap(storage.columns[2], upper_row + half)
 
     # Feed SB back to MP2 on poly over the top of the PMOS strip
@@ -96,7 +90,7 @@ def draw(rules, sized=sizing.SIZING):
     d_gate, d_drain = stack.gates[0][0], passing.columns[1]
     d_x = on_grid(d_gate)
     cell.contact_on_poly(d_gate, lower_row)
-    run(d_gate, d_x, lower_row)
+    cell.run(d_gate, d_x, lower_row)
     cell.strap(d_drain, lower_row)
     for x in (d_x, d_drain.x):
         cell.via1(x, lower_row)
