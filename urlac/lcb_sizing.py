@@ -1,4 +1,4 @@
-# lcbso_4 sizing
+# Clock buffer sizing
 
 import math
 import time
@@ -12,13 +12,13 @@ from . import rules as rule_table
 from . import sizing
 from .sizing import SizingError, number, table
 
-CELL = "lcbso_4"
+CELLS = ("lcbso_4", "lcbcvsl_4")
 INPUT, OUTPUT = "CLK", "Y"
 SUPPLIES = {"VDDH": "vddh", "VDDL": "vddl", "VSS": "vss"}
 SECTION_KEYS = ("load_pf", "clk_edge_ns", "objective", "corners", "cold_points", "drive", "clk_capacitance",
                 "cvsl", "agreement", "full_swing", "devices", "model", "transient")
 CURRENTS = ("nmos_vddl", "nmos_vddh", "pmos_vddh", "pmos_vddl")
-CAPACITANCES = ("nmos_gate_vddl", "nmos_gate_vddh", "nmos_drain_vddh", "nmos_drain_vddl", "nmos_miller_vddl",
+CAPACITANCES = ("nmos_gate_vddl", "nmos_gate_vddh", "nmos_drain_vddh", "nmos_drain_vddl", "nmos_miller_vddl", "nmos_miller_vddh",
                 "pmos_gate_vddh", "pmos_drain_vddh", "pmos_miller_vddh", "pmos_gate_vddl", "pmos_drain_vddl", "pmos_miller_vddl")
 
 # Reference devices of the capacitance fits: width and fingers at the shortest length, and at the longest
@@ -31,10 +31,10 @@ Z1, Z2 = 0.34, 0.38
 
 # Search file
 
-def points(found):
+def points(found, buffer):
     """Every listed sign-off corner of the limits file and every cold point of wplatch, by name."""
     cold = table("wplatch.cold_points", (found.get("wplatch") or {}).get("cold_points"), ())
-    known = sizing.sign_off_points(f"{CELL}.corners", table(CELL, found.get(CELL), ("corners",))["corners"])
+    known = sizing.sign_off_points(f"{buffer}.corners", table(buffer, found.get(buffer), ("corners",))["corners"])
     return known | {name: sizing.point(f"wplatch.cold_points.{name}", value) for name, value in cold.items()}
 
 
@@ -70,69 +70,71 @@ def whole(where, value, least=1):
     return value
 
 
-def load_search(path=sizing.SEARCH):
-    """The search file's lcbso_4 table, checked for every key that the sizing reads."""
+def load_search(path=sizing.SEARCH, buffer=CELLS[0]):
+    """The search file's table of one clock buffer, checked for every key that the sizing reads."""
+    if buffer not in CELLS:
+        raise SizingError(f"{buffer} is none of the clock buffers {', '.join(CELLS)}")
     found = rule_table.read_yaml(path, "search file", SizingError)
     if not isinstance(found, dict):
         raise SizingError(f"the search file {path} holds no tables")
-    known = points(found)
-    cell = table(CELL, found.get(CELL), SECTION_KEYS)
-    search = {"load_pf": positive(f"{CELL}.load_pf", cell["load_pf"]),
-              "clk_edge_ns": positive(f"{CELL}.clk_edge_ns", cell["clk_edge_ns"])}
+    known = points(found, buffer)
+    cell = table(buffer, found.get(buffer), SECTION_KEYS)
+    search = {"cell": buffer, "load_pf": positive(f"{buffer}.load_pf", cell["load_pf"]),
+              "clk_edge_ns": positive(f"{buffer}.clk_edge_ns", cell["clk_edge_ns"])}
 
     # Points
-    listed = names(f"{CELL}.corners", cell["corners"], known)
-    cold = names(f"{CELL}.cold_points", cell["cold_points"], known)
+    listed = names(f"{buffer}.corners", cell["corners"], known)
+    cold = names(f"{buffer}.cold_points", cell["cold_points"], known)
     calibrated = listed + [name for name in cold if name not in listed]
     search["points"] = {name: known[name] for name in calibrated}
     search["cold_points"] = cold
-    objective = table(f"{CELL}.objective", cell["objective"], ("points", "rise_to", "fall_to"))
-    search["objective"] = {"points": names(f"{CELL}.objective.points", objective["points"], calibrated),
-                           "rise_to": share(f"{CELL}.objective.rise_to", objective["rise_to"]),
-                           "fall_to": share(f"{CELL}.objective.fall_to", objective["fall_to"])}
+    objective = table(f"{buffer}.objective", cell["objective"], ("points", "rise_to", "fall_to"))
+    search["objective"] = {"points": names(f"{buffer}.objective.points", objective["points"], calibrated),
+                           "rise_to": share(f"{buffer}.objective.rise_to", objective["rise_to"]),
+                           "fall_to": share(f"{buffer}.objective.fall_to", objective["fall_to"])}
 
     # Drive, CLK capacitance, CVSL ratio, agreement and swing
-    drive = table(f"{CELL}.drive", cell["drive"], ("reference", "strength", "corner", "devices"))
+    drive = table(f"{buffer}.drive", cell["drive"], ("reference", "strength", "corner", "devices"))
     if not isinstance(drive["reference"], str) or not (sizing.CELLS / f"{drive['reference']}.spice").is_file():
-        raise SizingError(f"{CELL}.drive.reference is {drive['reference']!r}, no schematic in cells/")
-    search["drive"] = {"reference": drive["reference"], "strength": positive(f"{CELL}.drive.strength", drive["strength"]),
-                       "corner": one(f"{CELL}.drive.corner", drive["corner"], calibrated)}
-    capacitance = table(f"{CELL}.clk_capacitance", cell["clk_capacitance"], ("corner", "most_ff"))
-    search["clk_capacitance"] = {"corner": one(f"{CELL}.clk_capacitance.corner", capacitance["corner"], calibrated),
-                                 "most_ff": positive(f"{CELL}.clk_capacitance.most_ff", capacitance["most_ff"])}
-    cvsl = table(f"{CELL}.cvsl", cell["cvsl"], ("pairs", "least_ratio"))
-    agreement = table(f"{CELL}.agreement", cell["agreement"], ("points", "tolerance"))
-    search["agreement"] = {"points": names(f"{CELL}.agreement.points", agreement["points"], calibrated),
-                           "tolerance": positive(f"{CELL}.agreement.tolerance", agreement["tolerance"])}
-    swing = table(f"{CELL}.full_swing", cell["full_swing"], ("points", "within"))
-    search["full_swing"] = {"points": names(f"{CELL}.full_swing.points", swing["points"], calibrated),
-                            "within": positive(f"{CELL}.full_swing.within", swing["within"])}
+        raise SizingError(f"{buffer}.drive.reference is {drive['reference']!r}, no schematic in cells/")
+    search["drive"] = {"reference": drive["reference"], "strength": positive(f"{buffer}.drive.strength", drive["strength"]),
+                       "corner": one(f"{buffer}.drive.corner", drive["corner"], calibrated)}
+    capacitance = table(f"{buffer}.clk_capacitance", cell["clk_capacitance"], ("corner", "most_ff"))
+    search["clk_capacitance"] = {"corner": one(f"{buffer}.clk_capacitance.corner", capacitance["corner"], calibrated),
+                                 "most_ff": positive(f"{buffer}.clk_capacitance.most_ff", capacitance["most_ff"])}
+    cvsl = table(f"{buffer}.cvsl", cell["cvsl"], ("pairs", "least_ratio"))
+    agreement = table(f"{buffer}.agreement", cell["agreement"], ("points", "tolerance"))
+    search["agreement"] = {"points": names(f"{buffer}.agreement.points", agreement["points"], calibrated),
+                           "tolerance": positive(f"{buffer}.agreement.tolerance", agreement["tolerance"])}
+    swing = table(f"{buffer}.full_swing", cell["full_swing"], ("points", "within"))
+    search["full_swing"] = {"points": names(f"{buffer}.full_swing.points", swing["points"], calibrated),
+                            "within": positive(f"{buffer}.full_swing.within", swing["within"])}
 
     # Model and transient
-    model = table(f"{CELL}.model", cell["model"], ("grid_steps", "charge_segments", "pmos_lengths", "step_ps", "span_ns", "snap_margin"))
-    steps = whole(f"{CELL}.model.grid_steps", model["grid_steps"], 4)
+    model = table(f"{buffer}.model", cell["model"], ("grid_steps", "charge_segments", "pmos_lengths", "step_ps", "span_ns", "snap_margin"))
+    steps = whole(f"{buffer}.model.grid_steps", model["grid_steps"], 4)
     if steps % 4:
-        raise SizingError(f"{CELL}.model.grid_steps is {steps}, not a multiple of 4, so VDDH / 2 and the grid's reach are no grid points")
+        raise SizingError(f"{buffer}.model.grid_steps is {steps}, not a multiple of 4, so VDDH / 2 and the grid's reach are no grid points")
     lengths = model["pmos_lengths"]
     if not isinstance(lengths, list) or len(lengths) < 2:
-        raise SizingError(f"{CELL}.model.pmos_lengths is {lengths!r}, not a list of two lengths or more")
-    lengths = [positive(f"{CELL}.model.pmos_lengths", value) for value in lengths]
+        raise SizingError(f"{buffer}.model.pmos_lengths is {lengths!r}, not a list of two lengths or more")
+    lengths = [positive(f"{buffer}.model.pmos_lengths", value) for value in lengths]
     if any(later <= earlier for earlier, later in zip(lengths, lengths[1:])):
-        raise SizingError(f"{CELL}.model.pmos_lengths does not rise: {lengths}")
+        raise SizingError(f"{buffer}.model.pmos_lengths does not rise: {lengths}")
     search["model"] = {"grid_steps": steps, "pmos_lengths": lengths,
-                       "charge_segments": whole(f"{CELL}.model.charge_segments", model["charge_segments"], 2),
-                       "step_ps": positive(f"{CELL}.model.step_ps", model["step_ps"]),
-                       "span_ns": positive(f"{CELL}.model.span_ns", model["span_ns"]),
-                       "snap_margin": number(f"{CELL}.model.snap_margin", model["snap_margin"])}
+                       "charge_segments": whole(f"{buffer}.model.charge_segments", model["charge_segments"], 2),
+                       "step_ps": positive(f"{buffer}.model.step_ps", model["step_ps"]),
+                       "span_ns": positive(f"{buffer}.model.span_ns", model["span_ns"]),
+                       "snap_margin": number(f"{buffer}.model.snap_margin", model["snap_margin"])}
     if not 0 <= search["model"]["snap_margin"] < 0.5:
-        raise SizingError(f"{CELL}.model.snap_margin is {search['model']['snap_margin']:g}, not from 0 to under 0.5")
-    transient = table(f"{CELL}.transient", cell["transient"], ("phase_ns", "step_ps"))
-    search["transient"] = {key: positive(f"{CELL}.transient.{key}", transient[key]) for key in ("phase_ns", "step_ps")}
+        raise SizingError(f"{buffer}.model.snap_margin is {search['model']['snap_margin']:g}, not from 0 to under 0.5")
+    transient = table(f"{buffer}.transient", cell["transient"], ("phase_ns", "step_ps"))
+    search["transient"] = {key: positive(f"{buffer}.transient.{key}", transient[key]) for key in ("phase_ns", "step_ps")}
 
     # Devices
     devices = {}
-    for name, given in table(f"{CELL}.devices", cell["devices"], ()).items():
-        where = f"{CELL}.devices.{name}"
+    for name, given in table(f"{buffer}.devices", cell["devices"], ()).items():
+        where = f"{buffer}.devices.{name}"
         given = table(where, given, ("l",))
         device = {"l": positive(f"{where}.l", given["l"])}
         if "w" in given or "most_fingers" in given:
@@ -151,19 +153,19 @@ def load_search(path=sizing.SEARCH):
             device["l_range"] = span
         devices[name] = device
     if not devices:
-        raise SizingError(f"{CELL}.devices holds no device")
+        raise SizingError(f"{buffer}.devices holds no device")
     search["devices"] = devices
-    search["drive"]["devices"] = names(f"{CELL}.drive.devices", drive["devices"], devices)
+    search["drive"]["devices"] = names(f"{buffer}.drive.devices", drive["devices"], devices)
     if driven := [name for name in search["drive"]["devices"] if "w" in devices[name]]:
-        raise SizingError(f"{CELL}.devices.{driven[0]} is set by the drive, so it takes no w")
+        raise SizingError(f"{buffer}.devices.{driven[0]} is set by the drive, so it takes no w")
     if unsized := [name for name in devices if name not in search["drive"]["devices"] and "w" not in devices[name]]:
-        raise SizingError(f"{CELL}.devices.{unsized[0]}.w is missing")
+        raise SizingError(f"{buffer}.devices.{unsized[0]}.w is missing")
     pairs = cvsl["pairs"]
     if not isinstance(pairs, list) or not pairs or any(not isinstance(pair, list) or len(pair) != 2 or any(
             name not in devices for name in pair) for pair in pairs):
-        raise SizingError(f"{CELL}.cvsl.pairs is {pairs!r}, not a list of [NMOS, PMOS] pairs of listed devices")
+        raise SizingError(f"{buffer}.cvsl.pairs is {pairs!r}, not a list of [NMOS, PMOS] pairs of listed devices")
     search["cvsl"] = {"pairs": [list(pair) for pair in pairs],
-                      "least_ratio": positive(f"{CELL}.cvsl.least_ratio", cvsl["least_ratio"])}
+                      "least_ratio": positive(f"{buffer}.cvsl.least_ratio", cvsl["least_ratio"])}
     return search
 
 
@@ -299,7 +301,7 @@ def iv_deck(point, model):
     steps, lengths, kit = model["grid_steps"], model["pmos_lengths"], model["shortest"]
     reach = beyond(steps) / steps
     vddh, vddl = point["vddh"], point["vddl"]
-    lines = [corner_header(point, f"lcbso_4 I-V grids at {point['process']} {point['temp']:g} C").rstrip(), "VX x 0 0", "VY y 0 0"]
+    lines = [corner_header(point, f"Clock buffer I-V grids at {point['process']} {point['temp']:g} C").rstrip(), "VX x 0 0", "VY y 0 0"]
     for name, gate in (("nmos_vddl", vddl), ("nmos_vddh", vddh)):
         lines += [f"EG_{name} g_{name} 0 y 0 {gate:g}", f"ED_{name} d_{name} 0 x 0 {vddh:g}", f"VI_{name} d_{name} m_{name} 0",
                   f"XI_{name} m_{name} g_{name} 0 0 sg13_hv_nmos w=1u l={kit['nmos']:g}u ng=1"]
@@ -336,7 +338,7 @@ def charge_deck(point, model):
     A gate group ramps the gate with the other terminals at rest, a drain group the
     drain of an off device, and a Miller group the drain of a device whose gate is
     held at its level, so that the gate current carries the gate-drain coupling."""
-    lines = [corner_header(point, f"lcbso_4 capacitances at {point['process']} {point['temp']:g} C").rstrip()]
+    lines = [corner_header(point, f"Clock buffer capacitances at {point['process']} {point['temp']:g} C").rstrip()]
     probes = []
     for group in CAPACITANCES:
         kind, terminal, rail = group.split("_")
@@ -850,14 +852,14 @@ def optimise(search, models, fixed, widest, least):
                                 model.ratio(sized(x[:-1], keys, fixed, search), nmos, pmos) / least_ratio - 1})
     first = delays(np.array(start + [0.0]))
     x0 = np.array(start + [max(value for value, _ in first)])
-    print(f"sizing: lcbso_4 SLSQP over {len(keys)} sizes from a latest far-threshold time of {x0[-1] * 1000:.0f} ps", flush=True)
+    print(f"sizing: {search['cell']} SLSQP over {len(keys)} sizes from a latest far-threshold time of {x0[-1] * 1000:.0f} ps", flush=True)
     result = minimize(lambda x: x[-1], x0, jac=lambda x: np.eye(len(x))[-1], method="SLSQP",
                       bounds=bounds + [(0.0, span)], constraints=constraints, options={"maxiter": 60, "ftol": 1e-5})
-    print(f"sizing: lcbso_4 SLSQP {'converged' if result.success else 'stopped'} after {result.nit} iterations "
+    print(f"sizing: {search['cell']} SLSQP {'converged' if result.success else 'stopped'} after {result.nit} iterations "
           f"and {len(cache)} model batches, latest far-threshold time {result.x[-1] * 1000:.0f} ps "
           f"at {', '.join(search['objective']['points'])}", flush=True)
     if not result.success:
-        raise SizingError(f"SLSQP found no lcbso_4 sizing: {result.message}")
+        raise SizingError(f"SLSQP found no {search['cell']} sizing: {result.message}")
     return sized(result.x[:-1], keys, fixed, search)
 
 
@@ -903,14 +905,14 @@ def snap(continuous, search, models, circuit, rules, fixed):
     if np.isinf(worst).all():
         raise SizingError("no grid neighbour of the SLSQP sizing switches Y in the model")
     best = int(np.argmin(worst))
-    print(f"sizing: lcbso_4 snapped to the best of {len(holding)} grid neighbours that hold every constraint "
+    print(f"sizing: {search['cell']} snapped to the best of {len(holding)} grid neighbours that hold every constraint "
           f"({len(tried)} tried), latest far-threshold time {worst[best] * 1000:.0f} ps", flush=True)
     return {name: holding[best][name] for name in search["devices"]}
 
 
 # ngspice check
 
-def subcircuit(topology, devices, name="lcbso_4_sized"):
+def subcircuit(topology, devices, name):
     lines = [f".subckt {name} CLK Y VDDH VDDL VSS"]
     lines += [sizing.device_line(device, nets, model, devices[device]) for device, (model, nets) in topology.items()]
     return "\n".join(lines + [f".ends {name}"]) + "\n"
@@ -922,10 +924,11 @@ def transient_deck(topology, devices, point, search, circuit):
     edge, phase = search["clk_edge_ns"], search["transient"]["phase_ns"]
     rise_at, fall_at, end = phase, 2 * phase, 3 * phase
     rise_to, fall_to = search["objective"]["rise_to"], search["objective"]["fall_to"]
-    deck = corner_header(point, f"lcbso_4 transient at {point['process']} {point['temp']:g} C") + subcircuit(topology, devices)
+    sized = f"{search['cell']}_sized"
+    deck = corner_header(point, f"{search['cell']} transient at {point['process']} {point['temp']:g} C") + subcircuit(topology, devices, sized)
     deck += (".options method=gear reltol=1e-4\n"
              f"VC clk 0 pwl(0 0 {rise_at:g}n 0 {rise_at + edge:g}n {vddl:g} {fall_at:g}n {vddl:g} {fall_at + edge:g}n 0)\n"
-             f"X1 clk y vddh vddl 0 lcbso_4_sized\nCL y 0 {search['load_pf']:g}p\n.control\n"
+             f"X1 clk y vddh vddl 0 {sized}\nCL y 0 {search['load_pf']:g}p\n.control\n"
              f"tran {search['transient']['step_ps']:g}p {end:g}n\n"
              f"meas tran fall trig v(clk) val={vddl / 2:g} rise=1 targ v(y) val={vddh / 2:g} fall=1\n"
              f"meas tran rise trig v(clk) val={vddl / 2:g} fall=1 targ v(y) val={vddh / 2:g} rise=1\n"
@@ -1001,7 +1004,7 @@ def significant(value, digits=3):
 
 
 def text(search, result):
-    lines = [f"{CELL}:", "  devices:"]
+    lines = [f"{search['cell']}:", "  devices:"]
     for name, size in result["devices"].items():
         fingers = f", fingers: {size['fingers']}" if size["fingers"] > 1 else ""
         lines.append(f"    {name}: {{w: {size['w']:g}, l: {size['l']:g}{fingers}}}")
@@ -1049,23 +1052,31 @@ def gate_per_area(calibration, group):
 
 # Run
 
-def size(search_path, schematic, rules, folder, jobs):
-    """Size lcbso_4 and confirm it in ngspice; the lcbso_4 section of the sizing, as text."""
+def size(search_path, schematic, rules, folder, jobs, buffer=CELLS[0], calibrated=None):
+    """Size a clock buffer and confirm it in ngspice; its section of the sizing, as text.
+
+    calibrated holds the calibration of each point by name, shared between buffers: a point
+    calibrated for an earlier buffer at the same conditions and model grids is not run again."""
     began = time.monotonic()
-    search = load_search(search_path)
+    search = load_search(search_path, buffer)
     search["model"]["shortest"] = shortest(rules)
     topology = sizing.read_schematic(schematic)
     if set(topology) != set(search["devices"]):
-        raise SizingError(f"the lcbso_4 search sizes {sorted(search['devices'])} but the schematic holds {sorted(topology)}")
+        raise SizingError(f"the {buffer} search sizes {sorted(search['devices'])} but the schematic holds {sorted(topology)}")
     found = circuit(topology)
     widest = bands(found, rules)
     folder = Path(folder)
 
-    # Calibrate at every point
-    print(f"sizing: lcbso_4 calibration at {len(search['points'])} points on {jobs} jobs", flush=True)
+    # Calibrate every point that no earlier buffer calibrated in the same way
+    calibrated = {} if calibrated is None else calibrated
+    wanted = [name for name in search["points"] if name not in calibrated
+              or calibrated[name]["point"] != search["points"][name] or calibrated[name]["model"] != search["model"]]
+    print(f"sizing: {buffer} calibration at {len(wanted)} of {len(search['points'])} points on {jobs} jobs", flush=True)
     with ThreadPoolExecutor(jobs) as pool:
-        calibrations = dict(zip(search["points"], pool.map(
-            lambda name: calibrate(search["points"][name], search["model"], folder / "calibration" / name), search["points"])))
+        for name, calibration in zip(wanted, pool.map(
+                lambda name: calibrate(search["points"][name], search["model"], folder / "calibration" / name), wanted)):
+            calibrated[name] = {"point": search["points"][name], "model": search["model"], "calibration": calibration}
+    calibrations = {name: calibrated[name]["calibration"] for name in search["points"]}
     currents = {name: on_currents(calibration) for name, calibration in calibrations.items()}
     for name, values in currents.items():
         print(f"sizing:   {name}: " + ", ".join(f"{key} {significant(values[key][0]):g}" for key in CURRENTS) + " uA/um")
@@ -1073,7 +1084,7 @@ def size(search_path, schematic, rules, folder, jobs):
     # Set the drive, then search the other devices
     fixed, drive_figures = drive(search, found, calibrations[search["drive"]["corner"]], widest)
     for name, size_of in fixed.items():
-        print(f"sizing: lcbso_4 {name} = {size_of['w']:g}/{size_of['l']:g} um in {size_of['fingers']} fingers "
+        print(f"sizing: {buffer} {name} = {size_of['w']:g}/{size_of['l']:g} um in {size_of['fingers']} fingers "
               f"for {drive_figures[name]['wanted']:.0f} uA", flush=True)
     models = {name: Model(found, calibration, search) for name, calibration in calibrations.items()}
     continuous = optimise(search, models, fixed, widest, least_finger(rules))
@@ -1083,14 +1094,14 @@ def size(search_path, schematic, rules, folder, jobs):
     objective, agreement = search["objective"], search["agreement"]
     shown = list(dict.fromkeys([*objective["points"], *agreement["points"]]))
     checked = list(dict.fromkeys([*shown, *search["full_swing"]["points"], search["clk_capacitance"]["corner"]]))
-    print(f"sizing: lcbso_4 ngspice transients at {len(checked)} points on {jobs} jobs", flush=True)
+    print(f"sizing: {buffer} ngspice transients at {len(checked)} points on {jobs} jobs", flush=True)
     with ThreadPoolExecutor(jobs) as pool:
         measured = dict(zip(checked, pool.map(lambda name: transient(topology, devices, search["points"][name], search, found,
                                                                      folder / "transient" / name), checked)))
     faults = [fault for name in search["full_swing"]["points"]
               for fault in swing_faults(measured[name]["levels"], found, search["points"][name], search["full_swing"]["within"], name)]
     if faults:
-        raise SizingError(f"the sized lcbso_4 does not switch fully: {faults[0]}")
+        raise SizingError(f"the sized {buffer} does not switch fully: {faults[0]}")
 
     # Compare the model with ngspice
     modelled = {}
@@ -1115,7 +1126,7 @@ def size(search_path, schematic, rules, folder, jobs):
     for fault in agreement_faults({name: modelled[name]["far"] for name in objective["points"]},
                                   {name: measured[name]["far"] for name in objective["points"]},
                                   agreement["tolerance"], "far-threshold time"):
-        print(f"sizing: lcbso_4 note: {fault}", flush=True)
+        print(f"sizing: {buffer} note: {fault}", flush=True)
 
     capacitance_corner = search["clk_capacitance"]["corner"]
     result = {"devices": devices, "currents": currents, "drive": drive_figures,
@@ -1126,7 +1137,7 @@ def size(search_path, schematic, rules, folder, jobs):
               "ratios": {point: {f"{nmos}_{pmos}": models[point].ratio(devices, nmos, pmos) for nmos, pmos in search["cvsl"]["pairs"]}
                          for point in search["cold_points"]},
               "model": modelled, "ngspice": {name: measured[name] for name in shown}}
-    print(f"sizing: lcbso_4 CLK capacitance {result['clk_ff']['model']:.1f} fF in the model and {result['clk_ff']['ngspice']:.1f} fF "
+    print(f"sizing: {buffer} CLK capacitance {result['clk_ff']['model']:.1f} fF in the model and {result['clk_ff']['ngspice']:.1f} fF "
           f"in ngspice at {capacitance_corner}; sized in {time.monotonic() - began:.0f} s", flush=True)
     for name, size_of in devices.items():
         print(f"sizing:   {name} w = {size_of['w']:g} um, l = {size_of['l']:g} um, {size_of['fingers']} finger(s)")
