@@ -19,6 +19,7 @@ IDENTITY_BITS = 2
 BOUND = ROOT / "rules" / "d_bound.yaml"
 
 # Place of each row cell in the bank; tap and fill cells are placed by block/flow.tcl
+# A cell drawn before its Verilog model and Liberty exist is "later", and the netlist leaves it out
 ROLES = {
     "inv_1": "driver",
     "inv_4": "group",
@@ -27,6 +28,7 @@ ROLES = {
     "wplatch": "latch",
     "pglatch": "reference",
     "lcbso_4": "clock",
+    "lcbcvsl_4": "later",
     "tap": "placed",
     "fill_1": "placed",
     "fill_2": "placed",
@@ -126,6 +128,7 @@ def netlist(cells, width=WIDTH, cells_dir=ROOT / "cells", lef_dir=ROOT / "lef", 
     """Structural Verilog of the bank built from the listed row cells."""
     if width < 1:
         raise BankError(f"a bank of {width} bits has no data bit")
+    cells = [cell for cell in cells if ROLES.get(cell) != "later"]
     chosen = check(cells, cells_dir, lef_dir)
     driver, tie, latch, clock = chosen["driver"], chosen.get("tie"), chosen.get("latch"), chosen.get("clock")
     reference = chosen.get("reference")

@@ -70,7 +70,7 @@ def test_planted_faults(drawn, what, plant, says):
 
 def test_spacing_drawn_at_its_value(drawn, rules):
     # The spacing fault lowers Cnt.f, so the generator must draw exactly Cnt.f between a contact and its gate.
-    for name in ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "lcbso_4"):
+    for name in ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "lcbso_4", "lcbcvsl_4"):
         cell = drawn[name][0]
         active = cell.region("Activ")
         gates = cell.region("GatPoly") & active

@@ -11,7 +11,7 @@ from .. import rules as rule_table
 from . import fill, lef, template_check
 from .draw import LayoutError
 
-CELLS = ["inv_1", "inv_4", "buf_2", "tap", "tiehl", "wplatch", "pglatch", "lcbso_4", *fill.SITES]
+CELLS = ["inv_1", "inv_4", "buf_2", "tap", "tiehl", "wplatch", "pglatch", "lcbso_4", "lcbcvsl_4", *fill.SITES]
 
 
 def draw(rules, names):

@@ -23,6 +23,24 @@ def alternate(row, first_is_drain):
     return drains, sources
 
 
+def bus_via(cell, x, y):
+    """A Via1 onto a horizontal Metal2 bus, with the bus's wide enclosure along x."""
+    r = cell.r
+    size = r["V1.a"] / 2
+    cell.box("Via1", x - size, y - size, x + size, y + size)
+    cell.box("Metal1", x - size - r["V1.c"], y - size - r["V1.c1"], x + size + r["V1.c"], y + size + r["V1.c1"])
+    cell.box("Metal2", x - size - r["M2.c1"], y - size - r["M2.c"], x + size + r["M2.c1"], y + size + r["M2.c"])
+
+
+def pin_x(cell, low, high):
+    """The pin grid's x nearest the middle of low to high, refused if none lies inside."""
+    step = cell.t["pin_pitch_x"]
+    x = round(round((low + high) / 2 / step) * step, 6)
+    if not low - 1e-9 <= x <= high + 1e-9:
+        raise LayoutError(f"{cell.name}: no pin grid point lies between x = {low:g} and {high:g} um")
+    return x
+
+
 def draw(rules, sized=sizing.SIZING):
     r, t = rules.rules, rules.template
     devices = devices_of("lcbso_4", sized, DEVICES)
@@ -39,21 +57,6 @@ def draw(rules, sized=sizing.SIZING):
 
     def columns(start, count, step=pitch):
         return [round(start + n * step, 6) for n in range(count)]
-
-    def bus_via(x, y):
-        """A Via1 onto the horizontal Metal2 bus, with the bus's wide enclosure along x."""
-        size = r["V1.a"] / 2
-        cell.box("Via1", x - size, y - size, x + size, y + size)
-        cell.box("Metal1", x - size - r["V1.c"], y - size - r["V1.c1"], x + size + r["V1.c"], y + size + r["V1.c1"])
-        cell.box("Metal2", x - size - r["M2.c1"], y - size - r["M2.c"], x + size + r["M2.c1"], y + size + r["M2.c"])
-
-    def pin_x(low, high):
-        """The pin grid's x nearest the middle of low to high, refused if none lies inside."""
-        step = t["pin_pitch_x"]
-        x = round(round((low + high) / 2 / step) * step, 6)
-        if not low - 1e-9 <= x <= high + 1e-9:
-            raise LayoutError(f"lcbso_4: no pin grid point lies between x = {low:g} and {high:g} um")
-        return x
 
     # Find the CVSL PMOS pitches first, since they set how far apart MN3 and MN2 must stand
     mp3_pitch, mp2_pitch = cell.pitch(devices["MP3"]["l"]), cell.pitch(devices["MP2"]["l"])
@@ -136,13 +139,13 @@ def draw(rules, sized=sizing.SIZING):
     # Fill the Metal1 from the via to the contact as wide as the contact's, to leave no notch
     landing = half + r["M1.c1"]
     cell.box("Metal1", clkb_gate - landing, CLKB_BUS, clkb_gate + landing, lower_row)
-    bus_via(clkb_gate, CLKB_BUS)
+    bus_via(cell, clkb_gate, CLKB_BUS)
     for column in clkb_nmos:
         cell.strap(column, CLKB_BUS)
-        bus_via(column.x, CLKB_BUS)
+        bus_via(cell, column.x, CLKB_BUS)
     for column in clkb_pmos:
         cell.strap(column, CLKB_BUS)
-        bus_via(column.x, CLKB_BUS)
+        bus_via(cell, column.x, CLKB_BUS)
     bus_end = clkb_pmos[-1].x
     cell.box("Metal2", clkb_gate - r["V1.a"] / 2 - r["M2.c1"], CLKB_BUS - r["V1.a"] / 2 - r["M2.c"],
              bus_end + r["V1.a"] / 2 + r["M2.c1"], CLKB_BUS + r["V1.a"] / 2 + r["M2.c"])
@@ -152,7 +155,7 @@ def draw(rules, sized=sizing.SIZING):
     later = [column for column in mn4_sources if column.x > bus_end + BUS_TO_PIN]
     if len(later) < 2:
         raise LayoutError("lcbso_4: MN4 leaves no room for the CLK pin right of the CLKB bus")
-    clk_x = pin_x(later[0].x + clear, later[1].x - clear)
+    clk_x = pin_x(cell, later[0].x + clear, later[1].x - clear)
     cell.contact_on_poly(clk_x, lower_row)
     cell.pin("CLK", "INPUT", clk_x, lower_row)
 
@@ -162,13 +165,15 @@ def draw(rules, sized=sizing.SIZING):
     # Put Y on the gate row over MN4, beside MP4
     right = [column for column in y_nmos if column.x > mp4.columns[-1].x]
     low = right[0].x if right else y_nmos[-1].x
-    y_x = pin_x(low, y_nmos[-1].x)
+    y_x = pin_x(cell, low, y_nmos[-1].x)
     cell.pin("Y", "OUTPUT", y_x, t["gate_row_vddh"])
     return cell
 
 
 def well_ties(cell, rules, vddl_x, after, before):
-    """An N+ tie in each NWell band: VDDL's at vddl_x to the track, VDDH's between two PMOS strips to the rail."""
+    """An N+ tie in each NWell band: VDDL's at vddl_x to the track, VDDH's between two PMOS strips to the rail.
+
+    Gives the two ties' Activ boxes, VDDL's first."""
     r, t = rules.rules, rules.template
     side = r["Cnt.a"] + 2 * r["Cnt.c"]
 
@@ -177,18 +182,19 @@ def well_ties(cell, rules, vddl_x, after, before):
     high = t["vddl_pmos"][1] - r["Cnt.c"]
     cut = 2 * r["pSD.d1"]
     wide = max(side, snap_up(rules.areas["pSD.l"] / (high - low + cut)) - cut)
-    box = (vddl_x - wide / 2, low, vddl_x + wide / 2, high)
-    tap.well_tie(cell, box)
-    cell.contacts(box[0] + r["Cnt.c"], box[1] + r["Cnt.c"], box[2] - r["Cnt.c"], box[3] - r["Cnt.c"])
+    vddl_box = (vddl_x - wide / 2, low, vddl_x + wide / 2, high)
+    tap.well_tie(cell, vddl_box)
+    cell.contacts(vddl_box[0] + r["Cnt.c"], vddl_box[1] + r["Cnt.c"], vddl_box[2] - r["Cnt.c"], vddl_box[3] - r["Cnt.c"])
     cell.via1(vddl_x, sum(t["vddl_track"]) / 2)
 
     # Tie the VDDH well midway between MP2 and MP4, and strap it to the rail
     x = round((after + before) / 2, 6)
     top = t["height"] - t["rail_width"] / 2 - r["M1.b"] - r["M1.c1"] + r["Cnt.c"]
-    box = (x - side / 2, t["vddh_pmos"][0], x + side / 2, top)
-    tap.well_tie(cell, box)
-    _, _, _, contacts_top = cell.contacts(box[0] + r["Cnt.c"], box[1] + r["Cnt.c"], box[2] - r["Cnt.c"], box[3] - r["Cnt.c"])
+    vddh_box = (x - side / 2, t["vddh_pmos"][0], x + side / 2, top)
+    tap.well_tie(cell, vddh_box)
+    _, _, _, contacts_top = cell.contacts(vddh_box[0] + r["Cnt.c"], vddh_box[1] + r["Cnt.c"], vddh_box[2] - r["Cnt.c"], vddh_box[3] - r["Cnt.c"])
     cell.box("Metal1", x - r["Cnt.a"] / 2, contacts_top, x + r["Cnt.a"] / 2, t["height"])
+    return vddl_box, vddh_box
 
 
 def snap_up(microns):

@@ -1,0 +1,42 @@
+# lcbcvsl_4 layout tests
+
+import klayout.db as db
+import pytest
+
+from urlac.layout import lcbcvsl_4
+from urlac.layout.draw import LayoutError, nm
+
+
+def test_committed_sizing_draws(rules):
+    cell = lcbcvsl_4.draw(rules)
+    print(f"lcbcvsl_4 is {cell.sites} sites, {cell.width:g} um wide")
+    assert {pin.name for pin in cell.pins} == {"CLK", "Y", "VDDH", "VDDL", "VSS"}
+
+
+def test_both_wells_are_tied_inside(rules):
+    # N+ Activ outside pSD, one piece in each NWell band
+    cell = lcbcvsl_4.draw(rules)
+    ties = cell.region("Activ") - cell.region("pSD")
+    bands = {name: db.Region(db.Box(0, nm(cell.t[name][0]), nm(cell.width), nm(cell.t[name][1]))) for name in ("vddl_nwell", "vddh_nwell")}
+    for name, band in bands.items():
+        found = (ties & band & cell.region("NWell")).count()
+        print(f"{name}: {found} tie")
+        assert found == 1
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda devices: devices["MP3"].update(w=0.96, fingers=2), "MP3 is drawn as one finger"),
+    (lambda devices: devices["MN4"].update(w=1.6, fingers=1), "MN4 needs 2 fingers or more"),
+    (lambda devices: devices["MP4"].update(w=12.0, fingers=8), "MP4 reaches too near MP2"),
+    (lambda devices: devices["MP1"].update(w=10.2, fingers=17), "leave no room for the CLK pin"),
+    (lambda devices: devices["MP1"].update(l=0.42), "no pin grid point lies between"),
+    (lambda devices: devices.pop("MN4"), "the sizing has no MN4"),
+])
+def test_sizing_the_row_cannot_draw_is_refused(rules, resized, change, message):
+    with pytest.raises(LayoutError, match=message):
+        lcbcvsl_4.draw(rules, resized(lambda table: change(table["lcbcvsl_4"]["devices"])))
+
+
+def test_missing_sizing_is_refused(rules, tmp_path):
+    with pytest.raises(LayoutError, match="lcbcvsl_4"):
+        lcbcvsl_4.draw(rules, tmp_path / "absent.yaml")
