@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 STAMP := build/.installed
 BLOCK := build/block
 
-.PHONY: all cells views sizing extracted bound characterise lib block d-check test toggle toggle-kit toggle-picture drivers latches signoff check clean
+.PHONY: all cells views sizing extracted bound characterise lib block d-check compare test toggle toggle-kit toggle-picture drivers latches signoff check clean
 
 all: cells
 
@@ -34,7 +34,7 @@ sizing: $(STAMP)
 
 # Extract the characterised cells, for the characteriser and the benches that the tests run
 extracted: views
-	@start=$$(date +%s); signoff extract signoff/urlac.toml inv_1 inv_4 buf_2 tiehl wplatch pglatch lcbso_4 > build/extract.log 2>&1 || { tail -n 20 build/extract.log; exit 1; }; \
+	@start=$$(date +%s); signoff extract signoff/urlac.toml inv_1 inv_4 buf_2 tiehl wplatch pglatch lcbso_4 lcbcvsl_4 > build/extract.log 2>&1 || { tail -n 20 build/extract.log; exit 1; }; \
 	echo "stage extracted: $$(( $$(date +%s) - start )) s"
 
 # Find the D-pin bound of each driver again into build/rules, which signoff compares with rules/d_bound.yaml
@@ -73,6 +73,14 @@ block: views
 d-check: block
 	@start=$$(date +%s); $(PYTHON) block/d_check.py || exit $$?; \
 	echo "stage d-check: $$(( $$(date +%s) - start )) s"
+
+# Set lcbso_4, lcbcvsl_4 and the kit's sg13g2_LevelUp side by side at 50 fF and at the routed bank's largest
+# buffered clock load, and simulate each buffer entry a second way; both records go to build/benches/lcb_compare
+COMPARE = $(PYTHON) benches/lcb_compare.py --jobs $$(nproc) && $(PYTHON) benches/lcb_second.py --jobs $$(nproc)
+
+compare: d-check extracted
+	@start=$$(date +%s); $(COMPARE) || exit $$?; \
+	echo "stage compare: $$(( $$(date +%s) - start )) s"
 
 # Run the toggle bench on a latch at several corners side by side: $(call toggle_at,LATCH,CORNERS)
 toggle_at = mkdir -p build/toggle; status=0; pids=; \
@@ -120,6 +128,7 @@ signoff: block sizing bound characterise
 # signoff runs before the unit tests, because its toggle bench writes the records that they read
 check: block sizing bound characterise
 	@status=0; $(PYTHON) block/d_check.py || status=1; \
+	start=$$(date +%s); { $(COMPARE); } || status=1; echo "stage compare: $$(( $$(date +%s) - start )) s"; \
 	start=$$(date +%s); signoff run signoff/urlac.toml || status=$$?; \
 	echo "stage signoff: $$(( $$(date +%s) - start )) s (line 1500 s)"; \
 	$(MAKE) --no-print-directory test || status=1; \

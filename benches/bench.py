@@ -24,6 +24,7 @@ LIBERTY = ROOT / "lib"
 LIMITS = ROOT / "signoff" / "urlac.limits.toml"
 RUNS = ROOT / "build" / "benches"
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib"
+THIN_MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
 TYP, SLOW, FAST = "typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C", "fast_1p32V_3p60V_m40C"
 CORNERS = (TYP, SLOW, FAST)
 
@@ -101,12 +102,14 @@ def header(title, where, cells, folder=EXTRACTED):
     return preamble(title, where, (netlist(cell, folder) for cell in cells))
 
 
-def preamble(title, where, paths):
-    """Title, models, the given netlists, temperature, options and the two supplies."""
+def preamble(title, where, paths, thin=False):
+    """Title, models, the given netlists, temperature, options and the two supplies; thin adds the 1.2 V devices' models."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise BenchError("PDK_ROOT is not set, so the kit's models can't be found")
     lines = [title, f".lib {root}/{MODELS} mos_{where.process}"]
+    if thin:
+        lines.append(f".lib {root}/{THIN_MODELS} mos_{where.process}")
     lines += [f".include {path}" for path in paths]
     lines += [f".temp {where.temp:g}", f".option {OPTIONS}", f"VH vddh 0 {where.vddh:g}", f"VL vddl 0 {where.vddl:g}"]
     return lines

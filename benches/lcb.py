@@ -44,7 +44,7 @@ LIBERTY_BOUNDS = {"fanin_ff": 0.05, "delay_rise_ns": 0.10, "delay_fall_ns": 0.10
 NAMES = ("delay_fall_ns", "delay_rise_ns", "skew_ns", "fall_ns", "rise_ns", "fanin_ff", "cvsl_energy_fj", "crowbar_fc")
 
 
-def main_deck(cell, copy, where, load=LOAD, slew=SLEW):
+def main_deck(cell, copy, where, load=LOAD, slew=SLEW, thin=False):
     """CLK rises at START and falls PHASE later, with the PMOS of X and XB on their own 0 V source.
 
     Returns the deck, the probes, the probe of each node pulled up from VDDH, and the two phase windows.
@@ -55,7 +55,7 @@ def main_deck(cell, copy, where, load=LOAD, slew=SLEW):
     end = fall + PHASE
     nets = {"clk": "clk", "y": "y", "vddh": "vddh", "vddl": "vddl", "vss": "0", SENSED: SENSED}
     nodes = {node: "v(y)" if node == "y" else f"v(x1.{node})" for node in cell.pulled_up("vddh")}
-    lines = bench.preamble(f"{cell.name} LCB figures at {where.name}", where, [path])
+    lines = bench.preamble(f"{cell.name} LCB figures at {where.name}", where, [path], thin)
     lines += [f"VS vddh {SENSED} 0", f"VC clk 0 {bench.ramp([0, where.vddl, 0], [START, fall], slew)}",
               lcb_netlist.instance("X1", split, f"{cell.name}_split", nets), f"CL y 0 {load:g}p"]
     probes = sorted({"v(clk)", "v(y)", *nodes.values()}) + ["i(vh)", "i(vs)", "i(vc)"]
@@ -65,7 +65,7 @@ def main_deck(cell, copy, where, load=LOAD, slew=SLEW):
     return "\n".join(lines) + "\n", probes, nodes, windows
 
 
-def charge_deck(cell, folder, where, levels):
+def charge_deck(cell, folder, where, levels, thin=False):
     """One tied-off copy for each node pulled up from VDDH, each node ramped by its own ideal source."""
     end = START + NODE_SLEW * bench.RAMP + PHASE
     copies, body = [], []
@@ -76,7 +76,7 @@ def charge_deck(cell, folder, where, levels):
         nets = {"clk": f"clk{index}", "y": f"y{index}", "vddh": "vddh", "vddl": "vddl", "vss": "0", node: f"n{index}"}
         body += [f"* {node}", f"VN{index} n{index} 0 {bench.ramp([0, where.vddh], [START], NODE_SLEW)}",
                  f"VC{index} clk{index} 0 {levels[node]:g}", lcb_netlist.instance(f"X{index}", copy, name, nets)]
-    lines = bench.preamble(f"{cell.name} node charges at {where.name}", where, copies) + body
+    lines = bench.preamble(f"{cell.name} node charges at {where.name}", where, copies, thin) + body
     probes = [f"i(vn{index})" for index in range(len(levels))]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 2p {end:.6g}n 0 20p",
               "wrdata charges.txt " + " ".join(probes), ".endc", ".end"]
@@ -138,14 +138,21 @@ def fanin(rise, fall):
     return max(rise, fall)
 
 
-def measure(netlist, cell_name, where, folder, load=LOAD, slew=SLEW):
+def skew(rise, fall):
+    """How far apart the two edges' delays lie, whichever is the later."""
+    return abs(rise - fall)
+
+
+def measure(netlist, cell_name, where, folder, load=LOAD, slew=SLEW, inverting=True, thin=False):
     """(figures, main waves, node charges in C) of one cell at one corner.
 
-    The figures are taken with CLK a ramp of slew ns (20-80 %) and load pF on Y.
+    The figures are taken with CLK a ramp of slew ns (20-80 %) and load pF on Y. An inverting
+    cell's Y falls when CLK rises, and a cell that does not invert (inverting False) has Y rise
+    then; thin adds the models of the kit's 1.2 V devices.
 
-    delay_fall_ns   CLK rising through 50 % of VDDL to Y falling through 50 % of VDDH
-    delay_rise_ns   CLK falling through 50 % of VDDL to Y rising through 50 % of VDDH
-    skew_ns         delay_rise_ns less delay_fall_ns
+    delay_fall_ns   the CLK edge that makes Y fall, through 50 % of VDDL, to Y falling through 50 % of VDDH
+    delay_rise_ns   the CLK edge that makes Y rise, through 50 % of VDDL, to Y rising through 50 % of VDDH
+    skew_ns         how far delay_rise_ns and delay_fall_ns lie apart, whichever is the later
     fall_ns         Y's 20-80 % fall time
     rise_ns         Y's 20-80 % rise time
     fanin_ff        charge into CLK over one edge divided by VDDL, the larger of the two edges
@@ -164,20 +171,24 @@ def measure(netlist, cell_name, where, folder, load=LOAD, slew=SLEW):
     cell = lcb_netlist.read(netlist, cell_name)
 
     # Run the cycle; each run empties its own folder, so the netlist copies lie beside the runs
-    text, probes, nodes, windows = main_deck(cell, folder / "netlists" / "split.spice", where, load, slew)
+    text, probes, nodes, windows = main_deck(cell, folder / "netlists" / "split.spice", where, load, slew, thin)
     bench.simulate(text, folder / "main")
     waves = bench.waves(folder / "main" / "waves.txt", probes)
     time, clk, y = waves["time"], waves["v(clk)"], waves["v(y)"]
 
-    # Time both edges
+    # Time both edges; Y falls after CLK rises in an inverting cell, and after CLK falls otherwise
     falling = (START + PHASE) * 1e-9
     clk_rise = bench.crossing(time, clk, where.vddl / 2, True, START * 1e-9)
     clk_fall = bench.crossing(time, clk, where.vddl / 2, False, falling)
-    figures = {"delay_fall_ns": (bench.crossing(time, y, where.vddh / 2, False, START * 1e-9) - clk_rise) * 1e9,
-               "delay_rise_ns": (bench.crossing(time, y, where.vddh / 2, True, falling) - clk_fall) * 1e9}
-    figures["skew_ns"] = figures["delay_rise_ns"] - figures["delay_fall_ns"]
-    figures["fall_ns"] = bench.transition(time, y, where.vddh, False, START * 1e-9) * 1e9
-    figures["rise_ns"] = bench.transition(time, y, where.vddh, True, falling) * 1e9
+    if inverting:
+        y_falls, fall_start, y_rises, rise_start = START * 1e-9, clk_rise, falling, clk_fall
+    else:
+        y_falls, fall_start, y_rises, rise_start = falling, clk_fall, START * 1e-9, clk_rise
+    figures = {"delay_fall_ns": (bench.crossing(time, y, where.vddh / 2, False, y_falls) - fall_start) * 1e9,
+               "delay_rise_ns": (bench.crossing(time, y, where.vddh / 2, True, y_rises) - rise_start) * 1e9}
+    figures["skew_ns"] = skew(figures["delay_rise_ns"], figures["delay_fall_ns"])
+    figures["fall_ns"] = bench.transition(time, y, where.vddh, False, y_falls) * 1e9
+    figures["rise_ns"] = bench.transition(time, y, where.vddh, True, y_rises) * 1e9
 
     # Take CLK's charge on each edge; a source's current is positive into its plus node
     into_clk = -waves["i(vc)"]
@@ -194,7 +205,7 @@ def measure(netlist, cell_name, where, folder, load=LOAD, slew=SLEW):
     levels = phase_levels(waves, nodes, windows, where)
     if missing := [node for node in CVSL if node not in levels]:
         raise BenchError(f"{cell_name} has no node {missing[0]} pulled up from VDDH")
-    text, charge_probes, window = charge_deck(cell, folder / "netlists", where, levels)
+    text, charge_probes, window = charge_deck(cell, folder / "netlists", where, levels, thin)
     bench.simulate(text, folder / "nodes")
     found = bench.waves(folder / "nodes" / "charges.txt", charge_probes)
     charges = {node: settled_charge(found["time"], -found[probe], window, f"the charge of {node}")

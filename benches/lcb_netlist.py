@@ -81,8 +81,8 @@ def logical_lines(text):
     return [re.split(r"\s[$;]", line)[0].strip() for line in lines]
 
 
-def read(path, cell):
-    """The named subcircuit of a flat netlist; any line it can't place fails."""
+def read(path, cell, wanted=PORTS):
+    """The named subcircuit of a flat netlist, which must have the wanted ports; any line it can't place fails."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"the netlist {path} is missing; signoff extract writes build/extracted/{cell}.spice")
@@ -114,7 +114,7 @@ def read(path, cell):
     if not devices:
         raise BenchError(f"the subcircuit {cell} in {path} holds no devices")
     named = [port.lower() for port in ports]
-    if missing := [port for port in PORTS if port not in named]:
+    if missing := [port for port in wanted if port not in named]:
         raise BenchError(f"the subcircuit {cell} in {path} has no port {missing[0].upper()}")
     return Cell(cell, ports, tuple(devices), tuple(others))
 
@@ -148,6 +148,17 @@ def tied_off(cell, node):
         raise BenchError(f"no channel of {cell.name} touches {node}")
     ports = cell.ports if node.lower() in [port.lower() for port in cell.ports] else (*cell.ports, node)
     return replace(cell, devices=tuple(devices), ports=ports)
+
+
+def renamed(cell, nets):
+    """A copy with each net named in nets, by lower-case name, under its new name, ports included."""
+    def new(net):
+        return nets.get(net.lower(), net)
+    devices = tuple(replace(device, drain=new(device.drain), gate=new(device.gate), source=new(device.source), body=new(device.body))
+                    for device in cell.devices)
+    if cell.others:
+        raise BenchError(f"{cell.name} holds lines other than MOS devices, which can't be renamed: {cell.others[0]!r}")
+    return replace(cell, ports=tuple(new(port) for port in cell.ports), devices=devices)
 
 
 def instance(name, cell, subckt, nets):

@@ -250,6 +250,15 @@ HEADER = ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESI
 
 def read_spef(path):
     """{net: (capacitance in pF, wplatch D pins)} of every net of a SPEF file that has a wplatch D pin."""
+    found = {}
+    for net, (total, pins) in read_nets(path).items():
+        if count := sum(1 for cell, pin, _ in pins if (cell, pin) == (LATCH, D_PIN)):
+            found[net] = (total, count)
+    return found
+
+
+def read_nets(path):
+    """{net: (capacitance in pF, [(cell, pin, direction) of each instance pin])} of every net of a SPEF file."""
     if not Path(path).is_file():
         raise CheckError(f"there is no SPEF {path}")
     names, nets = {}, {}
@@ -300,7 +309,7 @@ def read_spef(path):
         elif keyword == "*D_NET" and section in ("header", "*NAME_MAP", "*PORTS", "*END"):
             if len(fields) != 3:
                 fail(number, "a *D_NET line needs a net and its total capacitance")
-            net = {"name": name(number, fields[1]), "total": value(number, fields[2]), "pins": 0}
+            net = {"name": name(number, fields[1]), "total": value(number, fields[2]), "pins": []}
             section = "*D_NET"
         elif keyword == "*CONN" and section == "*D_NET":
             section = "*CONN"
@@ -311,8 +320,7 @@ def read_spef(path):
             cell = fields[fields.index("*D") + 1] if "*D" in fields[:-1] else None
             if cell is None:
                 fail(number, f"{fields[1]} names no cell (*D)")
-            if (cell, pin) == (LATCH, D_PIN):
-                net["pins"] += 1
+            net["pins"].append((cell, pin, fields[2]))
         elif keyword == "*CAP" and section == "*CONN" or keyword == "*RES" and section in ("*CONN", "*CAP"):
             section = keyword
         elif section == "*CAP" and keyword.isdigit() and len(fields) in (3, 4):
@@ -324,10 +332,9 @@ def read_spef(path):
             node(number, fields[2])
             value(number, fields[3])
         elif keyword == "*END" and section in ("*CONN", "*CAP", "*RES"):
-            if net["pins"]:
-                if net["name"] in nets:
-                    fail(number, f"net {net['name']} is extracted twice")
-                nets[net["name"]] = (net["total"], net["pins"])
+            if net["name"] in nets:
+                fail(number, f"net {net['name']} is extracted twice")
+            nets[net["name"]] = (net["total"], net["pins"])
             section = "*END"
         else:
             fail(number, f"{line.strip()!r} is not understood here")

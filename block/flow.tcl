@@ -65,9 +65,12 @@ tapcell -tapcell_master $tap -endcap_master $tap -distance [expr {[dict get $tem
 
 source block/power.tcl
 
-# Place the pins, then the cells
+# Place the cells without the pins, the pins by them, then the cells again. Pins placed first
+# land anywhere on the edge and stretch the nets between a port's driver and its latch
+set density [expr {min(1.0, $utilisation / 100.0 + 0.1)}]
+global_placement -skip_io -density $density
 place_pins -hor_layers Metal3 -ver_layers Metal4
-global_placement -density [expr {min(1.0, $utilisation / 100.0 + 0.1)}]
+global_placement -density $density
 detailed_placement
 filler_placement $fillers
 check_placement

@@ -989,4 +989,103 @@ library (urlac_fast_1p32V_3p60V_m40C) {
       }
     }
   }
+
+  cell (lcbcvsl_4) {
+    area : 103.219;
+    cell_leakage_power : 7.03844;
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDL) {
+      voltage_name : VDDL;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    leakage_power () {
+      when : "!CLK";
+      value : 1.28089;
+    }
+    leakage_power () {
+      when : "CLK";
+      value : 12.796;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      max_transition : 2.5;
+      capacitance : 0.0387136;
+      rise_capacitance : 0.0387093;
+      fall_capacitance : 0.0387136;
+      fanout_load : 0;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!CLK";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_capacitance : 0.947717;
+      max_fanout : 8;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.223504, 0.245814, 0.303495, 0.466115, 1.02861", \
+            "0.27186, 0.294188, 0.351873, 0.514503, 1.07698", \
+            "0.393358, 0.415743, 0.473308, 0.63581, 1.19826", \
+            "0.608955, 0.632893, 0.690503, 0.852032, 1.41403", \
+            "0.951257, 0.978962, 1.03917, 1.19894, 1.75927");
+        }
+        rise_transition (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.0263055, 0.0474913, 0.122241, 0.347638, 1.14009", \
+            "0.0263268, 0.0474868, 0.12221, 0.347627, 1.14007", \
+            "0.0266533, 0.0477795, 0.122302, 0.347644, 1.13938", \
+            "0.0305276, 0.0516731, 0.123486, 0.347655, 1.14039", \
+            "0.0389134, 0.0613742, 0.128388, 0.348124, 1.13857");
+        }
+        cell_fall (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.400095, 0.439661, 0.524518, 0.70319, 1.24509", \
+            "0.445263, 0.484857, 0.56974, 0.748405, 1.29029", \
+            "0.538852, 0.578421, 0.663304, 0.841956, 1.38384", \
+            "0.702624, 0.742234, 0.827234, 1.00578, 1.54759", \
+            "1.02346, 1.06318, 1.14822, 1.32681, 1.86849");
+        }
+        fall_transition (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.0713526, 0.103504, 0.173258, 0.3502, 1.02134", \
+            "0.0713398, 0.10353, 0.173239, 0.350186, 1.02134", \
+            "0.0713718, 0.103509, 0.173256, 0.350112, 1.02123", \
+            "0.0715801, 0.103698, 0.173493, 0.350209, 1.02133", \
+            "0.0720002, 0.104202, 0.174083, 0.350685, 1.02096");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.597403, 0.580373, 0.56942, 0.56551, 0.5631", \
+            "0.595177, 0.578161, 0.56719, 0.56334, 0.561", \
+            "0.602732, 0.584917, 0.57243, 0.56763, 0.5661", \
+            "0.644048, 0.62086, 0.59951, 0.58648, 0.5803", \
+            "0.739386, 0.70656, 0.66929, 0.63954, 0.6155");
+        }
+        fall_power (energy_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.763112, 0.705325, 0.61592, 0.539193, 0.479715", \
+            "0.774279, 0.716506, 0.627125, 0.55043, 0.490927", \
+            "0.811082, 0.753304, 0.663873, 0.587043, 0.527529", \
+            "0.875681, 0.817804, 0.727933, 0.650315, 0.590011", \
+            "0.988857, 0.930702, 0.839933, 0.760761, 0.69927");
+        }
+      }
+    }
+  }
 }

@@ -989,4 +989,103 @@ library (urlac_slow_1p08V_3p00V_125C) {
       }
     }
   }
+
+  cell (lcbcvsl_4) {
+    area : 103.219;
+    cell_leakage_power : 575.115;
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDL) {
+      voltage_name : VDDL;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    leakage_power () {
+      when : "!CLK";
+      value : 308.545;
+    }
+    leakage_power () {
+      when : "CLK";
+      value : 841.686;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      max_transition : 2.5;
+      capacitance : 0.0341884;
+      rise_capacitance : 0.0341835;
+      fall_capacitance : 0.0341884;
+      fanout_load : 0;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!CLK";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_capacitance : 0.947717;
+      max_fanout : 8;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.699191, 0.768262, 0.921902, 1.29417, 2.56383", \
+            "0.747653, 0.816744, 0.970369, 1.34264, 2.61233", \
+            "0.875196, 0.944277, 1.09793, 1.47018, 2.73982", \
+            "1.18761, 1.25674, 1.41034, 1.78255, 3.05224", \
+            "1.8456, 1.91641, 2.0719, 2.443, 3.71177");
+        }
+        rise_transition (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.08855, 0.148879, 0.311703, 0.812913, 2.63591", \
+            "0.0885154, 0.148904, 0.311675, 0.812877, 2.63601", \
+            "0.0884699, 0.148878, 0.311661, 0.812861, 2.63593", \
+            "0.0884477, 0.148878, 0.311673, 0.812857, 2.63588", \
+            "0.0936498, 0.154641, 0.315709, 0.813031, 2.63617");
+        }
+        cell_fall (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.95246, 1.03839, 1.21845, 1.57774, 2.58906", \
+            "1.00647, 1.09227, 1.27235, 1.63171, 2.64304", \
+            "1.15121, 1.23704, 1.41712, 1.77654, 2.7879", \
+            "1.51056, 1.59645, 1.7766, 2.136, 3.14737", \
+            "2.3231, 2.40902, 2.58914, 2.94849, 3.95977");
+        }
+        fall_transition (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.142944, 0.210431, 0.355858, 0.701814, 1.94757", \
+            "0.14276, 0.21063, 0.355902, 0.70213, 1.94808", \
+            "0.142839, 0.210574, 0.355843, 0.70204, 1.94781", \
+            "0.142914, 0.210527, 0.355734, 0.7021, 1.94731", \
+            "0.142956, 0.210445, 0.355918, 0.702068, 1.94787");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.468022, 0.448582, 0.43141, 0.42209, 0.41773", \
+            "0.466474, 0.447062, 0.42994, 0.42068, 0.4163", \
+            "0.464928, 0.445534, 0.42848, 0.4193, 0.41486", \
+            "0.464213, 0.444844, 0.42773, 0.4185, 0.4139", \
+            "0.484294, 0.463203, 0.44242, 0.42956, 0.42264");
+        }
+        fall_power (energy_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.456042, 0.42396, 0.378518, 0.34271, 0.316406", \
+            "0.45525, 0.423171, 0.377729, 0.341939, 0.315641", \
+            "0.458736, 0.426668, 0.381254, 0.345495, 0.319225", \
+            "0.479301, 0.447249, 0.40187, 0.366148, 0.339907", \
+            "0.526659, 0.494588, 0.449096, 0.413177, 0.38688");
+        }
+      }
+    }
+  }
 }

@@ -989,4 +989,103 @@ library (urlac_typ_1p20V_3p30V_25C) {
       }
     }
   }
+
+  cell (lcbcvsl_4) {
+    area : 103.219;
+    cell_leakage_power : 6.43637;
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDL) {
+      voltage_name : VDDL;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    leakage_power () {
+      when : "!CLK";
+      value : 4.43076;
+    }
+    leakage_power () {
+      when : "CLK";
+      value : 8.44199;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+      max_transition : 2.5;
+      capacitance : 0.0360083;
+      rise_capacitance : 0.0360051;
+      fall_capacitance : 0.0360083;
+      fanout_load : 0;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!CLK";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_capacitance : 0.947717;
+      max_fanout : 8;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.385132, 0.422182, 0.509812, 0.746404, 1.56139", \
+            "0.434694, 0.471795, 0.559421, 0.796023, 1.61097", \
+            "0.565609, 0.602673, 0.690331, 0.926948, 1.74185", \
+            "0.864109, 0.901609, 0.9892, 1.2254, 2.04019", \
+            "1.40485, 1.44524, 1.53517, 1.76973, 2.58338");
+        }
+        rise_transition (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.0447954, 0.0786279, 0.184314, 0.512037, 1.67202", \
+            "0.044879, 0.0786291, 0.184267, 0.512036, 1.67201", \
+            "0.0448906, 0.0786629, 0.184317, 0.512026, 1.67163", \
+            "0.0463805, 0.0800515, 0.18481, 0.512078, 1.67237", \
+            "0.0533898, 0.0882945, 0.189271, 0.512215, 1.67182");
+        }
+        cell_fall (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.56986, 0.625131, 0.742592, 0.983403, 1.68493", \
+            "0.622037, 0.67732, 0.794867, 1.03561, 1.73712", \
+            "0.755657, 0.810966, 0.928535, 1.16932, 1.87084", \
+            "1.03001, 1.08538, 1.20296, 1.44364, 2.14511", \
+            "1.61485, 1.67029, 1.788, 2.02873, 2.73021");
+        }
+        fall_transition (delay_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.0947273, 0.138597, 0.233819, 0.467647, 1.33115", \
+            "0.0946899, 0.138621, 0.233694, 0.467513, 1.33115", \
+            "0.0946836, 0.138624, 0.233701, 0.467535, 1.33115", \
+            "0.0947856, 0.138603, 0.233693, 0.467668, 1.33117", \
+            "0.0951337, 0.13912, 0.234193, 0.467569, 1.33105");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.523691, 0.506426, 0.49347, 0.48784, 0.4844", \
+            "0.521824, 0.504549, 0.49165, 0.48604, 0.4826", \
+            "0.520185, 0.502941, 0.49003, 0.48444, 0.481", \
+            "0.534587, 0.516125, 0.50074, 0.49312, 0.4887", \
+            "0.578826, 0.555385, 0.53139, 0.51557, 0.5065");
+        }
+        fall_power (energy_5x5) {
+          index_2 ("0.008, 0.03, 0.1, 0.3, 1.0");
+          values ("0.578408, 0.535469, 0.472966, 0.422819, 0.385449", \
+            "0.580059, 0.537112, 0.474621, 0.424519, 0.387135", \
+            "0.597413, 0.554502, 0.492046, 0.441946, 0.404567", \
+            "0.637682, 0.594757, 0.532217, 0.481912, 0.444427", \
+            "0.714251, 0.671164, 0.607962, 0.556812, 0.518794");
+        }
+      }
+    }
+  }
 }

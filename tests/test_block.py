@@ -6,7 +6,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from block import bank, stream
@@ -94,7 +93,7 @@ def test_width_below_one_fails(tmp_path, width, fails):
 
 def test_bank_latches_each_inverted_bit_and_holds_its_identity(tmp_path):
     binary = tmp_path / "bank_tb"
-    models = ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "pglatch", "lcbso_4")
+    models = ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "pglatch", "lcbso_4", "lcbcvsl_4")
     sources = [CASES / "bank_tb.v", ROOT / "block" / "bank.v", *(ROOT / "cells" / f"{cell}.v" for cell in models)]
     subprocess.run(["iverilog", "-o", str(binary), *map(str, sources)], check=True)
     output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
@@ -128,7 +127,7 @@ def test_mode_group_hangs_on_one_inv_4_and_every_output_is_buffered():
 
     # Trace every output bit back through its buf_2 to a latch's Q
     bits = [f"q[{bit}]" for bit in range(bank.WIDTH)] + [f"mode_q[{bit}]" for bit in range(bank.GROUP)]
-    references = [f"pg_q[{bit}]" for bit in range(bank.REFERENCE_WIDTH)]
+    references = [f"pg_q[{bit}]" for bit in range(bank.REFERENCE_WIDTH)] + [f"cv_q[{bit}]" for bit in range(bank.CONVERTED_WIDTH)]
     for bit in bits + references:
         cell, ports = outputs[bit]
         latch = "pglatch" if bit in references else "wplatch"
@@ -140,12 +139,32 @@ def test_mode_group_hangs_on_one_inv_4_and_every_output_is_buffered():
 def test_reference_latches_hang_on_their_own_clock_and_one_inv_1_each():
     found = instances(bank.netlist(build.CELLS))
     outputs = {net: cell for cell, _, ports in found for pin, net in ports.items() if pin in ("Y", "Q")}
-    references = [ports for cell, _, ports in found if cell == "pglatch"]
-    print(f"{len(references)} pglatch on {sorted({ports['CLK'] for ports in references})}")
+    references = [ports for cell, _, ports in found if cell == "pglatch" and ports["CLK"] == "clk_pg"]
+    print(f"{len(references)} pglatch on clk_pg")
     assert len(references) == bank.REFERENCE_WIDTH
-    assert all(ports["CLK"] == "clk_pg" and outputs[ports["D"]] == "inv_1" for ports in references)
+    assert all(outputs[ports["D"]] == "inv_1" for ports in references)
     assert len({ports["D"] for ports in references}) == bank.REFERENCE_WIDTH
     assert not [ports for cell, _, ports in found if cell == "wplatch" and ports["CLK"] == "clk_pg"]
+
+
+def test_converted_latches_hang_on_lcbcvsl_4_from_clk():
+    found = instances(bank.netlist(build.CELLS))
+    outputs = {net: cell for cell, _, ports in found for pin, net in ports.items() if pin in ("Y", "Q")}
+    converters = [ports for cell, _, ports in found if cell == "lcbcvsl_4"]
+    assert converters == [{"CLK": "clk", "Y": "clk_cv"}]
+    converted = [ports for cell, _, ports in found if ports.get("CLK") == "clk_cv"]
+    cells = {cell for cell, _, ports in found if ports.get("CLK") == "clk_cv"}
+    print(f"{len(converted)} {', '.join(sorted(cells))} on clk_cv")
+    assert cells == {"pglatch"} and len(converted) == bank.CONVERTED_WIDTH
+    assert all(outputs[ports["D"]] == "inv_1" for ports in converted)
+    assert len({ports["D"] for ports in converted}) == bank.CONVERTED_WIDTH
+
+
+def test_converter_without_the_reference_latch_fails(tmp_path, capsys):
+    cells = [cell for cell in build.CELLS if cell != "pglatch"]
+    status, out = generate(tmp_path, "--cells", *cells)
+    assert status == 1 and not out.exists()
+    assert "lcbcvsl_4 clocks latches on a VDDH-swing clock, so the bank needs a reference latch cell" in capsys.readouterr().err
 
 
 def test_planted_records_sit_at_and_below_the_group():
@@ -193,7 +212,7 @@ def test_list_without_inv_4_and_buf_2_builds_the_plain_bank(tmp_path):
     status, out = generate(tmp_path, "--cells", *cells, "--bound", str(tmp_path / "none.yaml"))
     assert status == 0
     text = out.read_text()
-    assert "module bank (clk, d, q, id, clk_h, clk_pg, pg_d, pg_q);" in text
+    assert "module bank (clk, d, q, id, clk_h, clk_pg, pg_d, pg_q, cv_d, cv_q);" in text
     assert "mode" not in text and "buf_2" not in text
     assert "  wplatch latch_0 (.D(written[0]), .CLK(clk), .Q(q[0]));" in text
     assert "  pglatch pg_latch_0 (.D(pg_written[0]), .CLK(clk_pg), .Q(pg_q[0]));" in text

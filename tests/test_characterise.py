@@ -40,8 +40,7 @@ def planned_with(tmp_path, changes):
 INSIDE = [("dffwp: {arcs: 1, still: 4,", "dffwp: {arcs: 1, still: 5,")]
 
 # Eighteen more: two more drivers in the bound's search and four fewer input tables
-PAST = [("lcbcvsl_4: {arcs: 1, still: 0, pairs: 0, drivers: 1}", "lcbcvsl_4: {arcs: 1, still: 0, pairs: 0, drivers: 3}"),
-        ("dffwp: {arcs: 1, still: 4,", "dffwp: {arcs: 1, still: 0,")]
+PAST = [("dffwp: {arcs: 1, still: 4, pairs: 4, drivers: 0}", "dffwp: {arcs: 1, still: 0, pairs: 4, drivers: 2}")]
 
 
 def test_grids_just_inside_the_bound_pass(tmp_path):
@@ -61,7 +60,7 @@ def test_grids_just_past_the_bound_fail(tmp_path):
 
 def test_the_plan_counts_each_cell_not_drawn_yet():
     per_pair = decks.pair_plan(GRIDS["search"])
-    each = {"lcbcvsl_4": 25, "dffwp": 25 + 4 * 5 + 4 * per_pair}
+    each = {"dffwp": 25 + 4 * 5 + 4 * per_pair}
     assert decks.estimate(GRIDS) == 3 * sum(each.values())
 
 
@@ -106,15 +105,15 @@ def broken(tmp_path, old, new):
     ("  resolution: 0.025", "  resolution: 0", "search.resolution is 0"),
     ("reach: {setup: [-2.0, 8.0],", "reach: {setup: [-0.4, 8.0],", "search.reach.setup must be [low, high] around"),
     ("reach: {setup: [-2.0, 8.0], hold: [-6.0, 3.0], ", "reach: {setup: [-2.0, 8.0], ", "search.reach.hold must be"),
-    ("  lcbcvsl_4: {arcs: 1,", "  inv_1: {arcs: 1,", "planned.inv_1 is a characterised cell"),
-    ("  lcbcvsl_4: {arcs: 1,", "  pglatch: {arcs: 1,", "planned.pglatch is a characterised cell"),
+    ("  dffwp: {arcs: 1,", "  inv_1: {arcs: 1,", "planned.inv_1 is a characterised cell"),
+    ("  dffwp: {arcs: 1,", "  lcbcvsl_4: {arcs: 1,", "planned.lcbcvsl_4 is a characterised cell"),
     ("dffwp: {arcs: 1, still: 4,", "dffwp: {arcs: 1, still: four,", "planned.dffwp.still is 'four'"),
     ("dffwp: {arcs: 1, still: 4, pairs: 4, drivers: 0}", "dffwp: {arcs: 1, still: 4, pairs: 4}", "planned.dffwp must give"),
     ("hold: [-1.0, 2.0]", "hold: [2.0, -1.0]", "search.first.hold must be"),
     ("  tiehl: {}\n", "", "cells in the grids lacks tiehl"),
     ("  corner: slow_1p08V_3p00V_125C\n  pulse", "  corner: nokit_slow\n  pulse", "d_bound.corner is 'nokit_slow'"),
-    ("drivers: [inv_1, inv_4, buf_2, lcbso_4]", "drivers: [inv_1, wplatch]", "d_bound.drivers must list drivers"),
-    ("drivers: [inv_1, inv_4, buf_2, lcbso_4]", "drivers: [inv_1, inv_1]", "d_bound.drivers must list drivers"),
+    ("drivers: [inv_1, inv_4, buf_2, lcbso_4, lcbcvsl_4]", "drivers: [inv_1, wplatch]", "d_bound.drivers must list drivers"),
+    ("drivers: [inv_1, inv_4, buf_2, lcbso_4, lcbcvsl_4]", "drivers: [inv_1, inv_1]", "d_bound.drivers must list drivers"),
     ("  most: 8", "  most: 0", "d_bound.most is 0"),
     ("  wire: 0.005", "  wire: -0.005", "d_bound.wire is -0.005"),
     ("  pulse: 5.0", "", "d_bound.pulse is None"),
@@ -276,7 +275,7 @@ def test_liberty_is_written_for_every_corner(tmp_path):
     library = read(written[0])
     maps = {entry[0]: float(entry[1]) for entry in library.attributes["voltage_map"]}
     assert maps == {"VDDH": 3.3, "VDDL": 1.2, "VSS": 0.0}
-    for cell in ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "pglatch", "lcbso_4"):
+    for cell in ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "pglatch", "lcbso_4", "lcbcvsl_4"):
         group = library.one("cell", cell)
         assert {pin.names[0] for pin in group.all("pg_pin")} == {"VDDH", "VDDL", "VSS"}
         for pin in group.all("pin"):
@@ -288,16 +287,16 @@ def test_liberty_is_written_for_every_corner(tmp_path):
         assert kinds == {"setup_falling", "hold_falling"}
         assert latch.one("pin", "CLK").attributes["clock"] == "true"
     assert "default_fanout_load" not in library.attributes
-    cells = ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "pglatch", "lcbso_4")
+    cells = ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "pglatch", "lcbso_4", "lcbcvsl_4")
     loads = {(cell, pin.names[0]): pin.attributes["fanout_load"] for cell in cells
              for pin in library.one("cell", cell).all("pin") if pin.attributes["direction"] == "input"}
     assert loads == {("inv_1", "A"): "0", ("inv_4", "A"): "0", ("buf_2", "A"): "0", ("wplatch", "D"): "1", ("wplatch", "CLK"): "0",
-                     ("pglatch", "D"): "0", ("pglatch", "CLK"): "0", ("lcbso_4", "CLK"): "0"}
+                     ("pglatch", "D"): "0", ("pglatch", "CLK"): "0", ("lcbso_4", "CLK"): "0", ("lcbcvsl_4", "CLK"): "0"}
     fanouts = {(cell, pin.names[0]): pin.attributes.get("max_fanout") for cell in cells
                for pin in library.one("cell", cell).all("pin") if pin.attributes["direction"] == "output"}
     assert fanouts == {("inv_1", "Y"): str(BOUNDS["inv_1"]), ("inv_4", "Y"): str(BOUNDS["inv_4"]), ("buf_2", "Y"): str(BOUNDS["buf_2"]),
                        ("tiehl", "HI"): "0", ("tiehl", "LO"): "0", ("wplatch", "Q"): "0", ("pglatch", "Q"): "0",
-                       ("lcbso_4", "Y"): str(BOUNDS["lcbso_4"])}
+                       ("lcbso_4", "Y"): str(BOUNDS["lcbso_4"]), ("lcbcvsl_4", "Y"): str(BOUNDS["lcbcvsl_4"])}
     for cell, function, sense in (("inv_4", "!A", "negative_unate"), ("buf_2", "A", "positive_unate")):
         output = library.one("cell", cell).one("pin", "Y")
         assert output.attributes["function"] == function
@@ -307,9 +306,10 @@ def test_liberty_is_written_for_every_corner(tmp_path):
         setup = next(timing for timing in library.one("cell", cell).one("pin", "D").all("timing")
                      if timing.attributes["timing_type"] == "setup_falling")
         assert setup.one("rise_constraint").attributes.get("index_2") == index, cell
-    buffer = library.one("cell", "lcbso_4")
-    assert buffer.one("pin", "Y").attributes["function"] == "!CLK"
-    assert buffer.one("pin", "Y").one("timing").attributes["timing_sense"] == "negative_unate"
+    for cell in ("lcbso_4", "lcbcvsl_4"):
+        buffer = library.one("cell", cell)
+        assert buffer.one("pin", "Y").attributes["function"] == "!CLK"
+        assert buffer.one("pin", "Y").one("timing").attributes["timing_sense"] == "negative_unate"
 
 
 def test_a_missing_corner_fails(tmp_path):

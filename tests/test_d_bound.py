@@ -159,7 +159,9 @@ def test_the_record_holds_the_bound_at_its_point():
 
 
 def test_the_planned_search_counts_the_planned_drivers_too():
-    drivers = len(GRIDS["d_bound"]["drivers"]) + 1
+    # dffwp, the one cell still planned, drives no D pin
+    drivers = len(GRIDS["d_bound"]["drivers"]) + GRIDS["planned"]["dffwp"]["drivers"]
+    assert drivers == 5
     assert bound.planned(GRIDS) == drivers * 3 * (bound.count_steps(8) + bound.bisections(GRIDS["d_bound"]))
 
 

@@ -20,32 +20,38 @@ NETLIST = Path(os.environ.get("LCB_NETLIST", ROOT / "build" / "extracted" / "lcb
 VDDL = lcb_complement.POINT.vddl
 
 
-def netlist():
-    assert NETLIST.is_file(), (f"{NETLIST} is missing; signoff extract signoff/urlac.toml lcbso_4 writes it, "
-                               "or set LCB_NETLIST=cells/lcbso_4.spice to test the schematic")
-    return NETLIST
+CELLS = ("lcbso_4", "lcbcvsl_4")
 
 
-def bench(tmp_path, path):
-    return lcb_complement.main(["--netlist", str(path), "--runs", str(tmp_path / "runs")])
+def netlist(cell="lcbso_4"):
+    path = NETLIST if cell == "lcbso_4" else ROOT / "build" / "extracted" / f"{cell}.spice"
+    assert path.is_file(), (f"{path} is missing; signoff extract signoff/urlac.toml {cell} writes it, "
+                            "or set LCB_NETLIST=cells/lcbso_4.spice to test lcbso_4's schematic")
+    return path
+
+
+def bench(tmp_path, path, cell="lcbso_4"):
+    return lcb_complement.main(["--netlist", str(path), "--cell", cell, "--runs", str(tmp_path / "runs")])
 
 
 # The cell, and a copy with the VDDL PMOS in the VDDH well of the design review's failing case
 
-def test_complement_swings_in_every_phase(tmp_path, capsys):
-    status = bench(tmp_path, netlist())
+@pytest.mark.parametrize("cell", CELLS)
+def test_complement_swings_in_every_phase(tmp_path, capsys, cell):
+    status = bench(tmp_path, netlist(cell), cell)
     out = capsys.readouterr().out
     print(out)
     assert status == 0 and "complement: PASS" in out
     assert out.count("of VDDL") == 2 * lcb_complement.CYCLES
 
 
-def test_planted_vddl_pmos_in_the_vddh_well_fails(tmp_path, capsys):
-    cell = lcb_netlist.read(netlist(), "lcbso_4")
+@pytest.mark.parametrize("name", CELLS)
+def test_planted_vddl_pmos_in_the_vddh_well_fails(tmp_path, capsys, name):
+    cell = lcb_netlist.read(netlist(name), name)
     moved = [device for device in cell.devices if device.pmos and device.touches("vddl")]
     assert moved and all(device.body.lower() == "vddl" for device in moved), "expected MP1 with its body on VDDL"
     planted = replace(cell, devices=tuple(replace(device, body="VDDH") if device in moved else device for device in cell.devices))
-    status = bench(tmp_path, planted.write(tmp_path / "lcbso_4_planted.spice"))
+    status = bench(tmp_path, planted.write(tmp_path / f"{name}_planted.spice"), name)
     out = capsys.readouterr().out
     print(out)
     assert status == 1 and "complement: FAIL" in out

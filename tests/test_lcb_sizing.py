@@ -1,4 +1,4 @@
-# lcbso_4 sizing tests
+# Clock buffer sizing tests
 
 import copy
 import shutil
@@ -16,6 +16,8 @@ CASES = Path(__file__).parent / "cases" / "sizing" / "lcbso_4"
 SEARCH = yaml.safe_load(sizing.SEARCH.read_text())
 TOPOLOGY = sizing.read_schematic(ROOT / "cells" / "lcbso_4.spice")
 CIRCUIT = lcb_sizing.circuit(TOPOLOGY)
+CVSL_CIRCUIT = lcb_sizing.circuit(sizing.read_schematic(ROOT / "cells" / "lcbcvsl_4.spice"))
+CIRCUITS = {"lcbso_4": CIRCUIT, "lcbcvsl_4": CVSL_CIRCUIT}
 
 
 def write(tmp_path, search):
@@ -38,6 +40,32 @@ def test_committed_search_loads():
     assert search["points"]["slow_1p08V_3p00V_125C"] == {"process": "ss", "temp": 125.0, "vddh": 3.0, "vddl": 1.08}
     assert search["objective"] == {"points": ["slow_1p08V_3p00V_125C", "ss_m40C"], "rise_to": 0.8, "fall_to": 0.2}
     assert search["clk_capacitance"] == {"corner": "typ_1p20V_3p30V_25C", "most_ff": 110.0}
+
+
+def test_both_buffers_share_the_objective_points_load_and_clk_limit():
+    # The two buffers differ only in their circuit and in their search bounds
+    split, conventional = lcb_sizing.load_search(), lcb_sizing.load_search(buffer="lcbcvsl_4")
+    for key in ("load_pf", "clk_edge_ns", "points", "cold_points", "objective", "drive", "clk_capacitance", "cvsl", "agreement",
+                "full_swing", "model", "transient"):
+        assert split[key] == conventional[key], key
+    assert (split["cell"], conventional["cell"]) == ("lcbso_4", "lcbcvsl_4")
+
+
+def test_an_unknown_buffer_is_refused():
+    with pytest.raises(SizingError, match="nokit_4 is none of the clock buffers lcbso_4, lcbcvsl_4"):
+        lcb_sizing.load_search(buffer="nokit_4")
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda s: s.pop("lcbcvsl_4"), "lcbcvsl_4 is missing"),
+    (lambda s: s["lcbcvsl_4"]["devices"]["MN4"].update(w=3.2, most_fingers=2), "lcbcvsl_4.devices.MN4 is set by the drive"),
+])
+def test_conventional_search_refusals(tmp_path, change, says):
+    search = copy.deepcopy(SEARCH)
+    change(search)
+    with pytest.raises(SizingError) as caught:
+        lcb_sizing.load_search(write(tmp_path, search), "lcbcvsl_4")
+    assert says in str(caught.value), caught.value
 
 
 @pytest.mark.parametrize("change, says", [
@@ -115,9 +143,23 @@ def test_pmos_in_the_wrong_well_is_refused():
         lcb_sizing.circuit(topology)
 
 
-def test_committed_sizing_matches_the_schematic():
-    committed = sizing.devices(sizing.SIZING, "lcbso_4")
-    drawn = lcb_sizing.sizes_of(ROOT / "cells" / "lcbso_4.spice")
+def test_conventional_nodes_and_groups():
+    # The output inverter hangs on XB, so both its devices see VDDH on their gates
+    assert CVSL_CIRCUIT["nodes"] == ["CLKB", "X", "XB", "Y"]
+    groups = {name: device["current"] for name, device in CVSL_CIRCUIT["devices"].items()}
+    assert groups == {"MN1": "nmos_vddl", "MP1": "pmos_vddl", "MN2": "nmos_vddl", "MN3": "nmos_vddl",
+                      "MP2": "pmos_vddh", "MP3": "pmos_vddh", "MN4": "nmos_vddh", "MP4": "pmos_vddh"}
+
+
+def test_the_conventional_cell_inverts_as_lcbso_4_does():
+    for clock in (0, 1):
+        assert lcb_sizing.logic(CVSL_CIRCUIT, clock) == lcb_sizing.logic(CIRCUIT, clock)
+
+
+@pytest.mark.parametrize("cell", lcb_sizing.CELLS)
+def test_committed_sizing_matches_the_schematic(cell):
+    committed = sizing.devices(sizing.SIZING, cell)
+    drawn = lcb_sizing.sizes_of(ROOT / "cells" / f"{cell}.spice")
     assert set(drawn) == set(committed)
     for name, size in drawn.items():
         assert size["w"] == pytest.approx(committed[name]["w"]), name
@@ -125,9 +167,28 @@ def test_committed_sizing_matches_the_schematic():
         assert size["fingers"] == committed[name]["fingers"], name
 
 
-def test_committed_sizing_holds_the_row_limits(rules):
-    search = lcb_sizing.load_search()
-    assert lcb_sizing.limit_faults(sizing.devices(sizing.SIZING, "lcbso_4"), search, CIRCUIT, rules) == []
+@pytest.mark.parametrize("cell", lcb_sizing.CELLS)
+def test_committed_sizing_holds_the_row_limits(rules, cell):
+    search = lcb_sizing.load_search(buffer=cell)
+    assert lcb_sizing.limit_faults(sizing.devices(sizing.SIZING, cell), search, CIRCUITS[cell], rules) == []
+
+
+@pytest.mark.parametrize("cell", lcb_sizing.CELLS)
+def test_committed_model_and_ngspice_agree(cell):
+    # The sizing refuses a run past the tolerance, and the committed record holds what it accepted
+    committed = yaml.safe_load(sizing.SIZING.read_text())[cell]
+    search = lcb_sizing.load_search(buffer=cell)
+    for point in search["agreement"]["points"]:
+        ratios = committed["delay_ps"][point]["ratio"]
+        print(f"{cell} at {point}: model over ngspice {ratios}")
+        assert all(abs(ratio - 1) <= search["agreement"]["tolerance"] for ratio in ratios)
+
+
+def test_conventional_drive_holds_four_times_inv_1_at_vddh():
+    committed = yaml.safe_load(sizing.SIZING.read_text())["lcbcvsl_4"]["drive_ua"]
+    split = yaml.safe_load(sizing.SIZING.read_text())["lcbso_4"]["drive_ua"]
+    assert committed["MP4"] == split["MP4"]
+    assert committed["MN4"]["wanted"] == split["MN4"]["wanted"] and committed["MN4"]["carried"] >= committed["MN4"]["wanted"]
 
 
 def test_sizing_of_another_cell_is_read_with_its_name(tmp_path):
@@ -311,6 +372,33 @@ def test_garbled_and_missing_charges(tmp_path):
         lcb_sizing.read_charges(tmp_path / "charge.txt", 8)
 
 
+# Calibration shared between the buffers
+
+def test_a_second_buffer_takes_the_first_buffers_calibration(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(lcb_sizing, "calibrate", lambda point, model, folder: runs.append(Path(folder).name) or {"at": Path(folder).name})
+    shared = {}
+    first = lcb_sizing.calibrate_points(lcb_sizing.load_search(), tmp_path, 1, shared)
+    second = lcb_sizing.calibrate_points(lcb_sizing.load_search(buffer="lcbcvsl_4"), tmp_path, 1, shared)
+    assert runs == list(first) and second == first
+
+
+EVERY_POINT = ["typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C", "fast_1p32V_3p60V_m40C", "sf_m40C", "ss_m40C"]
+
+
+@pytest.mark.parametrize("change, again", [(lambda search: search["model"].update(grid_steps=44), EVERY_POINT),
+                                           (lambda search: search["points"]["ss_m40C"].update(vddl=1.0), ["ss_m40C"])])
+def test_a_buffer_with_other_grids_or_points_calibrates_again(monkeypatch, tmp_path, change, again):
+    runs = []
+    monkeypatch.setattr(lcb_sizing, "calibrate", lambda point, model, folder: runs.append(Path(folder).name) or {"vddl": point["vddl"]})
+    shared = {}
+    lcb_sizing.calibrate_points(lcb_sizing.load_search(), tmp_path, 1, shared)
+    search = lcb_sizing.load_search(buffer="lcbcvsl_4")
+    change(search)
+    lcb_sizing.calibrate_points(search, tmp_path, 1, shared)
+    assert runs == EVERY_POINT + again
+
+
 # ngspice
 
 def test_calibration_and_model_reproduce_the_committed_sizing(rules, tmp_path):
@@ -359,7 +447,9 @@ def test_a_failed_lcbso_4_sizing_writes_nothing(monkeypatch, tmp_path, capsys):
 
 def test_both_cells_go_into_one_file(monkeypatch, tmp_path):
     quick_wplatch(monkeypatch)
-    monkeypatch.setattr(lcb_sizing, "size", lambda *arguments: "lcbso_4:\n  devices:\n    MN1: {w: 0.3, l: 0.45}\n")
+    monkeypatch.setattr(lcb_sizing, "size", lambda search, schematic, rules, folder, jobs, buffer, calibrated:
+                        f"{buffer}:\n  devices:\n    MN1: {{w: {0.3 if buffer == 'lcbso_4' else 0.6}, l: 0.45}}\n")
     assert sizing.main(["--out", str(tmp_path / "sizing.yaml"), "--runs", str(tmp_path / "runs"), "--jobs", "1"]) == 0
     assert sizing.devices(tmp_path / "sizing.yaml", "lcbso_4") == {"MN1": {"w": 0.3, "l": 0.45, "fingers": 1}}
+    assert sizing.devices(tmp_path / "sizing.yaml", "lcbcvsl_4") == {"MN1": {"w": 0.6, "l": 0.45, "fingers": 1}}
     assert sizing.devices(tmp_path / "sizing.yaml")["MN3"] == {"w": 3.2, "l": 0.45, "fingers": 2}

@@ -1052,6 +1052,20 @@ def gate_per_area(calibration, group):
 
 # Run
 
+def calibrate_points(search, folder, jobs, calibrated=None):
+    """{point: calibration} of every point of a search; a point that calibrated holds at the same conditions and
+    model grids is taken from it, and each new one is added to it."""
+    calibrated = {} if calibrated is None else calibrated
+    wanted = [name for name in search["points"] if name not in calibrated
+              or calibrated[name]["point"] != search["points"][name] or calibrated[name]["model"] != search["model"]]
+    print(f"sizing: {search['cell']} calibration at {len(wanted)} of {len(search['points'])} points on {jobs} jobs", flush=True)
+    with ThreadPoolExecutor(jobs) as pool:
+        for name, calibration in zip(wanted, pool.map(
+                lambda name: calibrate(search["points"][name], search["model"], Path(folder) / "calibration" / name), wanted)):
+            calibrated[name] = {"point": search["points"][name], "model": search["model"], "calibration": calibration}
+    return {name: calibrated[name]["calibration"] for name in search["points"]}
+
+
 def size(search_path, schematic, rules, folder, jobs, buffer=CELLS[0], calibrated=None):
     """Size a clock buffer and confirm it in ngspice; its section of the sizing, as text.
 
@@ -1067,16 +1081,8 @@ def size(search_path, schematic, rules, folder, jobs, buffer=CELLS[0], calibrate
     widest = bands(found, rules)
     folder = Path(folder)
 
-    # Calibrate every point that no earlier buffer calibrated in the same way
-    calibrated = {} if calibrated is None else calibrated
-    wanted = [name for name in search["points"] if name not in calibrated
-              or calibrated[name]["point"] != search["points"][name] or calibrated[name]["model"] != search["model"]]
-    print(f"sizing: {buffer} calibration at {len(wanted)} of {len(search['points'])} points on {jobs} jobs", flush=True)
-    with ThreadPoolExecutor(jobs) as pool:
-        for name, calibration in zip(wanted, pool.map(
-                lambda name: calibrate(search["points"][name], search["model"], folder / "calibration" / name), wanted)):
-            calibrated[name] = {"point": search["points"][name], "model": search["model"], "calibration": calibration}
-    calibrations = {name: calibrated[name]["calibration"] for name in search["points"]}
+    # Calibrate every point
+    calibrations = calibrate_points(search, folder, jobs, calibrated)
     currents = {name: on_currents(calibration) for name, calibration in calibrations.items()}
     for name, values in currents.items():
         print(f"sizing:   {name}: " + ", ".join(f"{key} {significant(values[key][0]):g}" for key in CURRENTS) + " uA/um")

@@ -348,7 +348,7 @@ def leakage_states(cell):
         return [("!A", {"A": 0}, None, {"Y": 0}), ("A", {"A": 1}, None, {"Y": 1})]
     if cell == "tiehl":
         return [("1", {}, None, {"HI": 1, "LO": 0})]
-    if cell == "lcbso_4":
+    if cell in ("lcbso_4", "lcbcvsl_4"):
         return [("!CLK", {"CLK": 0}, None, {"Y": 1}), ("CLK", {"CLK": 1}, None, {"Y": 0})]
     return [(f"{'' if clock else '!'}CLK&{'' if data else '!'}D&{'' if stored else '!'}Q", {"CLK": clock, "D": data}, stored, {"Q": stored})
             for clock in (0, 1) for data in (0, 1) for stored in (0, 1) if not clock or stored == data]
@@ -370,7 +370,8 @@ def leakage_job(grids, corner, cell):
 
 
 # Each driver's arc: its input pin, and the sense of Y
-DRIVEN = {"inv_1": ("A", "negative"), "inv_4": ("A", "negative"), "buf_2": ("A", "positive"), "lcbso_4": ("CLK", "negative")}
+DRIVEN = {"inv_1": ("A", "negative"), "inv_4": ("A", "negative"), "buf_2": ("A", "positive"), "lcbso_4": ("CLK", "negative"),
+          "lcbcvsl_4": ("CLK", "negative")}
 
 
 def plan(grids, bounds):
@@ -400,7 +401,7 @@ def plan(grids, bounds):
             for level in (0, 1):
                 jobs.append(edges_job(grids, corner, cell, f"CLK.D{level}", "CLK", {"D": level * vddh}, "Q", None,
                                       grid_points(grids, cell, light), stored(cell, level, vddh), charge=True))
-        for cell in ("inv_1", "inv_4", "buf_2", "tiehl", *LATCHES, "lcbso_4"):
+        for cell in ("inv_1", "inv_4", "buf_2", "tiehl", *LATCHES, "lcbso_4", "lcbcvsl_4"):
             jobs.append(leakage_job(grids, corner, cell))
     return jobs
 

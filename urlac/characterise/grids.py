@@ -12,12 +12,13 @@ from urlac.rules import read_yaml
 ROOT = Path(__file__).resolve().parent.parent.parent
 GRIDS = ROOT / "rules" / "characterise.yaml"
 LIMITS = ROOT / "signoff" / "urlac.limits.toml"
-CELLS = ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "pglatch", "lcbso_4")
+CELLS = ("inv_1", "inv_4", "buf_2", "tiehl", "wplatch", "pglatch", "lcbso_4", "lcbcvsl_4")
 KINDS = ("setup", "hold", "pulse")
 PLANNED = ("arcs", "still", "pairs", "drivers")
 
 # Each driver that may write wplatch D pins: its input, the supply that input swings to, and whether it inverts
-DRIVERS = {"inv_1": ("A", "vddh", True), "inv_4": ("A", "vddh", True), "buf_2": ("A", "vddh", False), "lcbso_4": ("CLK", "vddl", True)}
+DRIVERS = {"inv_1": ("A", "vddh", True), "inv_4": ("A", "vddh", True), "buf_2": ("A", "vddh", False), "lcbso_4": ("CLK", "vddl", True),
+           "lcbcvsl_4": ("CLK", "vddl", True)}
 
 
 @dataclass(frozen=True)

@@ -13,7 +13,7 @@ ROOT = grid_file.ROOT
 LIBS = ROOT / "lib"
 CELLS = ROOT / "cells"
 POINT = (1, 1)
-SINGLE = {"inv_1": "A", "inv_4": "A", "buf_2": "A", "lcbso_4": "CLK"}
+SINGLE = {"inv_1": "A", "inv_4": "A", "buf_2": "A", "lcbso_4": "CLK", "lcbcvsl_4": "CLK"}
 BLOCK = re.compile(r"\n  // Delays and limits from .*?endspecify\n", re.S)
 
 

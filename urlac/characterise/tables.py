@@ -138,6 +138,7 @@ ARCS = {"inv_1.A": {"fall": "A_rise", "rise": "A_fall"},
         "inv_4.A": {"fall": "A_rise", "rise": "A_fall"},
         "buf_2.A": {"rise": "A_rise", "fall": "A_fall"},
         "lcbso_4.CLK": {"fall": "CLK_rise", "rise": "CLK_fall"},
+        "lcbcvsl_4.CLK": {"fall": "CLK_rise", "rise": "CLK_fall"},
         "wplatch.D": {"rise": "D_rise", "fall": "D_fall"},
         "wplatch.CLK": {"rise": "CLK_rise_Q_rise", "fall": "CLK_rise_Q_fall"},
         "pglatch.D": {"rise": "D_rise", "fall": "D_fall"},
@@ -147,7 +148,7 @@ ARCS = {"inv_1.A": {"fall": "A_rise", "rise": "A_fall"},
 def max_capacitances(slowest, grids):
     """{cell: the load at which its slowest output edge, over every arc, edge and input slew, reaches max_transition}."""
     found = {}
-    for cell in ("inv_1", "inv_4", "buf_2", "wplatch", "pglatch", "lcbso_4"):
+    for cell in ("inv_1", "inv_4", "buf_2", "wplatch", "pglatch", "lcbso_4", "lcbcvsl_4"):
         slews = [monotonic(f"{cell} {job} {edge}_transition", slowest.grid(job, "slew", window, 5, 5) * 1e9)
                  for job, windows in ARCS.items() if job.startswith(f"{cell}.") for edge, window in windows.items()]
         found[cell] = crossing(grids["cells"][cell]["load"], np.maximum.reduce(slews), grids["max_transition"])
@@ -173,8 +174,9 @@ def cells(results, grids, limits, bounds):
     found["wplatch"] = latch(results, grids, limits, "wplatch", "VDDL", 1, d_slews(results, 3, vddh))
     found["pglatch"] = latch(results, grids, limits, "pglatch", "VDDH", 0, None)
 
-    # lcbso_4: CLK at VDDL swing in, Y at VDDH swing out
-    found["lcbso_4"] = driver(results, grids, limits, "lcbso_4", "CLK", "VDDL", bounds["lcbso_4"], "negative")
+    # Clock buffers: CLK at VDDL swing in, Y at VDDH swing out
+    for cell in ("lcbso_4", "lcbcvsl_4"):
+        found[cell] = driver(results, grids, limits, cell, "CLK", "VDDL", bounds[cell], "negative")
     return found
 
 

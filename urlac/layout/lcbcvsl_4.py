@@ -1,6 +1,7 @@
 # lcbcvsl_4 layout
 
 from .. import sizing
+from ..rules import GRID
 from .draw import Cell, LayoutError, Row, snap_down
 from .lcbso_4 import BUS_TO_PIN, CLKB_BUS, HIGH_TRACK, LOW_TRACK, MIDDLE_TRACK, PIN_HALF, alternate, bus_via, pin_x, well_ties
 from .sized import devices_of, finger, single
@@ -9,12 +10,29 @@ DEVICES = ("MN1", "MP1", "MN2", "MN3", "MP2", "MP3", "MN4", "MP4")
 NMOS = ("MN3", "MN2", "MN1", "MN4")
 
 
+class NoPinRoom(LayoutError):
+    pass
+
+
 def draw(rules, sized=sizing.SIZING):
-    r, t = rules.rules, rules.template
     devices = devices_of("lcbcvsl_4", sized, DEVICES)
-    mp2_size, mp3_size = single(devices, "lcbcvsl_4", "MP2"), single(devices, "lcbcvsl_4", "MP3")
     if devices["MN4"]["fingers"] < 2:
         raise LayoutError("lcbcvsl_4: the CLK pin sits between two sources of MN4, so MN4 needs 2 fingers or more")
+
+    # Move MN4 right a grid step at a time until a pin grid point lies between its first two sources
+    steps = round(rules.template["pin_pitch_x"] / GRID)
+    for step in range(steps + 1):
+        try:
+            return drawn(rules, devices, round(step * GRID, 6))
+        except NoPinRoom as error:
+            missed = error
+    raise LayoutError(f"{missed}, even with MN4 moved right by one pin pitch")
+
+
+def drawn(rules, devices, shift):
+    """The cell with MN4 moved shift um right of where it would meet MN1."""
+    r, t = rules.rules, rules.template
+    mp2_size, mp3_size = single(devices, "lcbcvsl_4", "MP2"), single(devices, "lcbcvsl_4", "MP3")
     cell = Cell("lcbcvsl_4", rules, sites=1)
     edge = r["Cnt.a"] / 2 + r["Cnt.c"]
     half = r["Cnt.a"] / 2
@@ -40,10 +58,10 @@ def draw(rules, sized=sizing.SIZING):
         count = devices[name]["fingers"] + 1
         if previous is None:
             start = t["side_clearance"] + edge
-        elif ends_on_source(previous, drain_first, devices) and not drain_first[name]:
+        elif ends_on_source(previous, drain_first, devices) and not drain_first[name] and not (name == "MN4" and shift):
             start = planned[previous][-1]
         else:
-            start = round(planned[previous][-1] + gap, 6)
+            start = round(planned[previous][-1] + gap + (shift if name == "MN4" else 0), 6)
         if name == "MN2":
             start = max(start, round(least - (count - 1) * cell.pitch(devices[name]["l"]), 6))
         planned[name] = cell.columns_from(start, count, devices[name]["l"])
@@ -104,8 +122,11 @@ def draw(rules, sized=sizing.SIZING):
     low = max(mn4_sources[0].x + clear, mp1_end + PIN_HALF + r["M1.b"] + r["V1.a"] / 2 + r["V1.c"], bus_end + BUS_TO_PIN)
     high = mn4_sources[1].x - clear
     if low > high + 1e-9:
-        raise LayoutError("lcbcvsl_4: MP1 and the CLKB bus reach so far under MN4 that they leave no room for the CLK pin")
-    clk_x = pin_x(cell, low, high)
+        raise NoPinRoom("lcbcvsl_4: MP1 and the CLKB bus reach so far under MN4 that they leave no room for the CLK pin")
+    try:
+        clk_x = pin_x(cell, low, high)
+    except LayoutError as error:
+        raise NoPinRoom(str(error)) from None
 
     # Join the sources on the VSS run
     run_sources = sorted({column.x: column for column in mn3_sources + mn2_sources + mn1_sources + mn4_sources if column.x < clk_x}.values(),

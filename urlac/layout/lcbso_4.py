@@ -188,7 +188,7 @@ def well_ties(cell, rules, vddl_x, after, before):
     cell.via1(vddl_x, sum(t["vddl_track"]) / 2)
 
     # Tie the VDDH well midway between MP2 and MP4, and strap it to the rail
-    x = round((after + before) / 2, 6)
+    x = snap_down((after + before) / 2)
     top = t["height"] - t["rail_width"] / 2 - r["M1.b"] - r["M1.c1"] + r["Cnt.c"]
     vddh_box = (x - side / 2, t["vddh_pmos"][0], x + side / 2, top)
     tap.well_tie(cell, vddh_box)

@@ -9,15 +9,19 @@ module bank_tb;
   reg clk_pg;
   reg [3:0] pg_d;
   reg [3:0] pg_held;
+  reg [7:0] cv_d;
+  reg [7:0] cv_held;
   wire [15:0] q;
   wire [3:0] mode_q;
   wire [1:0] id;
   wire clk_h;
   wire [3:0] pg_q;
+  wire [7:0] cv_q;
   integer errors = 0;
   integer step;
 
-  bank dut (.clk(clk), .d(d), .q(q), .mode(mode), .mode_q(mode_q), .id(id), .clk_h(clk_h), .clk_pg(clk_pg), .pg_d(pg_d), .pg_q(pg_q));
+  bank dut (.clk(clk), .d(d), .q(q), .mode(mode), .mode_q(mode_q), .id(id), .clk_h(clk_h), .clk_pg(clk_pg), .pg_d(pg_d), .pg_q(pg_q),
+           .cv_d(cv_d), .cv_q(cv_q));
 
   initial begin
     // Pass alternating, inverted and walking patterns while clk is high
@@ -72,8 +76,26 @@ module bank_tb;
       $display("bank_tb: clk_pg reopened, pg_d %b gives pg_q %b", pg_d, pg_q);
       errors = errors + 1;
     end
+    // Pass the converted bits while clk is low, which lcbcvsl_4 turns into their open clock
+    for (step = 0; step < 10; step = step + 1) begin
+      cv_d = (step < 2) ? {4{step[0], ~step[0]}} : 8'd1 << (step - 2);
+      #1;
+      if (cv_q !== ~cv_d) begin
+        $display("bank_tb: clk low, cv_d %b gives cv_q %b", cv_d, cv_q);
+        errors = errors + 1;
+      end
+    end
+
+    // Raise clk: the converted bits must hold while cv_d changes
+    cv_held = cv_q;
     clk = 1;
     #1;
+    cv_d = ~cv_d;
+    #1;
+    if (cv_q !== cv_held) begin
+      $display("bank_tb: clk high, cv_q moved from %b to %b", cv_held, cv_q);
+      errors = errors + 1;
+    end
 
     // Close the latches and change d and mode: q and mode_q must hold
     held = q;
