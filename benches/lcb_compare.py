@@ -136,14 +136,11 @@ def kit_netlist(folder):
 
 # Runs
 
-def measure(entry, netlists, runs):
-    """The figures of one entry, with its cell's area."""
+def measure(entry, cells, runs):
+    """The figures of one entry, with its cell's area; cells gives each cell's (netlist, inverting, thin, area)."""
     where = bench.corner(entry.corner)
+    path, inverting, thin, area = cells[entry.cell]
     folder = Path(runs) / entry.cell / entry.corner / entry.load
-    if entry.cell == KIT:
-        path, inverting, thin, area = kit_netlist(Path(runs) / "netlists"), False, True, kit_area()
-    else:
-        path, inverting, thin, area = bench.netlist(entry.cell, netlists), True, False, lef_area(entry.cell)
     figures, _, _ = lcb.measure(path, entry.cell, where, folder, entry.load_pf, lcb.SLEW, inverting, thin)
     figures["worst_delay_ns"] = worst(figures["delay_rise_ns"], figures["delay_fall_ns"])
     figures["area_um2"] = area
@@ -161,12 +158,16 @@ def run(cells, corners, loads, netlists, runs, jobs):
     """[(entry, figures)] of every entry, in order; the first failure fails the whole run."""
     listed = entries(cells, corners, loads)
 
-    # Write the kit cell's netlist once, before the runs that read it
-    if KIT in cells:
-        kit_netlist(Path(runs) / "netlists")
+    # Find each cell's netlist and area once, before the runs that read them
+    found = {}
+    for cell in cells:
+        if cell == KIT:
+            found[cell] = (kit_netlist(Path(runs) / "netlists"), False, True, kit_area())
+        else:
+            found[cell] = (bench.netlist(cell, netlists), True, False, lef_area(cell))
     with ThreadPoolExecutor(max(1, jobs)) as pool:
-        found = list(pool.map(lambda entry: measure(entry, netlists, runs), listed))
-    return list(zip(listed, found))
+        figures = list(pool.map(lambda entry: measure(entry, found, runs), listed))
+    return list(zip(listed, figures))
 
 
 # Table

@@ -127,6 +127,19 @@ def check_group(cell, group, bound_path):
     return bound
 
 
+def latched_bits(driver, latch, buffer, prefix, clock, width):
+    """Instance lines of width bits, each driven from the input bus {prefix}d into a latch on clock, and through the buffer onto {prefix}q where there is one."""
+    lines = []
+    for bit in range(width):
+        lines.append(f"  {driver} {prefix}drive_{bit} (.A({prefix}d[{bit}]), .Y({prefix}written[{bit}]));")
+        if buffer:
+            lines.append(f"  {latch} {prefix}latch_{bit} (.D({prefix}written[{bit}]), .CLK({clock}), .Q({prefix}latched[{bit}]));")
+            lines.append(f"  {buffer} {prefix}buffer_{bit} (.A({prefix}latched[{bit}]), .Y({prefix}q[{bit}]));")
+        else:
+            lines.append(f"  {latch} {prefix}latch_{bit} (.D({prefix}written[{bit}]), .CLK({clock}), .Q({prefix}q[{bit}]));")
+    return lines
+
+
 def netlist(cells, width=WIDTH, cells_dir=ROOT / "cells", lef_dir=ROOT / "lef", group=GROUP, bound_path=BOUND):
     """Structural Verilog of the bank built from the listed row cells."""
     if width < 1:
@@ -177,13 +190,7 @@ def netlist(cells, width=WIDTH, cells_dir=ROOT / "cells", lef_dir=ROOT / "lef", 
     if latch:
         onto = f", and {buffer} drives each Q onto q" if buffer else ""
         lines += ["", f"  // Data bits, each driven by {driver} into {latch}, which is transparent while clk is high{onto}"]
-        for bit in range(width):
-            lines.append(f"  {driver} drive_{bit} (.A(d[{bit}]), .Y(written[{bit}]));")
-            if buffer:
-                lines.append(f"  {latch} latch_{bit} (.D(written[{bit}]), .CLK(clk), .Q(latched[{bit}]));")
-                lines.append(f"  {buffer} buffer_{bit} (.A(latched[{bit}]), .Y(q[{bit}]));")
-            else:
-                lines.append(f"  {latch} latch_{bit} (.D(written[{bit}]), .CLK(clk), .Q(q[{bit}]));")
+        lines += latched_bits(driver, latch, buffer, "", "clk", width)
     else:
         lines += ["", f"  // Data bits, each driven by {driver}"]
         lines += [f"  {driver} drive_{bit} (.A(d[{bit}]), .Y(q[{bit}]));" for bit in range(width)]
@@ -204,26 +211,14 @@ def netlist(cells, width=WIDTH, cells_dir=ROOT / "cells", lef_dir=ROOT / "lef", 
     if reference:
         onto = f", and {buffer} drives each Q onto pg_q" if buffer else ""
         lines += ["", f"  // Reference bits, each driven by {driver} into {reference}, which is transparent while clk_pg is high{onto}"]
-        for bit in range(REFERENCE_WIDTH):
-            lines.append(f"  {driver} pg_drive_{bit} (.A(pg_d[{bit}]), .Y(pg_written[{bit}]));")
-            if buffer:
-                lines.append(f"  {reference} pg_latch_{bit} (.D(pg_written[{bit}]), .CLK(clk_pg), .Q(pg_latched[{bit}]));")
-                lines.append(f"  {buffer} pg_buffer_{bit} (.A(pg_latched[{bit}]), .Y(pg_q[{bit}]));")
-            else:
-                lines.append(f"  {reference} pg_latch_{bit} (.D(pg_written[{bit}]), .CLK(clk_pg), .Q(pg_q[{bit}]));")
+        lines += latched_bits(driver, reference, buffer, "pg_", "clk_pg", REFERENCE_WIDTH)
 
     # Latch the converted bits on clk through the conventional buffer, which opens them while clk is low
     if converter:
         onto = f", and {buffer} drives each Q onto cv_q" if buffer else ""
         lines += ["", f"  // Converted bits, each driven by {driver} into {reference}, which {converter} opens while clk is low{onto}"]
         lines.append(f"  {converter} converter (.CLK(clk), .Y(clk_cv));")
-        for bit in range(CONVERTED_WIDTH):
-            lines.append(f"  {driver} cv_drive_{bit} (.A(cv_d[{bit}]), .Y(cv_written[{bit}]));")
-            if buffer:
-                lines.append(f"  {reference} cv_latch_{bit} (.D(cv_written[{bit}]), .CLK(clk_cv), .Q(cv_latched[{bit}]));")
-                lines.append(f"  {buffer} cv_buffer_{bit} (.A(cv_latched[{bit}]), .Y(cv_q[{bit}]));")
-            else:
-                lines.append(f"  {reference} cv_latch_{bit} (.D(cv_written[{bit}]), .CLK(clk_cv), .Q(cv_q[{bit}]));")
+        lines += latched_bits(driver, reference, buffer, "cv_", "clk_cv", CONVERTED_WIDTH)
 
     # Hold the identity word on the tie cell through the driver
     if tie:

@@ -1,7 +1,7 @@
 Register bank
 =============
 
-The register bank is a small block that you place and route from the library's own LEF on the kit's technology LEF. It shows that the cells of the ``urlac_hv`` row abut, take their three supplies and route in a real block, and ``signoff`` judges its GDS with the kit's DRC and LVS at every landing (check ``routed``). The bank uses every row cell drawn so far. Today that is 16 data bits, each driven by inv_1 into a wplatch that the 1.2 V clock input ``clk`` opens, a mode group of four wplatch latches on the same clock whose D pins all hang on one inv_4 driven from the input ``mode``, a two-bit identity word held by tiehl through inv_1, lcbso_4, which turns ``clk`` into the inverted VDDH-swing clock ``clk_h`` for the I/O domain, and four reference bits, each driven by inv_1 from ``pg_d`` into a pglatch that its own VDDH-swing clock input ``clk_pg`` opens. Every latch drives its output port through a buf_2 of its own, because the Q of wplatch and of pglatch is a weak output (Cells, section wplatch). The flow adds the taps and the fillers. Each cell drawn later gets its place in the bank in ``block/bank.py``, and the generator refuses a drawn cell that has no place yet.
+The register bank is a small block that you place and route from the library's own LEF on the kit's technology LEF. It shows that the cells of the ``urlac_hv`` row abut, take their three supplies and route in a real block, and ``signoff`` judges its GDS with the kit's DRC and LVS at every landing (check ``routed``). The bank uses every row cell drawn so far. Today that is 16 data bits, each driven by inv_1 into a wplatch that the 1.2 V clock input ``clk`` opens, a mode group of four wplatch latches on the same clock whose D pins all hang on one inv_4 driven from the input ``mode``, a two-bit identity word held by tiehl through inv_1, lcbso_4, which turns ``clk`` into the inverted VDDH-swing clock ``clk_h`` for the I/O domain, four reference bits, each driven by inv_1 from ``pg_d`` into a pglatch that its own VDDH-swing clock input ``clk_pg`` opens, and eight converted bits, each driven by inv_1 from ``cv_d`` into a pglatch that lcbcvsl_4 opens on ``clk_cv``, the inverted VDDH-swing copy of ``clk``. Every latch drives its output port through a buf_2 of its own, because the Q of wplatch and of pglatch is a weak output (Cells, section wplatch). The flow adds the taps and the fillers. Each cell drawn later gets its place in the bank in ``block/bank.py``, and the generator refuses a drawn cell that has no place yet.
 
 Ports
 -----
@@ -33,6 +33,21 @@ Ports
    * - ``clk_h``
      - output
      - ``~clk`` at VDDH swing, from lcbso_4
+   * - ``clk_pg``
+     - input
+     - clock of the reference bits, VDDH swing; their latches are transparent while it is high
+   * - ``pg_d[3:0]``
+     - input
+     - reference data, VDDH swing
+   * - ``pg_q[3:0]``
+     - output
+     - ``~pg_d`` while ``clk_pg`` is high, held while it is low, driven by buf_2
+   * - ``cv_d[7:0]``
+     - input
+     - converted data, VDDH swing
+   * - ``cv_q[7:0]``
+     - output
+     - ``~cv_d`` while ``clk`` is low, held while it is high, driven by buf_2
    * - VDDH, VSS
      - supply
      - Metal4 stripes from pdngen
@@ -51,6 +66,8 @@ Floorplan
 ---------
 
 Each row is two tap pitches (72 um) long, and the flow adds rows until the netlist's cells fill at most ``BLOCK_UTILISATION`` of the core. The die leaves one row height (6.72 um) below and above the core and ten sites (4.80 um) at each side. Both margins are whole numbers of the 0.42 um and 0.48 um routing pitches, so every pin of every cell lies on a routing track, and both exceed the 0.40 um by which the outer rows' NWell and ThickGateOx reach past the core.
+
+The flow places the cells once without the pins, places the pins on the die edge by them, and places the cells again. With the pins placed first they landed anywhere on the edge, and once the bank took lcbcvsl_4 and its eight converted bits, the wire between d[7]'s inv_1 and its wplatch reached 6.57 fF, past the 5 fF that the D-pin bound was found with. With the pins placed after the cells, the largest is 1.89 fF and the bank's signal wire fell from 3,524 to 2,061 um.
 
 ``tapcell`` places a tap at both ends of each row and staggers the rest from row to row with a distance of 18 um, so along any row the taps stand at most 36 um apart. The fillers are found by their LEF class (``CORE SPACER``) and fill every gap after detailed placement, so the VDDL track and both NWell bands run unbroken along every row.
 
@@ -80,7 +97,7 @@ Signals route on Metal2 to Metal5, with the pins on Metal3 and Metal4 at the die
 Figures
 -------
 
-The run is ``bash .ci/run`` on eight cores on a fresh clone of commit db30ead, which put pglatch into the bank (2026-12-21), and which calls ``make check``. ``make block`` took 12 s there. ``signoff``'s routed check and its faults check, which plants ``vddl_strap_block`` in this bank, both passed in that run.
+The run is ``bash .ci/run`` on eight cores on a fresh clone of commit 68677ce, which put lcbcvsl_4 and the converted bits into the bank (2026-12-21), and which calls ``make check``. ``signoff``'s routed check and its faults check, which plants ``vddl_strap_block`` in this bank, both passed in that run.
 
 .. list-table::
    :header-rows: 1
@@ -88,27 +105,25 @@ The run is ``bash .ci/run`` on eight cores on a fresh clone of commit db30ead, w
    * - Figure
      - Value
    * - Die
-     - 81.60 by 73.92 um (6,032 um2)
+     - 81.60 by 87.36 um (7,129 um2)
    * - Core
-     - 72.00 by 60.48 um in 9 rows (4,355 um2)
+     - 72.00 by 73.92 um in 11 rows (5,322 um2)
    * - Netlist cells
-     - 73 cells, 2,357.9 um2, 54.1 % of the core
+     - 98 cells, 3,132.1 um2, 58.8 % of the core
    * - Instances with taps and fillers
-     - 259
+     - 312
    * - Signal wire length
-     - 2,209.3 um
+     - 2,061.2 um
    * - Signal vias
-     - 355
+     - 499
    * - Router violations
      - 0
    * - Antenna violations (OpenROAD's ``check_antennas``)
      - 0
-   * - Flow wall time on eight cores
-     - 10.2 s (OpenROAD), 12 s for ``make block`` with the netlist and the GDS
    * - ``signoff`` routed
-     - DRC: no violation. LVS: 381 devices match.
+     - DRC: no violation. LVS: 533 devices match.
 
-Before pglatch was drawn, the bank had 61 cells in 7 rows (2,022.5 um2, 59.7 % of the core), 1,821.9 um of wire and 298 vias, and its routed LVS matched 309 devices, with ``make block`` taking 7 s on two cores (``taskset -c 0,1 bash .ci/run`` on commit a2d0d83).
+Before lcbcvsl_4 was drawn, the bank had 73 cells in 9 rows (2,357.9 um2, 54.1 % of the core), 2,209.3 um of wire and 355 vias, and its routed LVS matched 381 devices (``bash .ci/run`` on commit db30ead). With pglatch not yet drawn it had 61 cells in 7 rows, 1,821.9 um of wire and 298 vias, and its routed LVS matched 309 devices (commit a2d0d83).
 
 The wire length and via count are summed by ``block/figures.tcl`` from the stored wires of the signal nets. ``tests/test_block.py`` holds that sum to a hand count on a two-net DEF (21.44 um and three vias).
 
@@ -156,7 +171,7 @@ D pins
 
 The generator drives the D pin of every data latch from its own inv_1, one pin under inv_1's D-pin bound of 2. The mode group puts all its D pins on one inv_4, and its size is ``GROUP`` in ``block/bank.py``. The generator reads inv_4's bound from ``rules/d_bound.yaml`` on every run and stops with a message when the group is past that bound, when it has fewer than two latches, or when the record holds no bound for inv_4, so the group is never sized on a guess. ``tests/test_block.py`` plants a record for each case in ``tests/cases/block/``.
 
-``make check`` runs ``python3 block/d_check.py`` on the routed bank (``make d-check`` runs it alone). The check writes the routed netlist without the tap and filler cells, extracts the routed wires with the kit's OpenRCX rules, and runs OpenSTA's max_fanout check with each corner's Liberty and ``set_max_fanout 0 [all_inputs]``. Because only wplatch's D has a ``fanout_load`` (1) and every output has a ``max_fanout`` (the bound, or 0 below inv_1's strength), a violator is a driver past its bound, a D pin on an input port, or a D pin on a weak output such as wplatch's Q. The check also divides each D net's extracted capacitance by its D pins, and that wire must not exceed the 5 fF that the bound was found with (``d_bound.wire`` in ``rules/characterise.yaml``). On the routed bank of the Figures section it found no violator at any corner, with the committed Liberty (``max_fanout`` 8 on inv_4 and 5 on buf_2). The largest wire was 1.32 fF on one D pin (``written[0]``), and the mode group's net carries 4.83 fF over its four pins, 1.21 fF on each. pglatch's D pins are not counted, because its D is not ratioed and has a ``fanout_load`` of 0.
+``make check`` runs ``python3 block/d_check.py`` on the routed bank (``make d-check`` runs it alone). The check writes the routed netlist without the tap and filler cells, extracts the routed wires with the kit's OpenRCX rules, and runs OpenSTA's max_fanout check with each corner's Liberty and ``set_max_fanout 0 [all_inputs]``. Because only wplatch's D has a ``fanout_load`` (1) and every output has a ``max_fanout`` (the bound, or 0 below inv_1's strength), a violator is a driver past its bound, a D pin on an input port, or a D pin on a weak output such as wplatch's Q. The check also divides each D net's extracted capacitance by its D pins, and that wire must not exceed the 5 fF that the bound was found with (``d_bound.wire`` in ``rules/characterise.yaml``). On the routed bank of the Figures section it found no violator at any corner, with the committed Liberty (``max_fanout`` 8 on inv_4 and 5 on buf_2). The largest wire was 1.89 fF on one D pin (``written[11]``), and the mode group's net carries 5.87 fF over its four pins, 1.47 fF on each. pglatch's D pins, the reference and the converted bits alike, are not counted, because its D is not ratioed and has a ``fanout_load`` of 0.
 
 The planted netlists in ``tests/cases/block/`` each fail it: ``d_past_bound.v`` puts three D pins on one inv_1, ``d_from_port.v`` feeds a D pin from an input port and ``d_from_q.v`` from another latch's Q, while ``d_at_bound.v``, with two pins on one inv_1, passes (``tests/test_d_check.py``). The check fails on any line from OpenSTA that it does not understand, and on a Liberty file in which an input other than wplatch's D has a ``fanout_load`` other than 0 or an output has no ``max_fanout``.
 

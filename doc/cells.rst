@@ -484,9 +484,127 @@ The contention energy is VDDH times the charge that MP2 and MP3 draw over one cl
 
 ``benches/lcb_complement.py`` runs the extracted cell at ss, 25 °C, VDDL 1.02 V and VDDH 3.795 V on a 100 MHz clock. CLKB passes 90 % of VDDL 0.50 ns after CLK falls and falls under 10 % 1.79 ns after CLK rises (``tests/test_lcb_complement.py``). A copy of the netlist with MP1's body on VDDH never lifts CLKB above 0 V and fails.
 
-The kit's own 1.2 V to 3.3 V converter, ``sg13g2_LevelUp`` in its I/O library, is a CVSL stage of hv devices behind a thin-oxide inverter in its own 1.2 V well (its drawn Activ spans 3.51 by 18.8 um), with a 1.9/3.9 um output inverter on VDDH gates. The kit ships it with no LEF and no Liberty, so only its area is quoted here, and its delay and energy are not compared yet.
+The kit's own 1.2 V to 3.3 V converter, ``sg13g2_LevelUp`` in its I/O library, is a CVSL stage of hv devices behind a thin-oxide inverter in its own 1.2 V well (its drawn Activ spans 3.51 by 18.8 um), with a 1.9/3.9 um output inverter on VDDH gates. The kit ships it with no LEF and no Liberty, so its schematic runs in the comparison of ``doc/use_cases.rst`` beside lcbso_4 and lcbcvsl_4 as context.
 
-lcbcvsl_4 (not drawn yet)
--------------------------
+lcbcvsl_4
+---------
 
-The conventional CVSL buffer will have the same output sense as lcbso_4: Y is low while CLK is high, and its CVSL stage is wired to its output inverter to match, so a latch behind either buffer is transparent in the same clock phase. Its CVSL stage drives the output inverter, so it must be sized for the output load and its contention grows with it.
+The conventional CVSL level-converting clock buffer takes the clock at VDDL swing on CLK and drives it at VDDH swing on Y, with four times the output current of inv_1 at the slow corner. It is the reference against which lcbso_4 is judged, as the paper's Table 2 judges its split-output buffer against a conventional CVSL buffer ("Dual Supply Voltage Clocking for 5GHz 130nm Integer Execution Core", section "Dual-Vcc Latch and Local Clock Buffer"). It has lcbso_4's output sense: Y is low while CLK is high, so a latch behind either buffer is transparent in the same clock phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock, swinging to VDDL
+   * - Y
+     - output
+     - ``!CLK``, swinging to VDDH
+
+MN1 and MP1 are lcbso_4's VDDL inverter, with MP1 in the VDDL NWell band and its body on VDDL. The CVSL stage (MN2 on CLK, MN3 on CLKB, and the cross-coupled MP2 and MP3 on VDDH) turns the low-swing pair into X and XB at VDDH swing, and XB drives one output inverter, MN4 and MP4, whose gates both see VDDH. The CVSL stage therefore charges the output inverter's gates, and the output NMOS is off for the whole CVSL delay after CLK rises, so the output stage never fights itself the way lcbso_4's does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Nets (drain, gate, source)
+     - W/L (um)
+   * - MN1, MP1
+     - CLKB, CLK, VSS and CLKB, CLK, VDDL
+     - 3.615/0.45 in 3 fingers and 9.6/0.4 in 16 fingers
+   * - MN2, MN3
+     - X, CLK, VSS and XB, CLKB, VSS
+     - 6.775/0.45 in 5 fingers and 10.885/0.45 in 7 fingers
+   * - MP2, MP3
+     - X, XB, VDDH and XB, X, VDDH
+     - 0.3/0.4 and 0.48/0.4
+   * - MN4, MP4
+     - Y, XB, VSS and Y, XB, VDDH
+     - 3.2/0.45 in 2 fingers and 6/0.4 in 4 fingers
+
+Sizing
+~~~~~~
+
+``python3 -m urlac.sizing`` sizes lcbcvsl_4 after lcbso_4 with the same script, from the ``lcbcvsl_4`` section of ``rules/sizing_search.yaml``. The objective, the sign-off corners and cold points, the 0.05 pF load, the 110 fF CLK limit, the CVSL ratio of 2 at the cold points, the model and its agreement with ngspice are lcbso_4's, so the two buffers differ only in their circuit. The calibration runs of lcbso_4 serve lcbcvsl_4 too, because its points and grids are the same. MN4 and MP4 are set by the drive, four times inv_1's current with their gates at VDDH, which gives MN4 two 1.6 um fingers (1,100 uA against the 1,030 uA wanted) and MP4 lcbso_4's 6/0.4 um. The model needs one calibration more than lcbso_4's, the gate-drain coupling of a VDDH-gated NMOS, which MN4 is.
+
+MN2 and MN3 may take up to 8 fingers, where lcbso_4's take 4. At 4 fingers both stop at the bound with the latest far-threshold time at 1,469 ps, and with 8 (or 12) the search settles inside it at 1,126 ps. MP1 stops at its 16 fingers, as lcbso_4's does, and MP2 and MP3 at the shortest length of 0.4 um. The CVSL ratio is active at the cold sf point (2.01 and 2.02). The run of 2026-12-21 (``python3 -m urlac.sizing``, also run by ``make check`` into ``build/rules``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - CLK to Y at 50 %, rise / fall (ps), model and ngspice
+     - CLK to Y at 80 % / 20 % (ps), model and ngspice
+     - VDDH charge per cycle (fC)
+   * - typical
+     - 416 / 635 and 400 / 641
+     - 471 / 713 and 456 / 714
+     - 407
+   * - slow
+     - 740 / 1,007 and 725 / 1,023
+     - 834 / 1,126 and 819 / 1,135
+     - 367
+   * - ss, -40 °C, 3.795 / 1.02 V
+     - 1,052 / 670 and 1,006 / 673
+     - 1,126 / 744 and 1,079 / 742
+     - 570
+
+Model and ngspice delays agree within 4.6 % at the typical corner and at the cold ss point, against the 15 % that the sizing holds. The CLK capacitance is 37.9 fF in the model and 37.7 fF in ngspice at the typical corner, a third of lcbso_4's, because no output device hangs on CLK.
+
+Supply order
+~~~~~~~~~~~~
+
+You must bring VDDL up before the clock runs and hold it while VDDH is up, as for lcbso_4. With VDDL off, CLKB and CLK are both low, nothing pulls X or XB down, and XB settles where the two CVSL PMOS leave it. The output inverter follows XB, so Y does not float, but where XB settles between the rails the inverter conducts. ``benches/powerdown_lcbcvsl_4.sp`` ramps VDDH from 0 in 1 us with VDDL and CLK at 0 and reads Y after 20 s (``signoff sim signoff/urlac.toml powerdown_lcbcvsl_4`` on the extracted cell, 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - X, XB (V)
+     - Y (V)
+     - VDDH current
+   * - typical
+     - 3.30, 0.03
+     - 3.30
+     - 1.6 pA
+   * - slow
+     - 0.04, 3.00
+     - 0.00
+     - 224 pA
+   * - fast
+     - 3.60, 1.11
+     - 3.43
+     - 256 uA
+
+At the fast corner the output inverter draws 256 uA from VDDH for as long as VDDL stays off. ``signoff`` runs the bench at every corner for the project's own stretch row ``lcbcvsl_4_vddl_off_current`` (at most 1 uA), which stands in ``signoff/pending`` until the clock isolation input exists. The deck reads Y after 20 s, where lcbso_4's reads it after 10 s, because at the fast corner Y is still moving 1 s after power-up. Its figures are printed only if Y moves less than 10 mV over the last 10 s.
+
+With the clock running and VDDL up, the largest supply current with CLK held at either level is 3.1 pA at typ, 380 pA at slow and 3.6 pA at fast (``static_lcbcvsl_4``), so ``lcbcvsl_4_static_current`` (at most 1 uA) is met.
+
+Layout
+~~~~~~
+
+The cell is 32 sites (15.36 um) wide, 103.22 um2, 0.53 times lcbso_4's area. The NMOS row sets the width: MN3, MN2, MN1 and MN4 stand in one row from the left, 17 gates in all. MN3 shares its last source column with MN2, and MN1 shares its last with MN4, with the wider strip's Activ stopping Gat.d short of the narrower strip's gate. MP3 stands over MN3's first drain, MP2 over MN2's last drain, the VDDH well tie between MP2 and MP4, and MP4 over MN1 and MN4. MP1's 16 fingers fill the VDDL band from the VDDL well tie under MN3's first gate to MN4.
+
+CLK enters on a poly bar just above MP1 that joins MP1's gates with those of MN2 and MN1, contacted under the CLK pin. CLKB runs on a Metal2 bus above the VDDL track, which collects MP1's drains, MN1's drains through Metal2 risers, and MN3's gate bar. X and XB cross on two Metal1 tracks to the gates of MP3 and MP2, XB goes on in poly under the VDDH band to the gates of MP4 and MN4, and Y joins MN4's drain and MP4's drains on a third track. The NMOS sources left of the CLK pin meet on a Metal1 run under the NMOS row, which drops to VSS over MP1's gates. lcbcvsl_4 ties both of its NWell bands inside the cell, as lcbso_4 does and for the same reason.
+
+The CLK pin must sit on the pin grid between MN4's first two sources. Where a sizing or rule table leaves no grid point there, the script moves MN4 right one grid step at a time, by up to one pin pitch, and gives up only past that. The committed sizing needs no move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal1 pad (um)
+   * - CLK
+     - 14.27 to 14.53 by 1.505 to 1.855
+   * - Y
+     - 12.35 to 12.61 by 4.025 to 4.375
+
+The CLK pad's Metal1 carries on down to its poly contact, so its LEF rectangle reaches y = 1.12 um.
+
+Figures
+~~~~~~~
+
+``benches/lcb_complement.py`` runs the extracted cell at ss, 25 °C, VDDL 1.02 V and VDDH 3.795 V on a 100 MHz clock. CLKB passes 90 % of VDDL 0.65 ns after CLK falls and falls under 10 % 0.61 ns after CLK rises, and a copy with MP1's body on VDDH never lifts CLKB above 0 V and fails (``tests/test_lcb_complement.py``). lcbcvsl_4's timing, fanin, area, CVSL-stage contention and crowbar charge beside lcbso_4's and the kit's ``sg13g2_LevelUp`` are in ``doc/use_cases.rst``.

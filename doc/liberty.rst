@@ -27,12 +27,12 @@ The library has one Liberty file for each sign-off corner, characterised with ng
      - 3.6 V
      - 1.32 V
 
-The files hold inv_1, inv_4, buf_2, tiehl, wplatch and lcbso_4. The tap and filler cells have no signal pins and no Liberty group. The other cells of the specification are not drawn yet and stand in ``signoff/pending``.
+The files hold inv_1, inv_4, buf_2, tiehl, wplatch, pglatch, lcbso_4 and lcbcvsl_4. The tap and filler cells have no signal pins and no Liberty group. dffwp, the one cell of the specification not drawn yet, stands in ``signoff/pending``.
 
 Supplies
 --------
 
-Each file maps VDDH, VDDL and VSS with ``voltage_map``, and each cell has a ``pg_pin`` for all three, because the VDDL track crosses every cell. Every signal pin names its ``related_power_pin``. CLK of wplatch and CLK of lcbso_4 are related to VDDL, so your tools drive them and time them at VDDL swing. Every other signal pin (D, Q, A, Y, HI and LO) is related to VDDH. ``nom_voltage`` and the operating condition give VDDH.
+Each file maps VDDH, VDDL and VSS with ``voltage_map``, and each cell has a ``pg_pin`` for all three, because the VDDL track crosses every cell. Every signal pin names its ``related_power_pin``. CLK of wplatch, lcbso_4 and lcbcvsl_4 is related to VDDL, so your tools drive them and time them at VDDL swing. Every other signal pin (D, Q, A, Y, HI and LO) is related to VDDH. ``nom_voltage`` and the operating condition give VDDH.
 
 Tables
 ------
@@ -47,7 +47,7 @@ Delays are taken at 50 % of each pin's own swing, and slews between 20 % and 80 
      - Index
    * - delay, slew and internal energy of each arc
      - 5 by 5
-     - input slew 0.05, 0.15, 0.4, 1.0 and 2.5 ns, by load (inv_1 0.002 to 0.25 pF, inv_4 and lcbso_4 0.008 to 1.0 pF, buf_2 0.004 to 0.5 pF, wplatch 0.001 to 0.06 pF)
+     - input slew 0.05, 0.15, 0.4, 1.0 and 2.5 ns, by load (inv_1 0.002 to 0.25 pF, inv_4, lcbso_4 and lcbcvsl_4 0.008 to 1.0 pF, buf_2 0.004 to 0.5 pF, wplatch 0.001 to 0.06 pF)
    * - internal energy of an input that leaves the output still
      - 5
      - input slew
@@ -198,7 +198,7 @@ The table above was read from the files written by ``python3 -m urlac.characteri
 D-pin bound
 -----------
 
-Every open latch on a D net sinks its storage PMOS current into the driver while a 0 is written, so D stalls above 0 V and one driver can write only a few D pins. The D-pin bound of a driver is the most wplatch D pins it writes, first a 0 and then a 1, with a clock pulse of 5 ns, the high phase of the specification's 100 MHz. It is searched at the slow corner and at both cold write points of ``rules/sizing_search.yaml`` (sf and ss at -40 °C, VDDH 3.795 V, VDDL 1.02 V), and the bound is the least over the three. Each D pin carries 5 fF of wire, more than the 1.75 fF per pin of the worst D net in the routed bank (``block/d_check.py`` on the bank with inv_4 and buf_2, 2026-12-21). D settles before the clock opens, the clock edges take 0.15 ns from 20 to 80 %, and a write must leave every Q past 10 % or 90 % of VDDH 15 ns after the clock closes. ``python3 -m urlac.characterise.bound`` bisects the pin count on the extracted cells between none, which needs no run, and 9, one past the most it tries, so a bound under 8 is always found beside a count one pin larger that fails. It writes ``rules/d_bound.yaml``. The run of 2026-12-21 (151 transients in 239 s on four workers) gave:
+Every open latch on a D net sinks its storage PMOS current into the driver while a 0 is written, so D stalls above 0 V and one driver can write only a few D pins. The D-pin bound of a driver is the most wplatch D pins it writes, first a 0 and then a 1, with a clock pulse of 5 ns, the high phase of the specification's 100 MHz. It is searched at the slow corner and at both cold write points of ``rules/sizing_search.yaml`` (sf and ss at -40 °C, VDDH 3.795 V, VDDL 1.02 V), and the bound is the least over the three. Each D pin carries 5 fF of wire, more than the 1.89 fF per pin of the worst D net in the routed bank (``block/d_check.py`` on the bank with lcbcvsl_4, 2026-12-21). D settles before the clock opens, the clock edges take 0.15 ns from 20 to 80 %, and a write must leave every Q past 10 % or 90 % of VDDH 15 ns after the clock closes. ``python3 -m urlac.characterise.bound`` bisects the pin count on the extracted cells between none, which needs no run, and 9, one past the most it tries, so a bound under 8 is always found beside a count one pin larger that fails. It writes ``rules/d_bound.yaml``. The run of 2026-12-21 with lcbcvsl_4 (190 transients in 129 s on eight workers) gave:
 
 .. list-table::
    :header-rows: 1
@@ -228,12 +228,17 @@ Every open latch on a D net sinks its storage PMOS current into the driver while
      - 8
      - 8
      - 8
+   * - lcbcvsl_4
+     - 8 (the most tried)
+     - 8
+     - 8
+     - 8
 
-One pin past its bound, inv_1 leaves D at 0.119 V at the end of the pulse at ss, -40 °C (3 pins), 0.165 V at sf, -40 °C (4 pins) and 0.243 V at slow (7 pins), and no latch is written. buf_2 leaves D at 0.119 V at ss, -40 °C (6 pins) and 0.152 V at sf, -40 °C (7 pins). inv_4 and lcbso_4 wrote all 8 pins at every point, so 8 is a floor of their bound rather than a measured limit.
+One pin past its bound, inv_1 leaves D at 0.119 V at the end of the pulse at ss, -40 °C (3 pins), 0.165 V at sf, -40 °C (4 pins) and 0.243 V at slow (7 pins), and no latch is written. buf_2 leaves D at 0.119 V at ss, -40 °C (6 pins) and 0.152 V at sf, -40 °C (7 pins). inv_4, lcbso_4 and lcbcvsl_4 wrote all 8 pins at every point, so 8 is a floor of their bound rather than a measured limit.
 
-The cold points are not Liberty corners, so the clock pulse that the bound needs there is given here. At its bound of 2 pins inv_1 writes both values with a pulse of 2.44 ns at ss, -40 °C, 1.95 ns at sf, -40 °C and 1.61 ns at slow (0.15 ns edges, found to 10 ps). inv_4 and lcbso_4 at 8 pins need the same 2.44 and 1.95 ns at the cold points, and 1.61 and 1.39 ns at slow. buf_2 at its bound of 5 pins needs 3.29, 2.76 and 1.83 ns. If your part must write at the cold points with a driver at its bound, give the clock a high phase of at least 2.44 ns, or 3.29 ns behind buf_2.
+The cold points are not Liberty corners, so the clock pulse that the bound needs there is given here. At its bound of 2 pins inv_1 writes both values with a pulse of 2.44 ns at ss, -40 °C, 1.95 ns at sf, -40 °C and 1.61 ns at slow (0.15 ns edges, found to 10 ps). inv_4, lcbso_4 and lcbcvsl_4 at 8 pins need the same 2.44 and 1.95 ns at the cold points, and 1.61, 1.39 and 1.54 ns at slow. buf_2 at its bound of 5 pins needs 3.29, 2.76 and 1.83 ns. If your part must write at the cold points with a driver at its bound, give the clock a high phase of at least 2.44 ns, or 3.29 ns behind buf_2.
 
-Each Liberty file gives wplatch's D a ``fanout_load`` of 1 and every other input its own ``fanout_load`` of 0, and every output a ``max_fanout``: the bound for the Y of inv_1, inv_4, buf_2 and lcbso_4, and 0 for wplatch's Q and tiehl's HI and LO, which are weaker than inv_1 and must drive no D pin. Your STA tool's max_fanout check then counts exactly the D pins of each net against the bound of its driver. Add ``set_max_fanout 0 [all_inputs]`` to your constraints, so that a D pin fed straight from an input of your block is flagged as well. OpenSTA counts an output port as no fanout load, so a latch's Q on an output port passes. The files state no ``default_fanout_load``, because OpenSTA warns on a default of 0.0 and ``signoff``'s liberty check counts that warning as a complaint. Every input states its own value instead, so no tool falls back on a default.
+Each Liberty file gives wplatch's D a ``fanout_load`` of 1 and every other input its own ``fanout_load`` of 0, and every output a ``max_fanout``: the bound for the Y of inv_1, inv_4, buf_2, lcbso_4 and lcbcvsl_4, and 0 for wplatch's Q and tiehl's HI and LO, which are weaker than inv_1 and must drive no D pin. Your STA tool's max_fanout check then counts exactly the D pins of each net against the bound of its driver. Add ``set_max_fanout 0 [all_inputs]`` to your constraints, so that a D pin fed straight from an input of your block is flagged as well. OpenSTA counts an output port as no fanout load, so a latch's Q on an output port passes. The files state no ``default_fanout_load``, because OpenSTA warns on a default of 0.0 and ``signoff``'s liberty check counts that warning as a complaint. Every input states its own value instead, so no tool falls back on a default.
 
 inv_4 and buf_2
 ---------------
@@ -309,17 +314,54 @@ At the second slew and load of the table (CLK slew 0.15 ns, 0.03 pF), the files 
 
 The slow fall transition is long because Y reaches 20 % of VDDH only when the CVSL stage has turned MP4 off. The table above was read from the files written by ``make lib`` on 2026-12-20.
 
+lcbcvsl_4
+---------
+
+lcbcvsl_4 has one arc, CLK to Y (``combinational``, negative unate), with lcbso_4's function ``!CLK``. CLK's capacitance is the charge over its VDDL swing into MN1, MP1 and MN2, a third of lcbso_4's, because its output inverter hangs on XB. Y rises as soon as CLKB has pulled XB down, and falls only when MP3 has lifted XB, so the fall is the slower edge. ``max_capacitance`` of Y is 0.948 pF.
+
+At the second slew and load of the table (CLK slew 0.15 ns, 0.03 pF), the files give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - CLK to Y rise / fall (ns)
+     - 0.472 / 0.677
+     - 0.817 / 1.092
+     - 0.294 / 0.485
+   * - Y rise / fall transition (ns)
+     - 0.079 / 0.139
+     - 0.149 / 0.211
+     - 0.047 / 0.104
+   * - Y rise / fall internal energy (pJ)
+     - 0.505 / 0.537
+     - 0.447 / 0.423
+     - 0.578 / 0.717
+   * - CLK capacitance (fF)
+     - 36.0
+     - 34.2
+     - 38.7
+   * - mean leakage (pW)
+     - 6.4
+     - 575
+     - 7.0
+
+The table above was read from the files written by ``make lib`` on 2026-12-21. The two buffers side by side at equal load, with every figure simulated a second way, are in ``doc/use_cases.rst``.
+
 Verilog models
 --------------
 
-``cells/inv_1.v``, ``cells/inv_4.v``, ``cells/buf_2.v``, ``cells/wplatch.v``, ``cells/pglatch.v`` and ``cells/lcbso_4.v`` carry a ``specify`` block written from the committed Liberty files by ``python3 -m urlac.characterise.specify``. Each delay, setup, hold and width is given as min:typ:max over the three corners at the second slew and load of its table, with the typical corner in the middle. The setup and hold of ``$setuphold`` are the larger of the D-rising and D-falling values.
+``cells/inv_1.v``, ``cells/inv_4.v``, ``cells/buf_2.v``, ``cells/wplatch.v``, ``cells/pglatch.v``, ``cells/lcbso_4.v`` and ``cells/lcbcvsl_4.v`` carry a ``specify`` block written from the committed Liberty files by ``python3 -m urlac.characterise.specify``. Each delay, setup, hold and width is given as min:typ:max over the three corners at the second slew and load of its table, with the typical corner in the middle. The setup and hold of ``$setuphold`` are the larger of the D-rising and D-falling values.
 
 Rebuilding
 ----------
 
 ``make lib`` characterises the extracted cells at the three corners, copies the Liberty files into ``lib/`` and writes the models' ``specify`` blocks from them. It does not read the committed files first, so it also serves a cell that has no entry in them yet. Run it after you change a cell, its sizing or the grids, and commit ``lib/`` and ``cells/*.v``. The characteriser reads each driver's D-pin bound from the committed ``rules/d_bound.yaml``, so after a change to wplatch or a driver you first run ``python3 -m urlac.characterise.bound --out rules/d_bound.yaml --runs build/bound --jobs 4`` and then ``make lib``. ``make check`` searches the bound again into ``build/rules`` (``make bound``) and characterises again into ``build/lib`` and ``signoff``'s rebuilt check holds the committed files to it (figures within 1 % or 0.5 ps, and the models and the bound's record exactly).
 
-Each table is one ngspice process with one thread, in its own folder under ``build/char/``. The 72 jobs run in a fixed order on as many workers as the machine has cores, and the constraint job of a latch runs its three searches one after another, each in a process of its own. A table of arcs loops over its points with ``alterparam``, and each analysis holds both output edges of its point. A setup, hold or pulse-width search holds both tables of its kind in each analysis: the latch closes on D rising (or is written with 1) at one trial time, is opened again to settle the other value, and closes on D falling (or is written with 0) at a second trial time. The characteriser drives this process one analysis at a time over a pseudo-terminal and judges Q itself, so the search is plain Python (``urlac/characterise/search.py``).
+Each table is one ngspice process with one thread, in its own folder under ``build/char/``. The 78 jobs run in a fixed order on as many workers as the machine has cores, and the constraint job of a latch runs its three searches one after another, each in a process of its own. A table of arcs loops over its points with ``alterparam``, and each analysis holds both output edges of its point. A setup, hold or pulse-width search holds both tables of its kind in each analysis: the latch closes on D rising (or is written with 1) at one trial time, is opened again to settle the other value, and closes on D falling (or is written with 0) at a second trial time. The characteriser drives this process one analysis at a time over a pseudo-terminal and judges Q itself, so the search is plain Python (``urlac/characterise/search.py``).
 
 Each search finds the least passing value to 25 ps. Point 0.0 of a table is bisected 8 times from the wide bracket in ``rules/characterise.yaml``, to 25.4 ps for setup, 23 ps for the pulse width and 12 ps for hold. A point on the first row or column starts 0.4 ns either side of its neighbour, or of the line through its two neighbours by slew, and takes 5 steps. An inner point starts 0.1 ns either side of the plane through its three neighbours and takes 3 steps. The bisection starts in the middle of the bracket, and an end is tried only when every trial fell on one side of it. A bracket that misses the limit is widened by doubling, up to three times each way. These extra trials come from a spare of 6 analyses for each pair of tables, so a pair of tables plans 8 + 4 × 5 + 4 × 3 + 6 = 46 analyses, against 216 for the two tables of the earlier search, which ran each edge on its own. The three pairs of a latch at one corner run one after another in one job and share its count of 138, so a pair that needs more than 46 takes what the pairs before it left. pglatch's setup and hold need up to 58 where both slews are 2.5 ns, because the plane through the three neighbours misses that point by about 1 ns. Its pulse width needs 18, because a floor that lies inside a bracket is tried first, and it passes at every point but the first, whose wide bracket lies above the floor. A search that needs more than its job's count, or a trial outside the times the deck can hold, stops the run.
 
@@ -332,10 +374,10 @@ The library's bound of 2,500 transients counts every characterised cell of the s
      - Tables at each corner
      - Analyses at each corner
      - At three corners
-   * - inv_1, inv_4, buf_2, lcbso_4
+   * - inv_1, inv_4, buf_2, lcbso_4, lcbcvsl_4
      - one arc each, with the input's charge read at its first point
      - 25 each
-     - 300
+     - 375
    * - tiehl
      - leakage only, at operating points
      - 0
@@ -348,10 +390,6 @@ The library's bound of 2,500 transients counts every characterised cell of the s
      - 2 arcs, 3 inputs that leave Q still, 3 pairs of constraint tables
      - 203
      - 609
-   * - lcbcvsl_4 (not drawn yet)
-     - one arc
-     - 25
-     - 75
    * - dffwp (not drawn yet)
      - one arc, 4 inputs that leave Q still, 4 pairs of constraint tables (setup, hold, and the high and low pulse widths)
      - 229
@@ -372,7 +410,7 @@ On two cores the D-pin bound's search took 402 s for its four drivers and the ch
 Checks
 ------
 
-``signoff``'s logic, liberty and arcs checks pass for inv_1, inv_4, buf_2, tiehl, wplatch, pglatch and lcbso_4 at all three corners. OpenSTA and Yosys read the files without a warning. ``signoff`` simulates delays, slews, hold, capacitance, energy and leakage again with its own ramps. It does not compare setup and the minimum pulse width, which are declared under ``[models] differs`` in ``signoff/urlac.toml`` because wplatch's are taken with inv_1 at its bound on D. That table holds for the whole library, so pglatch's ramp-driven setup and pulse width are left out with them. This stands in ``signoff/pending`` as a row of the tool's, and ``tests/test_constraints_pglatch.py`` simulates them again in its place.
+``signoff``'s logic, liberty and arcs checks pass for inv_1, inv_4, buf_2, tiehl, wplatch, pglatch, lcbso_4 and lcbcvsl_4 at all three corners. OpenSTA and Yosys read the files without a warning. ``signoff`` simulates delays, slews, hold, capacitance, energy and leakage again with its own ramps. It does not compare setup and the minimum pulse width, which are declared under ``[models] differs`` in ``signoff/urlac.toml`` because wplatch's are taken with inv_1 at its bound on D. That table holds for the whole library, so pglatch's ramp-driven setup and pulse width are left out with them. This stands in ``signoff/pending`` as a row of the tool's, and ``tests/test_constraints_pglatch.py`` simulates them again in its place.
 
 The figures that ``signoff`` does not simulate again are each compared at one point with a second simulation, written apart from the characteriser in ``benches/`` and run by the unit tests on the extracted cells. The runs of 2026-12-20 (``python3 -m pytest tests``, and each bench run alone for the rows of the D-pin bound) gave the figures below, and the setup and pulse-width rows were run again on 2026-12-21 against the Liberty of the paired search (``tests/test_setup_inv_1.py`` and ``tests/test_pulse_inv_1.py``):
 

@@ -240,3 +240,142 @@ Tests of the bench
 ``tests/test_toggle.py`` checks the cycle rules on drawn waveforms (a Q that reaches only 89 % of VDDH in one cycle, or crosses twice, fails it), the search on a made-up latch, and the command line. On the made-up latch the edges are bisected to 10 ps, a window found from a starting pulse off the coarse grid reaches the shortest and the longest pulse, a table of windows with a hole under its top window gives the rate under the hole and one with no hole gives the top, fmax and the lowest VDDL are picked in either order of two unequal candidates, the climb stops at the first rate without a window and runs no faster rate, each climbing scan starts at the centre of the window below, and the run bound holds just inside and fails just past. The command line prints the first rate without a window beside fmax and the isolated window on its own line, and it fails and prints no figure on a missing netlist, an ngspice run that ends early and an unparsed result. ``tests/test_toggle_picture.py`` draws the picture from cut-down records in ``tests/cases/toggle/``, and a missing record, a garbled one and one whose fmax jumps the gap at typ each fail and draw nothing.
 
 ``tests/test_toggle_simulation.py`` reads the records of the last run, of wplatch and of pglatch. At every corner every listed rate up to fmax holds a window at least 20 ps wide, and the next listed rate is the first without one. At fmax it simulates a pulse 10 ps outside each edge (no toggle) and one at the centre (toggle). It also runs ``benches/toggle_second.py``, a second simulation written apart from the bench with a PWL clock, a 20 ps longest step and its own reading of Q. At every corner it toggles at the centre of the window at fmax and at none of the coarse pulses of the next listed rate. Where a record has no window at 100 MHz (pglatch at fast), the test holds the record to every coarse pulse tried there failing, and the second simulation toggles at none of the first, middle and last of them. pglatch's windows start at the bench's shortest pulse, so no pulse 10 ps under them can be run, and those two cases (typ and slow) stand as listed misses. At the slow corner, where the lowest VDDL meets its row exactly, it toggles at the centre of the window at 1.02 V and at none of the 120 pulses that the bench tried at 1.00 V.
+
+Level-convert and drive the clock
+---------------------------------
+
+In the second use case you take the 1.2 V core clock into a local clock buffer that drives a group of 3.3 V latches at VDDH swing, such as pglatch, whose clock must swing to VDDH. The library has two such buffers of drive 4, both inverting: lcbso_4, the split-output buffer of the paper, whose output NMOS takes the 1.2 V clock directly, and lcbcvsl_4, the conventional CVSL buffer, whose CVSL stage drives one output inverter (``doc/cells.rst``). The register bank clocks its eight converted bits through lcbcvsl_4 (``doc/block.rst``).
+
+Both buffers were sized by the same script with the same objective, corners, load and CLK limit, so the comparison below sets two circuits side by side and not two sizing efforts. The kit's ``sg13g2_LevelUp``, a 1.2 V to 3.3 V converter of its I/O library that does not invert, runs in the same bench from its schematic as context. Its 1.2 V inverter is of thin-oxide devices, and its output inverter (1.9/3.9 um) is not sized to drive a clock load.
+
+.. list-table:: The buffers into 50 fF with a 0.15 ns CLK edge (``python3 benches/lcb_compare.py`` and, in parentheses, ``python3 benches/lcb_second.py``, both in ``make check`` on a fresh clone of commit 68677ce, 2026-12-21)
+   :header-rows: 1
+
+   * - Figure
+     - lcbso_4, typ
+     - lcbcvsl_4, typ
+     - LevelUp, typ
+     - lcbso_4, slow
+     - lcbcvsl_4, slow
+     - LevelUp, slow
+   * - CLK to Y falling (ns)
+     - 0.172 (0.172)
+     - 0.716 (0.716)
+     - 0.777
+     - 0.382 (0.382)
+     - 1.152 (1.152)
+     - 1.467
+   * - CLK to Y rising (ns)
+     - 0.459 (0.459)
+     - 0.498 (0.498)
+     - 0.706
+     - 0.789 (0.788)
+     - 0.866 (0.866)
+     - 1.564
+   * - Worse edge (ns)
+     - 0.459 (0.459)
+     - 0.716 (0.716)
+     - 0.777
+     - 0.789 (0.788)
+     - 1.152 (1.152)
+     - 1.564
+   * - Rise-to-fall skew (ns)
+     - 0.287 (0.287)
+     - 0.217 (0.218)
+     - 0.070
+     - 0.407 (0.406)
+     - 0.286 (0.286)
+     - 0.098
+   * - Y fall time (ns)
+     - 0.159 (0.159)
+     - 0.170 (0.169)
+     - 0.222
+     - 0.749 (0.749)
+     - 0.257 (0.256)
+     - 0.340
+   * - Y rise time (ns)
+     - 0.131 (0.131)
+     - 0.107 (0.107)
+     - 0.207
+     - 0.230 (0.229)
+     - 0.197 (0.196)
+     - 0.368
+   * - CLK capacitance (fF)
+     - 108.0 (108.0)
+     - 36.0 (36.0)
+     - 20.2
+     - 102.1 (102.1)
+     - 34.2 (34.2)
+     - 19.2
+   * - Area (um2)
+     - 193.54 (193.54)
+     - 103.22 (103.22)
+     - 65.99
+     - 193.54 (193.54)
+     - 103.22 (103.22)
+     - 65.99
+   * - CVSL-stage contention energy (fJ)
+     - 228 (228)
+     - 323 (324)
+     - 177
+     - 206 (206)
+     - 289 (289)
+     - 187
+   * - Total crowbar charge (fC)
+     - 877 (877)
+     - 168 (168)
+     - 109
+     - 870 (870)
+     - 157 (157)
+     - 124
+
+The bank's largest net that a buffer drives is ``clk_cv``, lcbcvsl_4's output onto eight pglatch CLK pins: 63.7 fF with the pins at their typical Liberty capacitance and the routed wire that ``block/d_check.py`` extracts. At that load the worse edge is 0.476 (0.476) ns for lcbso_4 and 0.739 (0.739) ns for lcbcvsl_4 at typ, 0.819 (0.818) and 1.188 (1.188) ns at slow, and 0.809 and 1.615 ns for LevelUp. The CLK capacitance, area and contention do not move with the load, and the crowbar charge falls by 1 to 4 %. The whole table at both loads is printed by the bench and kept in ``build/benches/lcb_compare/table.json``.
+
+How each figure is taken
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both benches run the netlist that ``signoff extract`` writes, CLK rising and falling once between 0 and VDDL with straight ramps of 0.15 ns from 20 to 80 %, and delays run from CLK at half VDDL to Y at half VDDH. LevelUp runs from the kit's schematic with no parasitics, its 1.2 V supply on VDDL and its area taken as the extent of its Activ and Metal1 in the kit's GDS, because the cell has no boundary layer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Comparison bench (``benches/lcb.py`` through ``benches/lcb_compare.py``)
+     - Second simulation (``benches/lcb_second.py``)
+   * - Delays, transitions, skew
+     - read from the waveform in Python, 20 ps longest step
+     - ``.meas`` in ngspice, 10 ps longest step
+   * - CLK capacitance
+     - the charge that the ideal CLK source delivers on each edge, over VDDL, the larger edge
+     - the charge through a 2 kOhm resistor between the source and CLK, over VDDL, the larger edge
+   * - Area
+     - the LEF's SIZE
+     - the prBoundary of the drawn GDS
+   * - Contention energy
+     - VDDH times the charge of the CVSL PMOS on a supply of their own over one cycle, less the charge that X and XB take to rise once, each ramped from an ideal source in a copy whose devices on that node are held off
+     - VDDH times the charge that each node's pull-ups draw through a 0 V source of their own, integrated by ``.meas``, less the same node charges taken from a 10 ps step through a 2 kOhm resistor
+   * - Crowbar charge
+     - all the charge that VDDH delivers over one cycle, less the load's CV and the charge that X, XB and Y take to rise once
+     - the pull-up charges of X, XB and Y, less the load's CV and the resistor-charged node charges
+
+Every entry of both buffers agrees with its second simulation within 0.7 %, against the 5 % that ``make check`` holds, and ``tests/test_lcb_compare.py`` fails an entry doubled, an entry just past 5 % either way, and a table with rise and fall swapped.
+
+Note that both methods define contention and crowbar by charge balance: what VDDH delivers, less what the nodes take to rise with their neighbours held still. A node whose neighbour moves the other way at the same time, such as XB while Y falls through the output devices' gate-drain overlap, takes more charge than that, and the balance counts the difference as contention. The devices' own channel currents show how much. Counted instant by instant as the lesser of the pull-up and pull-down channel currents on each node, from the model's ``ids``, the charge that passes straight from VDDH to VSS is 195 fJ in lcbso_4's CVSL stage and 280 fJ in lcbcvsl_4's at typ (14 and 13 % under the table), and 176 and 248 fJ at slow. The ranking of the two buffers is the same either way.
+
+The design review asked for the crowbar a second way as the charge through the output NMOS while the output PMOS conducts, with the CVSL stage's contention added. ``benches/lcb_second.py`` takes that figure from the channel currents as well. For lcbso_4 it lies 2.2 % under the table at typ and 2.1 % at slow, because its output NMOS fights MP4 for the whole CVSL delay and that fight is nearly all of its crowbar. For lcbcvsl_4 it lies 7.3 % and 6.6 % under. The likely cause is that both of its output devices hang on XB: when XB falls and Y rises, MP4 recharges their gate-drain overlap across both swings, which the charge balance counts and no channel carries from VDDH to VSS. ``tests/test_lcb_compare.py`` keeps that case as a listed miss, and the gating second simulation is the charge balance of the table above.
+
+The split output at this supply ratio
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+As context only, the paper's Table 2 gives its split-output buffer 14 % less fanin, 11 % less area and 54 % less CVSL-stage contention energy than a conventional CVSL buffer at 1.2 V and 0.8 V, and its Fig. 8 47 % less delay or 16 % less energy ("Dual Supply Voltage Clocking for 5GHz 130nm Integer Execution Core", section "Dual-Vcc Latch and Local Clock Buffer").
+
+Here the split output wins on delay and on contention. Its worse edge is 36 % shorter than lcbcvsl_4's at typ and 32 % at slow into 50 fF, because its output NMOS pulls Y down as soon as CLK rises, while lcbcvsl_4's must wait for the CVSL stage to lift XB through a 0.48 um PMOS. Its CVSL stage drives only the gate of MP4, so its contention energy is 30 % under lcbcvsl_4's at typ and 29 % at slow.
+
+It loses on fanin, area and crowbar. Its output NMOS sees only 1.2 V on its gate and carries 26 uA/um at slow against 344 uA/um at 3.3 V, so it is 40 um wide against lcbcvsl_4's 3.2 um. That makes its CLK capacitance three times lcbcvsl_4's (108.0 against 36.0 fF) and its area 1.9 times (193.54 against 103.22 um2), where the paper's supply ratio of 1.5 gave 14 and 11 % less. The same NMOS fights MP4 until XB rises, so lcbso_4's crowbar charge is 877 fC a cycle at typ, 5.2 times lcbcvsl_4's 168 fC, and 870 fC at slow, 5.8 times the load's CV of 150 fC. Its Y also falls slowly at slow (0.749 ns from 20 to 80 %, against lcbcvsl_4's 0.257 ns). Note that lcbcvsl_4's 1.2 V clock sees a third of lcbso_4's capacitance, so the core clock tree behind it can be smaller. At 2.75 to 1 the split output buys its speed with clock load and crowbar, which is the reverse of the paper's balance.
+
+LevelUp, with two thirds of lcbcvsl_4's area, is slower still, with the least fanin (20.2 fF) because its 1.2 V inverter is thin-oxide and its CVSL NMOS are 1.9 um wide.
+
+Tests of the comparison
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make check`` runs ``benches/lcb_compare.py`` and ``benches/lcb_second.py`` after ``block/d_check.py`` and fails when an entry of either buffer lies more than 5 % from its second simulation. ``tests/test_lcb_compare.py`` holds the comparison to a figure just inside and just past 5 % either way for every column, a doubled entry, swapped rise and fall, a missing entry or figure, and a figure of zero. It picks the worse edge and the skew from two unequal delays in both orders, and the bank's load from two buffered nets in both orders. The bench fails and prints no table on a missing netlist, a netlist on which a measure fails (``tests/cases/lcb_compare/y_never_falls.spice``, where Y never falls) and a netlist line it can't read, and it fails before any run when the bank's parasitics are missing. The second simulation fails on a missing netlist, a failed measure and a garbled record. LevelUp's area is held to its Activ extent of 3.51 by 18.80 um by hand.
