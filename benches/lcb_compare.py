@@ -24,12 +24,11 @@ KIT = "sg13g2_LevelUp"
 KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi"
 KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds"
 
-# The kit cell's ports and inner nodes under the bench's names: its 1.2 V supply is VDDL, lvld_n falls
-# when the input rises as lcbso_4's X does, and lvld is its XB
+# Rename the kit cell's nets to the bench's; lvld_n falls when the input rises, as lcbso_4's X does
 KIT_PORTS = ("vdd", "iovdd", "vss", "i", "o")
 KIT_NETS = {"vdd": "vddl", "iovdd": "vddh", "vss": "vss", "i": "clk", "o": "y", "lvld_n": "x", "lvld": "xb", "i_n": "clkb"}
 
-# The kit cell has no boundary layer, so its area is the extent of its Activ and Metal1
+# Take the kit cell's area from its Activ and Metal1, because it has no boundary layer
 KIT_EXTENT = ((1, 0), (8, 0))
 
 CORNERS = (bench.TYP, bench.SLOW)
@@ -227,6 +226,9 @@ def main(argv=None):
     parser.add_argument("--record", default=str(RECORD))
     parser.add_argument("--jobs", type=int, default=bench.JOBS)
     args = parser.parse_args(argv)
+
+    # Remove the last record first, so that a failed run leaves none behind for the tests to read
+    Path(args.record).unlink(missing_ok=True)
     try:
         for name in args.corners:
             bench.corner(name)

@@ -25,11 +25,11 @@ CVSL = ("x", "xb")
 RECORD = lcb_compare.RUNS / "second.json"
 GDS = bench.ROOT / "build" / "gds"
 
-# CLK rises at BEGIN and falls HALF later, each edge given HALF to settle
+# Give each CLK edge HALF ns to settle, the first at BEGIN ns
 BEGIN, HALF = 0.5, 12.0
 LONGEST_STEP_PS = 10
 
-# Series resistor between each source and the pin or node it charges
+# Charge CLK and each node through this resistor
 SERIES_OHMS = 2000.0
 
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
@@ -265,6 +265,9 @@ def main(argv=None):
     parser.add_argument("--record", default=str(RECORD))
     parser.add_argument("--jobs", type=int, default=bench.JOBS)
     args = parser.parse_args(argv)
+
+    # Remove the last record first, so that a failed run leaves none behind for the tests to read
+    Path(args.record).unlink(missing_ok=True)
     try:
         first, loads = lcb_compare.read_record(args.table)
         keys = [key for key in first if key[0] in lcb_compare.BUFFERS]

@@ -1,14 +1,13 @@
 * lcbcvsl_4 static current
-* Three settled states: CLK high from the operating point, then low, then high again.
-* Each state lasts 10 ns and the supplies are averaged over its last 2 ns.
 VH vddh 0 {vdd}
 VL vddl 0 {vddl}
+* Hold CLK high from the operating point, then low, then high again, 10 ns each
 VC clk 0 pwl(0 {vddl} 10n {vddl} 10.1n 0 20n 0 20.1n {vddl})
 X1 clk y vddh vddl 0 lcbcvsl_4
 
 .control
 tran 10p 30n
-* Average each supply's signed current, so that solver noise cancels
+* Average each supply's signed current over the last 2 ns of each state, so that solver noise cancels
 meas tran high1 avg i(VH) from=8n to=10n
 meas tran low1 avg i(VL) from=8n to=10n
 meas tran high2 avg i(VH) from=18n to=20n

@@ -1,7 +1,4 @@
-* lcbcvsl_4: conventional CVSL level-converting clock buffer, drive 4
-* CLK swings to VDDL and Y to VDDH; Y is low while CLK is high, so the cell inverts as lcbso_4 does.
-* MN1 and MP1 make CLKB on VDDL, with MP1's body in the VDDL well. The CVSL stage
-* MN2, MN3, MP2 and MP3 drives the output inverter MN4 and MP4 from XB.
+* lcbcvsl_4: conventional CVSL clock buffer
 .subckt lcbcvsl_4 CLK Y VDDH VDDL VSS
 XMN1 CLKB CLK VSS VSS sg13_hv_nmos w=3.615u l=0.45u ng=3 m=1
 XMP1 CLKB CLK VDDL VDDL sg13_hv_pmos w=9.6u l=0.4u ng=16 m=1

@@ -97,7 +97,7 @@ Signals route on Metal2 to Metal5, with the pins on Metal3 and Metal4 at the die
 Figures
 -------
 
-The run is ``bash .ci/run`` on eight cores on a fresh clone of commit 68677ce, which put lcbcvsl_4 and the converted bits into the bank (2026-12-21), and which calls ``make check``. ``signoff``'s routed check and its faults check, which plants ``vddl_strap_block`` in this bank, both passed in that run.
+The run is ``bash .ci/run`` on eight cores on a fresh clone of commit 68677ce (2026-12-21), which has lcbcvsl_4 and the converted bits in the bank, and it calls ``make check``. ``signoff``'s routed check and its faults check, which plants ``vddl_strap_block`` in this bank, both passed in that run.
 
 .. list-table::
    :header-rows: 1

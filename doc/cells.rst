@@ -484,7 +484,7 @@ The contention energy is VDDH times the charge that MP2 and MP3 draw over one cl
 
 ``benches/lcb_complement.py`` runs the extracted cell at ss, 25 °C, VDDL 1.02 V and VDDH 3.795 V on a 100 MHz clock. CLKB passes 90 % of VDDL 0.50 ns after CLK falls and falls under 10 % 1.79 ns after CLK rises (``tests/test_lcb_complement.py``). A copy of the netlist with MP1's body on VDDH never lifts CLKB above 0 V and fails.
 
-The kit's own 1.2 V to 3.3 V converter, ``sg13g2_LevelUp`` in its I/O library, is a CVSL stage of hv devices behind a thin-oxide inverter in its own 1.2 V well (its drawn Activ spans 3.51 by 18.8 um), with a 1.9/3.9 um output inverter on VDDH gates. The kit ships it with no LEF and no Liberty, so its schematic runs in the comparison of ``doc/use_cases.rst`` beside lcbso_4 and lcbcvsl_4 as context.
+The kit's own 1.2 V to 3.3 V converter, ``sg13g2_LevelUp`` in its I/O library, is a CVSL stage of hv devices behind a thin-oxide inverter in its own 1.2 V well (its drawn Activ spans 3.51 by 18.8 um), with a 1.9/3.9 um output inverter on VDDH gates. The kit ships it with no LEF and no Liberty, so its schematic runs in the comparison of Use cases, section Level-convert and drive the clock, beside lcbso_4 and lcbcvsl_4 as context.
 
 lcbcvsl_4
 ---------
@@ -607,4 +607,4 @@ The CLK pad's Metal1 carries on down to its poly contact, so its LEF rectangle r
 Figures
 ~~~~~~~
 
-``benches/lcb_complement.py`` runs the extracted cell at ss, 25 °C, VDDL 1.02 V and VDDH 3.795 V on a 100 MHz clock. CLKB passes 90 % of VDDL 0.65 ns after CLK falls and falls under 10 % 0.61 ns after CLK rises, and a copy with MP1's body on VDDH never lifts CLKB above 0 V and fails (``tests/test_lcb_complement.py``). lcbcvsl_4's timing, fanin, area, CVSL-stage contention and crowbar charge beside lcbso_4's and the kit's ``sg13g2_LevelUp`` are in ``doc/use_cases.rst``.
+``benches/lcb_complement.py`` runs the extracted cell at ss, 25 °C, VDDL 1.02 V and VDDH 3.795 V on a 100 MHz clock. CLKB passes 90 % of VDDL 0.65 ns after CLK falls and falls under 10 % 0.61 ns after CLK rises, and a copy with MP1's body on VDDH never lifts CLKB above 0 V and fails (``tests/test_lcb_complement.py``). lcbcvsl_4's timing, fanin, area, CVSL-stage contention and crowbar charge beside lcbso_4's and the kit's ``sg13g2_LevelUp`` are in Use cases, section Level-convert and drive the clock.

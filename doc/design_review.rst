@@ -38,7 +38,7 @@ Runs named below are ``make check`` on the checkout of this commit (2026-12-19, 
      - lcbso_4's output NMOS on the 1.2 V clock is about ten times weaker than on 3.3 V, so it must be wide, loads the clock and fights the output PMOS.
      - medium
      - The row's NMOS fingers are 1.60 um, chosen so that this device folds into the fewest fingers the 16-track row allows. The LCB bench reports crowbar charge and rise-to-fall skew, and the sizing model is calibrated separately for VDDL-gated and VDDH-gated devices.
-     - ``python3 -m urlac.sizing`` takes MN4 (40 um in 25 fingers) and MP4 from four times inv_1's current at the slow corner, calibrates VDDL-gated and VDDH-gated devices separately at each corner and cold point from ngspice, and refuses a sizing whose model and ngspice delays differ by more than 15 % at tt and at ss, -40 °C, 3.795/1.02 V; they differ by at most 5.1 % (``rules/sizing.yaml``, ``tests/test_lcb_sizing.py``). ``benches/lcb.py`` reports the crowbar charge (870 fC per cycle into 0.05 pF at the slow corner, 5.8 times the load's CV) and the rise-to-fall skew (0.41 ns), and ``tests/test_lcb_bench.py`` holds the crowbar to a hand estimate of MP4's on-current times the CVSL delay within 35 % (it lies 30 % under it), and the CVSL-stage contention energy (205 fJ) to the same kind of estimate within 30 % (it lies 8 % under it). The first sizing, which minimised the 50 % delays, left Y hanging near 20 % of VDDH for 1.5 ns while MP4 stayed on, and was replaced by one that minimises the time to the far slew threshold (``doc/cells.rst``). lcbcvsl_4, the conventional buffer sized by the same script with the same objective, load and CLK limit, takes a 3.2 um output NMOS on VDDH gates against lcbso_4's 40 um on the 1.2 V clock, and the comparison of ``doc/use_cases.rst`` sets the two side by side at equal load with every column simulated a second way (findings 16 and 17): lcbso_4's worse edge is 32 % shorter at slow, at three times the CLK capacitance and 5.5 times the crowbar charge.
+     - ``python3 -m urlac.sizing`` takes MN4 (40 um in 25 fingers) and MP4 from four times inv_1's current at the slow corner, calibrates VDDL-gated and VDDH-gated devices separately at each corner and cold point from ngspice, and refuses a sizing whose model and ngspice delays differ by more than 15 % at tt and at ss, -40 °C, 3.795/1.02 V; they differ by at most 5.1 % (``rules/sizing.yaml``, ``tests/test_lcb_sizing.py``). ``benches/lcb.py`` reports the crowbar charge (870 fC per cycle into 0.05 pF at the slow corner, 5.8 times the load's CV) and the rise-to-fall skew (0.41 ns), and ``tests/test_lcb_bench.py`` holds the crowbar to a hand estimate of MP4's on-current times the CVSL delay within 35 % (it lies 30 % under it), and the CVSL-stage contention energy (205 fJ) to the same kind of estimate within 30 % (it lies 8 % under it). The first sizing, which minimised the 50 % delays, left Y hanging near 20 % of VDDH for 1.5 ns while MP4 stayed on, and was replaced by one that minimises the time to the far slew threshold (``doc/cells.rst``). lcbcvsl_4, the conventional buffer sized by the same script with the same objective, load and CLK limit, takes a 3.2 um output NMOS on VDDH gates against lcbso_4's 40 um on the 1.2 V clock, and the comparison in Use cases, section Level-convert and drive the clock sets the two side by side at equal load with every column simulated a second way (findings 16 and 17): lcbso_4's worse edge is 32 % shorter at slow, at three times the CLK capacitance and 5.5 times the crowbar charge.
    * - 6
      - Characterisation and benches took far longer than the CI budget on two cores.
      - high
@@ -48,7 +48,7 @@ Runs named below are ``make check`` on the checkout of this commit (2026-12-19, 
      - With VDDL off and VDDH on, the LCB outputs float and a VDDH clock inverter behind them conducts.
      - medium
      - The datasheet states the supply order, and a power-down bench records the output level and the VDDH current; an isolation input comes with the clock gate.
-     - ``benches/powerdown_lcbso_4.sp``, which ``signoff`` runs at every corner for the stretch row ``lcbso_4_vddl_off_output``. With this sizing XB comes up with VDDH and holds MP4 off, so Y is held by leakage alone: 0.08 V at typ, 0.18 V at slow, and 1.37 V at fast, which misses the row's 0.3 V. The row stands in ``signoff/pending`` (``plan:spec:lcbso_4_vddl_off_output``) until the clock isolation input exists. lcbcvsl_4's output inverter follows XB, so its Y does not float, but ``benches/powerdown_lcbcvsl_4.sp`` finds XB at 1.11 V at the fast corner, where the inverter draws 256 uA from VDDH (1.6 pA at typ and 224 pA at slow, where XB settles at a rail). ``signoff`` runs it at every corner for the project's own stretch row ``lcbcvsl_4_vddl_off_current`` (at most 1 uA), which stands in ``signoff/pending`` for the same isolation input. The supply order is stated in ``doc/cells.rst`` for both buffers and in the README.
+     - ``benches/powerdown_lcbso_4.sp``, which ``signoff`` runs at every corner for the stretch row ``lcbso_4_vddl_off_output``. With this sizing XB comes up with VDDH and holds MP4 off, so Y is held by leakage alone: 0.08 V at typ, 0.18 V at slow, and 1.37 V at fast, which misses the row's 0.3 V. The row stands in ``signoff/pending`` (``plan:spec:lcbso_4_vddl_off_output``) until the clock isolation input exists. lcbcvsl_4's output inverter follows XB, so its Y does not float, but ``benches/powerdown_lcbcvsl_4.sp`` finds XB at 1.11 V at the fast corner, where the inverter draws 256 uA from VDDH (1.6 pA at typ and 224 pA at slow, where XB settles at a rail). ``signoff`` runs it at every corner for the project's own stretch row ``lcbcvsl_4_vddl_off_current`` (at most 1 uA), which stands in ``signoff/pending`` for the same isolation input. The supply order is stated in Cells (sections lcbso_4 and lcbcvsl_4) and in the README.
    * - 8
      - A spacing fault that lowered M1.b made the loader refuse the table, so no GDS was written and the crash counted as no catch.
      - medium
@@ -122,7 +122,7 @@ The review of the work after the first landings read the plan and the four issue
 Review of the plan for lcbcvsl_4 and dffwp
 ------------------------------------------
 
-The review of the plan for the two cells probed sketches of them on schematics and made four findings (14 to 17). Findings 14 and 15 guard dffwp and are added with it. Findings 16 and 17 guard the clock-buffer comparison, which lcbcvsl_4 brought.
+The review of the plan for the two cells made four findings (14 to 17) from sketches of them on schematics. Findings 14 and 15 guard dffwp and are added with it. Findings 16 and 17 guard the clock-buffer comparison, which lcbcvsl_4 brought.
 
 .. list-table::
    :header-rows: 1
@@ -135,8 +135,8 @@ The review of the plan for the two cells probed sketches of them on schematics a
    * - 16
      - A small-signal second method for CLK capacitance can't agree within 5 % for both buffers. At the slow corner lcbso_4 takes 101.8 fF by charge, 63.9 fF by AC at CLK = 0 and 99.6 fF at CLK = VDDL, and a lcbcvsl_4 sketch 21.4, 21.9 and 16.1 fF.
      - Every second method of the comparison is large-signal, and CLK capacitance is taken a second way with CLK driven through a series resistor.
-     - ``benches/lcb_second.py`` drives CLK from the comparison's 0.15 ns ramp through 2 kOhm and takes the charge that the source delivers on each edge. It agrees with the comparison bench's charge from an ideal source within 0.1 % for both buffers at typ and slow, into 50 fF and into the bank's 63.7 fF (108.0 and 36.0 fF at typ), and ``make check`` fails past 5 % (``doc/use_cases.rst``, ``make check`` on a fresh clone of commit 68677ce, 2026-12-21). The second simulation's other figures are large-signal too: delays and transitions by ``.meas`` on the same ramp, and contention and crowbar by charge. ``tests/test_lcb_compare.py`` fails a doubled entry, an entry just past 5 % either way and a table with rise and fall swapped.
+     - ``benches/lcb_second.py`` drives CLK from the comparison's 0.15 ns ramp through 2 kOhm and takes the charge that the source delivers on each edge. It agrees with the comparison bench's charge from an ideal source within 0.1 % for both buffers at typ and slow, into 50 fF and into the bank's 63.7 fF (108.0 and 36.0 fF at typ), and ``make check`` fails past 5 % (Use cases, section Level-convert and drive the clock, ``make check`` on a fresh clone of commit 68677ce, 2026-12-21). The second simulation's other figures are large-signal too: delays and transitions by ``.meas`` on the same ramp, and contention and crowbar by charge. ``tests/test_lcb_compare.py`` fails a doubled entry, an entry just past 5 % either way and a table with rise and fall swapped.
    * - 17
      - The crowbar's hand estimate fits lcbso_4 only: on a lcbcvsl_4 sketch at slow into 0.05 pF the bench measured 169.7 fC against an estimate of 1,435 fC (output PMOS current times CVSL delay), because lcbcvsl_4's output NMOS is off for the whole CVSL delay. The crowbar column had no second method.
      - The crowbar of both buffers is measured a second way, and the hand estimate stays a check on lcbso_4 alone.
-     - ``benches/lcb_second.py`` takes the crowbar of both buffers from the charge that the pull-ups of X, XB and Y draw through 0 V sources of their own, less the load's CV and the node charges of copies charged through a resistor. It agrees with the comparison within 0.2 % (157 fC for lcbcvsl_4 and 870 fC for lcbso_4 at slow into 50 fF). The review's own way, the output stage's channel through-charge while both output devices conduct with the CVSL stage's contention added, is taken from the model's channel currents as well: it lies 2.2 and 2.1 % under the table for lcbso_4 at typ and slow, and 7.3 and 6.6 % under for lcbcvsl_4, whose output devices both hang on XB. ``tests/test_lcb_compare.py`` passes the first and keeps the second as a listed miss, and ``doc/use_cases.rst`` gives the reason. ``tests/test_lcb_bench.py`` still holds lcbso_4's crowbar to the hand estimate within 35 % and applies it to no other cell.
+     - ``benches/lcb_second.py`` takes the crowbar of both buffers from the charge that the pull-ups of X, XB and Y draw through 0 V sources of their own, less the load's CV and the node charges of copies charged through a resistor. It agrees with the comparison within 0.2 % (157 fC for lcbcvsl_4 and 870 fC for lcbso_4 at slow into 50 fF). The review's own way, the output stage's channel through-charge while both output devices conduct with the CVSL stage's contention added, is taken from the model's channel currents as well: it lies 2.2 and 2.1 % under the table for lcbso_4 at typ and slow, and 7.3 and 6.6 % under for lcbcvsl_4, whose output devices both hang on XB. ``tests/test_lcb_compare.py`` passes the first and keeps the second as a listed miss, which stands in ``signoff/pending`` (``plan:compare:channel_currents``), and the Use cases guide gives the reason. ``tests/test_lcb_bench.py`` still holds lcbso_4's crowbar to the hand estimate within 35 % and applies it to no other cell.

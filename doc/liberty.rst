@@ -349,7 +349,7 @@ At the second slew and load of the table (CLK slew 0.15 ns, 0.03 pF), the files 
      - 575
      - 7.0
 
-The table above was read from the files written by ``make lib`` on 2026-12-21. The two buffers side by side at equal load, with every figure simulated a second way, are in ``doc/use_cases.rst``.
+The table above was read from the files written by ``make lib`` on 2026-12-21. The two buffers side by side at equal load, with every figure simulated a second way, are in Use cases, section Level-convert and drive the clock.
 
 Verilog models
 --------------

@@ -244,7 +244,7 @@ Tests of the bench
 Level-convert and drive the clock
 ---------------------------------
 
-In the second use case you take the 1.2 V core clock into a local clock buffer that drives a group of 3.3 V latches at VDDH swing, such as pglatch, whose clock must swing to VDDH. The library has two such buffers of drive 4, both inverting: lcbso_4, the split-output buffer of the paper, whose output NMOS takes the 1.2 V clock directly, and lcbcvsl_4, the conventional CVSL buffer, whose CVSL stage drives one output inverter (``doc/cells.rst``). The register bank clocks its eight converted bits through lcbcvsl_4 (``doc/block.rst``).
+In the second use case you take the 1.2 V core clock into a local clock buffer that drives a group of 3.3 V latches at VDDH swing, such as pglatch, whose clock must swing to VDDH. The library has two such buffers of drive 4, both inverting: lcbso_4, the split-output buffer of the paper, whose output NMOS takes the 1.2 V clock directly, and lcbcvsl_4, the conventional CVSL buffer, whose CVSL stage drives one output inverter (Cells, section lcbcvsl_4). The register bank clocks its eight converted bits through lcbcvsl_4 (Register bank).
 
 Both buffers were sized by the same script with the same objective, corners, load and CLK limit, so the comparison below sets two circuits side by side and not two sizing efforts. The kit's ``sg13g2_LevelUp``, a 1.2 V to 3.3 V converter of its I/O library that does not invert, runs in the same bench from its schematic as context. Its 1.2 V inverter is of thin-oxide devices, and its output inverter (1.9/3.9 um) is not sized to drive a clock load.
 
@@ -329,7 +329,90 @@ Both buffers were sized by the same script with the same objective, corners, loa
      - 157 (157)
      - 124
 
-The bank's largest net that a buffer drives is ``clk_cv``, lcbcvsl_4's output onto eight pglatch CLK pins: 63.7 fF with the pins at their typical Liberty capacitance and the routed wire that ``block/d_check.py`` extracts. At that load the worse edge is 0.476 (0.476) ns for lcbso_4 and 0.739 (0.739) ns for lcbcvsl_4 at typ, 0.819 (0.818) and 1.188 (1.188) ns at slow, and 0.809 and 1.615 ns for LevelUp. The CLK capacitance, area and contention do not move with the load, and the crowbar charge falls by 1 to 4 %. The whole table at both loads is printed by the bench and kept in ``build/benches/lcb_compare/table.json``.
+The bank's largest net that a buffer drives is ``clk_cv``, lcbcvsl_4's output onto eight pglatch CLK pins: 63.7 fF with the pins at their typical Liberty capacitance and the routed wire that ``block/d_check.py`` extracts. At that load the same run gave:
+
+.. list-table:: The buffers into the bank's 63.7 fF (the same runs)
+   :header-rows: 1
+
+   * - Figure
+     - lcbso_4, typ
+     - lcbcvsl_4, typ
+     - LevelUp, typ
+     - lcbso_4, slow
+     - lcbcvsl_4, slow
+     - LevelUp, slow
+   * - CLK to Y falling (ns)
+     - 0.186 (0.186)
+     - 0.739 (0.739)
+     - 0.809
+     - 0.433 (0.433)
+     - 1.188 (1.188)
+     - 1.517
+   * - CLK to Y rising (ns)
+     - 0.476 (0.476)
+     - 0.515 (0.515)
+     - 0.735
+     - 0.819 (0.818)
+     - 0.896 (0.897)
+     - 1.615
+   * - Worse edge (ns)
+     - 0.476 (0.476)
+     - 0.739 (0.739)
+     - 0.809
+     - 0.819 (0.818)
+     - 1.188 (1.188)
+     - 1.615
+   * - Rise-to-fall skew (ns)
+     - 0.291 (0.290)
+     - 0.224 (0.224)
+     - 0.074
+     - 0.386 (0.385)
+     - 0.292 (0.291)
+     - 0.098
+   * - Y fall time (ns)
+     - 0.184 (0.184)
+     - 0.188 (0.187)
+     - 0.249
+     - 0.786 (0.786)
+     - 0.286 (0.285)
+     - 0.382
+   * - Y rise time (ns)
+     - 0.152 (0.152)
+     - 0.128 (0.128)
+     - 0.241
+     - 0.262 (0.261)
+     - 0.228 (0.227)
+     - 0.419
+   * - CLK capacitance (fF)
+     - 108.0 (108.0)
+     - 36.0 (36.0)
+     - 20.2
+     - 102.0 (102.1)
+     - 34.2 (34.2)
+     - 19.2
+   * - Area (um2)
+     - 193.54 (193.54)
+     - 103.22 (103.22)
+     - 65.99
+     - 193.54 (193.54)
+     - 103.22 (103.22)
+     - 65.99
+   * - CVSL-stage contention energy (fJ)
+     - 228 (228)
+     - 323 (323)
+     - 176
+     - 206 (206)
+     - 288 (288)
+     - 187
+   * - Total crowbar charge (fC)
+     - 869 (869)
+     - 163 (163)
+     - 105
+     - 858 (858)
+     - 153 (153)
+     - 119
+
+The CLK capacitance, area and contention do not move with the load, and the crowbar charge falls by 1 to 4 %. The bench prints both tables and keeps them in ``build/benches/lcb_compare/table.json``.
 
 How each figure is taken
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -360,9 +443,28 @@ Both benches run the netlist that ``signoff extract`` writes, CLK rising and fal
 
 Every entry of both buffers agrees with its second simulation within 0.7 %, against the 5 % that ``make check`` holds, and ``tests/test_lcb_compare.py`` fails an entry doubled, an entry just past 5 % either way, and a table with rise and fall swapped.
 
-Note that both methods define contention and crowbar by charge balance: what VDDH delivers, less what the nodes take to rise with their neighbours held still. A node whose neighbour moves the other way at the same time, such as XB while Y falls through the output devices' gate-drain overlap, takes more charge than that, and the balance counts the difference as contention. The devices' own channel currents show how much. Counted instant by instant as the lesser of the pull-up and pull-down channel currents on each node, from the model's ``ids``, the charge that passes straight from VDDH to VSS is 195 fJ in lcbso_4's CVSL stage and 280 fJ in lcbcvsl_4's at typ (14 and 13 % under the table), and 176 and 248 fJ at slow. The ranking of the two buffers is the same either way.
+Note that the second simulation takes contention and crowbar by the same definition as the first, a charge balance: what VDDH delivers, less what the nodes take to rise with their neighbours held still. It differs in its sources, probes, ramps, integration and time step, so it catches a slip of a factor or a sign, but not a fault of the definition. A node whose neighbour moves the other way at the same time, such as XB while Y falls through the output devices' gate-drain overlap, takes more charge than that, and the balance counts the difference as contention. The design review's own second ways look at the devices' channels instead, and they do not agree within 5 %:
 
-The design review asked for the crowbar a second way as the charge through the output NMOS while the output PMOS conducts, with the CVSL stage's contention added. ``benches/lcb_second.py`` takes that figure from the channel currents as well. For lcbso_4 it lies 2.2 % under the table at typ and 2.1 % at slow, because its output NMOS fights MP4 for the whole CVSL delay and that fight is nearly all of its crowbar. For lcbcvsl_4 it lies 7.3 % and 6.6 % under. The likely cause is that both of its output devices hang on XB: when XB falls and Y rises, MP4 recharges their gate-drain overlap across both swings, which the charge balance counts and no channel carries from VDDH to VSS. ``tests/test_lcb_compare.py`` keeps that case as a listed miss, and the gating second simulation is the charge balance of the table above.
+.. list-table:: The design review's second ways, from the model's channel currents (``benches/lcb_second.py``, the same run)
+   :header-rows: 1
+
+   * - Figure
+     - lcbso_4, typ
+     - lcbcvsl_4, typ
+     - lcbso_4, slow
+     - lcbcvsl_4, slow
+   * - Charge from VDDH to VSS through the CVSL channels at once, times VDDH (fJ)
+     - 195 (-14 %)
+     - 280 (-13 %)
+     - 177 (-14 %)
+     - 248 (-14 %)
+   * - Charge through the output channels at once, with the CVSL stage's contention (fC)
+     - 858 (-2.2 %)
+     - 156 (-7.3 %)
+     - 853 (-2.1 %)
+     - 147 (-6.6 %)
+
+Each through-charge is counted instant by instant as the lesser of the pull-up and pull-down channel currents on a node (the model's ``ids``), and the percentages are against the table into 50 fF. The contention of both buffers and lcbcvsl_4's crowbar lie past 5 %, so they stand in ``signoff/pending`` (``plan:compare:channel_currents``) and ``tests/test_lcb_compare.py`` keeps them as listed misses. lcbso_4's crowbar from its output channels agrees within 2.2 %, because its output NMOS fights MP4 for the whole CVSL delay and that fight is nearly all of its crowbar. In lcbcvsl_4 both output devices hang on XB, and the likely cause of the gap is that when XB falls and Y rises, MP4 recharges their gate-drain overlap across both swings, which the charge balance counts and no channel carries from VDDH to VSS. The ranking of the two buffers is the same by either way.
 
 The split output at this supply ratio
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -371,11 +473,11 @@ As context only, the paper's Table 2 gives its split-output buffer 14 % less fan
 
 Here the split output wins on delay and on contention. Its worse edge is 36 % shorter than lcbcvsl_4's at typ and 32 % at slow into 50 fF, because its output NMOS pulls Y down as soon as CLK rises, while lcbcvsl_4's must wait for the CVSL stage to lift XB through a 0.48 um PMOS. Its CVSL stage drives only the gate of MP4, so its contention energy is 30 % under lcbcvsl_4's at typ and 29 % at slow.
 
-It loses on fanin, area and crowbar. Its output NMOS sees only 1.2 V on its gate and carries 26 uA/um at slow against 344 uA/um at 3.3 V, so it is 40 um wide against lcbcvsl_4's 3.2 um. That makes its CLK capacitance three times lcbcvsl_4's (108.0 against 36.0 fF) and its area 1.9 times (193.54 against 103.22 um2), where the paper's supply ratio of 1.5 gave 14 and 11 % less. The same NMOS fights MP4 until XB rises, so lcbso_4's crowbar charge is 877 fC a cycle at typ, 5.2 times lcbcvsl_4's 168 fC, and 870 fC at slow, 5.8 times the load's CV of 150 fC. Its Y also falls slowly at slow (0.749 ns from 20 to 80 %, against lcbcvsl_4's 0.257 ns). Note that lcbcvsl_4's 1.2 V clock sees a third of lcbso_4's capacitance, so the core clock tree behind it can be smaller. At 2.75 to 1 the split output buys its speed with clock load and crowbar, which is the reverse of the paper's balance.
+It loses on fanin, area and crowbar. Its output NMOS sees only VDDL on its gate and carries 26 uA/um at slow against 344 uA/um with VDDH (3.0 V there) on its gate, so it is 40 um wide against lcbcvsl_4's 3.2 um. That makes its CLK capacitance three times lcbcvsl_4's (108.0 against 36.0 fF) and its area 1.9 times (193.54 against 103.22 um2), where the paper's supply ratio of 1.5 gave 14 and 11 % less. The same NMOS fights MP4 until XB rises, so lcbso_4's crowbar charge is 877 fC a cycle at typ, 5.2 times lcbcvsl_4's 168 fC, and 870 fC at slow, 5.8 times the load's CV of 150 fC. Its Y also falls slowly at slow (0.749 ns from 20 to 80 %, against lcbcvsl_4's 0.257 ns). Note that lcbcvsl_4's 1.2 V clock sees a third of lcbso_4's capacitance, so the core clock tree behind it can be smaller. At 2.75 to 1 the split output buys its speed with clock load and crowbar, which is the reverse of the paper's balance.
 
 LevelUp, with two thirds of lcbcvsl_4's area, is slower still, with the least fanin (20.2 fF) because its 1.2 V inverter is thin-oxide and its CVSL NMOS are 1.9 um wide.
 
 Tests of the comparison
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``make check`` runs ``benches/lcb_compare.py`` and ``benches/lcb_second.py`` after ``block/d_check.py`` and fails when an entry of either buffer lies more than 5 % from its second simulation. ``tests/test_lcb_compare.py`` holds the comparison to a figure just inside and just past 5 % either way for every column, a doubled entry, swapped rise and fall, a missing entry or figure, and a figure of zero. It picks the worse edge and the skew from two unequal delays in both orders, and the bank's load from two buffered nets in both orders. The bench fails and prints no table on a missing netlist, a netlist on which a measure fails (``tests/cases/lcb_compare/y_never_falls.spice``, where Y never falls) and a netlist line it can't read, and it fails before any run when the bank's parasitics are missing. The second simulation fails on a missing netlist, a failed measure and a garbled record. LevelUp's area is held to its Activ extent of 3.51 by 18.80 um by hand.
+``make check`` runs ``benches/lcb_compare.py`` and ``benches/lcb_second.py`` after ``block/d_check.py`` and fails when an entry of either buffer lies more than 5 % from its second simulation. ``tests/test_lcb_compare.py`` holds the comparison to a figure just inside and just past 5 % either way for every column, a doubled entry, swapped rise and fall, a missing entry or figure, and a figure of zero. It picks the worse edge and the skew from two unequal delays in both orders, and the bank's load from two buffered nets in both orders. The bench fails and prints no table on a missing netlist, a netlist on which a measure fails (``tests/cases/lcb_compare/y_never_falls.spice``, where Y never falls) and a netlist line it can't read, and it fails before any run when the bank's parasitics are missing. The second simulation fails on a missing netlist, a failed measure and a garbled record. LevelUp's area is held to the product of its Activ extent in the kit's GDS, 3.51 by 18.80 um.

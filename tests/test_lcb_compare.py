@@ -163,6 +163,25 @@ def test_failed_measure_or_unparsed_netlist_fails_and_prints_no_table(tmp_path, 
     assert message in err and "| cell |" not in out and not (tmp_path / "table.json").exists()
 
 
+def test_unparsed_figure_fails_and_prints_no_table(tmp_path, capsys, monkeypatch):
+    # Stand in for ngspice with a run that leaves a waveform file holding a word that is not a number
+    def garbled(deck, folder):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "waves.txt").write_text("time v(clk) v(y)\n0 0 3.3\n1e-9 0.6 3.3x\n")
+        return ""
+    monkeypatch.setattr(bench, "simulate", garbled)
+    assert compare(tmp_path, ROOT / "cells") == 1
+    out, err = capsys.readouterr()
+    print(err)
+    assert "not a number" in err and "| cell |" not in out and not (tmp_path / "table.json").exists()
+
+
+def test_failed_run_leaves_no_old_record(tmp_path, capsys):
+    (tmp_path / "table.json").write_text("{}")
+    assert compare(tmp_path, tmp_path) == 1
+    assert not (tmp_path / "table.json").exists()
+
+
 def test_missing_bank_fails_before_any_run(tmp_path, capsys):
     assert lcb_compare.main(["--spef", str(tmp_path / "absent.spef"), "--runs", str(tmp_path / "runs"),
                              "--record", str(tmp_path / "table.json")]) == 1
@@ -316,18 +335,24 @@ def test_every_buffer_entry_agrees_with_its_second_simulation():
     assert faults == []
 
 
-def output_stage_view(cell):
+def channel_view(cell, figure, context):
+    """Faults of a figure taken from the channel currents against the table's, refusing a record without the cell's
+    four entries or a value off by more than half, so that a listed miss can't pass on a broken figure."""
     first, _, second = last_records()
-    found = {key: item["context"]["crowbar_through_output_fc"] for key, item in second.items() if key[0] == cell}
+    found = {key: item["context"][context] for key, item in second.items() if key[0] == cell}
+    if len(found) != len(lcb_compare.CORNERS) * len(lcb_compare.LOAD_NAMES):
+        raise BenchError(f"the second simulation's record holds {len(found)} entries of {cell}, not one for each corner and load")
     for key, value in found.items():
-        print(f"{' '.join(key)}: {value:.1f} fC through the output channels with the CVSL contention, "
-              f"crowbar {first[key]['crowbar_fc']:.1f} fC ({(value - first[key]['crowbar_fc']) / first[key]['crowbar_fc'] * 100:+.1f} %)")
-    return lcb_second.disagreements({key: first[key] for key in found}, {key: {"crowbar_fc": value} for key, value in found.items()},
-                                    compared=("crowbar_fc",))
+        share = value / first[key][figure]
+        print(f"{' '.join(key)}: {value:.1f} from the channels against {first[key][figure]:.1f} in the table ({(share - 1) * 100:+.1f} %)")
+        if not 0.5 < share < 1.5:
+            raise BenchError(f"{' '.join(key)}: the channels give {value:.4g} against {first[key][figure]:.4g}, off by more than half")
+    return lcb_second.disagreements({key: first[key] for key in found}, {key: {figure: value} for key, value in found.items()},
+                                    compared=(figure,))
 
 
 def test_lcbso_4_crowbar_from_the_output_channels():
-    assert output_stage_view("lcbso_4") == []
+    assert channel_view("lcbso_4", "crowbar_fc", "crowbar_through_output_fc") == []
 
 
 # Listed miss: in lcbcvsl_4 both output devices are gated by XB, so when XB falls and Y rises MP4 must also
@@ -335,4 +360,13 @@ def test_lcbso_4_crowbar_from_the_output_channels():
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="lcbcvsl_4's crowbar holds the Miller charge of its output inverter's gates, which the output channels do not carry")
 def test_lcbcvsl_4_crowbar_from_the_output_channels():
-    assert output_stage_view("lcbcvsl_4") == []
+    assert channel_view("lcbcvsl_4", "crowbar_fc", "crowbar_through_output_fc") == []
+
+
+# Listed miss: the table's contention counts the charge that X and XB take beyond their held-still CV while a
+# neighbour moves the other way, which no CVSL channel carries from VDDH to VSS
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the charge balance counts the Miller charge of the CVSL nodes as contention, 13 to 14 % over the channels' through-charge")
+@pytest.mark.parametrize("cell", lcb_compare.BUFFERS)
+def test_contention_from_the_cvsl_channels(cell):
+    assert channel_view(cell, "cvsl_energy_fj", "cvsl_through_fj") == []
