@@ -43,7 +43,7 @@ Runs named below are ``make check`` on the checkout of this commit (2026-12-19, 
      - Characterisation and benches took far longer than the CI budget on two cores.
      - high
      - 3 by 3 constraint tables, 5-step bisections, one ngspice process a table, a bound of 2,500 transients, and stage times logged rather than gated.
-     - ``make check`` prints the wall time of each stage and the characterisation's transient count. With lcbso_4 the grids plan at most 2,298 transients and a run uses 1,569; ``tests/test_characterise.py`` holds the plan under 2,500, passes grids just inside it (2,460) and refuses grids just past it (2,514). On two cores the characterisation took 337 s and the whole ``make check`` 899 s, with the unit tests at 220 s over their line of 3 minutes (``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit ea0fce7, 2026-12-20). The toggle bench holds at most 600 ngspice runs a corner, of at most 20 cycles, with 3-step bisections, and used 304, 396 and 393 when it searched from the top rate down. On two cores the whole ``signoff run`` with it took 616 s against its line of 25 minutes, and ``make check`` 1,230 s with the unit tests at 223 s, over their line of 3 minutes (``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 84b36aa, 2026-12-20). With the D-pin bound the plan is 2,307 transients and the bound's search 108, 2,415 together, and the test's grids just inside and just past the bound now plan 2,499 and 2,505. On two cores the search took 207 s, the characterisation 352 s, ``signoff run`` 757 s, the unit tests 328 s (over their line) and the whole ``make check`` 1,743 s (the same kind of run on commit 293a574). Since the toggle bench climbs from 100 MHz it uses 435, 420 and 489 runs, and on two cores ``signoff run`` took 912 s, the D-pin bound's search 307 s, the characterisation 416 s, the unit tests 355 s (over their line) and the whole ``make check`` 2,146 s (the same kind of run on commit 121ceef, 2026-12-21). Since each analysis of a constraint search holds both tables of its kind and brackets from the points found before (finding 9), the plan of all nine cells and the bound's search is 2,484, and the test's plans just inside and just past the bound are 2,499 and 2,502. With inv_4 and buf_2 drawn, on two cores the bound's search took 383 s, the characterisation 385 s, ``signoff run`` 875 s, the unit tests 371 s (over their line) and the whole ``make check`` 2,167 s (the same kind of run on commit a2d0d83, 2026-12-21).
+     - ``make check`` prints the wall time of each stage and the characterisation's transient count. With lcbso_4 the grids plan at most 2,298 transients and a run uses 1,569; ``tests/test_characterise.py`` holds the plan under 2,500, passes grids just inside it (2,460) and refuses grids just past it (2,514). On two cores the characterisation took 337 s and the whole ``make check`` 899 s, with the unit tests at 220 s over their line of 3 minutes (``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit ea0fce7, 2026-12-20). The toggle bench holds at most 600 ngspice runs a corner, of at most 20 cycles, with 3-step bisections, and used 304, 396 and 393 when it searched from the top rate down. On two cores the whole ``signoff run`` with it took 616 s against its line of 25 minutes, and ``make check`` 1,230 s with the unit tests at 223 s, over their line of 3 minutes (``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 84b36aa, 2026-12-20). With the D-pin bound the plan is 2,307 transients and the bound's search 108, 2,415 together, and the test's grids just inside and just past the bound now plan 2,499 and 2,505. On two cores the search took 207 s, the characterisation 352 s, ``signoff run`` 757 s, the unit tests 328 s (over their line) and the whole ``make check`` 1,743 s (the same kind of run on commit 293a574). Since the toggle bench climbs from 100 MHz it uses 435, 420 and 489 runs, and on two cores ``signoff run`` took 912 s, the D-pin bound's search 307 s, the characterisation 416 s, the unit tests 355 s (over their line) and the whole ``make check`` 2,146 s (the same kind of run on commit 121ceef, 2026-12-21). Since each analysis of a constraint search holds both tables of its kind and brackets from the points found before (finding 9), the plan of all nine cells and the bound's search is 2,484, and the test's plans just inside and just past the bound are 2,499 and 2,502. With inv_4 and buf_2 drawn, on two cores the bound's search took 383 s, the characterisation 385 s, ``signoff run`` 875 s, the unit tests 371 s (over their line) and the whole ``make check`` 2,167 s (the same kind of run on commit a2d0d83, 2026-12-21). With pglatch and lcbcvsl_4 drawn and the clock-buffer comparison added, on two cores the sizing took 143 s, the bound's search 297 s for its five drivers, the characterisation 321 s for 1,511 analyses of the 1,602 planned for the eight drawn cells, the comparison and its second simulation 50 s, ``signoff run`` 655 s, the unit tests 305 s (over their line) and the whole ``make check`` 1,790 s (``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit b0ab0da, 2026-12-21).
    * - 7
      - With VDDL off and VDDH on, the LCB outputs float and a VDDH clock inverter behind them conducts.
      - medium

@@ -403,9 +403,9 @@ The library's bound of 2,500 transients counts every characterised cell of the s
      -
      - 2,484
 
-``python3 -m urlac.characterise`` refuses to run when the total passes 2,500, and ``tests/test_characterise.py`` passes a plan just inside it (2,499) and refuses one just past it (2,502). The run in ``make check`` on commit db30ead (``python3 -m urlac.characterise`` on eight workers, 181 s, 2026-12-21) used 1,436 of the 1,527 analyses planned for the seven drawn cells. The constraint jobs took 113 to 119 of their 138 for wplatch and 128 to 130 for pglatch. Before pglatch was drawn, the run of 866 of 918 analyses for six cells (five workers, 169 s) had its pairs of constraint tables take 30 to 45 of their 46 each. The D-pin bound's search ran 151 of its 156 for the four drawn drivers (239 s on four workers). The earlier search used 1,587 analyses for inv_1, tiehl, wplatch and lcbso_4 alone. Its values and this run's differ by at most 25 ps in the setup, hold and pulse tables, except at three points of the hold tables of D falling with 2.5 ns on D (28 ps at typ, 31 and 41 ps at fast, the new values lower). Both searches report a passing trial within 25 ps of the limit, so their decks, whose timing differs, disagree there by up to 16 ps. The cause was not looked into. Every other table is the same, and the capacitances agree to the fifth digit.
+``python3 -m urlac.characterise`` refuses to run when the total passes 2,500, and ``tests/test_characterise.py`` passes a plan just inside it (2,499) and refuses one just past it (2,502). The run in ``make check`` on a fresh clone of commit 68677ce (``python3 -m urlac.characterise`` on eight workers, 107 s, 2026-12-21) used 1,511 of the 1,602 analyses planned for the eight drawn cells, 75 more than the run on commit db30ead, which used 1,436 of 1,527 for seven. lcbcvsl_4's arcs at three corners take exactly the 75, and every other cell's tables are as before. The constraint jobs took 113 to 119 of their 138 for wplatch and 128 to 130 for pglatch. Before pglatch was drawn, the run of 866 of 918 analyses for six cells (five workers, 169 s) had its pairs of constraint tables take 30 to 45 of their 46 each. The D-pin bound's search ran 190 of its 195 for the five drivers (111 s on eight workers), and before lcbcvsl_4 151 of 156 for four (239 s on four workers). The earlier search used 1,587 analyses for inv_1, tiehl, wplatch and lcbso_4 alone. Its values and this run's differ by at most 25 ps in the setup, hold and pulse tables, except at three points of the hold tables of D falling with 2.5 ns on D (28 ps at typ, 31 and 41 ps at fast, the new values lower). Both searches report a passing trial within 25 ps of the limit, so their decks, whose timing differs, disagree there by up to 16 ps. The cause was not looked into. Every other table is the same, and the capacitances agree to the fifth digit.
 
-On two cores the D-pin bound's search took 402 s for its four drivers and the characterisation of the seven drawn cells at all three corners 501 s, 903 s together, 3 s over the line of 15 minutes (stages bound and characterise of ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit f47adec beside a copy of shared/, 2026-12-21). The overrun is reported and does not fail the run. pglatch added 116 s to the characterisation, and the bound's search took 19 s more than in the run on commit a2d0d83, where the two stages took 383 s and 385 s for six cells. The Makefile prints the line beside the characterisation's time. The same stages took 307 s and 416 s with the earlier search, for two drivers and four cells (commit 121ceef). In the run on commit f47adec ``make check`` took 3,260 s against the 60 minutes of the whole run, of which the sizing took 182 s, ``signoff run`` 1,488 s and the unit tests 662 s, over their line of 3 minutes (2,167 s, 126 s, 875 s and 371 s on commit a2d0d83, before pglatch). In that run the toggle bench spent 607 s on pglatch at fast scanning every listed rate above the gap at 100 MHz, a scan that the bench no longer runs (``doc/use_cases.rst``).
+On two cores the D-pin bound's search took 297 s for its five drivers and the characterisation of the eight drawn cells at all three corners 321 s, 618 s together, under the line of 15 minutes (stages bound and characterise of ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit b0ab0da, 2026-12-21). Before lcbcvsl_4 the same stages took 402 s for four drivers and 501 s for seven cells, 903 s together, 3 s over the line (stages bound and characterise of ``taskset -c 0,1 bash .ci/run`` on a fresh clone of commit f47adec beside a copy of shared/, 2026-12-21). The overrun is reported and does not fail the run. pglatch added 116 s to the characterisation, and the bound's search took 19 s more than in the run on commit a2d0d83, where the two stages took 383 s and 385 s for six cells. The Makefile prints the line beside the characterisation's time. The same stages took 307 s and 416 s with the earlier search, for two drivers and four cells (commit 121ceef). In the run on commit b0ab0da ``make check`` took 1,790 s, of which the sizing took 143 s, the clock-buffer comparison with its second simulation 50 s, ``signoff run`` 655 s and the unit tests 305 s, over their line of 3 minutes. In the run on commit f47adec ``make check`` took 3,260 s against the 60 minutes of the whole run, of which the sizing took 182 s, ``signoff run`` 1,488 s and the unit tests 662 s, over their line of 3 minutes (2,167 s, 126 s, 875 s and 371 s on commit a2d0d83, before pglatch). In that run the toggle bench spent 607 s on pglatch at fast scanning every listed rate above the gap at 100 MHz, a scan that the bench no longer runs (``doc/use_cases.rst``).
 
 Checks
 ------
