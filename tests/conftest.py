@@ -51,3 +51,21 @@ def drawn(rules):
     from urlac.layout import build
 
     return build.draw(rules, build.CELLS)
+
+
+@pytest.fixture(scope="session")
+def well_ties():
+    """A function that counts a drawn cell's NWell ties (N+ Activ outside pSD) in each NWell band, by band."""
+    import klayout.db as db
+
+    from urlac.layout.draw import nm
+
+    def count(cell):
+        ties = cell.region("Activ") - cell.region("pSD")
+        found = {}
+        for name in ("vddl_nwell", "vddh_nwell"):
+            band = db.Region(db.Box(0, nm(cell.t[name][0]), nm(cell.width), nm(cell.t[name][1])))
+            found[name] = (ties & band & cell.region("NWell")).count()
+            print(f"{cell.name} {name}: {found[name]} tie")
+        return found
+    return count

@@ -1,10 +1,9 @@
 # lcbso_4 layout tests
 
-import klayout.db as db
 import pytest
 
 from urlac.layout import lcbso_4, lef
-from urlac.layout.draw import LayoutError, nm
+from urlac.layout.draw import LayoutError
 
 
 def test_committed_sizing_draws(rules):
@@ -13,15 +12,8 @@ def test_committed_sizing_draws(rules):
     assert {pin.name for pin in cell.pins} == {"CLK", "Y", "VDDH", "VDDL", "VSS"}
 
 
-def test_both_wells_are_tied_inside(rules):
-    # N+ Activ outside pSD, one piece in each NWell band
-    cell = lcbso_4.draw(rules)
-    ties = cell.region("Activ") - cell.region("pSD")
-    bands = {name: db.Region(db.Box(0, nm(cell.t[name][0]), nm(cell.width), nm(cell.t[name][1]))) for name in ("vddl_nwell", "vddh_nwell")}
-    for name, band in bands.items():
-        found = (ties & band & cell.region("NWell")).count()
-        print(f"{name}: {found} tie")
-        assert found == 1
+def test_both_wells_are_tied_inside(rules, well_ties):
+    assert well_ties(lcbso_4.draw(rules)) == {"vddl_nwell": 1, "vddh_nwell": 1}
 
 
 @pytest.mark.parametrize("change, message", [
