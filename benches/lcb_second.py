@@ -13,13 +13,13 @@ from pathlib import Path
 import numpy as np
 
 import bench
+import lcb
 import lcb_compare
 import lcb_netlist
 from bench import BenchError
 
 TOLERANCE = 0.05
-COMPARED = ("delay_fall_ns", "delay_rise_ns", "worst_delay_ns", "skew_ns", "fall_ns", "rise_ns", "fanin_ff", "area_um2",
-            "cvsl_energy_fj", "crowbar_fc")
+COMPARED = lcb_compare.NAMES
 NODES = ("x", "xb", "y")
 CVSL = ("x", "xb")
 RECORD = lcb_compare.RUNS / "second.json"
@@ -188,7 +188,7 @@ def gds_area(cell, folder=GDS):
 
 # Runs
 
-def measure(cell_name, corner, load, netlists, runs, slew=lcb_compare.lcb.SLEW):
+def measure(cell_name, corner, load, netlists, runs, slew=lcb.SLEW):
     """The second figures of one buffer at one corner and load, with the output stage's channel through-charge."""
     where = bench.corner(corner)
     folder = Path(runs) / cell_name / corner / f"{load * 1000:.2f}fF"
