@@ -84,9 +84,9 @@ def search(attempt, bracket=BRACKET, copies=COPIES, resolution=RESOLUTION, log=N
     offsets = list(np.linspace(*bracket, copies))
     outcomes = run(offsets)
     if outcomes[0][1]:
-        raise BenchError(f"D already passes with A {offsets[0]:.4g} ns ahead of CLK, so the search is not bracketed")
+        raise BenchError(f"D already passes at the first offset, {offsets[0]:.4g} ns, so the search is not bracketed")
     if not outcomes[-1][1]:
-        raise BenchError(f"D still fails with A {offsets[-1]:.4g} ns ahead of CLK, so the search is not bracketed")
+        raise BenchError(f"D still fails at the last offset, {offsets[-1]:.4g} ns, so the search is not bracketed")
     while True:
         marks = "".join("+" if passed else "-" for _, passed in outcomes)
         first = marks.index("+")
