@@ -140,3 +140,19 @@ The review of the plan for the two cells made four findings (14 to 17) from sket
      - The crowbar's hand estimate fits lcbso_4 only: on a lcbcvsl_4 sketch at slow into 0.05 pF the bench measured 169.7 fC against an estimate of 1,435 fC (output PMOS current times CVSL delay), because lcbcvsl_4's output NMOS is off for the whole CVSL delay. The crowbar column had no second method.
      - The crowbar of both buffers is measured a second way, and the hand estimate stays a check on lcbso_4 alone.
      - ``benches/lcb_second.py`` takes the crowbar of both buffers from the charge that the pull-ups of X, XB and Y draw through 0 V sources of their own, less the load's CV and the node charges of copies charged through a resistor. It agrees with the comparison within 0.2 % (157 fC for lcbcvsl_4 and 870 fC for lcbso_4 at slow into 50 fF). The review's own way, the output stage's channel through-charge while both output devices conduct with the CVSL stage's contention added, is taken from the model's channel currents as well: it lies 2.2 and 2.1 % under the table for lcbso_4 at typ and slow, and 7.3 and 6.6 % under for lcbcvsl_4, whose output devices both hang on XB. ``tests/test_lcb_compare.py`` passes the first and keeps the second as a listed miss, which stands in ``signoff/pending`` (``plan:compare:channel_currents``), and the Use cases guide gives the reason. ``tests/test_lcb_bench.py`` still holds lcbso_4's crowbar to the hand estimate within 35 % and applies it to no other cell.
+
+Found in the landed library
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 24 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - A
+     - The hold search judged Q only from the clock's midpoint, so wplatch's rising-D hold at 2.5 ns slews was 144 ps optimistic at typ.
+     - Q is judged from the first input's movement.
+     - ``tests/test_hold_wplatch.py``, ``tests/test_search.py``

@@ -88,7 +88,7 @@ The setup tables are indexed by the slew at D, as ``constrained_pin_transition``
      - 0.190, 0.234, 0.610
      - 0.103, 0.173, 0.507
 
-Hold is taken with a ramp on D, because a strong driver disturbs the held value soonest. Each constraint is the least passing value of a search to 25 ps (next section): the new value must end past 90 % of its swing on Q for setup and pulse width, and for hold the old value on Q must not move by more than 10 % of VDDH.
+Hold is taken with a ramp on D, because a strong driver disturbs the held value soonest. Each constraint is the least passing value of a search to 25 ps (next section): the new value must end past 90 % of its swing on Q for setup and pulse width, and for hold the old value on Q must not move by more than 10 % of VDDH from the moment D or the clock starts to move, whichever is first. At slow slews a passing D starts to move well before the clock's midpoint, and a runt on Q would come that early.
 
 At the second slew and load of each table (input slew 0.15 ns, wplatch load 0.01 pF; constraints at 0.4 ns on both pins, and setup at the D slew that a 0.4 ns input slew gives), the files give:
 
@@ -112,9 +112,9 @@ At the second slew and load of each table (input slew 0.15 ns, wplatch load 0.01
      - 1.47 / 1.84
      - 0.43 / 0.68
    * - hold, D rising / falling (ns)
-     - -0.47 / -0.91
+     - -0.45 / -0.91
      - -0.85 / -1.29
-     - -0.26 / -0.68
+     - -0.25 / -0.68
    * - minimum CLK pulse (ns)
      - 1.11
      - 1.85
@@ -191,7 +191,7 @@ At the second slew and load of each table (input slew 0.15 ns, load 0.01 pF, and
      - 0.048
      - 0.048
 
-With both slews at 2.5 ns, setup grows to 1.23 ns (typ) for D falling and hold falls to -1.18 ns. A slow D is then still near mid-rail when a slow clock turns the pass gate's NMOS off, and the pass gate's PMOS turns off as CLKB rises, so X stalls near the inverter's trip point until the feedback decides it. The table values come from the run of ``make lib`` of 2026-12-21.
+With both slews at 2.5 ns, setup grows to 1.23 ns (typ) for D falling and hold falls to -1.15 ns. A slow D is then still near mid-rail when a slow clock turns the pass gate's NMOS off, and the pass gate's PMOS turns off as CLKB rises, so X stalls near the inverter's trip point until the feedback decides it. The table values come from the run of ``make lib`` of 2026-12-21.
 
 The table above was read from the files written by ``python3 -m urlac.characterise`` on 2026-12-21, the run described under Rebuilding. With one latch on inv_1, before the bound, setup was 0.83 ns for a falling D and the pulse 0.96 ns at typ, so the second latch on D costs 0.24 and 0.16 ns.
 
@@ -412,7 +412,7 @@ Checks
 
 ``signoff``'s logic, liberty and arcs checks pass for inv_1, inv_4, buf_2, tiehl, wplatch, pglatch, lcbso_4 and lcbcvsl_4 at all three corners. OpenSTA and Yosys read the files without a warning. ``signoff`` simulates delays, slews, hold, capacitance, energy and leakage again with its own ramps. It does not compare setup and the minimum pulse width, which are declared under ``[models] differs`` in ``signoff/urlac.toml`` because wplatch's are taken with inv_1 at its bound on D. That table holds for the whole library, so pglatch's ramp-driven setup and pulse width are left out with them. This stands in ``signoff/pending`` as a row of the tool's, and ``tests/test_constraints_pglatch.py`` simulates them again in its place.
 
-The figures that ``signoff`` does not simulate again are each compared at one point with a second simulation, written apart from the characteriser in ``benches/`` and run by the unit tests on the extracted cells. The runs of 2026-12-20 (``python3 -m pytest tests``, and each bench run alone for the rows of the D-pin bound) gave the figures below, and the setup and pulse-width rows were run again on 2026-12-21 against the Liberty of the paired search (``tests/test_setup_inv_1.py`` and ``tests/test_pulse_inv_1.py``):
+The figures that ``signoff`` does not simulate again are each compared at one point with a second simulation, written apart from the characteriser in ``benches/`` and run by the unit tests on the extracted cells. The runs of 2026-12-20 (``python3 -m pytest tests``, and each bench run alone for the rows of the D-pin bound) gave the figures below, and the setup and pulse-width rows were run again on 2026-12-21 against the Liberty of the paired search (``tests/test_setup_inv_1.py`` and ``tests/test_pulse_inv_1.py``). ``signoff`` simulates hold again at one point of each table, so the hold rows search wplatch's slowest point, where both slews are 2.5 ns, against the files of 2026-12-21:
 
 .. list-table::
    :header-rows: 1
@@ -432,6 +432,16 @@ The figures that ``signoff`` does not simulate again are each compared at one po
      - 1.114 ns
      - 1.103 ns (writing 0; 0.957 ns writing 1)
      - 5 %
+   * - wplatch hold, D rising / falling, ramp on D (``tests/test_hold_wplatch.py``)
+     - typ, 2.5 ns on CLK and on D
+     - -0.995 / -3.231 ns
+     - passes at -1.001 / -3.244 ns, fails 3 ps earlier
+     - Liberty 5 % (or 2 ps) under to 5 % plus 25 ps over the least passing hold
+   * - the same, bench run alone (``python3 benches/hold_wplatch.py --corner ...``)
+     - slow / fast, 2.5 ns on CLK and on D
+     - -1.747 / -3.736 ns and -0.280 / -2.754 ns
+     - passes at -1.766 / -3.748 ns and -0.301 / -2.757 ns
+     - the same
    * - pglatch setup, D rising / falling, ramp on D (``tests/test_constraints_pglatch.py``)
      - slow, 0.4 ns on CLK and on D
      - 0.134 / 0.259 ns

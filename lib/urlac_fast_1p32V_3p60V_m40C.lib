@@ -463,7 +463,7 @@ library (urlac_fast_1p32V_3p60V_m40C) {
         rise_constraint (constraint_3x3) {
           values ("-0.179688, -0.0796875, 0.695312", \
             "-0.354688, -0.254688, 0.520312", \
-            "-1.20469, -1.12969, -0.379688");
+            "-1.12969, -1.05469, -0.279688");
         }
         fall_constraint (constraint_3x3) {
           values ("-0.378906, -0.603906, -2.02891", \
@@ -718,7 +718,7 @@ library (urlac_fast_1p32V_3p60V_m40C) {
         fall_constraint (constraint_3x3) {
           values ("-0.0390625, -0.0890625, -0.289062", \
             "0.0109375, -0.189063, -0.414062", \
-            "0.435937, 0.185937, -1.06406");
+            "0.435937, 0.185937, -1.03906");
         }
       }
       internal_power () {

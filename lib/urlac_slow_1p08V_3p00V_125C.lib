@@ -463,7 +463,7 @@ library (urlac_slow_1p08V_3p00V_125C) {
         rise_constraint (constraint_3x3) {
           values ("-0.671875, -0.646875, -0.196875", \
             "-0.896875, -0.846875, -0.421875", \
-            "-2.37187, -2.34687, -1.94687");
+            "-2.22187, -2.19687, -1.74687");
         }
         fall_constraint (constraint_3x3) {
           values ("-0.835938, -1.08594, -2.66094", \

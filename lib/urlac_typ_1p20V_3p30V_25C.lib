@@ -462,8 +462,8 @@ library (urlac_typ_1p20V_3p30V_25C) {
         timing_type : hold_falling;
         rise_constraint (constraint_3x3) {
           values ("-0.320312, -0.245312, 0.379688", \
-            "-0.520312, -0.470313, 0.179688", \
-            "-1.79531, -1.72031, -1.14531");
+            "-0.520312, -0.445312, 0.179688", \
+            "-1.67031, -1.59531, -0.995312");
         }
         fall_constraint (constraint_3x3) {
           values ("-0.53125, -0.78125, -2.28125", \
@@ -718,7 +718,7 @@ library (urlac_typ_1p20V_3p30V_25C) {
         fall_constraint (constraint_3x3) {
           values ("-0.0507812, -0.100781, -0.300781", \
             "-0.0257812, -0.200781, -0.425781", \
-            "0.299219, 0.0992187, -1.17578");
+            "0.299219, 0.0992187, -1.15078");
         }
       }
       internal_power () {

@@ -54,8 +54,6 @@ def measured(tmp_path_factory):
     return found
 
 
-@pytest.mark.xfail(strict=True, reason="the committed rising-D hold at typ is judged from the clock's 50 % point on, "
-                   "and lies 144 ps on the unsafe side")
 def test_committed_holds_match_the_simulation(measured):
     faults = hold_wplatch.compare(hold_wplatch.stated(bench.LIBERTY), measured)
     print(faults)

@@ -224,6 +224,62 @@ def test_an_analysis_without_its_measure_fails(stand, tmp_path, monkeypatch):
         run.searched(pulse_job(), tmp_path)
 
 
+
+# Hold windows
+
+def hold_job():
+    grid = grids.load()
+    return decks.pair_job(grid, grid["corners"][0], "hold")
+
+
+def windows(job, point, trial):
+    """{edge: start of the window in which Q is judged, s} of one hold trial."""
+    text = decks.analysis(job, point, trial)
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("meas tran worst_"):
+            words = dict(word.split("=") for word in line.split() if "=" in word)
+            found[line.split()[2].split("_")[1]] = float(words["from"])
+    assert "{" not in text and set(found) == {"rise", "fall"}, text
+    return found
+
+
+# (CLK slew, D slew, trial in ns, the input whose ramp starts first)
+@pytest.mark.parametrize("related, constrained, trial, first", [
+    (2.5, 2.5, -1.0, "D"), (2.5, 2.5, 0.5, "CLK"), (2.5, 0.05, -1.8, "CLK"), (2.5, 0.05, -2.2, "D"),
+    (0.05, 2.5, 1.0, "D"), (0.05, 2.5, 2.2, "CLK")])
+def test_a_hold_is_judged_from_the_earlier_ramp(related, constrained, trial, first):
+    job = hold_job()
+    point = next(point for point in job.meta["points"] if point["point"] == (SLEWS[0].index(related), SLEWS[1].index(constrained)))
+    found = windows(job, point, {"rise": trial, "fall": trial})
+    for way, clock in job.meta["clocks"].items():
+        starts = {"D": clock + (trial - constrained / 0.6 / 2) * 1e-9, "CLK": clock - related / 0.6 / 2 * 1e-9}
+        print(f"{way}: D from {starts['D'] * 1e9:.4f} ns, CLK from {starts['CLK'] * 1e9:.4f} ns, judged from {found[way] * 1e9:.4f} ns")
+        assert found[way] == pytest.approx(starts[first], abs=1e-12)
+        assert found[way] < starts["D" if first == "CLK" else "CLK"]
+
+
+def test_each_edge_of_a_hold_takes_its_own_trial():
+    job = hold_job()
+    point = job.meta["points"][-1]
+    found = windows(job, point, {"rise": -2.0, "fall": -3.0})
+    ahead = {way: job.meta["clocks"][way] - found[way] for way in found}
+    print(f"windows start {ahead['rise'] * 1e9:.4f} and {ahead['fall'] * 1e9:.4f} ns ahead of the clocks")
+    assert ahead["fall"] - ahead["rise"] == pytest.approx(1e-9, abs=1e-12)
+
+
+def test_the_earliest_hold_window_lies_after_the_run_starts():
+    job = hold_job()
+    reach = job.meta["search"]["reach"]["hold"][0]
+    found = windows(job, job.meta["points"][-1], {"rise": reach, "fall": reach})
+    assert 0 < found["rise"] < job.meta["clocks"]["rise"] < found["fall"] < job.meta["clocks"]["fall"]
+
+
+def test_other_searches_keep_their_analysis():
+    job = pulse_job()
+    assert decks.analysis(job, job.meta["points"][0], {"rise": 1.0, "fall": 1.0}) == job.meta["analysis"]
+
+
 # The interactive ngspice session
 
 RC = """rc probe

@@ -242,9 +242,11 @@ def pair_job(grids, corner, kind, pins=1, cell="wplatch"):
         sources = [{"pin": "CLK", "value": f"pwl(0 {top:g} {clock(first, top, 0)} {seconds(check1)} 0 "
                                            f"{seconds(check1 + QUICK_EDGE)} {top:g} {clock(second, top, 0)})"},
                    {"pin": "D", "value": f"pwl(0 0 {edge(first, 'xr', 'cslew', 0, vddh)} {edge(second, 'xf', 'cslew', vddh, 0)})"}]
-        measures = [f"meas tran worst_rise max v(q) from={seconds(first)} to={seconds(check1 - MARGIN)}",
+        # Leave each window's start to the trial, the earlier of D's ramp and the clock's, because
+        # at slow slews a passing D moves before the clock's midpoint and the runt on Q comes first
+        measures = [f"meas tran worst_rise max v(q) from={{rise}} to={seconds(check1 - MARGIN)}",
                     f"meas tran q_rise find v(q) at={seconds(check1 - MARGIN)}",
-                    f"meas tran worst_fall min v(q) from={seconds(second)} to={seconds(end - MARGIN)}",
+                    f"meas tran worst_fall min v(q) from={{fall}} to={seconds(end - MARGIN)}",
                     f"meas tran q_fall find v(q) at={seconds(end - MARGIN)}"]
         results = ["worst_rise", "q_rise", "worst_fall", "q_fall"]
     else:
@@ -283,7 +285,17 @@ def pair_job(grids, corner, kind, pins=1, cell="wplatch"):
                            *(f"echo RESULT {name} = $&{name}" for name in results)])
     return Job(f"{cell}.{kind}", corner, cell, "search", deck, pair_plan(search),
                {"kind": kind, "points": points, "analysis": analysis, "results": results, "vddh": vddh,
-                "clocks": {"rise": first, "fall": second}, "search": search, "slews": slews})
+                "clocks": {"rise": first, "fall": second}, "search": search, "slews": slews, "half": 0.5 / span})
+
+
+def analysis(job, point, trial):
+    """The analysis of one trial; a hold search judges Q from the earlier of D's ramp and the clock's."""
+    if job.meta["kind"] != "hold":
+        return job.meta["analysis"]
+    half = job.meta["half"]
+    related, constrained = (float(point[key]) for key in ("related", "constrained"))
+    starts = {way: min(at + trial[way] * 1e-9 - constrained * half, at - related * half) for way, at in job.meta["clocks"].items()}
+    return job.meta["analysis"].format(**{way: seconds(start) for way, start in starts.items()})
 
 
 def constraints_job(grids, corner, cell, pins):

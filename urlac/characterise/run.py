@@ -100,7 +100,7 @@ def searched(job, folder, limit=None, whole=None):
                                                 f"outside the deck's reach of {reach[0]:g} to {reach[1]:g} ns")
                 output = session.send("\n".join([f"alterparam rslew={point['related']}", f"alterparam cslew={point['constrained']}",
                                                  f"alterparam xr={trial['rise']:.6g}", f"alterparam xf={trial['fall']:.6g}",
-                                                 job.meta["analysis"]]))
+                                                 decks.analysis(job, point, trial)]))
                 measured = {key[0]: value for key, value in parse(output, where).items()}
                 if missing := [name for name in job.meta["results"] if name not in measured]:
                     raise CharacteriseError(f"{where}: the analysis at point {point['key']} gave no {missing[0]}")
