@@ -9,6 +9,7 @@ from pathlib import Path
 
 import bench
 import setup_inv_1
+from bench import BenchError
 
 NAME = "hold_wplatch"
 SLEW = 2.5
@@ -61,8 +62,8 @@ def moved(time, clock, d, q, where, edge):
 
     # Take each input's first movement off its starting level
     starts = []
-    for wave, level in ((d, d[0]), (clock, clock[0])):
-        away = abs(wave - level) > 1e-3 * where.vddh
+    for wave in (d, clock):
+        away = abs(wave - wave[0]) > 1e-3 * where.vddh
         starts.append(time[away.argmax() - 1] if away.argmax() else time[0])
     after = time >= min(starts)
     worst = float(abs(q[after] - old).max())
