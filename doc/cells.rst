@@ -238,7 +238,7 @@ You must drive D from inv_1 or a stronger cell, and one driver may write only a 
 
 Liberty carries the bound as ``max_fanout`` on each output, with ``fanout_load`` 1 on wplatch's D and 0 on every other input, so your STA tool's max_fanout check enforces it. Drive D from a cell, never straight from an input of your block, and give ``set_max_fanout 0 [all_inputs]`` so that the check flags such a pin. The register bank passes this check after routing (``doc/block.rst``).
 
-Liberty gives D the capacitance of the transparent state, 17.9 fF rising and 20.4 fF falling at the typical corner, about 3.5 times the 5.5 fF it has with CLK low, and takes its setup and minimum pulse width with inv_1 at its bound on D (``doc/liberty.rst``). Time your paths with those figures rather than with a ramp on D.
+Liberty gives D the capacitance of the transparent state, 17.9 fF rising and 20.4 fF falling at the typical corner, about 3.5 times the 5.5 fF it has with CLK low, and takes its setup and minimum pulse width with inv_1 at its bound on D (``doc/liberty.rst``). Setup and the pulse width hold with these figures. Your STA tool still takes a driver's own delay into open D pins from this lumped capacitance, which a ratioed input does not behave as. That overstates the delay when D falls, so a hold check on a falling D is optimistic. At the fast corner it understates the delay when D rises, so there a setup check on a rising D is optimistic. Add margin of your own to those two checks. The ratios come from a study that gates nothing and whose deck is not in the repository: OpenSTA with the committed Liberty against ngspice on the extracted cells, with inv_1 driving two open D pins and a buf_2 from a 0.15 ns input edge. STA's arrival at the buf_2 output was about 1.6 times the transistors' when D falls, at every sign-off corner, and 0.88 times when D rises at fast.
 
 The toggle rate and the lowest VDDL of the extracted cell, with the pulse windows behind them, are in ``doc/use_cases.rst``. Every figure that a specification row reads from the toggle bench is measured with Q fed back to D through exactly one inv_1. Delay added in the feedback lengthens the longest pulse that toggles once and can open a window that the specified loop does not have. A loop with buf_2 cells in it may be reported, but only as a separate figure that gates nothing and names the number of buf_2 cells.
 

@@ -23,7 +23,7 @@ Runs named below are ``make check`` on the checkout of this commit (2026-12-19, 
      - With Q-bar fed back to D, no clock pulse toggled wplatch at the slow corner, and a bisection of the pulse width could settle on a false edge.
      - high
      - The toggle bench scans the pulse width and reports the window from the shortest pulse that writes both values to the longest that toggles exactly once; the sizing holds a window of stated width.
-     - ``python3 -m urlac.sizing`` scans 37 clock pulses from 0.20 to 2.00 ns at the typical and the slow corner on the schematic, with Q fed back through one inv_1, and needs a window of 0.2 ns at both. The sized cell (storage PMOS 0.3/2.0 um) toggles exactly once for pulses of 0.55 to 0.80 ns and 1.10 to 1.45 ns. ``make check`` runs the script again and ``signoff``'s rebuilt check holds its output to ``rules/sizing.yaml``. The narrow and empty windows that the script rejected stay as cases (``tests/cases/sizing/fast_output_stage.yaml`` and ``empty_window.yaml``), and ``tests/test_sizing.py`` shows the window read past a false start and stopped at a hole. On the extracted cell ``signoff`` runs ``benches/toggle.py`` as ``toggle_wplatch`` at every corner: a pulse counts only if all 19 cycles after the first of a 20-cycle run toggle Q past 10 and 90 % of VDDH, and the windows at 100 MHz are 0.72 to 0.95 ns (typ), 1.36 to 1.60 ns (slow) and 0.48 to 0.66 ns (fast). ``wplatch_toggle_rate`` is met at every corner (320, 200 and 500 MHz, with every lower listed rate toggling too). ``tests/test_toggle_simulation.py`` shows a pulse 10 ps outside each edge of the window at fmax failing and the centre toggling, and a second simulation written apart from the bench agrees (``doc/use_cases.rst``).
+     - ``python3 -m urlac.sizing`` scans 37 clock pulses from 0.20 to 2.00 ns at the typical and the slow corner on the schematic, with Q fed back through one inv_1, and needs a window of 0.2 ns at both. The sized cell (storage PMOS 0.3/2.0 um) toggles exactly once for pulses of 0.55 to 0.80 ns and 1.10 to 1.45 ns. ``make check`` runs the script again and ``signoff``'s rebuilt check holds its output to ``rules/sizing.yaml``. The narrow and empty windows that the script rejected stay as cases (``tests/cases/sizing/fast_output_stage.yaml`` and ``empty_window.yaml``), and ``tests/test_sizing.py`` shows the window read past a false start and stopped at a hole. On the extracted cell ``signoff`` runs ``benches/toggle.py`` as ``toggle_wplatch`` at every corner: a pulse counts only if all 19 cycles after the first of a 20-cycle run toggle Q past 10 and 90 % of VDDH, and the windows at 100 MHz are 0.72 to 0.95 ns (typ), 1.36 to 1.60 ns (slow) and 0.48 to 0.66 ns (fast). ``wplatch_toggle_rate`` is met at each of the three sign-off corners (320, 200 and 500 MHz, with every lower listed rate toggling too). ``tests/test_toggle_simulation.py`` shows a pulse 10 ps outside each edge of the window at fmax failing and the centre toggling, and a second simulation written apart from the bench agrees (``doc/use_cases.rst``).
    * - 3
      - The DC write ratio of a VDDL-gated NMOS against a VDDH-gated PMOS is worst at cold sf, which no sign-off corner visits.
      - high
@@ -156,3 +156,7 @@ Found in the landed library
      - The hold search judged Q only from the clock's midpoint, so wplatch's rising-D hold at 2.5 ns slews was 144 ps optimistic at typ.
      - Q is judged from the first input's movement.
      - ``tests/test_hold_wplatch.py``, ``tests/test_search.py``
+   * - B
+     - At ss, 125 °C, VDDH 3.6 V, VDDL 1.08 V wplatch's setup and pulse width exceed the slow file's; STA's delay into open D pins makes a falling D's hold optimistic.
+     - Liberty and Cells state both.
+     - None.

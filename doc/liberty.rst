@@ -27,6 +27,8 @@ The library has one Liberty file for each sign-off corner, characterised with ng
      - 3.6 V
      - 1.32 V
 
+Each file holds VDDH and VDDL at the pair in its name: the slow file has both supplies low and the fast file both high. The specification lets the two supplies move apart, and no file has VDDH high with VDDL low, where wplatch's ratioed write is slowest: its clock NMOS see the low VDDL on their gates and write against storage PMOS on the high VDDH. At ss, 125 °C with VDDH at 3.6 V and VDDL at 1.08 V, wplatch needs a longer setup on both edges and a longer minimum clock pulse than the slow file gives. If your part's supplies can move apart, take the slow file's wplatch setup and pulse width with margin of your own. That point comes from a study on the extracted cell that gates nothing and whose deck is not in the repository, so this page gives no figure for the excess.
+
 The files hold inv_1, inv_4, buf_2, tiehl, wplatch, pglatch, lcbso_4 and lcbcvsl_4. The tap and filler cells have no signal pins and no Liberty group. dffwp, the one cell of the specification not drawn yet, stands in ``signoff/pending``.
 
 Supplies

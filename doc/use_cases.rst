@@ -44,7 +44,7 @@ Both rows are measured by toggling the latch. Q is fed back to D through exactly
      - 0.80 to 0.82
      - 489
 
-fmax is the rate up to which the latch toggles: every listed rate from 100 MHz to fmax has a window. ``wplatch_toggle_rate`` is met at every corner. At typ the latch also toggles at 625 MHz, with pulses of 0.95 to 1.00 ns, but not at 400 or 500 MHz, so that isolated window is recorded and printed and no row reads it.
+fmax is the rate up to which the latch toggles: every listed rate from 100 MHz to fmax has a window. ``wplatch_toggle_rate`` is met at each of the three sign-off corners. With VDDH at 3.6 V and VDDL at 1.08 V, a pairing that no sign-off corner has, no pulse toggles it at ss (-40 °C and 125 °C) or at tt, -40 °C, although it still writes both values there with D held (a study on the extracted cell that gates nothing and whose deck is not in the repository; ``doc/liberty.rst`` gives what that pairing does to setup and pulse width). At typ the latch also toggles at 625 MHz, with pulses of 0.95 to 1.00 ns, but not at 400 or 500 MHz, so that isolated window is recorded and printed and no row reads it.
 
 ``wplatch_write_vddl`` is met at the slow corner only, exactly at its limit, and misses by 40 mV at typ and 20 mV at fast, so it stands in ``signoff/pending`` with these values. As VDDL falls, the shortest pulse that writes both values grows faster than the longest that toggles once, and the window closes from below. At typ the window runs from 0.72 to 0.95 ns at 1.2 V, from 0.97 to 1.09 ns at 1.08 V and from 1.05 to 1.13 ns at 1.06 V, and no pulse toggles at 1.04 V. The write through a clock NMOS with only VDDL on its gate slows against the storage PMOS, and the regeneration that follows runs through the same long PMOS. Meeting the row needs a stronger write against that PMOS, which is a change to the sizing, not to the bench.
 
@@ -150,7 +150,7 @@ The kit latch as context
      - none
      - 498
 
-The thin-oxide loop is shorter than the shortest pulse that this bench's clock can make. Even the 260 ps pulse toggles Q and toggles it back within the same pulse, 0.18 ns later at typ and 0.12 ns later at fast, so no pulse with 0.15 ns edges toggles the kit latch once per cycle at those corners. Only at the slow corner is its loop long enough, and there every listed rate from 100 to 1250 MHz, the top of the list, toggles with pulses of 0.26 to 0.33 ns. wplatch's windows at 100 MHz start at 0.48 to 1.36 ns, because its write is ratioed and its clock NMOS see only VDDL, but its longer loop is what gives it a window with these edges at every corner.
+The thin-oxide loop is shorter than the shortest pulse that this bench's clock can make. Even the 260 ps pulse toggles Q and toggles it back within the same pulse, 0.18 ns later at typ and 0.12 ns later at fast, so no pulse with 0.15 ns edges toggles the kit latch once per cycle at those corners. Only at the slow corner is its loop long enough, and there every listed rate from 100 to 1250 MHz, the top of the list, toggles with pulses of 0.26 to 0.33 ns. wplatch's windows at 100 MHz start at 0.48 to 1.36 ns, because its write is ratioed and its clock NMOS see only VDDL, but its longer loop is what gives it a window with these edges at each of the three sign-off corners.
 
 The pass-gate latch
 ~~~~~~~~~~~~~~~~~~~
@@ -185,7 +185,7 @@ pglatch is the reference against which wplatch is judged (``doc/cells.rst``). It
      - none
      - 119
 
-Every window starts at 0.26 ns, the shortest pulse that the bench's clock can make, so the write itself needs less and the figure is the bench's floor. ``pglatch_toggle_rate`` is met at typ and slow and missed at fast, so it stands in ``signoff/pending`` with these values. At fast the loop from Q through inv_1 and the pass gate back to X closes in 0.31 ns: with a 0.26 ns pulse at 100 MHz, Q flips at 10.81 ns and flips back at 11.13 ns, within the same pulse. The pass gate opens as soon as CLK passes the NMOS threshold on its rising ramp and closes only near the end of its falling ramp, so it is open for longer than the half-swing width. The kit's thin-oxide latch fails the same way at typ and fast. wplatch is slower through its ratioed write, and its loop is long enough at every corner. With sharper edges the pass-gate latch does toggle at fast: with 100 ps ramps (0.06 ns from 20 to 80 %) every listed rate up to 1250 MHz has a window of 0.11 to 0.26 ns (``python3 benches/toggle.py pglatch --corner fast_1p32V_3p60V_m40C --edge-ps 100``, 121 runs, 2026-12-21). That study gates nothing, because the specification's bench has 0.15 ns edges.
+Every window starts at 0.26 ns, the shortest pulse that the bench's clock can make, so the write itself needs less and the figure is the bench's floor. ``pglatch_toggle_rate`` is met at typ and slow and missed at fast, so it stands in ``signoff/pending`` with these values. At fast the loop from Q through inv_1 and the pass gate back to X closes in 0.31 ns: with a 0.26 ns pulse at 100 MHz, Q flips at 10.81 ns and flips back at 11.13 ns, within the same pulse. The pass gate opens as soon as CLK passes the NMOS threshold on its rising ramp and closes only near the end of its falling ramp, so it is open for longer than the half-swing width. The kit's thin-oxide latch fails the same way at typ and fast. wplatch is slower through its ratioed write, and its loop is long enough at each of the three sign-off corners. With sharper edges the pass-gate latch does toggle at fast: with 100 ps ramps (0.06 ns from 20 to 80 %) every listed rate up to 1250 MHz has a window of 0.11 to 0.26 ns (``python3 benches/toggle.py pglatch --corner fast_1p32V_3p60V_m40C --edge-ps 100``, 121 runs, 2026-12-21). That study gates nothing, because the specification's bench has 0.15 ns edges.
 
 Three latches side by side
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -232,7 +232,7 @@ The windows at fmax are those of the tables above. wplatch's setup for D rising 
 
 As context only, the paper's Table 1 ("Dual Supply Voltage Clocking for 5GHz 130nm Integer Execution Core", section "Dual-Vcc Latch and Local Clock Buffer") gives its write-port latch 9 transistors, 38 ps from D to its output and 43 ps of setup, against 11 transistors, 37 ps and 20 ps for a production pass-gate latch, at 1.2 V and 0.8 V in a 130 nm process, with both latches sized to equal input capacitance and fanout load.
 
-At this supply ratio the write-port latch does not come near the paper's 2 % of the pass-gate latch. Its worst D to Q is 5.4 times pglatch's at typ, its setup is 11 times longer, and D loads its driver with twice the capacitance, because a clock NMOS with 1.2 V on its gate writes against a storage PMOS with 3.3 V on its gate, and Q falls only when that long PMOS has raised SB. It saves three transistors and 3.3 V on the clock: with about the same clock capacitance, its clock pin takes 7.23 fF × (1.2 V)² = 10 fJ a cycle against pglatch's 7.01 fF × (3.3 V)² = 76 fJ (by hand from the two Liberty capacitances), and the clock needs no level converter. It also toggles at every corner, while pglatch's loop is too fast for this bench at fast. The paper's latches were sized to equal D capacitance. pglatch's sizing keeps its D at or under wplatch's, and its fastest pass gate takes less than half (``doc/cells.rst``), so the two are not at equal input capacitance here.
+At this supply ratio the write-port latch does not come near the paper's 2 % of the pass-gate latch. Its worst D to Q is 5.4 times pglatch's at typ, its setup is 11 times longer, and D loads its driver with twice the capacitance, because a clock NMOS with 1.2 V on its gate writes against a storage PMOS with 3.3 V on its gate, and Q falls only when that long PMOS has raised SB. It saves three transistors and 3.3 V on the clock: with about the same clock capacitance, its clock pin takes 7.23 fF × (1.2 V)² = 10 fJ a cycle against pglatch's 7.01 fF × (3.3 V)² = 76 fJ (from the two Liberty capacitances), and the clock needs no level converter. It also toggles at each of the three sign-off corners, while pglatch's loop is too fast for this bench at fast. The paper's latches were sized to equal D capacitance. pglatch's sizing keeps its D at or under wplatch's, and its fastest pass gate takes less than half (``doc/cells.rst``), so the two are not at equal input capacitance here.
 
 Tests of the bench
 ~~~~~~~~~~~~~~~~~~
