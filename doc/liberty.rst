@@ -452,7 +452,7 @@ The figures that ``signoff`` does not simulate again are each compared at one po
    * - pglatch minimum CLK pulse
      - slow, 0.4 ns on both edges
      - 0.677 ns
-     - the ramps' floor, (0.4 + 0.4) / 0.6 / 2 + 0.01 = 0.677 ns by hand, and a pulse that long writes both values
+     - the ramps' floor, computed as (0.4 + 0.4) / 0.6 / 2 + 0.01 = 0.677 ns, and a pulse that long writes both values
      - 1 ps
    * - setup D index, each value, rising and falling (``tests/test_d_slew.py``)
      - every corner, input slews 0.05, 0.4 and 2.5 ns
